@@ -1,0 +1,22 @@
+* LOGAB bench fixture: the sequencer (rtl/, built by `make cosim-vvp`) in the loop through
+* ngspice's d_cosim (Icarus). The logic domain floats on vss: every bridge is referenced
+* to vss, so the levels are 0 / vlogic above vss and follow the rail (design review R2).
+* Clock 100 kHz (one tick = 10 us), starting high with no delay (a delayed PULSE made
+* ngspice step over clock ramps); rst_n rises at 12 us, the bench top writes the
+* configuration at the next edges, and start rises at {tstart}.
+* The including deck sets .param tstart and the model `seq` (its plusargs).
+.param tck=10u tbr=1n tcq=5n
+vclk   clk_a   vss pulse({vlogic} 0 0 10n 10n {tck/2-10n} {tck})
+vrst   rst_a   vss pwl(0 0 12u 0 12.01u {vlogic})
+vstart start_a vss pwl(0 0 {tstart} 0 {tstart+0.01u} {vlogic} {tstart+20u} {vlogic} {tstart+20.01u} 0)
+ain [%vd(clk_a vss) %vd(rst_a vss) %vd(start_a vss)] [d_clk d_rst_n d_start] abr
+.model abr adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay={tbr} fall_delay={tbr}
+aseq [d_clk d_rst_n d_start]
++    [d_cath_en d_anod_en d_short_en d_busy d_ca3 d_ca2 d_ca1 d_ca0
++     d_cc3 d_cc2 d_cc1 d_cc0 d_armed] seq
+aout [d_cath_en d_anod_en d_short_en d_busy d_ca3 d_ca2 d_ca1 d_ca0
++     d_cc3 d_cc2 d_cc1 d_cc0 d_armed]
++    [%vd(cath_en vss) %vd(anod_en vss) %vd(short_en vss) %vd(busy vss)
++     %vd(ca3 vss) %vd(ca2 vss) %vd(ca1 vss) %vd(ca0 vss)
++     %vd(cc3 vss) %vd(cc2 vss) %vd(cc1 vss) %vd(cc0 vss) %vd(armed vss)] dbr
+.model dbr dac_bridge out_low=0 out_high={vlogic} out_undef=0 t_rise={tbr} t_fall={tbr}

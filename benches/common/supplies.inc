@@ -1,0 +1,15 @@
+* LOGAB bench fixture: rails, logic rail, reference and the electrode model.
+* {vdd} and {vlogic} come from the corner. The logic rail floats on vss.
+vdd  vdd 0 {vdd}
+vss  vss 0 {-vdd}
+vl   vddl vss {vlogic}
+* 5 uA bench reference, sunk from vdd into the channel's iref pin
+iref vdd iref 5u
+* electrode: 10 kOhm tissue in series with 0.1 uF double layer; vsense reads the
+* current into the electrode (cathodic phases are negative)
+vsense elec ea 0
+rtis ea ecap 10k
+cdl  ecap 0 0.1u
+* the electrode starts discharged (design review R6)
+.ic v(elec)=0 v(ea)=0 v(ecap)=0
+.option method=gear reltol=1e-4

@@ -1,0 +1,51 @@
+LOGAB pulse: one cathodic-first biphasic pulse at code 15, sequencer in the loop
+* 100 us phases, 20 us gap (10/2 ticks), electrode 10 kOhm + 0.1 uF starting at 0 V.
+* The sequencer drops short_en one tick after start, runs the two phases and raises
+* short_en one tick after the anodic phase; the run stops 40 us later.
+* meas/bench_pulse.py turns pulse.dat and stress.dat into the figures: charges,
+* imbalance, overhead power, edge charge of each path, logic levels against vss,
+* short switch current during the phases and the largest device voltages (R1, R2, R6).
+.include ../ip/logab_channel.sp
+.include common/supplies.inc
+.param tstart=42u
+.include common/sequencer.inc
+.model seq d_cosim simulation="ivlng" delay={tcq}
++     sim_args=["logab_cosim_top.vvp" "+code=15" "+t_phase=10" "+t_gap=2" "+t_short=500" "+cath_first=1"]
+* the return: a 0 V source reads the short switch's current
+vret ret 0 0
+X1 vdd vss ret vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_channel
+.control
+set num_threads=1
+shell ln -sf "$ROOT/build/rtl/logab_cosim_top.vvp" logab_cosim_top.vvp
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save all
+tran 0.1u 330u 0 0.5u
+let vcap0 = v(ecap)[0] * 1e6
+echo "vcap_t0_uv = $&vcap0"
+let iload = i(vsense)
+let iret = i(vret)
+let ivdd = i(vdd)
+let ivss = i(vss)
+let ivl = i(vl)
+let viref = v(iref)
+let cath = v(cath_en) - v(vss)
+let anod = v(anod_en) - v(vss)
+let short = v(short_en) - v(vss)
+let lca3 = v(ca3) - v(vss)
+let lca2 = v(ca2) - v(vss)
+let lca1 = v(ca1) - v(vss)
+let lca0 = v(ca0) - v(vss)
+let lcc3 = v(cc3) - v(vss)
+let lcc2 = v(cc2) - v(vss)
+let lcc1 = v(cc1) - v(vss)
+let lcc0 = v(cc0) - v(vss)
+let vcap = v(ecap)
+let vvdd = v(vdd)
+let vvl = v(vddl) - v(vss)
+wrdata pulse.dat iload iret ivdd ivss ivl vvdd vvl viref vcap cath anod short lca3 lca2 lca1 lca0 lcc3 lcc2 lcc1 lcc0
+unset wr_singlescale
+wrdata stress.dat all
+.endc
+.end

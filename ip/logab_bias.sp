@@ -1,0 +1,54 @@
+* logab_bias: bias generator, fed by the 5 uA bench reference at iref (sunk from vdd).
+* Makes, each from a diode that copies the device it biases:
+*   ndac   gate of the DAC units (0.5 uA a unit), from a unit + LV cascode replica
+*   ndcas  gate of the DAC units' LV cascodes (unit Vds ~0.15 V)
+*   nhv    gate of the DACs' HV cascodes (nsum ~0.5 V above vss)
+*   pcas   PMOS x10 cascodes (vdd - pcas ~1.05 V: bottom units ~0.25 V above Vdsat... see note)
+*   ncas   NMOS x10 cascodes (ncas - vss ~1.05 V)
+*   fcas   fold cascodes (vdd - fcas ~1.2 V)
+* Overhead: 5 uA reference plus 5.5 uA of branches across the 3 V rails, ~32 uW at typical.
+* Ports: vdd vss vddl iref ndac ndcas nhv pcas ncas fcas
+.subckt logab_bias vdd vss vddl iref ndac ndcas nhv pcas ncas fcas
+* reference input: 5 uA into five equal NMOS units
+XN0a iref iref vss vss sg13_hv_nmos w=2u l=10u          ; 1 uA unit of the reference diode (5 in parallel); L 10 um for a mirror ratio that holds across the rails
+XN0b iref iref vss vss sg13_hv_nmos w=2u l=10u          ; reference unit
+XN0c iref iref vss vss sg13_hv_nmos w=2u l=10u          ; reference unit
+XN0d iref iref vss vss sg13_hv_nmos w=2u l=10u          ; reference unit
+XN0e iref iref vss vss sg13_hv_nmos w=2u l=10u          ; reference unit
+* 1 uA sinks, one unit each
+XN1 pref iref vss vss sg13_hv_nmos w=2u l=10u           ; 1 uA into the PMOS reference diode
+XN2 pcas iref vss vss sg13_hv_nmos w=2u l=10u           ; 1 uA through the pcas diode
+XN3 fcas iref vss vss sg13_hv_nmos w=2u l=10u           ; 1 uA through the fcas diode
+* PMOS reference: 1 uA in two 0.5 uA units
+XP0a pref pref vdd vdd sg13_hv_pmos w=2u l=10u          ; 0.5 uA unit of the PMOS reference diode
+XP0b pref pref vdd vdd sg13_hv_pmos w=2u l=10u          ; 0.5 uA unit
+XP1a ncas pref vdd vdd sg13_hv_pmos w=2u l=10u          ; 1 uA (two units) through the ncas diode
+XP1b ncas pref vdd vdd sg13_hv_pmos w=2u l=10u          ; second unit
+XP2  ndac pref vdd vdd sg13_hv_pmos w=2u l=10u          ; 0.5 uA into the DAC unit replica
+XP3  ndcas pref vdd vdd sg13_hv_pmos w=2u l=10u         ; 0.5 uA through the ndcas diode
+XP4  nhv pref vdd vdd sg13_hv_pmos w=2u l=10u           ; 0.5 uA through the nhv stack
+* cascode gate diodes of the core (hv, biased at 1 uA; W/L set by simulation so that
+* the bottom units of each mirror sit ~0.25 V into saturation at typical)
+XDP pcas pcas vdd vdd sg13_hv_pmos w=2u l=4u            ; pcas: vdd - 1.06 V at 1 uA (tt), W/L 0.5 picked by simulation
+XDF fcas fcas vdd vdd sg13_hv_pmos w=1u l=4u            ; fcas: vdd - 1.18 V at 1 uA (tt): the long fold units need ~0.28 V
+XDN ncas ncas vss vss sg13_hv_nmos w=1u l=10u           ; ncas: vss + 1.07 V at 1 uA (tt): bottom units ~0.3 V
+* DAC unit replica: unit + LV cascode, diode taken at the cascode's drain
+XRC ndac ndcas rr vss sg13_lv_nmos w=2u l=1u            ; replica of the unit's LV cascode
+XRU rr ndac vss vss sg13_lv_nmos w=2u l=6u              ; replica of the DAC unit: 0.5 uA sets ndac
+* ndcas: one long LV diode at 0.5 uA
+XDC ndcas ndcas vss vss sg13_lv_nmos w=0.5u l=8u        ; ndcas ~0.42 V at 0.5 uA: unit Vds ~0.18 V
+* nhv: HV diode on an LV diode at 0.5 uA
+XDH1 nhv nhv nh1 vss sg13_hv_nmos w=1u l=4u            ; hv diode ~0.87 V: nhv ~1.15 V, nsum ~0.5 V
+XDH2 nh1 nh1 vss vss sg13_lv_nmos w=2u l=6u             ; lv diode, a unit's Vgs
+* decoupling of the core's cascode gates: each mirror's turn-on and turn-off kicks its
+* cascode gates through Cgs of 11 wide cascodes (~1 pF); about 1 pF of gate capacitance
+* on each line holds it (a 1 uA diode alone recovers in ~50 ns), and gives the
+* simulator a defined node at the edges
+XKP pcas vdd vdd vdd sg13_hv_pmos w=10u l=10u ng=1 m=2     ; MOS capacitor, 200 um2 at ~4 fF/um2 (hv oxide): 0.8 pF to vdd
+XKF fcas vdd vdd vdd sg13_hv_pmos w=10u l=10u ng=1 m=2     ; MOS capacitor, 0.8 pF to vdd
+XKN ncas vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=2     ; MOS capacitor, 0.8 pF to vss
+* reference filter: the 5 uA input node is high-impedance (1/gm ~13 kOhm of the diode) and
+* couples to the switched cascode lines through the mirrors' Cgd; 3.2 pF holds it (without it
+* the transient stopped with 'timestep too small' at phase edges, docs/design-notes.md)
+XKI iref vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=8     ; MOS capacitor, 800 um2: 3.2 pF to vss, tau ~40 ns with the diode
+.ends logab_bias

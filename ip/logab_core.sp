@@ -1,0 +1,24 @@
+* logab_core: the output core that `make layout` draws: PMOS x10, fold, NMOS x10 and the
+* shorting switch around the electrode node.
+*   anodic:   DAC_A sinks from pin; the PMOS x10 sources 10x into elec.
+*   cathodic: DAC_C sinks from fin; the fold sources the same into the NMOS x10
+*             input (fout), which sinks 10x from elec.
+*   shorting: shortg low connects elec to the return ret.
+* Control (all swing vss..vdd): offa_b low = PMOS x10 off; offc_b low = fold off;
+* offn high = NMOS x10 off; shortg low = short on.
+* Ports: vdd vss ret elec pin fin pcas ncas fcas offa_b offc_b offn shortg
+* (ret is the electrode return, ground in use; a port named gnd would be tied to
+* ngspice's global ground whatever the parent connects, so it is called ret)
+.include logab_pmirror.sp
+.include logab_fold.sp
+.include logab_nmirror.sp
+.include logab_short.sp
+.subckt logab_core vdd vss ret elec pin fin pcas ncas fcas offa_b offc_b offn shortg
+XP vdd pin elec pcas offa_b logab_pmirror
+XF vdd fin fout fcas offc_b logab_fold
+XN vss fout elec ncas offn logab_nmirror
+XS elec ret vdd shortg logab_short
+* estimated wire load until the core is drawn: elec joins both x10 output groups and the
+* switch, ~200 um of Metal3 to the pad side
+Cwel elec ret 40f                                      ; estimate, removed once the core is extracted
+.ends logab_core

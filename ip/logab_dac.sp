@@ -1,0 +1,70 @@
+* logab_dac: 4-bit binary-weighted NMOS current DAC, 0..7.5 uA in 0.5 uA steps.
+* 1 + 2 + 4 + 8 equal sg13_lv units, each with its own LV cascode; a bit turns its
+* units on by switching their cascode gates between ndcas (on) and vss (off), while
+* every unit gate stays on ndac. Switching the cascode, not the unit gate, leaves the
+* ndac line undisturbed (no charge sharing with 15 unit gates at each edge); the
+* plan's gate switching was changed for this reason (docs/design-notes.md).
+* The summed node nsum sits under one sg13_hv NMOS cascode (gate nhv), which keeps every
+* LV device below 1.2 V while out swings up to vdd.
+* Logic: bit k is on when d_k & en (two series passes and two pull-downs a bit, on vddl/vss).
+* Ports: out vss vddl ndac ndcas nhv en d3 d2 d1 d0
+.subckt logab_dac out vss vddl ndac ndcas nhv en d3 d2 d1 d0
+* output cascode
+XMH out nhv nsum vss sg13_hv_nmos w=10u l=1u ng=2      ; HV cascode: W/L 10 keeps nsum ~0.5 V above vss at 7.5 uA; L 1 um for output resistance
+* bit 0: one unit
+XU0a  s0a ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit 0.5 uA: 12 um2 for ~0.45% sigma of the DAC pair at slow_cold; 2 um wide (per-instance W draw)
+XC0a  nsum g0 s0a vss sg13_lv_nmos w=2u l=1u            ; LV cascode of the unit: shields its Vds from nsum
+* bit 1: two units
+XU1a  s1a ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit, equal to XU0a
+XU1b  s1b ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit
+XC1a  nsum g1 s1a vss sg13_lv_nmos w=2u l=1u            ; its cascode, equal to XC0a
+XC1b  nsum g1 s1b vss sg13_lv_nmos w=2u l=1u            ; its cascode
+* bit 2: four units
+XU2a  s2a ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit
+XU2b  s2b ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit
+XU2c  s2c ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit
+XU2d  s2d ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit
+XC2a  nsum g2 s2a vss sg13_lv_nmos w=2u l=1u            ; its cascode
+XC2b  nsum g2 s2b vss sg13_lv_nmos w=2u l=1u            ; its cascode
+XC2c  nsum g2 s2c vss sg13_lv_nmos w=2u l=1u            ; its cascode
+XC2d  nsum g2 s2d vss sg13_lv_nmos w=2u l=1u            ; its cascode
+* bit 3: eight units
+XU3a  s3a ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit
+XU3b  s3b ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit
+XU3c  s3c ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit
+XU3d  s3d ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit
+XU3e  s3e ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit
+XU3f  s3f ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit
+XU3g  s3g ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit
+XU3h  s3h ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit
+XC3a  nsum g3 s3a vss sg13_lv_nmos w=2u l=1u            ; its cascode
+XC3b  nsum g3 s3b vss sg13_lv_nmos w=2u l=1u            ; its cascode
+XC3c  nsum g3 s3c vss sg13_lv_nmos w=2u l=1u            ; its cascode
+XC3d  nsum g3 s3d vss sg13_lv_nmos w=2u l=1u            ; its cascode
+XC3e  nsum g3 s3e vss sg13_lv_nmos w=2u l=1u            ; its cascode
+XC3f  nsum g3 s3f vss sg13_lv_nmos w=2u l=1u            ; its cascode
+XC3g  nsum g3 s3g vss sg13_lv_nmos w=2u l=1u            ; its cascode
+XC3h  nsum g3 s3h vss sg13_lv_nmos w=2u l=1u            ; its cascode
+* bit switches: g_k = ndcas when d_k & en, else vss
+XIE enb en vss vss sg13_lv_nmos w=0.5u l=0.13u          ; enable inverter, shared by the four bits
+XPE enb en vddl vddl sg13_lv_pmos w=0.5u l=0.13u        ; enable inverter
+XS0 g0 vddl vss ndcas en enb d0 logab_dac_sw
+XS1 g1 vddl vss ndcas en enb d1 logab_dac_sw
+XS2 g2 vddl vss ndcas en enb d2 logab_dac_sw
+XS3 g3 vddl vss ndcas en enb d3 logab_dac_sw
+.ends logab_dac
+
+* One bit's cascode-gate switch. The AND of d and en is made in the switch itself:
+* g joins ndcas through two NMOS passes in series (gates d and en), and either of two
+* NMOS pull-downs (gates db and enb) holds it at vss. A CMOS NAND was tried first: its
+* floating stack node was kicked 0.15 V below vss, 1.35 V across a 1.2 V device
+* (docs/design-notes.md). Here the one series node sits between vss and ndcas.
+* Minimum-size LV devices: the switch drives at most eight 2 um2 cascode gates.
+.subckt logab_dac_sw g vddl vss ndcas en enb d
+XNI  db d vss vss sg13_lv_nmos w=0.5u l=0.13u            ; bit inverter
+XPI  db d vddl vddl sg13_lv_pmos w=0.5u l=0.13u          ; bit inverter
+XPA1 g d m vss sg13_lv_nmos w=1u l=0.13u                 ; pass, bit: Vgs 0.8 V when on, ~10 kOhm into 16 fF of gates
+XPA2 m en ndcas vss sg13_lv_nmos w=1u l=0.13u            ; pass, enable, in series
+XPD1 g db vss vss sg13_lv_nmos w=1u l=0.13u              ; pull-down when the bit is 0
+XPD2 g enb vss vss sg13_lv_nmos w=1u l=0.13u             ; pull-down when the enable is 0
+.ends logab_dac_sw

@@ -1,0 +1,12 @@
+* logab_fold: sg13_hv PMOS cascode current mirror 1:1, folding DAC_C's sink current at
+* fin into a source current at fout, which feeds the NMOS x10 input.
+* Wide-swing connection as in the PMOS x10: the bottom gates are tied to fin.
+* offb low (vss) closes MPOFF, which pulls the gate line (fin) to vdd: the fold is off.
+* Ports: vdd fin fout fcas offb
+.subckt logab_fold vdd fin fout fcas offb
+XMB0 xin fin vdd vdd sg13_hv_pmos w=40u l=10u ng=4     ; input bottom: 400 um2 for 0.35% sigma of the pair; long L, gm/Id ~7, headroom here is not critical
+XMC0 fin fcas xin vdd sg13_hv_pmos w=40u l=2u ng=4     ; input cascode: L 2 um for output resistance (its output sees ~2 V more Vds than the input), W/L 20
+XMB1 xo fin vdd vdd sg13_hv_pmos w=40u l=10u ng=4      ; output bottom, equal to XMB0
+XMC1 fout fcas xo vdd sg13_hv_pmos w=40u l=2u ng=4     ; output cascode, equal to XMC0
+XMPOFF fin offb vdd vdd sg13_hv_pmos w=4u l=0.45u      ; turn-off switch: pulls the gate line to vdd when offb = vss
+.ends logab_fold

@@ -1,0 +1,121 @@
+"""Figures of the pulse and residual benches (benches/pulse.sp, benches/residual.sp).
+
+Reads, from the run folder ($SIGNOFF_DIR or the first argument):
+  pulse.dat   load current, return current, supply currents and voltages, the
+              electrode capacitor's voltage and every logic line against vss;
+  stress.dat  every saved vector (ngspice ``wrdata all``), for device voltages;
+  run.sp, cells.spice  the netlist of the run, for the device list.
+
+Figures:
+  qc_nc, qa_nc, imbalance_pct, imbalance_signed_pct   phase charges, edges included
+                        (each enable window widened by GUARD; meas.charge)
+  edge_cath_pct, edge_anod_pct   ideal rectangular charge less delivered, % of ideal
+  edge_diff_pct          edge_anod_pct - edge_cath_pct
+  vcap_end_mv            electrode capacitor voltage just before short_en rises
+  overhead_uw            supplies less |vss| x load current, middle half of the
+                         cathodic phase (the 5 uA reference included)
+  short_i_cath_na, short_i_anod_na   |return current| through the short switch,
+                         mean over the middle half of each phase
+  logic_low_max_v, logic_high_min_v, logic_high_max_v   levels of the logic
+                         lines against vss (0 and vlogic expected)
+  lv_vmax_v, hv_vmax_v (+ _settled_v)   largest |Vgs|, |Vds|, |Vgd| per class
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .allwaves import read_all
+from .charge import (edge_charge, imbalance_pct, imbalance_signed_pct,
+                     phase_charges, window_mean)
+from .edges import high_windows
+from .errors import MeasError
+from .power import overhead_power_uw
+from .report import emit, run
+from .stress import run_records, stress_figures
+from .wave import column, read_wrdata
+
+GUARD = 8e-6      # s each side of an enable window: the tails belong to their phase
+LOGIC = ("cath", "anod", "short", "lca3", "lca2", "lca1", "lca0",
+         "lcc3", "lcc2", "lcc1", "lcc0")
+
+
+def middle_half(w: tuple[float, float]) -> tuple[float, float]:
+    q = (w[1] - w[0]) / 4
+    return w[0] + q, w[1] - q
+
+
+def pulse_figures(d: dict, prefix: str = "") -> dict:
+    t = column(d, "time")
+    i = column(d, f"{prefix}iload")
+    (wc,) = _one(high_windows(t, column(d, "cath")), "cathodic")
+    (wa,) = _one(high_windows(t, column(d, "anod")), "anodic")
+    qc, qa = phase_charges(t, i, wc, wa, GUARD)
+    ec = edge_charge(t, -i, wc, guard=GUARD) * 100
+    ea = edge_charge(t, i, wa, guard=GUARD) * 100
+    short = column(d, "short")
+    rises = [r for r, _ in high_windows(t, short, allow_high_at_start=True,
+                                        allow_high_at_end=True) if r > wa[1]]
+    if not rises:
+        raise MeasError("pulse: short_en never rises after the anodic phase")
+    vcap = column(d, f"{prefix}vcap")
+    return {
+        "qc_nc": qc * 1e9, "qa_nc": qa * 1e9,
+        "imbalance_pct": imbalance_pct(qc, qa),
+        "imbalance_signed_pct": imbalance_signed_pct(qc, qa),
+        "edge_cath_pct": ec, "edge_anod_pct": ea, "edge_diff_pct": ea - ec,
+        "vcap_end_mv": float(np.interp(rises[0], t, vcap)) * 1e3,
+    }
+
+
+def _one(wins, name):
+    if len(wins) != 1:
+        raise MeasError(f"pulse: {len(wins)} {name} windows, expected 1")
+    return wins
+
+
+def supply_figures(d: dict) -> dict:
+    t = column(d, "time")
+    (wc,) = _one(high_windows(t, column(d, "cath")), "cathodic")
+    (wa,) = _one(high_windows(t, column(d, "anod")), "anodic")
+    vdd = column(d, "vvdd")
+    supplies = [(vdd, column(d, "ivdd")), (-vdd, column(d, "ivss")),
+                (column(d, "vvl"), column(d, "ivl"))]
+    over = overhead_power_uw(t, supplies, column(d, "iload"), float(vdd[0]),
+                             middle_half(wc))
+    iret = np.abs(column(d, "iret"))
+    out = {"overhead_uw": over,
+           "short_i_cath_na": window_mean(t, iret, *middle_half(wc)) * 1e9,
+           "short_i_anod_na": window_mean(t, iret, *middle_half(wa)) * 1e9}
+    lows, highs = [], []
+    for name in LOGIC:
+        v = column(d, name)
+        lows.append(v.min())
+        highs.append(v.max())
+    out["logic_low_max_v"] = float(np.max(np.abs(lows)))
+    out["logic_high_min_v"] = float(np.min(highs))
+    out["logic_high_max_v"] = float(np.max(highs))
+    return out
+
+
+def stress(folder: Path) -> dict:
+    figs = stress_figures(run_records(folder), read_all(folder / "stress.dat"))
+    return {k: v for k, v in figs.items()
+            if k in ("lv_vmax_v", "lv_vmax_settled_v", "hv_vmax_v", "hv_vmax_settled_v")}
+
+
+def main() -> None:
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    d = read_wrdata(folder / "pulse.dat")
+    figs = pulse_figures(d)
+    figs.update(supply_figures(d))
+    figs.update(stress(folder))
+    emit(figs)
+
+
+if __name__ == "__main__":
+    raise SystemExit(run(main))

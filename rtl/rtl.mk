@@ -1,0 +1,41 @@
+# Logic of LOGAB: RTL bench and the d_cosim build. Included by the top
+# Makefile; every path is relative to the repository root.
+
+IVERILOG ?= iverilog
+VVP      ?= vvp
+NGSPICE  ?= ngspice
+
+RTL_SRC      := rtl/logab_seq.sv rtl/logab_cfg.sv rtl/logab_logic.sv
+RTL_BUILD    := build/rtl
+SEQ_TB       := tb/logab_seq_tb.sv
+SEQ_TB_VVP   := $(RTL_BUILD)/logab_seq_tb.vvp
+COSIM_TOP    := benches/cosim/logab_cosim_top.sv
+COSIM_VVP    := $(RTL_BUILD)/logab_cosim_top.vvp
+
+.PHONY: seq-bench cosim-vvp cosim-smoke rtl-clean
+
+$(RTL_BUILD):
+	mkdir -p $@
+
+# RTL bench: prints "failures = N" last and exits non-zero when N > 0.
+$(SEQ_TB_VVP): $(SEQ_TB) $(RTL_SRC) | $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s logab_seq_tb -o $@ $(SEQ_TB) $(RTL_SRC)
+
+seq-bench: $(SEQ_TB_VVP)
+	$(VVP) -n $(SEQ_TB_VVP)
+
+# Top that ngspice runs through d_cosim (simulation="ivlng"); one .vvp for
+# every configuration, chosen by plusargs in the model's sim_args.
+$(COSIM_VVP): $(COSIM_TOP) $(RTL_SRC) | $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s logab_cosim_top -o $@ $(COSIM_TOP) $(RTL_SRC)
+
+cosim-vvp: $(COSIM_VVP)
+
+# Smoke run of the co-simulation, in its own run folder.
+cosim-smoke: $(COSIM_VVP)
+	rm -rf $(RTL_BUILD)/smoke && mkdir -p $(RTL_BUILD)/smoke
+	cd $(RTL_BUILD)/smoke && ROOT=$(CURDIR) $(NGSPICE) -b $(CURDIR)/benches/cosim/smoke.sp > smoke.log 2>&1; \
+	  rc=$$?; grep -E '^[a-z0-9_]+ = ' smoke.log; exit $$rc
+
+rtl-clean:
+	rm -rf $(RTL_BUILD)
