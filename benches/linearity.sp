@@ -1,32 +1,31 @@
 LOGAB linearity: codes 0..15 of both polarities, phase-mean current into the electrode
-* The control lines are pulse sources against vss (no sequencer in the loop): code k has
-* the slot [k*300 us, (k+1)*300 us): short off at 5 us, cathodic 10..110 us, 20 us gap,
-* anodic 130..230 us, short on again at 235 us. The code bits change at slot starts,
-* while the electrode is shorted and both enables are low.
-* meas/bench_linearity.py turns the written waveform into the figures.
+* The sequencer runs 16 cathodic-first pulses, one every 400 us, with 100 us phases and a
+* 20 us gap; its bench top steps the code 0, 1, .. 15 between pulses (+code_step=1)
+* and shorts the electrode for 50 us after each (+t_short=5). Electrode 10 kOhm +
+* 0.1 uF from 0 V. meas/bench_linearity.py turns the waveform into the figures.
 .include ../ip/logab_channel.sp
 .include common/supplies.inc
-X1 vdd vss 0 vddl iref elec cath_en anod_en short_en b3 b2 b1 b0 b3 b2 b1 b0 logab_channel
-.param tslot=300u tr=100n
-vcath cath_en  vss pulse(0 {vlogic} 10u  {tr} {tr} 100u {tslot})
-vanod anod_en  vss pulse(0 {vlogic} 130u {tr} {tr} 100u {tslot})
-vshrt short_en vss pulse({vlogic} 0 5u   {tr} {tr} 230u {tslot})
-vb0   b0 vss pulse(0 {vlogic} {1*tslot} {tr} {tr} {1*tslot-tr} {2*tslot})
-vb1   b1 vss pulse(0 {vlogic} {2*tslot} {tr} {tr} {2*tslot-tr} {4*tslot})
-vb2   b2 vss pulse(0 {vlogic} {4*tslot} {tr} {tr} {4*tslot-tr} {8*tslot})
-vb3   b3 vss pulse(0 {vlogic} {8*tslot} {tr} {tr} {8*tslot-tr} {16*tslot})
+.param tstart=42u tper=400u
+.include common/sequencer.inc
+vstart start_a vss pulse(0 {vlogic} {tstart} 10n 10n 20u {tper})
+.model seq d_cosim simulation="ivlng" delay={tcq}
++     sim_args=["logab_cosim_top.vvp" "+code=0" "+code_step=1" "+t_phase=10" "+t_gap=2" "+t_short=5" "+cath_first=1"]
+vret ret 0 0
+X1 vdd vss ret vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_channel
+.save i(vsense) v(cath_en) v(anod_en) v(vss) v(ecap) v(cc3) v(cc2) v(cc1) v(cc0)
 .control
 set num_threads=1
+shell ln -sf "$ROOT/build/rtl/logab_cosim_top.vvp" logab_cosim_top.vvp
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save time i(vsense) v(cath_en) v(anod_en) v(vss) v(ecap)
-tran 0.2u 4.8m 0 0.5u
+tran 0.1u 6.42m 0 0.5u
 let vcap0 = v(ecap)[0] * 1e6
 echo "vcap_t0_uv = $&vcap0"
 let cath = v(cath_en) - v(vss)
 let anod = v(anod_en) - v(vss)
 let iload = i(vsense)
-wrdata linearity.dat iload cath anod
+let code = 8*((v(cc3)-v(vss)) gt 0.6) + 4*((v(cc2)-v(vss)) gt 0.6) + 2*((v(cc1)-v(vss)) gt 0.6) + ((v(cc0)-v(vss)) gt 0.6)
+wrdata linearity.dat iload cath anod code
 .endc
 .end

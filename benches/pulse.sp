@@ -7,8 +7,11 @@ LOGAB pulse: one cathodic-first biphasic pulse at code 15, sequencer in the loop
 * short switch current during the phases and the largest device voltages (R1, R2, R6).
 .include ../ip/logab_channel.sp
 .include common/supplies.inc
+.include common/save_x1.inc
+.save i(vsense) i(vret) i(vdd) i(vss) i(vl) v(ecap)
 .param tstart=42u
 .include common/sequencer.inc
+vstart start_a vss pwl(0 0 {tstart} 0 {tstart+0.01u} {vlogic} {tstart+20u} {vlogic} {tstart+20.01u} 0)
 .model seq d_cosim simulation="ivlng" delay={tcq}
 +     sim_args=["logab_cosim_top.vvp" "+code=15" "+t_phase=10" "+t_gap=2" "+t_short=500" "+cath_first=1"]
 * the return: a 0 V source reads the short switch's current
@@ -20,7 +23,7 @@ shell ln -sf "$ROOT/build/rtl/logab_cosim_top.vvp" logab_cosim_top.vvp
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save all
+
 tran 0.1u 330u 0 0.5u
 let vcap0 = v(ecap)[0] * 1e6
 echo "vcap_t0_uv = $&vcap0"

@@ -47,8 +47,12 @@ XDH2 nh1 nh1 vss vss sg13_lv_nmos w=2u l=6u             ; lv diode, a unit's Vgs
 XKP pcas vdd vdd vdd sg13_hv_pmos w=10u l=10u ng=1 m=2     ; MOS capacitor, 200 um2 at ~4 fF/um2 (hv oxide): 0.8 pF to vdd
 XKF fcas vdd vdd vdd sg13_hv_pmos w=10u l=10u ng=1 m=2     ; MOS capacitor, 0.8 pF to vdd
 XKN ncas vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=2     ; MOS capacitor, 0.8 pF to vss
-* reference filter: the 5 uA input node is high-impedance (1/gm ~13 kOhm of the diode) and
-* couples to the switched cascode lines through the mirrors' Cgd; 3.2 pF holds it (without it
-* the transient stopped with 'timestep too small' at phase edges, docs/design-notes.md)
+* reference filter: the 5 uA input node is high-impedance (1/gm ~13 kOhm of the diode)
+* and takes kicks from the switched cascode lines through the mirrors' Cgd
 XKI iref vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=8     ; MOS capacitor, 800 um2: 3.2 pF to vss, tau ~40 ns with the diode
+* decoupling of the DAC bias lines: each diode above runs at 0.5 uA (1/gm ~100 kOhm)
+* and every bit switch kicks ndcas through its passes; the DAC unit gates hang on ndac
+XKA ndac vddl vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1  ; MOS capacitor, 100 um2 thin oxide (~1.2 pF), inverted (Vgs -0.9 V)
+XKC ndcas vddl vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1 ; MOS capacitor, ~1.2 pF, inverted (Vgs -0.8 V)
+XKH nhv vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=2      ; MOS capacitor, 0.8 pF (nhv is ~1.15 V above vss, above vddl)
 .ends logab_bias

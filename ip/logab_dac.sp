@@ -45,6 +45,10 @@ XC3e  nsum g3 s3e vss sg13_lv_nmos w=2u l=1u            ; its cascode
 XC3f  nsum g3 s3f vss sg13_lv_nmos w=2u l=1u            ; its cascode
 XC3g  nsum g3 s3g vss sg13_lv_nmos w=2u l=1u            ; its cascode
 XC3h  nsum g3 s3h vss sg13_lv_nmos w=2u l=1u            ; its cascode
+* off-state clamp: with en low every LV cascode is off and nsum would float on leakage;
+* the clamp holds it at vddl (LV devices at nsum see at most 1.2 V). A floating nsum
+* made the transient stop with 'timestep too small' at phase edges (docs/design-notes.md)
+XCL nsum en vddl vddl sg13_hv_pmos w=1u l=0.45u          ; off (Vgs 0) while the DAC runs: hv for its low leakage into nsum; on (Vgs -1.2 V) when en is low
 * bit switches: g_k = ndcas when d_k & en, else vss
 XIE enb en vss vss sg13_lv_nmos w=0.5u l=0.13u          ; enable inverter, shared by the four bits
 XPE enb en vddl vddl sg13_lv_pmos w=0.5u l=0.13u        ; enable inverter

@@ -1,9 +1,11 @@
 """Figures of the linearity bench (benches/linearity.sp).
 
 Reads linearity.dat from the run folder ($SIGNOFF_DIR, or the folder given as the
-first argument): the load current and the two enable lines against vss over 16
-code slots. For each code the phase-mean current is the mean over the enable
-window less its first 5 us (meas.linearity.phase_mean_current, mode "settle").
+first argument): the load current, the two enable lines against vss and the
+cathodic code the sequencer drives, over 16 pulses. The k-th pulse must run code k
+(checked at the middle of each cathodic window). For each code the phase-mean
+current is the mean over the enable window less its first 5 us
+(meas.linearity.phase_mean_current, mode "settle").
 
 Prints inl/dnl_{cathodic,anodic}_lsb and ifs_{cathodic,anodic}_ua.
 """
@@ -13,6 +15,8 @@ from __future__ import annotations
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from .edges import high_windows
 from .errors import MeasError
@@ -26,6 +30,11 @@ CODES = 16
 def figures(data: dict) -> dict:
     t = column(data, "time")
     i = column(data, "iload")
+    code = column(data, "code")
+    for k, w in enumerate(high_windows(t, column(data, "cath"))):
+        got = float(np.interp((w[0] + w[1]) / 2, t, code))
+        if abs(got - k) > 0.01:
+            raise MeasError(f"linearity: pulse {k} ran code {got:g}")
     out = {}
     for name, line in (("cathodic", "cath"), ("anodic", "anod")):
         wins = high_windows(t, column(data, line))

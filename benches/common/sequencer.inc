@@ -2,13 +2,13 @@
 * ngspice's d_cosim (Icarus). The logic domain floats on vss: every bridge is referenced
 * to vss, so the levels are 0 / vlogic above vss and follow the rail (design review R2).
 * Clock 100 kHz (one tick = 10 us), starting high with no delay (a delayed PULSE made
-* ngspice step over clock ramps); rst_n rises at 12 us, the bench top writes the
-* configuration at the next edges, and start rises at {tstart}.
-* The including deck sets .param tstart and the model `seq` (its plusargs).
+* ngspice step over clock ramps); rst_n rises at 12 us and the bench top writes the
+* configuration at the next edges, so start may rise from 35 us on.
+* The including deck gives the start source `vstart start_a vss ...` and the model
+* `seq` (its plusargs).
 .param tck=10u tbr=1n tcq=5n
 vclk   clk_a   vss pulse({vlogic} 0 0 10n 10n {tck/2-10n} {tck})
 vrst   rst_a   vss pwl(0 0 12u 0 12.01u {vlogic})
-vstart start_a vss pwl(0 0 {tstart} 0 {tstart+0.01u} {vlogic} {tstart+20u} {vlogic} {tstart+20.01u} 0)
 ain [%vd(clk_a vss) %vd(rst_a vss) %vd(start_a vss)] [d_clk d_rst_n d_start] abr
 .model abr adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay={tbr} fall_delay={tbr}
 aseq [d_clk d_rst_n d_start]

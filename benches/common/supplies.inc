@@ -3,8 +3,11 @@
 vdd  vdd 0 {vdd}
 vss  vss 0 {-vdd}
 vl   vddl vss {vlogic}
-* 5 uA bench reference, sunk from vdd into the channel's iref pin
-iref vdd iref 5u
+* 5 uA bench reference, sunk from vdd into the channel's iref pin through 10 kOhm
+* (the pad's series resistor); fed straight into the pin the transient stopped with
+* 'timestep too small' at phase edges (docs/design-notes.md)
+iref vdd irefp 5u
+rrefp irefp iref 10k
 * electrode: 10 kOhm tissue in series with 0.1 uF double layer; vsense reads the
 * current into the electrode (cathodic phases are negative)
 vsense elec ea 0

@@ -1,0 +1,67 @@
+LOGAB residual: the pulse of the pulse bench, then the 5 ms shorting window
+* Three equal channels run the same sequence from one sequencer, each into its own
+* electrode (10 kOhm + 0.1 uF): X1 starts at 0 V, X2 at +3.75 mV and X3 at -3.75 mV,
+* the charge a pulse leaves at the 5% imbalance limit (design review case 1 of
+* issue 4: a switch that never conducts must fail this row). residual_mv is the
+* largest |voltage on the electrode capacitor| at the end of the 5 ms window.
+* meas/bench_residual.py turns residual.dat and stress.dat into the figures.
+.include ../ip/logab_channel.sp
+.include common/supplies.inc
+.include common/save_x1.inc
+.param tstart=42u v0p=3.75m v0n=-3.75m
+.include common/sequencer.inc
+vstart start_a vss pwl(0 0 {tstart} 0 {tstart+0.01u} {vlogic} {tstart+20u} {vlogic} {tstart+20.01u} 0)
+.model seq d_cosim simulation="ivlng" delay={tcq}
++     sim_args=["logab_cosim_top.vvp" "+code=15" "+t_phase=10" "+t_gap=2" "+t_short=500" "+cath_first=1"]
+vret ret 0 0
+X1 vdd vss ret vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_channel
+* the two channels whose electrodes start charged
+iref2 vdd iref2p 5u
+rref2 iref2p iref2 10k
+vsense2 elec2 ea2 0
+rtis2 ea2 ecap2 10k
+cdl2 ecap2 0 0.1u
+X2 vdd vss 0 vddl iref2 elec2 cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_channel
+iref3 vdd iref3p 5u
+rref3 iref3p iref3 10k
+vsense3 elec3 ea3 0
+rtis3 ea3 ecap3 10k
+cdl3 ecap3 0 0.1u
+X3 vdd vss 0 vddl iref3 elec3 cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_channel
+.ic v(elec2)={v0p} v(ea2)={v0p} v(ecap2)={v0p} v(elec3)={v0n} v(ea3)={v0n} v(ecap3)={v0n}
+.save i(vsense) i(vret) i(vdd) i(vss) i(vl) v(ecap) v(ecap2) v(ecap3) v(busy)
+.control
+set num_threads=1
+shell ln -sf "$ROOT/build/rtl/logab_cosim_top.vvp" logab_cosim_top.vvp
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 0.1u 5.35m 0 1u
+let vcap0 = v(ecap)[0] * 1e6
+echo "vcap_t0_uv = $&vcap0"
+let iload = i(vsense)
+let iret = i(vret)
+let ivdd = i(vdd)
+let ivss = i(vss)
+let ivl = i(vl)
+let vvdd = v(vdd)
+let vvl = v(vddl) - v(vss)
+let vcap = v(ecap)
+let vcap2 = v(ecap2)
+let vcap3 = v(ecap3)
+let cath = v(cath_en) - v(vss)
+let anod = v(anod_en) - v(vss)
+let short = v(short_en) - v(vss)
+let lca3 = v(ca3) - v(vss)
+let lca2 = v(ca2) - v(vss)
+let lca1 = v(ca1) - v(vss)
+let lca0 = v(ca0) - v(vss)
+let lcc3 = v(cc3) - v(vss)
+let lcc2 = v(cc2) - v(vss)
+let lcc1 = v(cc1) - v(vss)
+let lcc0 = v(cc0) - v(vss)
+wrdata residual.dat iload iret ivdd ivss ivl vvdd vvl vcap vcap2 vcap3 cath anod short lca3 lca2 lca1 lca0 lcc3 lcc2 lcc1 lcc0
+unset wr_singlescale
+wrdata stress.dat all
+.endc
+.end
