@@ -10,7 +10,8 @@ CONFIG   := signoff/logab.toml
 VRAIL    ?= 1.35
 SAMPLES  ?= 100
 CORNERS  := tt slow_cold slow_hot fast_hot
-SIMDIR   := build/signoff
+comma    := ,
+space    := $(empty) $(empty)
 
 include rtl/rtl.mk
 
@@ -23,24 +24,24 @@ all: typ
 # then its plots and figures.
 typ: cosim-vvp
 	mkdir -p reports
-	$(SIGNOFF) sim $(CONFIG) residual --corner tt | tee reports/typ.txt
-	$(PYTHON) -m meas.plot_typ $(SIMDIR)/logab.sim.residual/spec/residual/tt reports
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) residual --corner tt --at temp=27 --samples 0 \
+	  --out build/typ | tee reports/typ.txt
+	$(PYTHON) -m meas.plot_typ "$$(ls -d build/typ/spec/residual/tt* | head -n 1)" reports
 
 # Every corner bench at every corner of the locked limits.
 corners: cosim-vvp
 	mkdir -p reports
-	set -o pipefail; for b in pulse residual linearity rails; do \
-	  for c in $(CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) $$b --corner $$c || exit 1; \
-	  done; \
-	done | tee reports/corners.txt
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse residual linearity rails powerup \
+	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/corners \
+	  | tee reports/corners.txt
 
 # Mismatch: the pulse bench with fixed seeds at the lowest rail (slow_cold is the
 # locked corner at 1.35 V and 0 C).
 mc: cosim-vvp
 	@test "$(VRAIL)" = "1.35" || { echo "make mc: only VRAIL=1.35 (corner slow_cold) is defined"; exit 2; }
 	mkdir -p reports
-	$(SIGNOFF) sim $(CONFIG) pulse --corner slow_cold --samples $(SAMPLES) | tee reports/mc.txt
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse --corner slow_cold --samples $(SAMPLES) \
+	  --out build/mc | tee reports/mc.txt
 
 seq: seq-bench
 	@echo "make seq: the OpenROAD flow of the logic is not built yet (signoff/pending: flow)"; exit 2

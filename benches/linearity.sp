@@ -5,6 +5,7 @@ LOGAB linearity: codes 0..15 of both polarities, phase-mean current into the ele
 * 0.1 uF from 0 V. meas/bench_linearity.py turns the waveform into the figures.
 .include ../ip/logab_channel.sp
 .include common/supplies.inc
+.ic v(elec)=0 v(ea)=0 v(ecap)=0
 .param tstart=42u tper=400u
 .include common/sequencer.inc
 vstart start_a vss pulse(0 {vlogic} {tstart} 10n 10n 20u {tper})

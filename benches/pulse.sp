@@ -7,6 +7,7 @@ LOGAB pulse: one cathodic-first biphasic pulse at code 15, sequencer in the loop
 * short switch current during the phases and the largest device voltages (R1, R2, R6).
 .include ../ip/logab_channel.sp
 .include common/supplies.inc
+.ic v(elec)=0 v(ea)=0 v(ecap)=0
 .include common/save_x1.inc
 .save i(vsense) i(vret) i(vdd) i(vss) i(vl) v(ecap)
 .param tstart=42u

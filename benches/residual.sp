@@ -28,7 +28,7 @@ vsense3 elec3 ea3 0
 rtis3 ea3 ecap3 10k
 cdl3 ecap3 0 0.1u
 X3 vdd vss 0 vddl iref3 elec3 cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_channel
-.ic v(elec2)={v0p} v(ea2)={v0p} v(ecap2)={v0p} v(elec3)={v0n} v(ea3)={v0n} v(ecap3)={v0n}
+.ic v(elec)=0 v(ea)=0 v(ecap)=0 v(elec2)={v0p} v(ea2)={v0p} v(ecap2)={v0p} v(elec3)={v0n} v(ea3)={v0n} v(ecap3)={v0n}
 .save i(vsense) i(vret) i(vdd) i(vss) i(vl) v(ecap) v(ecap2) v(ecap3) v(busy)
 .control
 set num_threads=1

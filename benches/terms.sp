@@ -25,20 +25,20 @@ LOGAB terms: share of each block in the systematic charge imbalance (design revi
 
 * fold, 1:1: DAC_C sinks from fin; the same current is sourced into fout while offb is high
 .subckt terms_fold_ideal vdd fin fout fcas offb
-vsf vdd fin 1.1                                         ; fin 1.1 V below vdd, as the real fold's input diode at 7.5 uA
+vsf vdd fin 1.03                                        ; fin 1.03 V below vdd, where the real fold holds it at 7.5 uA (tt)
 bf  vdd fout i = 1 * i(vsf) * 0.5 * (1 + tanh((1.5 - v(vdd, offb)) / 0.05))   ; gain 1 from vdd into fout, on when offb = vdd
 .ends terms_fold_ideal
 
 * PMOS x10: DAC_A sinks from pin; ten times that current is sourced into elec while offb is high
 .subckt terms_pmirror_ideal vdd pin elec pcas offb
-vsp vdd pin 0.9                                         ; pin 0.9 V below vdd, as the real wide-swing input at 7.5 uA
+vsp vdd pin 0.84                                        ; pin 0.84 V below vdd, where the real wide-swing input sits at 7.5 uA (tt)
 bp  vdd elec i = 10 * i(vsp) * 0.5 * (1 + tanh((1.5 - v(vdd, offb)) / 0.05))  ; gain 10 from vdd into elec, on when offb = vdd
 .ends terms_pmirror_ideal
 
 * NMOS x10: the fold sources into nin; ten times that current is sunk from elec while off
 * is low. The output follows the input only: with the fold off nin carries nothing.
 .subckt terms_nmirror_ideal vss nin elec ncas off
-vsn nin vss 1.0                                         ; nin 1.0 V above vss, as the real wide-swing input at 7.5 uA
+vsn nin vss 0.70                                        ; nin 0.70 V above vss, where the real wide-swing input sits at 7.5 uA (tt)
 bn  elec vss i = 10 * i(vsn) * 0.5 * (1 + tanh((1.5 - v(off, vss)) / 0.05))    ; gain 10 from elec into vss, on when off = vss
 .ends terms_nmirror_ideal
 
@@ -120,7 +120,7 @@ vsensed elecd ead 0
 rtisd ead ecapd 10k
 cdld ecapd 0 0.1u
 X4 vdd vss 0 vddl irefd elecd cath_en anod_en short_en d d d d d d d d terms_channel_idealnmir
-.ic v(elecb)=0 v(eab)=0 v(ecapb)=0 v(elecc)=0 v(eac)=0 v(ecapc)=0 v(elecd)=0 v(ead)=0 v(ecapd)=0
+.ic v(elec)=0 v(ea)=0 v(ecap)=0 v(elecb)=0 v(eab)=0 v(ecapb)=0 v(elecc)=0 v(eac)=0 v(ecapc)=0 v(elecd)=0 v(ead)=0 v(ecapd)=0
 
 * ---- control lines, 0/{vlogic} against vss -------------------------------------------
 .param tr=100n
@@ -136,7 +136,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* trtol 1 (default 7): with the default the level shifters' trip at the cathodic
+* turn-off moved by ~20 ns with the step sequence, 0.02% of imb(A) from run to run
+* (within 0.003% of a run with 2 ns steps forced over every edge)
+option trtol=1
 tran 0.1u 260u 0 0.5u
+* the electrodes at t = 0: sum of |V(cap)| of the four (design review R6, bounds each)
 let vcap0 = 1e6 * vecmax(abs(v(ecap)[0]))
 let vcap0 = vcap0 + 1e6 * vecmax(abs(v(ecapb)[0]))
 let vcap0 = vcap0 + 1e6 * vecmax(abs(v(ecapc)[0]))

@@ -13,6 +13,5 @@ rrefp irefp iref 10k
 vsense elec ea 0
 rtis ea ecap 10k
 cdl  ecap 0 0.1u
-* the electrode starts discharged (design review R6)
-.ic v(elec)=0 v(ea)=0 v(ecap)=0
+* each deck gives the electrode's start with .ic (0 V: design review R6)
 .option method=gear reltol=1e-4

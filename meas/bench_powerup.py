@@ -1,0 +1,46 @@
+"""Figures of the power-up bench (benches/powerup.sp, design review R6).
+
+Reads powerup.dat from the run folder ($SIGNOFF_DIR or the first argument).
+
+  vcap_t0_mv            capacitor voltage at t = 0 (the bench starts it at 500 mV)
+  vcap_first_phase_mv   capacitor voltage when the first cathodic phase begins
+  imbalance_pct         |Qa-Qc|/Qc of that pulse (meas.charge, guard 8 us)
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .charge import imbalance_pct, phase_charges
+from .edges import high_windows
+from .errors import MeasError
+from .report import emit, run
+from .wave import column, read_wrdata
+
+GUARD = 8e-6
+
+
+def figures(d: dict) -> dict:
+    t = column(d, "time")
+    vcap = column(d, "vcap")
+    wc = high_windows(t, column(d, "cath"))
+    wa = high_windows(t, column(d, "anod"))
+    if len(wc) != 1 or len(wa) != 1:
+        raise MeasError(f"powerup: {len(wc)} cathodic and {len(wa)} anodic windows, expected 1 each")
+    qc, qa = phase_charges(t, column(d, "iload"), wc[0], wa[0], GUARD)
+    return {"vcap_t0_mv": float(vcap[0]) * 1e3,
+            "vcap_first_phase_mv": float(np.interp(wc[0][0], t, vcap)) * 1e3,
+            "imbalance_pct": imbalance_pct(qc, qa)}
+
+
+def main() -> None:
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    emit(figures(read_wrdata(folder / "powerup.dat")))
+
+
+if __name__ == "__main__":
+    raise SystemExit(run(main))

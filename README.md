@@ -1,0 +1,75 @@
+# LOGAB: biphasic current stimulator channel on IHP SG13G2
+
+LOGAB is one channel of biphasic current stimulator IP for an epiretinal implant, on
+IHP SG13G2 (`ihp-sg13g2`). It delivers charge-balanced cathodic and anodic current
+pulses of up to 75 uA (4-bit code, 5 uA steps) into a 10 kOhm + 0.1 uF electrode from
+rails of +/-1.35..1.65 V around the return, and shorts the electrode to the return after
+each pulse. Two 4-bit NMOS current DACs (sg13_lv, 0..7.5 uA) work from a 1.2 V logic
+rail that floats on vss; sg13_hv wide-swing cascode mirrors scale them x10 into the
+push-pull output, the cathodic path through a 1:1 PMOS fold. A SystemVerilog sequencer
+times the phases in 10 us ticks. No trim: every figure is untrimmed. This is the first
+cut: schematic level, every block simulated at transistor level at the four locked
+corners; layout, extraction, the Verilog-A model and the logic flow are later stages.
+
+## Block diagram
+
+```
+   vdd ──┬──────────────────────────────┬──────────────────────────────┐
+         │ PMOS x10 (hv, wide-swing)     │ fold 1:1 (hv)               │ short switch (hv PMOS)
+         │  pin ◄── DAC_A ◄ ca[3:0]       │  fin ◄── DAC_C ◄ cc[3:0]     │  shortg ◄ LS(short_en).outb
+         │  offa_b ◄ LS(anod_en).out      │  offc_b ◄ LS(cath_en).out    │
+         │        │                      │  fout ──► NMOS x10 (hv)      │
+         │        ▼                      │            offn ◄ LS(cath_en).outb
+         │      elec ◄───────────────────┴────────────┘                │
+         │        │                                                    │
+         │     10 kOhm ── 0.1 uF ── ret (ground) ◄──────────────────────┘
+   vss ──┴── vddl = vss + 1.2 V: DACs, level-shifter inputs, sequencer (d_cosim in benches)
+   iref 5 uA ──► bias ──► ndac ndcas nhv (DACs), pcas ncas fcas (core cascodes)
+```
+
+Blocks, one hand-written subcircuit a file in `ip/`: `logab_bias`, `logab_dac` (x2),
+`logab_pmirror`, `logab_fold`, `logab_nmirror`, `logab_short`, `logab_core` (the drawn
+block: both mirrors, fold, switch), `logab_lvshift` (x3), `logab_channel`. Logic in
+`rtl/`: `logab_seq.sv` (sequencer), `logab_cfg.sv` (configuration register),
+`logab_logic.sv`.
+
+## Results
+
+Schematic, nominal (no mismatch) unless said. Each figure is from
+`signoff sim signoff/logab.toml BENCH --corner C --samples 0` (residual: at 70 C as the
+row asks), the runs named in [docs/results.md](docs/results.md), which also lists the
+design-review figures. "pending" rows are in `signoff/pending` with their reason.
+
+RESULTS_TABLE
+
+## Set up and run
+
+    python3 -m pip install -r requirements.txt    # numpy, scipy, matplotlib, pytest
+    make typ                                       # the whole channel at typical: reports/typ.txt, reports/*.png
+
+The test command (what CI runs):
+
+    make test                                      # pytest, then signoff run signoff/logab.toml
+
+Other targets: `make corners` (pulse, residual, linearity and rails at every corner),
+`make mc VRAIL=1.35` (the pulse bench under mismatch at slow_cold, 100 fixed seeds),
+`make seq-bench` (the sequencer's RTL bench). `make layout`, `make pex`, `make model`,
+`make datasheet` and the flow part of `make seq` stop with a message: not built yet.
+
+## Tools the project needs
+
+- ngspice (45, with XSPICE d_cosim and its Icarus bridge `ivlng`), Icarus Verilog 13,
+  Python 3 with numpy, scipy, matplotlib and pytest, GNU make.
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- `signoff`, the project's sign-off command: it supplies the kit's models and corners to
+  the benches and judges the locked limits (`signoff/logab.limits.toml`). Its last line
+  is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all
+  that failed is listed in `signoff/pending`.
+
+## Repository
+
+`ip/` subcircuits, `rtl/` SystemVerilog, `tb/` the RTL bench, `benches/` ngspice decks
+(`common/` fixtures, `cosim/` the d_cosim top, `unit/` block benches), `meas/` the
+measurement code (numpy, scipy) with its tests in `tests/`, `signoff/` the sign-off
+configuration, the locked limits and the pending list, `docs/` design notes, the review
+table and results, `doc/design_review.rst` the second review's cases.
