@@ -28,10 +28,11 @@ typ: cosim-vvp
 	  --out build/typ | tee reports/typ.txt
 	$(PYTHON) -m meas.plot_typ "$$(ls -d build/typ/spec/residual/tt* | head -n 1)" reports
 
-# Every corner bench at every corner of the locked limits.
+# Every corner bench at every corner of the locked limits, the design-review benches
+# (power-up, per-term) and the block benches too.
 corners: cosim-vvp
 	mkdir -p reports
-	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse residual linearity rails powerup \
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse residual linearity rails powerup terms lvshift short \
 	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/corners \
 	  | tee reports/corners.txt
 

@@ -47,6 +47,7 @@ let ivl = i(vl)
 let vvdd = v(vdd)
 let vvl = v(vddl) - v(vss)
 let vcap = v(ecap)
+let velec = v(elec)
 let vcap2 = v(ecap2)
 let vcap3 = v(ecap3)
 let cath = v(cath_en) - v(vss)
@@ -60,7 +61,7 @@ let lcc3 = v(cc3) - v(vss)
 let lcc2 = v(cc2) - v(vss)
 let lcc1 = v(cc1) - v(vss)
 let lcc0 = v(cc0) - v(vss)
-wrdata residual.dat iload iret ivdd ivss ivl vvdd vvl vcap vcap2 vcap3 cath anod short lca3 lca2 lca1 lca0 lcc3 lcc2 lcc1 lcc0
+wrdata residual.dat iload iret ivdd ivss ivl vvdd vvl vcap velec vcap2 vcap3 cath anod short lca3 lca2 lca1 lca0 lcc3 lcc2 lcc1 lcc0
 unset wr_singlescale
 wrdata stress.dat all
 .endc

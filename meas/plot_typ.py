@@ -2,10 +2,10 @@
 
     python3 -m meas.plot_typ RUN_DIR OUT_DIR
 
-Writes OUT_DIR/typ_pulse.png (the biphasic pulse, zoomed on the phases) and
-OUT_DIR/typ_shorting.png (the whole run with the 5 ms shorting window), from
-RUN_DIR/residual.dat. The electrode trace is the voltage on the 0.1 uF capacitor of
-the channel whose electrode starts at 0 V.
+Writes OUT_DIR/typ_pulse.png (the biphasic pulse, zoomed on the phases: the voltage of
+the elec pin) and OUT_DIR/typ_shorting.png (the whole run with the 5 ms shorting
+window: the voltage on the electrode's 0.1 uF capacitor), from RUN_DIR/residual.dat,
+for the channel whose electrode starts at 0 V.
 """
 
 from __future__ import annotations
@@ -30,11 +30,12 @@ def main() -> None:
     (wc,) = high_windows(t, logic["cath_en"])
     (wa,) = high_windows(t, logic["anod_en"])
     out.mkdir(parents=True, exist_ok=True)
-    plot_pulse(out / "typ_pulse.png", t, column(d, "vcap"), column(d, "iload"),
+    plot_pulse(out / "typ_pulse.png", t, column(d, "velec"), column(d, "iload"),
                logic, title="LOGAB at tt: code 15, cathodic first (residual bench)",
-               xlim=(wc[0] - 20e-6, wa[1] + 40e-6))
-    plot_pulse(out / "typ_shorting.png", t, column(d, "vcap"), column(d, "iload"),
-               logic, title="LOGAB at tt: pulse and 5 ms shorting window")
+               xlim=(wc[0] - 20e-6, wa[1] + 40e-6), v_label="v(elec) [V]")
+    plot_pulse(out / "typ_shorting.png", t, column(d, "vcap") * 1e3, column(d, "iload"),
+               logic, title="LOGAB at tt: pulse and 5 ms shorting window",
+               v_label="v(0.1 uF) [mV]")
     print(f"plots: {out / 'typ_pulse.png'} {out / 'typ_shorting.png'}")
 
 

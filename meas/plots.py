@@ -31,7 +31,8 @@ def _time_unit(t: np.ndarray) -> tuple[float, str]:
 def plot_pulse(path: str | Path, t, v_elec, i_load,
                logic: Mapping[str, np.ndarray] | None = None,
                title: str | None = None,
-               xlim: tuple[float, float] | None = None) -> Path:
+               xlim: tuple[float, float] | None = None,
+               v_label: str = "v(elec) [V]") -> Path:
     """Write the PNG of one bench run and return its path.
 
     ``t`` in s, ``v_elec`` in V, ``i_load`` in A (into the electrode),
@@ -54,7 +55,7 @@ def plot_pulse(path: str | Path, t, v_elec, i_load,
     FigureCanvasAgg(fig)
     axes = fig.subplots(panels, 1, sharex=True)
     axes[0].plot(ts, np.asarray(v_elec, dtype=float), lw=1.0)
-    axes[0].set_ylabel("v(elec) [V]")
+    axes[0].set_ylabel(v_label)
     axes[1].plot(ts, np.asarray(i_load, dtype=float) * 1e6, lw=1.0)
     axes[1].set_ylabel("i load [uA]")
     if logic:

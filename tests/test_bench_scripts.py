@@ -1,0 +1,130 @@
+"""The bench scripts (pulse, residual, rails, power-up, linearity) on synthetic
+waveforms with known answers, through the same column names the decks write."""
+
+import numpy as np
+import pytest
+
+from meas import MeasError
+from meas.bench_linearity import figures as linearity_figures
+from meas.bench_powerup import figures as powerup_figures
+from meas.bench_pulse import pulse_figures, supply_figures
+from meas.bench_rails import figures as rails_figures
+from meas.bench_residual import residual_figures
+
+from conftest import ANOD, CATH, I_FS, T_END, W, grid, pulse_points
+
+EDGE = 10e-9   # s, current ramps: a phase of amplitude I then carries exactly I * W
+
+
+def ramp_line(t, windows, t_edge=100e-9, vhigh=1.2):
+    bp_t, bp_v = [0.0], [0.0]
+    for a, b in windows:
+        bp_t += [a - t_edge / 2, a + t_edge / 2, b - t_edge / 2, b + t_edge / 2]
+        bp_v += [0.0, vhigh, vhigh, 0.0]
+    return np.interp(t, bp_t + [t[-1]], bp_v + [0.0])
+
+
+def biphasic_columns(t_end=T_END, short_rise=240e-6, cath_amp=I_FS, anod_amp=I_FS):
+    tc, ic = pulse_points(CATH, -cath_amp, t_rise=EDGE, t_fall=EDGE)
+    ta, ia = pulse_points(ANOD, anod_amp, t_rise=EDGE, t_fall=EDGE)
+    bp_t = [0.0] + tc + ta + [t_end]
+    bp_i = [0.0] + ic + ia + [0.0]
+    t = grid(bp_t + [short_rise], t_end=t_end, n=4000)
+    d = {"time": t, "iload": np.interp(t, bp_t, bp_i),
+         "cath": ramp_line(t, [CATH]), "anod": ramp_line(t, [ANOD])}
+    short = np.where((t > 5e-6) & (t < short_rise), 0.0, 1.2)
+    d["short"] = short
+    return d
+
+
+def test_pulse_figures_known_imbalance():
+    d = biphasic_columns(anod_amp=I_FS * 1.02)
+    d["vcap"] = np.zeros_like(d["time"])
+    f = pulse_figures(d)
+    assert f["qc_nc"] == pytest.approx(I_FS * W * 1e9, rel=2e-3)
+    assert f["imbalance_signed_pct"] == pytest.approx(2.0, abs=0.01)
+    assert f["imbalance_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_supply_figures_overhead_and_levels():
+    d = biphasic_columns()
+    t = d["time"]
+    i = d["iload"]
+    # vdd delivers 20 uA, vss takes 20 uA back plus the cathodic load current
+    d["vvdd"] = np.full_like(t, 1.5)
+    d["ivdd"] = np.full_like(t, -20e-6)
+    d["ivss"] = 20e-6 + np.maximum(-i, 0.0)
+    d["vvl"] = np.full_like(t, 1.2)
+    d["ivl"] = np.zeros_like(t)
+    d["iret"] = np.full_like(t, 0.5e-9)
+    for name in ("lca3", "lca2", "lca1", "lca0", "lcc3", "lcc2", "lcc1", "lcc0"):
+        d[name] = d["cath"]
+    f = supply_figures(d)
+    assert f["overhead_uw"] == pytest.approx(60.0, rel=1e-6)   # 20 uA x 3 V
+    assert f["short_i_cath_na"] == pytest.approx(0.5, rel=1e-6)
+    assert f["logic_high_min_v"] == pytest.approx(1.2)
+    assert f["logic_low_max_v"] == pytest.approx(0.0)
+
+
+def test_residual_needs_the_whole_window():
+    d = biphasic_columns()
+    for k in ("vcap", "vcap2", "vcap3"):
+        d[k] = np.zeros_like(d["time"])
+    with pytest.raises(MeasError):
+        residual_figures(d)          # the run ends long before 240 us + 5 ms
+
+
+def test_residual_largest_of_three():
+    t_end = 6e-3
+    d = biphasic_columns(t_end=t_end)
+    t = d["time"]
+    d["vcap"] = np.full_like(t, 0.1e-3)
+    d["vcap2"] = 3.75e-3 * np.exp(-t / 1e-3)
+    d["vcap3"] = -3.75e-3 * np.exp(-t / 1e-3)
+    f = residual_figures(d)
+    t_end_window = 240e-6 + 5e-3
+    assert f["residual_mv"] == pytest.approx(0.1)      # X1's 0.1 mV is the largest
+    assert f["residual_pos_mv"] == pytest.approx(3.75 * np.exp(-t_end_window / 1e-3), rel=1e-3)
+    assert f["residual_neg_mv"] == pytest.approx(-3.75 * np.exp(-t_end_window / 1e-3), rel=1e-3)
+
+
+def test_rails_change():
+    d = biphasic_columns()
+    for r, scale in (("135", 0.99), ("150", 1.0), ("165", 1.01), ("corner", 1.0)):
+        d[f"i{r}"] = d["iload"] * scale
+    f = rails_figures(d)
+    assert f["fs_change_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert f["ifs_cathodic_150_ua"] == pytest.approx(75.0, rel=1e-6)
+
+
+def test_powerup_drain():
+    d = biphasic_columns()
+    t = d["time"]
+    d["vcap"] = 0.5 * np.exp(-t / 2e-6)
+    f = powerup_figures(d)
+    assert f["vcap_t0_mv"] == pytest.approx(500.0)
+    assert f["vcap_first_phase_mv"] == pytest.approx(500.0 * np.exp(-CATH[0] / 2e-6), rel=1e-2)
+
+
+def test_linearity_checks_the_code_sequence():
+    period = 400e-6
+    windows_c = [(k * period + 10e-6, k * period + 110e-6) for k in range(16)]
+    windows_a = [(k * period + 130e-6, k * period + 230e-6) for k in range(16)]
+    bp_t, bp_i = [0.0], [0.0]
+    for k, (wc, wa) in enumerate(zip(windows_c, windows_a)):
+        for (a, b), amp in ((wc, -5e-6 * k), (wa, 5e-6 * k)):
+            bp_t += [a, a + EDGE, b, b + EDGE]
+            bp_i += [0.0, amp, amp, 0.0]
+    bp_t.append(16 * period)
+    bp_i.append(0.0)
+    t = np.unique(np.concatenate([np.linspace(0, 16 * period, 20001), bp_t]))
+    i = np.interp(t, bp_t, bp_i)
+    code = np.floor(t / period).clip(0, 15)
+    d = {"time": t, "iload": i, "cath": ramp_line(t, windows_c),
+         "anod": ramp_line(t, windows_a), "code": code}
+    f = linearity_figures(d)
+    assert f["ifs_cathodic_ua"] == pytest.approx(75.0, rel=1e-3)
+    assert f["inl_cathodic_lsb"] == pytest.approx(0.0, abs=1e-3)
+    d["code"] = np.where(code == 7, 8, code)
+    with pytest.raises(MeasError):
+        linearity_figures(d)

@@ -35,12 +35,30 @@ block: both mirrors, fold, switch), `logab_lvshift` (x3), `logab_channel`. Logic
 
 ## Results
 
-Schematic, nominal (no mismatch) unless said. Each figure is from
-`signoff sim signoff/logab.toml BENCH --corner C --samples 0` (residual: at 70 C as the
-row asks), the runs named in [docs/results.md](docs/results.md), which also lists the
-design-review figures. "pending" rows are in `signoff/pending` with their reason.
+Schematic netlists (the core is not drawn yet), nominal unless said. "pending" rows are
+in `signoff/pending` with their reason; the design-review figures are in
+[docs/review.md](docs/review.md), the design failures met on the way in
+[docs/design-notes.md](docs/design-notes.md).
 
-RESULTS_TABLE
+Run: `signoff run signoff/logab.toml` (schematic netlists, the kit's tt/ss/ff models;
+residual at 70 C at every corner; mismatch 100 fixed seeds). Corners: tt 1.5 V 27 C,
+slow_cold ss 1.35 V 0 C, slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C.
+
+| row (specification) | limit | tt | slow_cold | slow_hot | fast_hot | status |
+|---|---|---|---|---|---|---|
+| charge imbalance \|Qa-Qc\|/Qc, code 15 | <= 3 % (extracted) | 0.290 % | 0.320 % | 0.317 % | 0.286 % | met on the schematic; extraction pending (no layout yet) |
+| mismatch imbalance \|mean\| + 3 sigma, 1.35 V, ss, 0 C | <= 5 % | | 3.70 % (mean 0.42 %, sigma 1.09 %) | | | met (schematic) |
+| stretch: mismatch imbalance | <= 1 % | | 3.70 % | | | unmet (stretch) |
+| INL cathodic / anodic | <= 0.5 LSB | 0.016 / 0.015 | 0.011 / 0.007 | 0.023 / 0.021 | 0.024 / 0.003 | met |
+| stretch: INL | <= 0.25 LSB | | | | | met at every corner |
+| DNL cathodic / anodic | <= 0.5 LSB | 0.010 / 0.014 | 0.017 / 0.003 | 0.015 / 0.021 | 0.024 / 0.003 | met |
+| full scale cathodic / anodic | 75 uA +/- 10 % | 75.79 / 75.78 uA | 75.55 / 75.55 uA | 75.57 / 75.57 uA | 76.25 / 76.24 uA | met |
+| full-scale change over 1.35..1.65 V | <= 2 % | 0.42 % | 0.44 % | 0.39 % | 0.41 % | met |
+| residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.032 mV | 0.038 mV | 0.038 mV | 0.030 mV | met |
+| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.1 uW | | | | met (the sequencer's own power is not simulated: flow pending) |
+| model charge error, model drift over 600 frames | <= 2 %, <= 1 mV | | | | | not built (pending) |
+| sequencer RTL bench failures | 0 | 0 | | | | met |
+| flow setup/hold slack, DRC | >= 0 ns, 0 | | | | | not built (pending) |
 
 ## Set up and run
 

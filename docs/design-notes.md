@@ -46,3 +46,34 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Isolation (plain ngspice, tt, full 4.8 ms): an ideal DAC (behavioural current
   source) with the transistor level shifters ran through; the transistor DAC with a
   level shifter whose outputs rise slowly also ran through.
+- Cause: with its enable low, every LV cascode of a DAC is off and the summed node
+  nsum under the HV cascode floats on leakage; at the edge that turns the mirror off,
+  the mirror's off switch yanks the DAC's output to vdd and the floating nsum follows
+  through the HV cascode. The kit's MOS are OSDI (PSP 103) devices without voltage
+  limiting, and Newton did not converge on that node.
+- Fix: `XCL` in `ip/logab_dac.sp`, an sg13_hv PMOS that clamps nsum to vddl while the
+  enable is low (off while the DAC runs). The same deck then ran through (plain
+  ngspice, tt). The linearity bench was also moved to the sequencer in the loop (d_cosim,
+  code stepped between pulses), like the pulse bench: it then ran at all four corners
+  (`signoff sim signoff/logab.toml linearity --corner C`).
+- Kept from the search: decoupling MOS capacitors on the bias lines (`XK*` in
+  `ip/logab_bias.sp`), because the pulse bench showed kicks at the phase edges of
+  -0.36 V on ndcas, -0.23/+0.29 V on fcas, +/-0.17 V on ncas and +/-0.1 V on pcas at tt
+  before they were added (stress.dat of `signoff sim ... pulse --corner tt`).
+
+## 6. Rails row: the deck must use the corner's rail
+- Failed: `signoff run` gave ERROR on fs_rail_change: the rails bench set its three
+  rails (1.35, 1.5, 1.65 V) itself and never used {vdd}.
+- Fix: a fourth channel on the corner's own rail {vdd}; the figure is (max - min) / mean
+  over all four.
+
+## 7. The NMOS x10 turn-off switch is not needed for the balance
+- Seen: the planted fault that removes the NMOS x10's turn-off switch (XMNOFF) was not
+  caught by spec:imbalance: the pulse at tt gave 0.051 % imbalance against 0.290 % with
+  the switch (`signoff run signoff/logab.toml`, fault nmirror_no_turnoff).
+- Cause: when the fold stops, the mirror's diode-connected input empties its own gate
+  line; the slower turn-off adds cathodic charge, which happens to offset the anodic
+  path's smaller edge loss.
+- Kept: the switch (a fast, defined turn-off and a gate line held at vss in idle). The
+  fault stays in the configuration as a listed miss (signoff/pending); a second fault,
+  the off line wired to the fold's polarity (R1), is caught by spec:imbalance.
