@@ -1,6 +1,6 @@
 * logab_short unit bench: on-resistance, off leakage and the electrode's drain time at one corner
-* The harness supplies the models, .temp, .param vdd vlogic and the cell logab_short
-* (ip/logab_short.sp). Rails: vdd = +{vdd}, vss = -{vdd}; gnd is node 0.
+* The harness supplies the models, .temp and .param vdd vlogic; logab_short is not a
+* listed cell (the core holds it), so the deck includes it. Rails: vdd = +{vdd}, vss = -{vdd}; gnd is node 0.
 * Xon  (g = vss): DC sweep of elec over -0.1..+0.1 V against gnd.
 *   short_ron_ohm     = 0.1 V / (I(elec = +50 mV) - I(elec = -50 mV))
 *   short_ron_max_ohm = the larger of 0.1 V / |I| at elec = +0.1 V and -0.1 V
@@ -12,6 +12,7 @@
 * These two capacitors start charged on purpose (.ic); no pulse is run here.
 * A figure that fails to measure is not printed and the deck exits with code 1.
 
+.include ../../ip/logab_short.sp
 Vvdd vdd 0 {vdd}
 Vvss vss 0 {-vdd}
 

@@ -60,6 +60,18 @@ slow_cold ss 1.35 V 0 C, slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C.
 | sequencer RTL bench failures | 0 | 0 | | | | met |
 | flow setup/hold slack, DRC | >= 0 ns, 0 | | | | | not built (pending) |
 
+Block figures (`signoff sim signoff/logab.toml lvshift short --corner C --samples 0`):
+level shifter delay 3.5..6.9 ns, static current <= 0.12 nA (fast_hot); short switch
+on-resistance 292 Ohm (fast_hot) .. 935 Ohm (slow_cold) at elec = 0 +/- 50 mV, off
+leakage <= 0.075 nA (fast_hot); electrode drain time constant 1.03..1.09 ms (the 10 kOhm
+tissue dominates).
+
+The pulse at typical (`make typ`: residual bench at tt, 27 C): the elec pin with the load
+current and the logic lines, and the 0.1 uF capacitor over the 5 ms shorting window.
+
+![pulse at tt](docs/typ_pulse.png)
+![shorting at tt](docs/typ_shorting.png)
+
 ## Set up and run
 
     python3 -m pip install -r requirements.txt    # numpy, scipy, matplotlib, pytest
