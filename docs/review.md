@@ -7,7 +7,7 @@ the repository root after `make cosim-vvp`.
 
 | id | finding | where it is fixed | shown by | status |
 |---|---|---|---|---|
-| R1 | short switch polarity; NMOS x10 off line without a source | `ip/logab_channel.sp` (offa_b = LS(anod_en).out, offc_b = LS(cath_en).out, offn = LS(cath_en).outb, shortg = LS(short_en).outb), `ip/logab_nmirror.sp` (XMNOFF, sg13_hv) | `signoff sim signoff/logab.toml pulse --corner C --samples 0` and `... residual ...`: `short_i_cath_na`, `short_i_anod_na` (< 1 nA), `lv_vmax_settled_v` (<= 1.32 V), `hv_vmax_settled_v` (<= 3.3 V); raw maxima `lv_vmax_v`, `hv_vmax_v` include edge spikes under 20 ns | closed at tt, slow_cold, slow_hot, fast_hot for the current; LV settled 1.20..1.26 V; HV settled 3.0001 V (tt), 3.3001 V at fast_hot, where the rails themselves are 3.30 V apart (an off device across both rails); raw HV spikes to 3.35 V at fast_hot edges |
+| R1 | short switch polarity; NMOS x10 off line without a source | `ip/logab_channel.sp` (offa_b = LS(anod_en).out, offc_b = LS(cath_en).out, offn = LS(cath_en).outb, shortg = LS(short_en).outb), `ip/logab_nmirror.sp` (XMNOFF, sg13_hv) | `signoff sim signoff/logab.toml pulse --corner C --samples 0` and `... residual ...`: `short_i_cath_na`, `short_i_anod_na` (< 1 nA), `lv_vmax_settled_v` (<= 1.32 V), `hv_vmax_settled_v` (<= 3.3 V); raw maxima `lv_vmax_v`, `hv_vmax_v` include edge spikes under 20 ns | short switch current closed at all four corners (0.025..0.036 nA); LV closed (raw <= 1.28 V, settled <= 1.26 V); HV settled 3.0001 V at tt and 3.3001 V at fast_hot, where the rails themselves are 3.30 V apart (an off device across both rails); raw HV spikes to 3.347 V for under 20 ns at fast_hot edges: open, listed in signoff/pending |
 | R2 | bridges referenced to ground | `benches/common/sequencer.inc`: every `adc_bridge` input and `dac_bridge` output is `%vd(line vss)`, out_low 0, out_high {vlogic} | pulse bench: `logic_low_max_v` = 0, `logic_high_min_v` = `logic_high_max_v` = 1.2 at all four corners | closed |
 | R3 | systematic shares added to 2.2 % | re-split in the plan; the per-term bench replaces fold, PMOS x10 and NMOS x10 in turn by ideal current-controlled blocks | `signoff sim signoff/logab.toml terms --corner C --samples 0`: term_fold_pct / term_pmirror_pct / term_nmirror_pct / term_rest_pct = 0.248 / -0.301 / 0.343 / -0.002 % (tt), 0.259 / -0.316 / 0.385 / -0.010 % (slow_cold), 0.264 / -0.309 / 0.365 / -0.004 % (slow_hot), 0.233 / -0.265 / 0.299 / 0.018 % (fast_hot). The flat-top currents agree within about 0.02 %: the shares are edge charge (gate lines charged by the 7.5 uA inputs), not ratio error, so they cannot be read against the plan's ratio budget one for one. Pulse: imbalance_signed_pct 0.290 / 0.320 / 0.317 / 0.286 % (<= 1.2 %); `signoff run`: mismatch \|mean\| + 3 sigma 3.70 % at slow_cold (plan target 4 %) | closed for the typical part and the corners; edge_diff_pct (anodic less cathodic edge loss, pulse bench) is -0.30 % at tt and -0.31 % at slow_cold and slow_hot, at the plan's 0.3 % budget |
 | R4 | mismatch sized at typical gm/Id; per-instance W/L draw | unit areas from the plan, units >= 2 um wide, the 15 DAC units and the 11 units of each x10 mirror as separate instances (`ip/logab_dac.sp`, `ip/logab_pmirror.sp`, `ip/logab_nmirror.sp`) | per-block MC bench (DAC_A/DAC_C full scale, fold, PMOS and NMOS ratios per sample) | not built yet: next stage (corners and mismatch); `make mc` gives the total |
