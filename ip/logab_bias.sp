@@ -1,11 +1,13 @@
 * logab_bias: bias generator, fed by the 5 uA bench reference at iref (sunk from vdd).
-* Makes, each from a diode that copies the device it biases:
-*   ndac   gate of the DAC units (0.5 uA a unit), from a unit + LV cascode replica
-*   ndcas  gate of the DAC units' LV cascodes (unit Vds ~0.15 V)
-*   nhv    gate of the DACs' HV cascodes (nsum ~0.5 V above vss)
-*   pcas   PMOS x10 cascodes (vdd - pcas ~1.05 V: bottom units ~0.25 V above Vdsat... see note)
-*   ncas   NMOS x10 cascodes (ncas - vss ~1.05 V)
-*   fcas   fold cascodes (vdd - fcas ~1.2 V)
+* Makes, each from a diode (values at tt, DC operating point of the channel):
+*   ndac   gate of the DAC units (0.5 uA a unit), from a unit + LV cascode replica: vss + 0.29 V
+*   ndcas  gate of the DAC units' LV cascodes: vss + 0.42 V (unit Vds ~0.15 V)
+*   nhv    gate of the DACs' HV cascodes: vss + 1.16 V (nsum ~0.35 V above vss)
+*   pcas   PMOS x10 cascodes: vdd - 1.03 V (bottom units at Vds ~0.25 V)
+*   ncas   NMOS x10 cascodes: vss + 1.08 V (bottom units at Vds ~0.31 V)
+*   fcas   fold cascodes: vdd - 1.18 V (bottom units at Vds ~0.28 V)
+* The cascode diodes are sized by simulation, not derived from the units' W/L: their
+* tracking over corners is checked by the corner benches, not by construction.
 * Overhead: 5 uA reference plus 5.5 uA of branches across the 3 V rails, ~32 uW at typical.
 * Ports: vdd vss vddl iref ndac ndcas nhv pcas ncas fcas
 .subckt logab_bias vdd vss vddl iref ndac ndcas nhv pcas ncas fcas
@@ -29,7 +31,7 @@ XP3  ndcas pref vdd vdd sg13_hv_pmos w=2u l=10u         ; 0.5 uA through the ndc
 XP4  nhv pref vdd vdd sg13_hv_pmos w=2u l=10u           ; 0.5 uA through the nhv stack
 * cascode gate diodes of the core (hv, biased at 1 uA; W/L set by simulation so that
 * the bottom units of each mirror sit ~0.25 V into saturation at typical)
-XDP pcas pcas vdd vdd sg13_hv_pmos w=2u l=4u            ; pcas: vdd - 1.06 V at 1 uA (tt), W/L 0.5 picked by simulation
+XDP pcas pcas vdd vdd sg13_hv_pmos w=2u l=4u            ; pcas: vdd - 1.03 V at 1 uA (tt), W/L 0.5 picked by simulation
 XDF fcas fcas vdd vdd sg13_hv_pmos w=1u l=4u            ; fcas: vdd - 1.18 V at 1 uA (tt): the long fold units need ~0.28 V
 XDN ncas ncas vss vss sg13_hv_nmos w=1u l=10u           ; ncas: vss + 1.07 V at 1 uA (tt): bottom units ~0.3 V
 * DAC unit replica: unit + LV cascode, diode taken at the cascode's drain

@@ -10,9 +10,9 @@
 * Ports: out vss vddl ndac ndcas nhv en d3 d2 d1 d0
 .subckt logab_dac out vss vddl ndac ndcas nhv en d3 d2 d1 d0
 * output cascode
-XMH out nhv nsum vss sg13_hv_nmos w=10u l=1u ng=2      ; HV cascode: W/L 10 keeps nsum ~0.5 V above vss at 7.5 uA; L 1 um for output resistance
+XMH out nhv nsum vss sg13_hv_nmos w=10u l=1u ng=2      ; HV cascode: W/L 10 keeps nsum ~0.35 V above vss at 7.5 uA (tt); L 1 um for output resistance
 * bit 0: one unit
-XU0a  s0a ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit 0.5 uA: 12 um2 for ~0.45% sigma of the DAC pair at slow_cold; 2 um wide (per-instance W draw)
+XU0a  s0a ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit 0.5 uA: 12 um2 (plan: 11.5); at gm/Id ~16 about 1.8 % sigma a unit, 0.47 % for 15; 2 um wide (per-instance W draw)
 XC0a  nsum g0 s0a vss sg13_lv_nmos w=2u l=1u            ; LV cascode of the unit: shields its Vds from nsum
 * bit 1: two units
 XU1a  s1a ndac vss vss sg13_lv_nmos w=2u l=6u           ; unit, equal to XU0a
