@@ -4,7 +4,7 @@
 * offb low (vss) closes MPOFF, which pulls the gate line (fin) to vdd: the fold is off.
 * Ports: vdd fin fout fcas offb
 .subckt logab_fold vdd fin fout fcas offb
-XMB0 xin fin vdd vdd sg13_hv_pmos w=40u l=10u ng=4     ; input bottom: 400 um2 for 0.35% sigma of the pair; long L, gm/Id ~7, headroom here is not critical
+XMB0 xin fin vdd vdd sg13_hv_pmos w=40u l=10u ng=4     ; input bottom: 400 um2: 4.5 mV.um / 20 um = 0.23 mV x gm/Id ~7 = 0.16 % a device, 0.22 % for the pair (plan budget 0.35 %); long L, headroom here is not critical
 XMC0 fin fcas xin vdd sg13_hv_pmos w=40u l=2u ng=4     ; input cascode: L 2 um for output resistance (its output sees ~2 V more Vds than the input), W/L 20
 XMB1 xo fin vdd vdd sg13_hv_pmos w=40u l=10u ng=4      ; output bottom, equal to XMB0
 XMC1 fout fcas xo vdd sg13_hv_pmos w=40u l=2u ng=4     ; output cascode, equal to XMC0
