@@ -7,12 +7,15 @@
 *   elec       electrode; cath_en, anod_en, short_en and the codes come from the sequencer
 .subckt logab_channel vdd vss ret vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0
 XBIAS vdd vss vddl iref ndac ndcas nhv pcas ncas fcas logab_bias
-XDACA pin vss vddl ndac ndcas nhv anod_en ca3 ca2 ca1 ca0 logab_dac
-XDACC fin vss vddl ndac ndcas nhv cath_en cc3 cc2 cc1 cc0 logab_dac
-* level shifters: offa_b = LS(anod_en).out, offc_b = LS(cath_en).out,
-* offn = LS(cath_en).outb, shortg = LS(short_en).outb (design review R1)
-XLSA vdd vss vddl anod_en offa_b lsa_b logab_lvshift
-XLSC vdd vss vddl cath_en offc_b offn logab_lvshift
+* Each DAC runs while any of its code bits is set: the sequencer drives ca (cc) from
+* one tick before the anodic (cathodic) phase to the phase's end, so the mirrors' gate
+* lines settle before the output switches close (design review R10).
+XDACA pin vss vddl ndac ndcas nhv ca3 ca2 ca1 ca0 logab_dac
+XDACC fin vss vddl ndac ndcas nhv cc3 cc2 cc1 cc0 logab_dac
+* level shifters: ona_b = LS(anod_en).outb (PMOS x10 output switch),
+* onc = LS(cath_en).out (NMOS x10 output switch), shortg = LS(short_en).outb
+XLSA vdd vss vddl anod_en lsa_o ona_b logab_lvshift
+XLSC vdd vss vddl cath_en onc lsc_b logab_lvshift
 XLSS vdd vss vddl short_en lss_o shortg logab_lvshift
-XCORE vdd vss ret elec pin fin pcas ncas fcas offa_b offc_b offn shortg logab_core
+XCORE vdd vss ret elec pin fin pcas ncas fcas ona_b onc shortg logab_core
 .ends logab_channel

@@ -4,19 +4,20 @@
 *   cathodic: DAC_C sinks from fin; the fold sources the same into the NMOS x10
 *             input (fout), which sinks 10x from elec.
 *   shorting: shortg low connects elec to the return ret.
-* Control (all swing vss..vdd): offa_b low = PMOS x10 off; offc_b low = fold off;
-* offn high = NMOS x10 off; shortg low = short on.
-* Ports: vdd vss ret elec pin fin pcas ncas fcas offa_b offc_b offn shortg
+* Control (all swing vss..vdd): ona_b low = PMOS x10 output on; onc high = NMOS x10
+* output on; shortg low = short on. The gate lines pin, fin and nin are never switched:
+* the DACs run from one tick before their phase (design review R10).
+* Ports: vdd vss ret elec pin fin pcas ncas fcas ona_b onc shortg
 * (ret is the electrode return, ground in use; a port named gnd would be tied to
 * ngspice's global ground whatever the parent connects, so it is called ret)
 .include logab_pmirror.sp
 .include logab_fold.sp
 .include logab_nmirror.sp
 .include logab_short.sp
-.subckt logab_core vdd vss ret elec pin fin pcas ncas fcas offa_b offc_b offn shortg
-XP vdd pin elec pcas offa_b logab_pmirror
-XF vdd fin fout fcas offc_b logab_fold
-XN vss fout elec ncas offn logab_nmirror
+.subckt logab_core vdd vss ret elec pin fin pcas ncas fcas ona_b onc shortg
+XP vdd vss pin elec pcas ona_b logab_pmirror
+XF vdd fin fout fcas logab_fold
+XN vdd vss fout elec ncas onc logab_nmirror
 XS elec ret vdd shortg logab_short
 * estimated wire load until the core is drawn: elec joins both x10 output groups and the
 * switch, ~200 um of Metal3 to the pad side

@@ -6,9 +6,12 @@
 * plan's gate switching was changed for this reason (docs/design-notes.md).
 * The summed node nsum sits under one sg13_hv NMOS cascode (gate nhv), which keeps every
 * LV device below 1.2 V while out swings up to vdd.
-* Logic: bit k is on when d_k & en (two series passes and two pull-downs a bit, on vddl/vss).
-* Ports: out vss vddl ndac ndcas nhv en d3 d2 d1 d0
-.subckt logab_dac out vss vddl ndac ndcas nhv en d3 d2 d1 d0
+* Logic: bit k is on when d_k is high (a pass and a pull-down a bit, on vddl/vss). The
+* DAC runs while any bit is set: the sequencer gives the code from one tick before its
+* phase to the phase's end and 0 otherwise, so no separate enable is needed. With every
+* bit low the clamp XCL holds nsum at vddl (en = d3 | d2 | d1 | d0, made here).
+* Ports: out vss vddl ndac ndcas nhv d3 d2 d1 d0
+.subckt logab_dac out vss vddl ndac ndcas nhv d3 d2 d1 d0
 * output cascode
 XMH out nhv nsum vss sg13_hv_nmos w=10u l=1u ng=2      ; HV cascode: W/L 10 keeps nsum ~0.35 V above vss at 7.5 uA (tt); L 1 um for output resistance
 * bit 0: one unit
@@ -45,30 +48,36 @@ XC3e  nsum g3 s3e vss sg13_lv_nmos w=2u l=1u            ; its cascode
 XC3f  nsum g3 s3f vss sg13_lv_nmos w=2u l=1u            ; its cascode
 XC3g  nsum g3 s3g vss sg13_lv_nmos w=2u l=1u            ; its cascode
 XC3h  nsum g3 s3h vss sg13_lv_nmos w=2u l=1u            ; its cascode
-* off-state clamp: with en low every LV cascode is off and nsum would float on leakage;
+* off-state clamp: with every bit low every LV cascode is off and nsum would float on leakage;
 * the clamp holds it at vddl (LV devices at nsum see at most 1.2 V). A floating nsum
 * made the transient stop with 'timestep too small' at phase edges (docs/design-notes.md)
-XCL nsum en vddl vddl sg13_hv_pmos w=1u l=0.45u          ; off (Vgs 0) while the DAC runs: hv for its low leakage into nsum; on (Vgs -1.2 V) when en is low
-* bit switches: g_k = ndcas when d_k & en, else vss
-XIE enb en vss vss sg13_lv_nmos w=0.5u l=0.13u          ; enable inverter, shared by the four bits
-XPE enb en vddl vddl sg13_lv_pmos w=0.5u l=0.13u        ; enable inverter
-XS0 g0 vddl vss ndcas en enb d0 logab_dac_sw
-XS1 g1 vddl vss ndcas en enb d1 logab_dac_sw
-XS2 g2 vddl vss ndcas en enb d2 logab_dac_sw
-XS3 g3 vddl vss ndcas en enb d3 logab_dac_sw
+XCL nsum en vddl vddl sg13_hv_pmos w=1u l=0.45u          ; off (Vgs 0) while the DAC runs: hv for its low leakage into nsum; on (Vgs -1.2 V) when every bit is low
+* en = OR of the bits: a NOR4 and an inverter on vddl/vss, sg13_hv so that the series
+* PMOS stack's inner nodes may be kicked past the rails without overstress (an LV NAND
+* stack node was kicked 0.15 V below vss in the first cut: docs/design-notes.md)
+XNO0 enb d0 vss vss sg13_hv_nmos w=0.5u l=0.45u         ; NOR4 pull-down, bit 0; speed is no concern (the code leads its phase by a tick)
+XNO1 enb d1 vss vss sg13_hv_nmos w=0.5u l=0.45u         ; NOR4 pull-down, bit 1
+XNO2 enb d2 vss vss sg13_hv_nmos w=0.5u l=0.45u         ; NOR4 pull-down, bit 2
+XNO3 enb d3 vss vss sg13_hv_nmos w=0.5u l=0.45u         ; NOR4 pull-down, bit 3
+XPO0 enb d0 no1 vddl sg13_hv_pmos w=2u l=0.45u          ; NOR4 series pull-up: 4x wider than the pull-downs for a stack of four
+XPO1 no1 d1 no2 vddl sg13_hv_pmos w=2u l=0.45u          ; NOR4 series pull-up
+XPO2 no2 d2 no3 vddl sg13_hv_pmos w=2u l=0.45u          ; NOR4 series pull-up
+XPO3 no3 d3 vddl vddl sg13_hv_pmos w=2u l=0.45u         ; NOR4 series pull-up
+XIN en enb vss vss sg13_hv_nmos w=0.5u l=0.45u          ; inverter: en drives only XCL's gate
+XIP en enb vddl vddl sg13_hv_pmos w=1u l=0.45u          ; inverter
+* bit switches: g_k = ndcas when d_k, else vss
+XS0 g0 vddl vss ndcas d0 logab_dac_sw
+XS1 g1 vddl vss ndcas d1 logab_dac_sw
+XS2 g2 vddl vss ndcas d2 logab_dac_sw
+XS3 g3 vddl vss ndcas d3 logab_dac_sw
 .ends logab_dac
 
-* One bit's cascode-gate switch. The AND of d and en is made in the switch itself:
-* g joins ndcas through two NMOS passes in series (gates d and en), and either of two
-* NMOS pull-downs (gates db and enb) holds it at vss. A CMOS NAND was tried first: its
-* floating stack node was kicked 0.15 V below vss, 1.35 V across a 1.2 V device
-* (docs/design-notes.md). Here the one series node sits between vss and ndcas.
+* One bit's cascode-gate switch: g joins ndcas through an NMOS pass (gate d), and an
+* NMOS pull-down (gate db) holds it at vss when the bit is low. No series stack node.
 * Minimum-size LV devices: the switch drives at most eight 2 um2 cascode gates.
-.subckt logab_dac_sw g vddl vss ndcas en enb d
+.subckt logab_dac_sw g vddl vss ndcas d
 XNI  db d vss vss sg13_lv_nmos w=0.5u l=0.13u            ; bit inverter
 XPI  db d vddl vddl sg13_lv_pmos w=0.5u l=0.13u          ; bit inverter
-XPA1 g d m vss sg13_lv_nmos w=1u l=0.13u                 ; pass, bit: Vgs 0.8 V when on, ~10 kOhm into 16 fF of gates
-XPA2 m en ndcas vss sg13_lv_nmos w=1u l=0.13u            ; pass, enable, in series
+XPA1 g d ndcas vss sg13_lv_nmos w=1u l=0.13u             ; pass: Vgs 0.8 V when on, ~10 kOhm into 16 fF of gates
 XPD1 g db vss vss sg13_lv_nmos w=1u l=0.13u              ; pull-down when the bit is 0
-XPD2 g enb vss vss sg13_lv_nmos w=1u l=0.13u             ; pull-down when the enable is 0
 .ends logab_dac_sw

@@ -4,12 +4,18 @@
 * Wide-swing (Sooch) connection: the bottom gates are tied to nin, above the input
 * cascode, so each bottom device sits at Vds = (ncas - vss) - Vgs(cascode), which the
 * bias block sets a little above its Vdsat; the output keeps about 0.40 V of headroom.
-* off high (vdd) closes MNOFF, which pulls the gate line (nin) to vss: the mirror is off.
-* Ports: vss nin elec ncas off
-.subckt logab_nmirror vss nin elec ncas off
+* Switching (second stage, design review R10): the gate line nin is never pulled to a
+* rail. DAC_C and the fold run from one tick before the cathodic phase, so nin sits at
+* its operating point when the phase starts; the phase is switched on the output side
+* by XSO, in series between the output bottoms (xo) and their cascodes (xm). on high
+* (vdd) = on. XSI, the same switch at 1/10 width, always on, puts the same drop under
+* the input cascode, so input and output bottoms keep equal Vds.
+* Ports: vdd vss nin elec ncas on (vdd only biases XSI's gate)
+.subckt logab_nmirror vdd vss nin elec ncas on
 * input unit
 XMB0  xin nin vss vss sg13_hv_nmos w=40u l=5u ng=4   ; bottom unit: 200 um2 for 0.55% sigma at slow_cold; W/L 8 gives gm/Id ~11 at 7.5 uA, Vdsat ~0.18 V
-XMC0  nin ncas xin vss sg13_hv_nmos w=40u l=0.5u ng=4 ; cascode: W/L 80, near weak inversion (gm/Id ~20), Vdsat ~0.1 V
+XSI   xin vdd xmi vss sg13_hv_nmos w=6u l=0.45u ng=1  ; replica of XSO at 1/10 width, always on (gate at vdd): the input bottom sees the same switch drop as the outputs
+XMC0  nin ncas xmi vss sg13_hv_nmos w=40u l=0.5u ng=4 ; cascode: W/L 80, near weak inversion (gm/Id ~20), Vdsat ~0.1 V
 * ten output units, equal instances of the input unit
 XMB1  xo nin vss vss sg13_hv_nmos w=40u l=5u ng=4   ; output unit 1 of 10, equal to XMB0
 XMB2  xo nin vss vss sg13_hv_nmos w=40u l=5u ng=4   ; output unit 2
@@ -21,18 +27,18 @@ XMB7  xo nin vss vss sg13_hv_nmos w=40u l=5u ng=4   ; output unit 7
 XMB8  xo nin vss vss sg13_hv_nmos w=40u l=5u ng=4   ; output unit 8
 XMB9  xo nin vss vss sg13_hv_nmos w=40u l=5u ng=4   ; output unit 9
 XMB10 xo nin vss vss sg13_hv_nmos w=40u l=5u ng=4   ; output unit 10
-XMC1  elec ncas xo vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 1 of 10, equal to XMC0
-XMC2  elec ncas xo vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 2
-XMC3  elec ncas xo vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 3
-XMC4  elec ncas xo vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 4
-XMC5  elec ncas xo vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 5
-XMC6  elec ncas xo vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 6
-XMC7  elec ncas xo vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 7
-XMC8  elec ncas xo vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 8
-XMC9  elec ncas xo vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 9
-XMC10 elec ncas xo vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 10
-* turn-off switch: pulls the gate line to vss when off = vdd
-XMNOFF nin off vss vss sg13_hv_nmos w=2u l=0.45u      ; a few kOhm on: empties the ~10 pF gate line in well under 0.1 us
+* output switch: on while cathodic (on = vdd); Vgs = 2 vdd - 0.3 V, at most 3.0 V at fast_hot
+XSO   xo on xm vss sg13_hv_nmos w=60u l=0.45u ng=6 ; ~100 Ohm at slow_hot: 7.5 mV of the 75 uA output's headroom; 6 fingers of 10 um
+XMC1  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 1 of 10, equal to XMC0
+XMC2  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 2
+XMC3  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 3
+XMC4  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 4
+XMC5  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 5
+XMC6  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 6
+XMC7  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 7
+XMC8  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 8
+XMC9  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 9
+XMC10 elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 10
 * estimated wire load until the core is drawn: the gate line runs along 11 units, ~150 um of Metal2
 Cwng  nin vss 30f                                      ; estimate, removed once the core is extracted
 .ends logab_nmirror

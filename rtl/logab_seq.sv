@@ -14,7 +14,11 @@
 // its length in a counter as wide as the widest field, and leaves at
 // cnt >= length, so no count can wrap and no phase outlasts t_phase ticks.
 // code, cath_first and the three times are latched at start and held while
-// busy; ca/cc are the latched code gated by the phase. Every output is a flop.
+// busy. ca/cc carry the latched code in their DAC's window, 0 otherwise: the
+// window opens one state before its phase (BBM0 before the first phase, the
+// whole GAP before the second) and closes with the phase, so each DAC's current
+// settles in its mirror's input before the phase switches the output on (design
+// review R10); the other DAC stays off through a phase. Every output is a flop.
 
 `timescale 1ns/1ns
 `default_nettype none
@@ -31,8 +35,8 @@ module logab_seq (
   output reg        cath_en,
   output reg        anod_en,
   output reg        short_en,
-  output reg  [3:0] ca,          // anodic DAC code: code while anod_en, else 0
-  output reg  [3:0] cc,          // cathodic DAC code: code while cath_en, else 0
+  output reg  [3:0] ca,          // anodic DAC code: code in the anodic window, else 0
+  output reg  [3:0] cc,          // cathodic DAC code: code in the cathodic window, else 0
   output reg        busy
 );
 
@@ -99,6 +103,11 @@ module logab_seq (
                                (!first_n && state_n == S_PH2));
   wire anod_n    = ph_on_n && ((!first_n && state_n == S_PH1) ||
                                ( first_n && state_n == S_PH2));
+  // DAC windows: the state before each phase and the phase itself
+  wire win1_n    = (state_n == S_BBM0) || (state_n == S_PH1);
+  wire win2_n    = (state_n == S_GAP)  || (state_n == S_PH2);
+  wire cwin_n    = ph_on_n && (first_n ? win1_n : win2_n);
+  wire awin_n    = ph_on_n && (first_n ? win2_n : win1_n);
   wire short_n   = (state_n == S_IDLE) || (state_n == S_SHORT);
   wire busy_n    = (state_n != S_IDLE);
 
@@ -132,8 +141,8 @@ module logab_seq (
       cath_en  <= cath_n;
       anod_en  <= anod_n;
       short_en <= short_n;
-      ca       <= anod_n ? code_n : 4'd0;
-      cc       <= cath_n ? code_n : 4'd0;
+      ca       <= awin_n ? code_n : 4'd0;
+      cc       <= cwin_n ? code_n : 4'd0;
       busy     <= busy_n;
     end
   end

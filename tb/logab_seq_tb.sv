@@ -11,7 +11,8 @@
 // Independent monitors check, on both devices: no enable high for more than
 // the latched t_phase ticks; never both enables; never an enable with
 // short_en; one tick with nothing on between a phase and short_en and between
-// the two phases; ca/cc nonzero only in their own phase, at the latched code.
+// the two phases; ca/cc nonzero only in their own DAC window (the state before
+// the phase and the phase), at the latched code, and never both.
 // Directed parts come first (reset word, start right after reset, zero and
 // largest times, refused words, start while busy); then a fixed count of
 // random ticks from a fixed seed, with every input changed at random while
@@ -124,21 +125,25 @@ module logab_seq_tb;
 
   function automatic outs_t expect_outs(input model_t m);
     integer p, g, r;
-    bit ph1, ph2;
+    bit ph1, ph2, w1, w2;
     expect_outs = '0;
     expect_outs.short_ = 1;
     if (m.busy) begin
       p = atleast1(m.tph); g = atleast1(m.tgap); r = m.rel;
       ph1 = (r >= 1) && (r < 1 + p);
       ph2 = (r >= 1 + p + g) && (r < 1 + 2 * p + g);
+      w1  = (r < 1 + p);                    // break tick and first phase
+      w2  = (r >= 1 + p) && (r < 1 + 2 * p + g);   // gap and second phase
       expect_outs.busy   = 1;
       expect_outs.short_ = (r >= 2 + 2 * p + g);
       if (m.tph != 0) begin
         expect_outs.cath = m.first ? ph1 : ph2;
         expect_outs.anod = m.first ? ph2 : ph1;
       end
-      expect_outs.cc = expect_outs.cath ? m.code[3:0] : 4'd0;
-      expect_outs.ca = expect_outs.anod ? m.code[3:0] : 4'd0;
+      if (m.tph != 0) begin
+        expect_outs.cc = (m.first ? w1 : w2) ? m.code[3:0] : 4'd0;
+        expect_outs.ca = (m.first ? w2 : w1) ? m.code[3:0] : 4'd0;
+      end
     end
   endfunction
 
@@ -225,16 +230,24 @@ module logab_seq_tb;
           $sformatf("%s enable high %0d/%0d ticks, t_phase %0d", who, run_c, run_a, tph_latched));
     check(!(o.cath && o.anod), {who, " both phases on"});
     check(!((o.cath || o.anod) && o.short_), {who, " phase overlaps short_en"});
-    check(o.cc == 0 || o.cath, {who, " cc nonzero outside the cathodic phase"});
-    check(o.ca == 0 || o.anod, {who, " ca nonzero outside the anodic phase"});
+    check(o.cc == 0 || o.cath || (o.busy && !o.short_ && !o.anod),
+          {who, " cc nonzero outside the cathodic window"});
+    check(o.ca == 0 || o.anod || (o.busy && !o.short_ && !o.cath),
+          {who, " ca nonzero outside the anodic window"});
+    check(o.ca == 0 || o.cc == 0, {who, " both DACs on"});
+    check(!o.cath || o.ca == 0, {who, " anodic DAC on in the cathodic phase"});
+    check(!o.anod || o.cc == 0, {who, " cathodic DAC on in the anodic phase"});
     check(o.busy || (o.short_ && !o.cath && !o.anod), {who, " idle without short_en"});
     if (have_prev) begin
       check(!(o.short_ && (p.cath || p.anod)), {who, " short_en right after a phase"});
       check(!((o.cath || o.anod) && p.short_), {who, " phase right after short_en"});
       check(!(o.cath && p.anod) && !(o.anod && p.cath), {who, " phases without a gap"});
-      // ca/cc change only at a phase edge, or to/from zero with it
-      check(o.ca == p.ca || o.anod != p.anod, {who, " ca changed inside a phase"});
-      check(o.cc == p.cc || o.cath != p.cath, {who, " cc changed inside a phase"});
+      // ca/cc never change inside a phase, and a phase never starts on a DAC
+      // that was off the tick before (its window leads it by one state)
+      check(!(o.anod && p.anod) || o.ca == p.ca, {who, " ca changed inside a phase"});
+      check(!(o.cath && p.cath) || o.cc == p.cc, {who, " cc changed inside a phase"});
+      check(!(o.anod && !p.anod) || (p.ca == o.ca), {who, " anodic phase without a lead tick of ca"});
+      check(!(o.cath && !p.cath) || (p.cc == o.cc), {who, " cathodic phase without a lead tick of cc"});
     end
   endtask
 
