@@ -7,7 +7,16 @@ cathodic code the sequencer drives, over 16 pulses. The k-th pulse must run code
 current is the mean over the enable window less its first 5 us
 (meas.linearity.phase_mean_current, mode "settle").
 
-Prints inl/dnl_{cathodic,anodic}_lsb and ifs_{cathodic,anodic}_ua.
+Prints inl/dnl_{cathodic,anodic}_lsb and ifs_{cathodic,anodic}_ua, and from the
+same pulses (design review R10, R13):
+  imbalance_code_max_pct  largest |(Qa - Qc)/Qc| over codes 1..15, each phase
+                          integrated over its enable window widened by the pulse
+                          bench's guard (meas.bench_pulse.GUARD), edges included
+  imbalance_code_max_at   the code where it is largest
+  imbalance_code1_pct, imbalance_code15_pct   signed, at code 1 and code 15
+  dq_code_max_pc          largest |Qa - Qc| over codes 1..15, in pC
+  i0_cathodic_na, i0_anodic_na   phase-mean current at code 0 (magnitude)
+  i0_max_lsb              the larger of the two, in LSB of its polarity
 """
 
 from __future__ import annotations
@@ -18,6 +27,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .bench_pulse import GUARD
+from .charge import phase_charges
 from .edges import high_windows
 from .errors import MeasError
 from .linearity import linearity, phase_mean_current
@@ -36,16 +47,37 @@ def figures(data: dict) -> dict:
         if abs(got - k) > 0.01:
             raise MeasError(f"linearity: pulse {k} ran code {got:g}")
     out = {}
+    wins = {}
+    i0_lsb = []
     for name, line in (("cathodic", "cath"), ("anodic", "anod")):
-        wins = high_windows(t, column(data, line))
-        if len(wins) != CODES:
-            raise MeasError(f"linearity: {len(wins)} {name} windows, expected {CODES}")
-        cur = [phase_mean_current(t, i, w) for w in wins]
+        wins[name] = high_windows(t, column(data, line))
+        if len(wins[name]) != CODES:
+            raise MeasError(f"linearity: {len(wins[name])} {name} windows, expected {CODES}")
+        cur = [phase_mean_current(t, i, w) for w in wins[name]]
         inl, dnl, ifs = linearity(cur)
         out[f"inl_{name}_lsb"] = inl
         out[f"dnl_{name}_lsb"] = dnl
         out[f"ifs_{name}_ua"] = ifs
+        out[f"i0_{name}_na"] = abs(cur[0]) * 1e9
+        i0_lsb.append(abs(cur[0]) / abs((cur[-1] - cur[0]) / (CODES - 1)))
+    out["i0_max_lsb"] = max(i0_lsb)
+    out.update(code_balance(t, i, wins["cathodic"], wins["anodic"]))
     return out
+
+
+def code_balance(t, i, cath_wins, anod_wins) -> dict:
+    """Charge balance of each code's own pulse, codes 1..15 (code 0 has no charge)."""
+    imb, dq = [], []
+    for wc, wa in zip(cath_wins[1:], anod_wins[1:]):
+        if not wc[1] < wa[0]:
+            raise MeasError("linearity: a pulse is not cathodic first")
+        qc, qa = phase_charges(t, i, wc, wa, GUARD)
+        imb.append((qa - qc) / qc * 100.0)
+        dq.append((qa - qc) * 1e12)
+    k = int(np.argmax(np.abs(imb)))
+    return {"imbalance_code_max_pct": abs(imb[k]), "imbalance_code_max_at": k + 1,
+            "imbalance_code1_pct": imb[0], "imbalance_code15_pct": imb[-1],
+            "dq_code_max_pc": float(np.max(np.abs(dq)))}
 
 
 def main() -> None:

@@ -128,3 +128,44 @@ def test_linearity_checks_the_code_sequence():
     d["code"] = np.where(code == 7, 8, code)
     with pytest.raises(MeasError):
         linearity_figures(d)
+
+
+def _code_sweep(extra_q=0.0, i0=0.0):
+    """16 cathodic-first pulses, code k at 5 uA x k; each anodic phase carries
+    extra_q more charge (a 1 us block at its start) and code 0 carries i0."""
+    period = 400e-6
+    windows_c = [(k * period + 10e-6, k * period + 110e-6) for k in range(16)]
+    windows_a = [(k * period + 130e-6, k * period + 230e-6) for k in range(16)]
+    bp_t, bp_i = [0.0], [0.0]
+    for k, (wc, wa) in enumerate(zip(windows_c, windows_a)):
+        amp = 5e-6 * k if k else i0
+        bp_t += [wc[0], wc[0] + EDGE, wc[1], wc[1] + EDGE]
+        bp_i += [0.0, -amp, -amp, 0.0]
+        blip = extra_q / 1e-6
+        bp_t += [wa[0], wa[0] + EDGE, wa[0] + 1e-6, wa[0] + 1e-6 + EDGE, wa[1], wa[1] + EDGE]
+        bp_i += [0.0, amp + blip, amp + blip, amp, amp, 0.0]
+    bp_t.append(16 * period)
+    bp_i.append(0.0)
+    t = np.unique(np.concatenate([np.linspace(0, 16 * period, 40001), bp_t]))
+    code = np.floor(t / period).clip(0, 15)
+    return {"time": t, "iload": np.interp(t, bp_t, bp_i), "cath": ramp_line(t, windows_c),
+            "anod": ramp_line(t, windows_a), "code": code}
+
+
+def test_linearity_every_code_balance():
+    # a fixed 10 pC more in every anodic phase: 2 % at code 1 (500 pC), 0.133 % at 15
+    f = linearity_figures(_code_sweep(extra_q=10e-12))
+    assert f["imbalance_code_max_pct"] == pytest.approx(2.0, rel=1e-2)
+    assert f["imbalance_code_max_at"] == 1
+    assert f["imbalance_code1_pct"] == pytest.approx(2.0, rel=1e-2)
+    assert f["imbalance_code15_pct"] == pytest.approx(10 / 7500 * 100, rel=1e-2)
+    assert f["dq_code_max_pc"] == pytest.approx(10.0, rel=1e-2)
+
+
+def test_linearity_balanced_sweep_and_code0_current():
+    f = linearity_figures(_code_sweep(i0=0.5e-6))
+    assert f["imbalance_code_max_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert f["i0_cathodic_na"] == pytest.approx(500.0, rel=1e-3)
+    assert f["i0_anodic_na"] == pytest.approx(500.0, rel=1e-3)
+    # LSB = (75 - 0.5) / 15 uA
+    assert f["i0_max_lsb"] == pytest.approx(0.5 / (74.5 / 15), rel=1e-3)
