@@ -77,3 +77,31 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Kept: the switch (a fast, defined turn-off and a gate line held at vss in idle). The
   fault stays in the configuration as a listed miss (signoff/pending); a second fault,
   the off line wired to the fold's polarity (R1), is caught by spec:imbalance.
+
+## 8. Balance at small codes and short phases: gate lines recharged from the rail (R10)
+- Failed: the first cut balanced at code 15 with 100 us phases only. Each phase's
+  charge, integrated over the linearity sequence, left Qa - Qc = +13 pC at code 1 to
+  +22 pC at code 15: 2.7 % at code 1 at tt (design review R10); with one-tick (10 us)
+  phases at code 15, about 2.9 % at tt.
+- Cause: the turn-off switches pulled each mirror's gate line (about 6.6 pF in the
+  PMOS x10, 4.0 pF in the fold, 10.2 pF in the NMOS x10) to its rail between phases,
+  and every phase began by recharging it from the rail through the input current:
+  a charge that hardly depends on the code or the phase width.
+- Fix: the gate lines are never switched. Each x10 mirror has a series switch (XSO)
+  between its ten bottom units and their cascodes, and an always-on replica at 1/10
+  width (XSI) under its input cascode, so input and output bottoms keep equal Vds;
+  the fold has no switch. Each DAC runs while any of its code bits is set (its own
+  OR of the bits drives the nsum clamp), and the sequencer gives each DAC its code
+  from one state before its phase (the break tick before the first phase, the gap
+  before the second) to the phase's end, so each gate line settles at its operating
+  point before the output switch closes; the other DAC is off through a phase, so
+  the overhead is unchanged.
+- Runs (schematic, `signoff sim signoff/logab.toml BENCH --corner C --samples 0`):
+  pulse at tt: imbalance 0.290 % before, 0.034 % after; overhead 77.1 uW both.
+  linearity: largest |imbalance| over codes 1..15 0.165 % at tt and 0.156 % at
+  slow_cold (code 1); tick (code 15, one-tick phases): 0.218 % (tt), 0.183 %
+  (slow_cold), 0.189 % (slow_hot), 0.221 % (fast_hot); code 1 with one-tick phases
+  (50 pC a phase) -1.18 % at tt.
+- The planted fault tests/faults/gate_lines_to_rail.patch puts the first cut's
+  pull-offs back on the phase enables: the tick row then reads 3.14 % at tt and
+  3.26 % at slow_cold (limit 3 %).
