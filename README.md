@@ -6,7 +6,9 @@ pulses of up to 75 uA (4-bit code, 5 uA steps) into a 10 kOhm + 0.1 uF electrode
 rails of +/-1.35..1.65 V around the return, and shorts the electrode to the return after
 each pulse. Two 4-bit NMOS current DACs (sg13_lv, 0..7.5 uA) work from a 1.2 V logic
 rail that floats on vss; sg13_hv wide-swing cascode mirrors scale them x10 into the
-push-pull output, the cathodic path through a 1:1 PMOS fold. A SystemVerilog sequencer
+push-pull output, the cathodic path through a 1:1 PMOS fold. The balance holds at every
+code and phase width: the mirrors' gate lines stay at their operating point and each
+phase is switched at the mirror's output. A SystemVerilog sequencer
 times the phases in 10 us ticks. No trim: every figure is untrimmed. This is the first
 cut: schematic level, every block simulated at transistor level at the four locked
 corners; layout, extraction, the Verilog-A model and the logic flow are later stages.
@@ -14,18 +16,27 @@ corners; layout, extraction, the Verilog-A model and the logic flow are later st
 ## Block diagram
 
 ```
-   vdd ──┬──────────────────────────────┬──────────────────────────────┐
-         │ PMOS x10 (hv, wide-swing)     │ fold 1:1 (hv)               │ short switch (hv PMOS)
-         │  pin ◄── DAC_A ◄ ca[3:0]       │  fin ◄── DAC_C ◄ cc[3:0]     │  shortg ◄ LS(short_en).outb
-         │  offa_b ◄ LS(anod_en).out      │  offc_b ◄ LS(cath_en).out    │
-         │        │                      │  fout ──► NMOS x10 (hv)      │
-         │        ▼                      │            offn ◄ LS(cath_en).outb
-         │      elec ◄───────────────────┴────────────┘                │
-         │        │                                                    │
-         │     10 kOhm ── 0.1 uF ── ret (ground) ◄──────────────────────┘
+   vdd ──┬────────────────────────────────┬──────────────────────────────┐
+         │ PMOS x10 (hv, wide-swing)      │ fold 1:1 (hv, no switch)     │ short switch (hv PMOS)
+         │  gate line pin ◄── DAC_A ◄ ca  │  fin ◄── DAC_C ◄ cc          │  shortg ◄ LS(short_en).outb
+         │  output switch ◄ ona_b         │  fout ──► NMOS x10 (hv)      │
+         │        │                       │   output switch ◄ onc        │
+         │        ▼                       │            │                 │
+         │      elec ◄────────────────────┴────────────┘                 │
+         │        │                                                      │
+         │     10 kOhm ── 0.1 uF ── ret (ground) ◄────────────────────────┘
    vss ──┴── vddl = vss + 1.2 V: DACs, level-shifter inputs, sequencer (d_cosim in benches)
    iref 5 uA ──► bias ──► ndac ndcas nhv (DACs), pcas ncas fcas (core cascodes)
+   ona_b = LS(anod_en).outb, onc = LS(cath_en).out
 ```
+
+Each DAC runs while any bit of its code is set; the sequencer gives each DAC its code
+from one tick before its phase to the phase's end (the break tick before the first
+phase, the gap before the second), so the mirrors' gate lines settle at their operating
+point before the phase starts, and the phase is switched on the output side of each x10
+mirror, between its bottom units and their cascodes. The gate lines are never pulled to
+a rail, so the edge charge hardly depends on the code or the phase width (design
+review R10, docs/design-notes.md note 8).
 
 Blocks, one hand-written subcircuit a file in `ip/`: `logab_bias`, `logab_dac` (x2),
 `logab_pmirror`, `logab_fold`, `logab_nmirror`, `logab_short`, `logab_core` (the drawn
