@@ -15,6 +15,9 @@ same pulses (design review R10, R13):
   imbalance_code_max_at   the code where it is largest
   imbalance_code1_pct, imbalance_code15_pct   signed, at code 1 and code 15
   dq_code_max_pc          largest |Qa - Qc| over codes 1..15, in pC
+  edge_{cathodic,anodic}_code{1,15}_pc   edge charge of each path at code 1 and 15:
+                          flat-top current x enable width less the charge delivered
+                          (meas.charge.edge_charge), in pC; positive = the edges lose
   i0_cathodic_na, i0_anodic_na   phase-mean current at code 0 (magnitude)
   i0_max_lsb              the larger of the two, in LSB of its polarity
 """
@@ -28,7 +31,7 @@ from pathlib import Path
 import numpy as np
 
 from .bench_pulse import GUARD
-from .charge import phase_charges
+from .charge import edge_charge, flat_top, phase_charges
 from .edges import high_windows
 from .errors import MeasError
 from .linearity import linearity, phase_mean_current
@@ -62,6 +65,11 @@ def figures(data: dict) -> dict:
         i0_lsb.append(abs(cur[0]) / abs((cur[-1] - cur[0]) / (CODES - 1)))
     out["i0_max_lsb"] = max(i0_lsb)
     out.update(code_balance(t, i, wins["cathodic"], wins["anodic"]))
+    for name, sign in (("cathodic", -1.0), ("anodic", 1.0)):
+        for k in (1, 15):
+            w = wins[name][k]
+            q_ideal = sign * flat_top(t, i, w) * (w[1] - w[0])
+            out[f"edge_{name}_code{k}_pc"] = edge_charge(t, sign * i, w, guard=GUARD) * q_ideal * 1e12
     return out
 
 

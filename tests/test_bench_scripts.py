@@ -160,6 +160,10 @@ def test_linearity_every_code_balance():
     assert f["imbalance_code1_pct"] == pytest.approx(2.0, rel=1e-2)
     assert f["imbalance_code15_pct"] == pytest.approx(10 / 7500 * 100, rel=1e-2)
     assert f["dq_code_max_pc"] == pytest.approx(10.0, rel=1e-2)
+    # the anodic edges gain the 10 pC block (a negative loss); the cathodic ones nothing
+    assert f["edge_anodic_code1_pc"] == pytest.approx(-10.0, rel=2e-2)
+    assert f["edge_anodic_code15_pc"] == pytest.approx(-10.0, rel=2e-2)
+    assert f["edge_cathodic_code1_pc"] == pytest.approx(0.0, abs=0.05)
 
 
 def test_linearity_balanced_sweep_and_code0_current():
