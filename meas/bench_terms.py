@@ -9,6 +9,9 @@ the same rails and control lines, and the two enable lines against vss.
     channel C   PMOS x10 ideal                           iload_c
     channel D   NMOS x10 ideal                           iload_d
 
+The ideal blocks follow the real ones (design review R10): each x10 mirror is
+gated by its output switch's control line, the fold is always on.
+
 For each channel X (meas.charge, each enable window from meas.edges widened
 by GUARD on each side):
 
@@ -26,7 +29,13 @@ edges of the level shifters and switches, the bias), assuming the shares add
 linearly, as they do to first order at one corner.
 
 Prints imbalance_signed_pct_all (= imb(A)), imbalance_signed_pct_idealfold,
-_idealpmirror, _idealnmirror (imb of B, C, D) and the four terms.
+_idealpmirror, _idealnmirror (imb of B, C, D) and the four terms; and, so that the
+ideal blocks' held input voltages can be read against the real ones at the corner,
+channel A's input nodes at the middle of their phase:
+
+    hold_pin_v   vdd - v(pin)   at the middle of the anodic window
+    hold_fin_v   vdd - v(fin)   at the middle of the cathodic window
+    hold_nin_v   v(nin) - vss   at the middle of the cathodic window
 """
 
 from __future__ import annotations
@@ -86,10 +95,22 @@ def term_figures(imb: Mapping[str, float]) -> dict[str, float]:
     }
 
 
+def hold_figures(d: Mapping[str, np.ndarray]) -> dict[str, float]:
+    """Channel A's input nodes at the middle of their phase (see the module)."""
+    t = column(d, "time")
+    mc = sum(_one(t, column(d, "cath"), "cathodic")) / 2
+    ma = sum(_one(t, column(d, "anod"), "anodic")) / 2
+    return {"hold_pin_v": float(np.interp(ma, t, column(d, "pin_v"))),
+            "hold_fin_v": float(np.interp(mc, t, column(d, "fin_v"))),
+            "hold_nin_v": float(np.interp(mc, t, column(d, "nin_v")))}
+
+
 def main() -> None:
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
     d = read_wrdata(folder / "terms.dat")
-    emit(term_figures(channel_imbalances(d)))
+    figs = term_figures(channel_imbalances(d))
+    figs.update(hold_figures(d))
+    emit(figs)
 
 
 if __name__ == "__main__":

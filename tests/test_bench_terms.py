@@ -18,7 +18,8 @@ from conftest import (ANOD, CATH, I_FS, ROOT, T_END, T_FALL, T_RISE, W, grid,
                       pulse_points)
 
 T_EDGE = 100e-9
-COLUMNS = ["time", "iload_a", "iload_b", "iload_c", "iload_d", "cath", "anod"]
+COLUMNS = ["time", "iload_a", "iload_b", "iload_c", "iload_d", "cath", "anod",
+           "pin_v", "fin_v", "nin_v"]
 
 
 def _pulse_bp(cath_amp, anod_amp):
@@ -50,6 +51,11 @@ def four_channels(amps, cath_windows=(CATH,), anod_windows=(ANOD,), extra=()):
         d[name] = np.interp(t, bt, bi)
     d["cath"] = np.interp(t, *lines[0])
     d["anod"] = np.interp(t, *lines[1])
+    # input nodes: a step of 0.1 V at each window's middle tells which time is read
+    mc, ma = sum(cath_windows[0]) / 2, sum(anod_windows[0]) / 2
+    d["pin_v"] = np.where(t < ma, 0.0, 0.1) + 0.84
+    d["fin_v"] = np.where(t < mc, 0.0, 0.1) + 1.03
+    d["nin_v"] = np.where(t < mc, 0.0, 0.1) + 0.70
     return d
 
 
@@ -159,8 +165,40 @@ def test_script_prints_the_figures(tmp_path):
     assert set(figs) == {
         "imbalance_signed_pct_all", "imbalance_signed_pct_idealfold",
         "imbalance_signed_pct_idealpmirror", "imbalance_signed_pct_idealnmirror",
-        "term_fold_pct", "term_pmirror_pct", "term_nmirror_pct", "term_rest_pct"}
+        "term_fold_pct", "term_pmirror_pct", "term_nmirror_pct", "term_rest_pct",
+        "hold_pin_v", "hold_fin_v", "hold_nin_v"}
     assert float(figs["term_nmirror_pct"]) == pytest.approx(0.35, abs=1e-6)
+    # the step at each window's middle: the grid holds no point there, so the
+    # value read lies on the step's ramp between the two grid points around it
+    assert 0.84 <= float(figs["hold_pin_v"]) <= 0.94
+    assert 1.03 <= float(figs["hold_fin_v"]) <= 1.13
+
+
+def test_hold_figures_read_mid_phase():
+    from meas.bench_terms import hold_figures
+    d = planted(extra=[sum(CATH) / 2, sum(ANOD) / 2])
+    t = d["time"]
+    d["pin_v"] = np.interp(t, [0, ANOD[0], ANOD[1], 1], [0.0, 0.8, 0.9, 1.0])
+    d["fin_v"] = np.interp(t, [0, CATH[0], CATH[1], 1], [0.0, 1.0, 1.1, 1.2])
+    d["nin_v"] = 0.7 + 0 * t
+    h = hold_figures(d)
+    assert h["hold_pin_v"] == pytest.approx(0.85, abs=1e-9)
+    assert h["hold_fin_v"] == pytest.approx(1.05, abs=1e-9)
+    assert h["hold_nin_v"] == pytest.approx(0.70, abs=1e-12)
+
+
+def test_missing_hold_column_fails(tmp_path):
+    d = planted()
+    del d["nin_v"]
+    cols = [c for c in COLUMNS if c != "nin_v"]
+    rows = np.column_stack([d[c] for c in cols])
+    with open(tmp_path / "terms.dat", "w") as f:
+        f.write(" ".join(cols) + "\n")
+        for r in rows:
+            f.write(" ".join(f"{x:.10e}" for x in r) + "\n")
+    res = _script(tmp_path)
+    assert res.returncode == 1
+    assert res.stdout == ""
 
 
 def test_script_fails_without_a_figure(tmp_path):
