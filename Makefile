@@ -19,14 +19,18 @@ include rtl/rtl.mk
 
 all: typ
 
-# The whole channel at transistor level at typical: the residual bench (a
-# cathodic-first pulse at code 15, 100 us phases, 20 us gap, 5 ms of shorting),
-# then its plots and figures.
+# The whole channel at transistor level at typical: the typ bench (one channel, a
+# cathodic-first pulse at code 15, 100 us phases, 20 us gap, 5 ms of shorting, at tt,
+# 1.5 V, 27 C), then its plots and figures.
 typ: cosim-vvp
-	mkdir -p reports
-	set -o pipefail; $(SIGNOFF) sim $(CONFIG) residual --corner tt --at temp=27 --samples 0 \
+	@echo "make typ: 1/2 simulating the channel at tt (1.5 V, 27 C): a cathodic-first pulse at code 15,"
+	@echo "          100 us phases, 20 us gap, 5 ms of shorting (benches/typ.sp; under a minute)"
+	@mkdir -p reports
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) typ --corner tt --samples 0 \
 	  --out build/typ | tee reports/typ.txt
-	$(PYTHON) -m meas.plot_typ "$$(ls -d build/typ/spec/residual/tt* | head -n 1)" reports
+	@echo "make typ: 2/2 plotting the pulse and the shorting window into reports/"
+	$(PYTHON) -m meas.plot_typ "$$(ls -d build/typ/spec/typ/tt* | head -n 1)" reports
+	@echo "make typ: figures in reports/typ.txt, plots reports/typ_pulse.png reports/typ_shorting.png"
 
 # Every corner bench at every corner of the locked limits, the design-review benches
 # (power-up, per-term) and the block benches too.

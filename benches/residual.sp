@@ -5,6 +5,13 @@ LOGAB residual: the pulse of the pulse bench, then the 5 ms shorting window
 * issue 4: a switch that never conducts must fail this row). residual_mv is the
 * largest |voltage on the electrode capacitor| at the end of the 5 ms window.
 * meas/bench_residual.py turns residual.dat and stress.dat into the figures.
+* Time steps (CPU time, not the figures): the pulse runs at steps of at most 0.25 us
+* (the pacer's corners, to 320 us), the quiet shorting window at up to 10 us; the clock
+* stops after 32 periods (320 us, three ticks after short_en rises at 285 us): the
+* sequencer then holds short_en high, as it would through the window and in idle, and
+* the clock's 10 ns edges no longer cut the steps of the 5 ms tail. At tt this took the
+* run from 250 s to 55 s of CPU with residual_mv 0.030096 -> 0.030092 mV
+* (docs/design-notes.md).
 .include ../ip/logab_channel.sp
 .include common/supplies.inc
 .include common/save_x1.inc
@@ -28,6 +35,9 @@ vsense3 elec3 ea3 0
 rtis3 ea3 ecap3 10k
 cdl3 ecap3 0 0.1u
 X3 vdd vss 0 vddl iref3 elec3 cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_channel
+* step pacer: a corner every 0.25 us from 0 to 320 us holds the pulse's steps short
+vpace pace 0 pulse(0 1 0 0.25u 0.25u 0 0.5u 640)
+rpace pace 0 1meg
 .ic v(elec)=0 v(ea)=0 v(ecap)=0 v(elec2)={v0p} v(ea2)={v0p} v(ecap2)={v0p} v(elec3)={v0n} v(ea3)={v0n} v(ecap3)={v0n}
 .save i(vsense) i(vret) i(vdd) i(vss) i(vl) v(ecap) v(ecap2) v(ecap3) v(busy)
 .control
@@ -36,7 +46,20 @@ shell ln -sf "$ROOT/build/rtl/logab_cosim_top.vvp" logab_cosim_top.vvp
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.1u 5.35m 0 1u
+* the clock (common/sequencer.inc) runs 32 periods, then holds high; every other
+* coefficient of its pulse is kept
+let clk = @vclk[pulse]
+let clk32 = vector(8)
+let clk32[0] = clk[0]
+let clk32[1] = clk[1]
+let clk32[2] = clk[2]
+let clk32[3] = clk[3]
+let clk32[4] = clk[4]
+let clk32[5] = clk[5]
+let clk32[6] = clk[6]
+let clk32[7] = 32
+alter @vclk[pulse] = clk32
+tran 0.1u 5.35m 0 10u
 let vcap0 = v(ecap)[0] * 1e6
 echo "vcap_t0_uv = $&vcap0"
 let iload = i(vsense)

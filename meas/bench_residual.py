@@ -30,7 +30,13 @@ from .wave import column, read_wrdata
 WINDOW = 5e-3    # s, the shorting window of the specification
 
 
-def residual_figures(d: dict) -> dict:
+CHANNELS = {"x1": "vcap", "pos": "vcap2", "neg": "vcap3"}
+
+
+def residual_figures(d: dict, channels: dict | None = None) -> dict:
+    """residual_mv (largest magnitude) and residual_<key>_mv of each channel,
+    ``channels`` mapping a key to its capacitor's column (default CHANNELS)."""
+    channels = CHANNELS if channels is None else channels
     t = column(d, "time")
     anod = high_windows(t, column(d, "anod"))
     if len(anod) != 1:
@@ -44,10 +50,10 @@ def residual_figures(d: dict) -> dict:
         raise MeasError(f"residual: the run ends at {t[-1]:.6g} s, before the window "
                         f"ends at {t_end:.6g} s")
     v = {k: float(np.interp(t_end, t, column(d, c))) * 1e3
-         for k, c in (("x1", "vcap"), ("pos", "vcap2"), ("neg", "vcap3"))}
-    return {"residual_mv": max(abs(x) for x in v.values()),
-            "residual_x1_mv": v["x1"], "residual_pos_mv": v["pos"],
-            "residual_neg_mv": v["neg"]}
+         for k, c in channels.items()}
+    out = {"residual_mv": max(abs(x) for x in v.values())}
+    out.update({f"residual_{k}_mv": x for k, x in v.items()})
+    return out
 
 
 def main() -> None:

@@ -1,8 +1,10 @@
 """Waveform plots for reports/ (``make typ``): 800 x 500 px PNG at 100 dpi.
 
 Three panels against a common time axis: electrode voltage, load current, and
-the logic lines (each against vss, offset for legibility).  Uses the Agg
-canvas directly, so no display and no pyplot state are involved.
+the logic lines (each against vss, offset for legibility).  The voltage panel may
+show the magnitude on a log axis with a limit line (the shorting window's
+residual against its 1 mV row).  Uses the Agg canvas directly, so no display and
+no pyplot state are involved.
 """
 
 from __future__ import annotations
@@ -32,12 +34,17 @@ def plot_pulse(path: str | Path, t, v_elec, i_load,
                logic: Mapping[str, np.ndarray] | None = None,
                title: str | None = None,
                xlim: tuple[float, float] | None = None,
-               v_label: str = "v(elec) [V]") -> Path:
+               v_label: str = "v(elec) [V]",
+               v_log: bool = False,
+               v_limit: tuple[float, str] | None = None,
+               v_ylim: tuple[float, float] | None = None) -> Path:
     """Write the PNG of one bench run and return its path.
 
     ``t`` in s, ``v_elec`` in V, ``i_load`` in A (into the electrode),
     ``logic`` maps a line's name to its voltage against vss.  ``xlim`` (s)
-    zooms the time axis.
+    zooms the time axis.  ``v_log`` plots |v_elec| on a log axis (exact zeros
+    are left out); ``v_limit`` = (value, label) draws a dashed horizontal line
+    at value, in the unit of v_elec; ``v_ylim`` fixes the voltage axis.
     """
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or t.size < 2:
@@ -54,7 +61,20 @@ def plot_pulse(path: str | Path, t, v_elec, i_load,
     fig = Figure(figsize=SIZE_IN, dpi=DPI)
     FigureCanvasAgg(fig)
     axes = fig.subplots(panels, 1, sharex=True)
-    axes[0].plot(ts, np.asarray(v_elec, dtype=float), lw=1.0)
+    v = np.asarray(v_elec, dtype=float)
+    if v_log:
+        mag = np.abs(v)
+        if not (mag > 0).any():
+            raise MeasError("plots: |v| is zero everywhere, no log axis")
+        axes[0].semilogy(ts, np.where(mag > 0, mag, np.nan), lw=1.0)
+    else:
+        axes[0].plot(ts, v, lw=1.0)
+    if v_limit is not None:
+        axes[0].axhline(v_limit[0], color="tab:red", ls="--", lw=1.0,
+                        label=v_limit[1])
+        axes[0].legend(loc="upper right", fontsize="small")
+    if v_ylim is not None:
+        axes[0].set_ylim(*v_ylim)
     axes[0].set_ylabel(v_label)
     axes[1].plot(ts, np.asarray(i_load, dtype=float) * 1e6, lw=1.0)
     axes[1].set_ylabel("i load [uA]")

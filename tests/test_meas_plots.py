@@ -25,3 +25,18 @@ def test_plot_refuses_mismatched_lengths(tmp_path):
     t, i = biphasic()
     with pytest.raises(MeasError, match="cath_en"):
         plot_pulse(tmp_path / "p.png", t, i, i, {"cath_en": i[:-1]})
+
+
+def test_log_axis_with_limit_line(tmp_path):
+    t, i = biphasic()
+    v_mv = (np.cumsum(np.r_[0.0, np.diff(t) * i[1:]]) / 0.1e-6 + 1e4 * i) * 1e3
+    v_mv[0] = 0.0  # an exact zero is left out, not an error
+    path = plot_pulse(tmp_path / "log.png", t, v_mv, i, v_label="|v| [mV]",
+                      v_log=True, v_limit=(1.0, "1 mV"))
+    assert imread(path).shape[:2] == (500, 800)
+
+
+def test_log_axis_refuses_all_zero(tmp_path):
+    t, i = biphasic()
+    with pytest.raises(MeasError, match="zero everywhere"):
+        plot_pulse(tmp_path / "z.png", t, np.zeros_like(t), i, v_log=True)

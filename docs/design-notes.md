@@ -77,3 +77,23 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Kept: the switch (a fast, defined turn-off and a gate line held at vss in idle). The
   fault stays in the configuration as a listed miss (signoff/pending); a second fault,
   the off line wired to the fold's polarity (R1), is caught by spec:imbalance.
+
+## 8. Residual bench: 250 s of CPU, 87 % of it in the quiet shorting window
+- Failed (time, not a figure): `signoff sim signoff/logab.toml residual --corner tt
+  --samples 0` took 250 s of CPU (4 min 13 s wall), and `make typ` (the same deck at
+  27 C) 5 min 52 s on a clean clone, silent until the end.
+- Cause: 18 100 of the run's 20 800 time points lay in the 5 ms shorting window, where
+  nothing moves but an RC decay: the sequencer's 100 kHz clock kept running, and each of
+  its 10 ns edges cut the step to nanoseconds and grew it back (about 36 points a
+  10 us period), so a larger maximum step alone saved little (205 s with a 10 us
+  maximum step and the clock running; plain ngspice on the run's own deck, tt).
+- Fix (benches/residual.sp, benches/typ.sp): the clock runs 32 periods (320 us, three
+  ticks after short_en rises at 285 us) and then holds high, set by `alter
+  @vclk[pulse]` with every other coefficient kept; the sequencer holds short_en high
+  through the window as it would anyway. A pacer source puts a corner every 0.25 us
+  up to 320 us, so the pulse keeps short steps, and the maximum step is 10 us. The
+  window then takes 580 points.
+- Run that showed it: the same command after the fix took 41.5 s of CPU; residual_mv
+  0.030096 -> 0.030092 mV, imbalance_x1_pct 0.035173 -> 0.035175 %, every other
+  figure unchanged in its printed digits. `make typ` now runs one channel
+  (benches/typ.sp) in 16 s wall.
