@@ -2,7 +2,9 @@
 
 Reads powerup.dat from the run folder ($SIGNOFF_DIR or the first argument).
 
-  vcap_t0_mv            capacitor voltage at t = 0 (the bench starts it at 500 mV)
+  vcap_t0_mv            capacitor voltage at t = 0 (the bench starts it at 500 mV; a
+                        start further than START_TOL from it fails the script: a
+                        failed operating point drops the deck's .ic)
   vcap_first_phase_mv   capacitor voltage when the first cathodic phase begins
   imbalance_pct         |Qa-Qc|/Qc of that pulse (meas.charge, guard 8 us)
 """
@@ -22,6 +24,8 @@ from .report import emit, run
 from .wave import column, read_wrdata
 
 GUARD = 8e-6
+V_START = 0.5      # V, the deck's .ic on the electrode
+START_TOL = 1e-3   # V
 
 
 def figures(d: dict) -> dict:
@@ -31,6 +35,9 @@ def figures(d: dict) -> dict:
     wa = high_windows(t, column(d, "anod"))
     if len(wc) != 1 or len(wa) != 1:
         raise MeasError(f"powerup: {len(wc)} cathodic and {len(wa)} anodic windows, expected 1 each")
+    if abs(vcap[0] - V_START) > START_TOL:
+        raise MeasError(f"powerup: the capacitor starts at {vcap[0] * 1e3:.6g} mV, not "
+                        f"{V_START * 1e3:g} mV (the deck's .ic was not kept)")
     qc, qa = phase_charges(t, column(d, "iload"), wc[0], wa[0], GUARD)
     return {"vcap_t0_mv": float(vcap[0]) * 1e3,
             "vcap_first_phase_mv": float(np.interp(wc[0][0], t, vcap)) * 1e3,

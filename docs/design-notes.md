@@ -97,3 +97,21 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   0.030096 -> 0.030092 mV, imbalance_x1_pct 0.035173 -> 0.035175 %, every other
   figure unchanged in its printed digits. `make typ` now runs one channel
   (benches/typ.sp) in 16 s wall.
+
+## 9. Power-up bench: a false pass at slow_cold (the electrode's start was lost)
+- Failed: `signoff sim signoff/logab.toml powerup --corner slow_cold --samples 0` printed
+  vcap_t0_mv = 5.03 (the deck starts the capacitor at 500 mV) and vcap_first_phase_mv =
+  0.0036: the drain row passed for a run that drained nothing.
+- Cause: at ss, 0 C the idle channel's DC operating point did not converge (gmin and
+  source stepping failed; the same with the .ic at 0 V): with the DACs off, the gate
+  lines pin, fin and nin float on sub-picoamp leakage since the R10 change. ngspice then
+  ran a transient op, which does not keep the .ic. The script printed vcap_t0_mv
+  without judging it.
+- Fix: `.option rshunt=1e12` in benches/powerup.sp (at most 1.65 pA a node against the
+  50 uA drain), with which the op converges by gmin stepping; meas/bench_powerup.py now
+  fails a run whose capacitor does not start within 1 mV of 500 mV
+  (tests/test_bench_powerup.py).
+- Run that showed it: the same command after the fix: vcap_t0_mv = 500,
+  vcap_first_phase_mv = 0.324 (the value the first cut gave). The per-term bench at
+  slow_cold also starts from a transient op (its four electrodes within 1.4 uV of 0 V);
+  the pulse bench at slow_cold converged (gmin stepping).
