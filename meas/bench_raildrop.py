@@ -12,6 +12,10 @@ the same input current:
     raildrop_fold_pct    = (if_rail / if_none - 1) * 100     fold
     raildrop_nmirror_pct = (in_rail / in_none - 1) * 100     NMOS x10
     raildrop_max_pct     = the largest of their magnitudes
+    raildrop_imbalance_pct = ((1 + p) / ((1 + f) (1 + n)) - 1) * 100, with p, f, n
+                           the three changes as fractions: the change of (Qa - Qc)/Qc
+                           that the rails make (the anodic path is the PMOS x10, the
+                           cathodic path the fold and the NMOS x10)
 
 (b) R11, the channel held in its cathodic and its anodic state with one vss lead at
 R = 0, 1 and 2 Ohm (the others at 1 uOhm):
@@ -105,6 +109,8 @@ def mirror_figures(values: dict[str, float]) -> dict[str, float]:
         none = _current(values, f"{key}_none")
         out[f"raildrop_{mirror}_pct"] = (rail / none - 1) * 100
     out["raildrop_max_pct"] = max(abs(v) for v in out.values())
+    p, f, n = (out[f"raildrop_{m}_pct"] / 100 for m in MIRRORS)
+    out["raildrop_imbalance_pct"] = ((1 + p) / ((1 + f) * (1 + n)) - 1) * 100
     return out
 
 

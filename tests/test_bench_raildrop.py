@@ -109,6 +109,8 @@ def test_figures_known_answers(tmp_path):
     assert figs["raildrop_fold_pct"] == pytest.approx(-0.02, abs=1e-9)
     assert figs["raildrop_nmirror_pct"] == pytest.approx(0.08, abs=1e-9)
     assert figs["raildrop_max_pct"] == pytest.approx(0.08, abs=1e-9)
+    assert figs["raildrop_imbalance_pct"] == pytest.approx(
+        (1.0005 / (0.9998 * 1.0008) - 1) * 100, abs=1e-9)
     assert figs["imbalance_dc_pct"] == pytest.approx(0.01, abs=1e-9)
     assert figs["vss_sens_shared_pct_per_ohm"] == pytest.approx(0.13, abs=1e-9)
     assert figs["vss_sens_pct_per_ohm"] == pytest.approx(0.13, abs=1e-9)
