@@ -113,5 +113,6 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   (tests/test_bench_powerup.py).
 - Run that showed it: the same command after the fix: vcap_t0_mv = 500,
   vcap_first_phase_mv = 0.324 (the value the first cut gave). The per-term bench at
-  slow_cold also starts from a transient op (its four electrodes within 1.4 uV of 0 V);
-  the pulse bench at slow_cold converged (gmin stepping).
+  slow_cold also started from a transient op (its four electrodes within 1.4 uV of
+  0 V) and got the same shunts: its op now converges, vcap_t0_uv = 0, each term within
+  0.003 % of the run before. The pulse bench at slow_cold converged (gmin stepping).
