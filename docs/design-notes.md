@@ -105,3 +105,42 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - The planted fault tests/faults/gate_lines_to_rail.patch puts the first cut's
   pull-offs back on the phase enables: the tick row then reads 3.14 % at tt and
   3.26 % at slow_cold (limit 3 %).
+
+## 9. Residual bench: 250 s of CPU, 87 % of it in the quiet shorting window
+- Failed (time, not a figure): `signoff sim signoff/logab.toml residual --corner tt
+  --samples 0` took 250 s of CPU (4 min 13 s wall), and `make typ` (the same deck at
+  27 C) 5 min 52 s on a clean clone, silent until the end.
+- Cause: 18 100 of the run's 20 800 time points lay in the 5 ms shorting window, where
+  nothing moves but an RC decay: the sequencer's 100 kHz clock kept running, and each of
+  its 10 ns edges cut the step to nanoseconds and grew it back (about 36 points a
+  10 us period), so a larger maximum step alone saved little (205 s with a 10 us
+  maximum step and the clock running; plain ngspice on the run's own deck, tt).
+- Fix (benches/residual.sp, benches/typ.sp): the clock runs 32 periods (320 us, three
+  ticks after short_en rises at 285 us) and then holds high, set by `alter
+  @vclk[pulse]` with every other coefficient kept; the sequencer holds short_en high
+  through the window as it would anyway. A pacer source puts a corner every 0.25 us
+  up to 320 us, so the pulse keeps short steps, and the maximum step is 10 us. The
+  window then takes 580 points.
+- Run that showed it: the same command after the fix took 41.5 s of CPU; residual_mv
+  0.030096 -> 0.030092 mV, imbalance_x1_pct 0.035173 -> 0.035175 %, every other
+  figure unchanged in its printed digits. `make typ` now runs one channel
+  (benches/typ.sp) in 16 s wall.
+
+## 10. Power-up bench: a false pass at slow_cold (the electrode's start was lost)
+- Failed: `signoff sim signoff/logab.toml powerup --corner slow_cold --samples 0` printed
+  vcap_t0_mv = 5.03 (the deck starts the capacitor at 500 mV) and vcap_first_phase_mv =
+  0.0036: the drain row passed for a run that drained nothing.
+- Cause: at ss, 0 C the idle channel's DC operating point did not converge (gmin and
+  source stepping failed; the same with the .ic at 0 V): with the DACs off, the gate
+  lines pin, fin and nin float on sub-picoamp leakage since the R10 change. ngspice then
+  ran a transient op, which does not keep the .ic. The script printed vcap_t0_mv
+  without judging it.
+- Fix: `.option rshunt=1e12` in benches/powerup.sp (at most 1.65 pA a node against the
+  50 uA drain), with which the op converges by gmin stepping; meas/bench_powerup.py now
+  fails a run whose capacitor does not start within 1 mV of 500 mV
+  (tests/test_bench_powerup.py).
+- Run that showed it: the same command after the fix: vcap_t0_mv = 500,
+  vcap_first_phase_mv = 0.324 (the value the first cut gave). The per-term bench at
+  slow_cold also started from a transient op (its four electrodes within 1.4 uV of
+  0 V) and got the same shunts: its op now converges, vcap_t0_uv = 0, each term within
+  0.003 % of the run before. The pulse bench at slow_cold converged (gmin stepping).
