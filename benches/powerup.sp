@@ -14,12 +14,6 @@ vret ret 0 0
 X1 vdd vss ret vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_channel
 * the electrode left charged
 .ic v(elec)=0.5 v(ea)=0.5 v(ecap)=0.5
-* 1 pS from every node to ground: at slow_cold (ss, 0 C) the idle channel's operating
-* point does not converge (its gate lines pin, fin and nin float on leakage while the
-* DACs are off, design review R10), ngspice falls back to a transient op, and that op
-* drops the .ic: the capacitor started at 5 mV, not 500 (docs/design-notes.md). The
-* shunts take at most 1.65 pA a node, against the 50 uA that drains the electrode.
-.option rshunt=1e12
 .save i(vsense) v(ecap) v(cath_en) v(anod_en) v(short_en) v(vss)
 .control
 set num_threads=1

@@ -123,10 +123,6 @@ vsensed elecd ead 0
 rtisd ead ecapd 10k
 cdld ecapd 0 0.1u
 X4 vdd vss 0 vddl irefd elecd cath_en anod_en short_en ca ca ca ca cc cc cc cc terms_channel_idealnmir
-* 1 pS from every node to ground, so that the operating point converges at slow_cold,
-* where the idle gate lines float on leakage (docs/design-notes.md, 9); at most 1.65 pA
-* a node against the 7.5 uA inputs
-.option rshunt=1e12
 .ic v(elec)=0 v(ea)=0 v(ecap)=0 v(elecb)=0 v(eab)=0 v(ecapb)=0 v(elecc)=0 v(eac)=0 v(ecapc)=0 v(elecd)=0 v(ead)=0 v(ecapd)=0
 
 * ---- control lines, 0/{vlogic} against vss, the sequencer's timing --------------------

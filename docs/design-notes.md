@@ -144,3 +144,8 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   slow_cold also started from a transient op (its four electrodes within 1.4 uV of
   0 V) and got the same shunts: its op now converges, vcap_t0_uv = 0, each term within
   0.003 % of the run before. The pulse bench at slow_cold converged (gmin stepping).
+- Then the rails bench stopped at tt with 'timestep too small' on a level shifter's
+  input node at the anodic edge (its four channels' gate lines idle in the same way):
+  the shunt moved to the configuration's `[spice] options` (rshunt=1e12), so every bench
+  has it; the rails bench then ran at tt (fs_change_pct 0.427 %,
+  `signoff sim signoff/logab.toml rails --corner tt --samples 0`).
