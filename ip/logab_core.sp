@@ -19,7 +19,4 @@ XP vdd vss pin elec pcas ona_b logab_pmirror
 XF vdd fin fout fcas logab_fold
 XN vdd vss fout elec ncas onc logab_nmirror
 XS elec ret vdd shortg logab_short
-* estimated wire load until the core is drawn: elec joins both x10 output groups and the
-* switch, ~200 um of Metal3 to the pad side
-Cwel elec ret 40f                                      ; estimate, removed once the core is extracted
 .ends logab_core

@@ -39,6 +39,4 @@ XMC7  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 7
 XMC8  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 8
 XMC9  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 9
 XMC10 elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 10
-* estimated wire load until the core is drawn: the gate line runs along 11 units, ~150 um of Metal2
-Cwng  nin vss 30f                                      ; estimate, removed once the core is extracted
 .ends logab_nmirror

@@ -40,6 +40,4 @@ XMC7  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; output cascode 7
 XMC8  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; output cascode 8
 XMC9  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; output cascode 9
 XMC10 elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; output cascode 10
-* estimated wire load until the core is drawn: the gate line runs along 11 units, ~150 um of Metal2
-Cwpg  pin vdd 30f                                       ; estimate, removed once the core is extracted
 .ends logab_pmirror
