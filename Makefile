@@ -6,6 +6,8 @@
 SHELL    := /bin/bash
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+KLAYOUT  ?= klayout
+PDK_ROOT ?= /opt/pdk
 CONFIG   := signoff/logab.toml
 VRAIL    ?= 1.35
 SAMPLES  ?= 100
@@ -47,7 +49,23 @@ mc: cosim-vvp
 seq: seq-bench
 	@echo "make seq: the OpenROAD flow of the logic is not built yet (signoff/pending: flow)"; exit 2
 
-layout pex model datasheet:
+# The output core drawn from the kit's PCells: build/layout/logab_core.gds (never
+# committed), benches/common/core_rails.inc and docs/layout_core.png.
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/logab_core.py
+
+# DRC, LVS and extraction of the drawn core with its own row (signoff/logab_core.toml),
+# then the channel's pulse bench at every corner on the extracted core
+# (logab_core has its layout in signoff/logab.toml).
+pex: layout cosim-vvp
+	mkdir -p reports
+	set -o pipefail; $(SIGNOFF) run signoff/logab_core.toml | tee reports/pex.txt
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse \
+	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/pex \
+	  | tee -a reports/pex.txt
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 2
 
 # The README's test command: unit tests, then the sign-off.

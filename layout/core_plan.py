@@ -28,11 +28,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 GRID = 0.005                    # um, the kit's manufacturing grid
 
-# Sheet and via resistances of the kit (libs.tech/parasitics/itf/sg13g2_typ.itf,
-# RPSQ and RPV): Metal1 0.110, Metal2..Metal5 0.088 ohm/sq, Via1 9 ohm a cut.
+# Sheet and via resistances are read from the kit (libs.tech/parasitics/itf/
+# sg13g2_typ.itf, RPSQ and RPV: Metal2 0.088 ohm/sq, Via1 9 ohm a cut).
 ITF = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
-RSH_M2_DEFAULT = 0.088
-RVIA1_DEFAULT = 9.0
 
 # ---- the kit's PCell geometry (checked by the KLayout script) ------------------
 SD_W = 0.30                     # Activ at each source/drain stripe (Cnt 0.16 + 2 x 0.07)
@@ -538,19 +536,17 @@ def via_rows(h: float) -> int:
 
 
 def kit_resistances(pdk_root: str | None = None) -> tuple[float, float]:
-    """Metal2 sheet resistance and Via1 resistance from the kit's ITF file."""
+    """Metal2 sheet resistance (ohm/sq) and Via1 resistance (ohm a cut) from the
+    kit's ITF file; a missing file or value is an error, never a default."""
     import os
     root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     p = Path(root) / ITF
-    rsh, rv = RSH_M2_DEFAULT, RVIA1_DEFAULT
-    if p.exists():
-        t = p.read_text()
-        m = re.search(r"CONDUCTOR\s+Metal2\s*\{[^}]*RPSQ=([0-9.]+)", t)
-        v = re.search(r"VIA\s+Via1\s*\{[^}]*RPV=([0-9.]+)", t)
-        if not (m and v):
-            raise ValueError(f"{p}: Metal2 RPSQ or Via1 RPV not found")
-        rsh, rv = float(m.group(1)), float(v.group(1))
-    return rsh, rv
+    t = p.read_text()
+    m = re.search(r"CONDUCTOR\s+Metal2\s*\{[^}]*RPSQ=([0-9.]+)", t)
+    v = re.search(r"VIA\s+Via1\s*\{[^}]*RPV=([0-9.]+)", t)
+    if not (m and v):
+        raise ValueError(f"{p}: Metal2 RPSQ or Via1 RPV not found")
+    return float(m.group(1)), float(v.group(1))
 
 
 def rail_resistances(P: Plan | None = None, rsh: float | None = None,

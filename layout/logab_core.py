@@ -21,6 +21,10 @@ sys.path.insert(0, HERE)
 import core_plan as cp  # noqa: E402
 
 LIB = "SG13_dev"
+
+
+class LayoutError(RuntimeError):
+    """Stops the script with a message and exit code 1 (klayout -zz ignores sys.exit's)."""
 L = {  # (layer, datatype) of the kit's GDS map
     "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "NWell": (31, 0),
@@ -29,7 +33,7 @@ L = {  # (layer, datatype) of the kit's GDS map
 }
 
 if pya.Library.library_by_name(LIB) is None:
-    sys.exit("logab_core.py: library SG13_dev not registered: set KLAYOUT_PATH="
+    raise LayoutError("logab_core.py: library SG13_dev not registered: set KLAYOUT_PATH="
              "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
 
 ly = pya.Layout()
@@ -54,7 +58,7 @@ def pcell(name, params):
     if key not in _cells:
         c = ly.create_cell(name, LIB, params)
         if c is None:
-            sys.exit(f"logab_core.py: PCell {name} {params} not created")
+            raise LayoutError(f"logab_core.py: PCell {name} {params} not created")
         _cells[key] = c
     return _cells[key]
 
@@ -82,14 +86,14 @@ def fit(n_len):
 P = cp.plan()
 bad = cp.conflicts(P)
 if bad:
-    sys.exit("logab_core.py: routing conflicts in the plan:\n  " + "\n  ".join(bad))
+    raise LayoutError("logab_core.py: routing conflicts in the plan:\n  " + "\n  ".join(bad))
 
 # ---- devices: the kit's PCells with the schematic's W, L and ng ----
 for d in P.devices:
     c = pcell(d.kind, {"w": f"{d.w:g}u", "l": f"{d.l:g}u", "ng": str(d.ng)})
     a = activ_box(c)
     if (a.left, a.bottom) != (0, 0) or a.width() != um(d.width) or a.height() != um(d.wf):
-        sys.exit(f"logab_core.py: {d.name}: PCell Activ {a} differs from the plan "
+        raise LayoutError(f"logab_core.py: {d.name}: PCell Activ {a} differs from the plan "
                  f"({d.width:.3f} x {d.wf:.3f} um)")
     place(c, d.x, d.y)
     # gate bar joining the fingers, its contacts up to Metal2
@@ -181,19 +185,16 @@ with open(inc, "w") as f:
 print(f"wrote {inc}")
 
 # picture of the layout (the kit's layer colours)
-try:
-    lv = pya.LayoutView()
-    lv.load_layout(gds, False)
-    lyp = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
-    if os.path.exists(lyp):
-        lv.load_layer_props(lyp)
-    lv.max_hier()
-    lv.set_config("background-color", "#ffffff")
-    lv.set_config("grid-visible", "false")
-    lv.set_config("text-visible", "true")
-    lv.zoom_fit()
-    png = os.path.join(ROOT, "docs", "layout_core.png")
-    lv.save_image(png, 1600, int(1600 * h / w) + 40)
-    print(f"wrote {png}")
-except Exception as e:  # the picture is documentation; the GDS and include stand
-    print(f"logab_core.py: no picture: {e}")
+lv = pya.LayoutView()
+lv.load_layout(gds, False)
+lyp = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
+if not os.path.exists(lyp):
+    raise LayoutError(f"logab_core.py: no layer properties at {lyp}")
+lv.load_layer_props(lyp)
+lv.max_hier()
+lv.set_config("background-color", "#ffffff")
+lv.set_config("grid-visible", "false")
+lv.zoom_fit()
+png = os.path.join(ROOT, "docs", "layout_core.png")
+lv.save_image(png, 2400, int(2400 * h / w) + 40)
+print(f"wrote {png}")

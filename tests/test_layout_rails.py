@@ -1,0 +1,97 @@
+"""The core's floor plan (layout/core_plan.py) without KLayout: the committed rail
+include equals what the plan's resistance function gives, the plan follows the
+netlists, every port is labelled and no two nets' wires touch."""
+
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import core_plan as cp  # noqa: E402
+
+INC = ROOT / "benches" / "common" / "core_rails.inc"
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return cp.plan()
+
+
+def read_inc(path: Path) -> dict[str, float]:
+    out = {}
+    for line in path.read_text().splitlines():
+        m = re.fullmatch(r"\.param\s+(\w+)=([0-9.eE+-]+)", line.strip())
+        if m:
+            out[m.group(1)] = float(m.group(2))
+        elif line.strip() and not line.startswith("*"):
+            raise AssertionError(f"unread line in {path}: {line!r}")
+    return out
+
+
+def test_committed_include_equals_plan(plan):
+    text = INC.read_text()
+    assert text.splitlines()[0] == cp.INC_HEAD
+    assert text == cp.rails_include(cp.rail_resistances(plan))
+
+
+def test_include_names_every_unit(plan):
+    got = read_inc(INC)
+    want = [f"rs_p{k}" for k in range(11)] + [f"rs_n{k}" for k in range(11)] + ["rs_f0", "rs_f1"]
+    assert list(got) == want
+    assert all(v > 0 for v in got.values())
+
+
+def test_input_units_tapped_at_the_centroid(plan):
+    r = cp.rail_resistances(plan)
+    # Kelvin: the input unit sits at the tap, so it sees only its own vias
+    assert r["rs_p0"] == min(r[f"rs_p{k}"] for k in range(11))
+    assert r["rs_n0"] == min(r[f"rs_n{k}"] for k in range(11))
+    # the output units are placed symmetrically about the input unit
+    for k in range(1, 6):
+        assert r[f"rs_p{k}"] == pytest.approx(r[f"rs_p{11 - k}"], rel=1e-9)
+        assert r[f"rs_n{k}"] == pytest.approx(r[f"rs_n{11 - k}"], rel=1e-9)
+
+
+def test_rail_formula_by_hand(plan):
+    rsh, rv = cp.kit_resistances()
+    tap, band, devs, _ = plan.rails["P"]
+    w = band.y1 - band.y0
+    u1 = next(d for d in devs if d.name == "XP.XMB1")
+    xt = (tap.x0 + tap.x1) / 2
+    n_src = sum(1 for _, net in u1.stripes() if net == "vdd")
+    by_hand = rsh * abs(u1.cx - xt) / w + rv / (n_src * cp.via_rows(w))
+    assert cp.rail_resistances(plan)["rs_p1"] == pytest.approx(by_hand, rel=1e-12)
+
+
+def test_plan_follows_the_netlists(plan):
+    c = cp.read_core()
+    drawn = {d.name: d for d in plan.devices}
+    for blk, pre in (("pmirror", "XP"), ("nmirror", "XN")):
+        for name, m in c[blk].items():
+            d = drawn[f"{pre}.{name}"]
+            assert (d.w, d.l, d.ng) == (m.w, m.l, m.ng)
+    for name, m in c["fold"].items():
+        halves = [drawn[f"XF.{name}a"], drawn[f"XF.{name}b"]]
+        assert sum(h.w for h in halves) == pytest.approx(m.w)
+        assert sum(h.ng for h in halves) == m.ng
+        assert all(h.l == m.l for h in halves)
+    s = drawn["XS.XMS"]
+    m = c["short"]["XMS"]
+    assert (s.w, s.l, s.ng) == (m.w, m.l, m.ng)
+    assert sum(1 for d in plan.devices if d.dummy) == 4
+
+
+def test_every_port_labelled_and_no_conflicts(plan):
+    assert sorted(n for n, _, _ in plan.labels) == sorted(cp.PORTS)
+    assert cp.conflicts(plan) == []
+
+
+def test_bad_size_is_an_error(tmp_path):
+    (tmp_path / "logab_x.sp").write_text(".subckt logab_x a b\nXM1 a b a a sg13_hv_nmos w=2q l=1u\n.ends\n")
+    with pytest.raises(ValueError):
+        cp.read_subckt(tmp_path / "logab_x.sp")

@@ -77,3 +77,29 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Kept: the switch (a fast, defined turn-off and a gate line held at vss in idle). The
   fault stays in the configuration as a listed miss (signoff/pending); a second fault,
   the off line wired to the fold's polarity (R1), is caught by spec:imbalance.
+
+## 8. Core layout: cascode gate lines cut in two by the always-on replica
+- Failed: LVS of the first drawing (`signoff extract signoff/logab_core.toml logab_core`):
+  "25 nets in the layout, 23 in the schematic"; half of each x10 mirror's cascodes had a
+  gate net of their own, unconnected to pcas or ncas.
+- Cause: each row's gate segments were merged only across neighbours with the same gate
+  net, and the replica switch XSI (gate vss in the PMOS x10, vdd in the NMOS x10) sits
+  between cascodes 5 and 0, so the cascode gate line stopped at it; only one piece carried
+  the port label.
+- Fix (layout/core_plan.py): a gate run continues over a device whose gate sits at
+  another height, and the shorter PMOS XSI takes its gate above its fingers, out of the
+  run below. The same command then matched, and `signoff run signoff/logab_core.toml
+  --only lvs` passed.
+
+## 9. Core layout: two DRC rules of the first drawing
+- Failed: `signoff run signoff/logab_core.toml --only drc`: NW.e1 (NWell enclosure of
+  the ntap ring's Activ inside ThickGateOx is 0.62 um; the drawing had 0.6) at four
+  places, and M1.d (Metal1 area 0.09 um2) at the NMOS XSI's one-cut gate contact.
+- Fix: NWell 0.8 um past the ring (NW_ENC in layout/core_plan.py), and a Metal1 pad at
+  least 0.45 x 0.21 um over every gate contact. The same command then passed (0 errors).
+
+## 10. klayout -zz ignores sys.exit()
+- Seen: a layout script that stops with `sys.exit("message")` under `klayout -zz -r`
+  exits 0 and prints nothing, so `make layout` would pass on a failed drawing.
+- Fix: layout/logab_core.py raises its own exception (LayoutError); klayout then prints
+  the message and exits 1 (checked with KLAYOUT_PATH unset: exit 1, message printed).
