@@ -287,9 +287,7 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
     nb, nc = mirror_rows(c["nmirror"], NETMAP["nmirror"], "XN", "vss")
     fb, fc = fold_rows(c["fold"], NETMAP["fold"])
     sw = _unit(c["short"]["XMS"], NETMAP["short"], "XS.XMS")
-    # the cascode drains (elec) on odd stripes, sources on even: swap where the
-    # netlist's d/s put them the other way (symmetric devices)
-    # rows in x
+    # rows in x: each device's source on its even stripes, drain on its odd ones
     x_end = _row(pb, 0.0)
     _row(fb, x_end + GROUP_GAP)
     xc_p = _by(pb, "XP.XMB0").cx
@@ -400,12 +398,10 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
     # ---- spines (Metal4) over the outer ring sides ----
     x0 = min(px0, nx0)
     x1 = max(px1, nx1)
-    vdd_sp = Band("vdd", snap(x0), snap(y_ring_pt + RING_W - SPINE_H), snap(x1), snap(y_ring_pt + RING_W), "Metal4")
-    vss_sp = Band("vss", snap(x0), snap(y_ring_nb), snap(x1), snap(y_ring_nb + SPINE_H), "Metal4")
-    # the spines sit over the ring's side and above it: move them outward so only
-    # the ring's Metal1 is under them
-    vdd_sp.y0, vdd_sp.y1 = snap(y_ring_pt), snap(y_ring_pt + SPINE_H)
-    vss_sp.y0, vss_sp.y1 = snap(y_ring_nb + RING_W - SPINE_H), snap(y_ring_nb + RING_W)
+    # each spine lies over its ring's outer side (the ring's Metal1 under it) and outward
+    vdd_sp = Band("vdd", snap(x0), snap(y_ring_pt), snap(x1), snap(y_ring_pt + SPINE_H), "Metal4")
+    vss_sp = Band("vss", snap(x0), snap(y_ring_nb + RING_W - SPINE_H), snap(x1), snap(y_ring_nb + RING_W),
+                  "Metal4")
     P.spines += [vdd_sp, vss_sp]
 
     # ---- Metal3 verticals ----
