@@ -65,7 +65,6 @@ XMC7  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4
 XMC8  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4
 XMC9  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4
 XMC10 elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4
-Cwpg  pin vdd 30f
 .ends rd_pmirror
 
 * logab_fold with a source resistor at each bottom unit
@@ -115,7 +114,6 @@ XMC7  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4
 XMC8  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4
 XMC9  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4
 XMC10 elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4
-Cwng  nin vss 30f
 .ends rd_nmirror
 
 * the cascode gates from one bias block (5 uA reference through the pad's 10 kOhm)
