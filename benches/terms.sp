@@ -14,6 +14,13 @@ LOGAB terms: share of each block in the systematic charge imbalance (design revi
 * A block's share is imb(A) - imb(channel with that block ideal); meas/bench_terms.py
 * turns terms.dat into the figures.
 .include ../ip/logab_channel.sp
+* the blocks of the core as subcircuits, for the cores with one block ideal: the core
+* itself is drawn and simulated extracted (flat), so these come from ip/ here; run with
+* --schematic for shares of one netlist (channel A extracted otherwise)
+.include ../ip/logab_pmirror.sp
+.include ../ip/logab_fold.sp
+.include ../ip/logab_nmirror.sp
+.include ../ip/logab_short.sp
 .include common/supplies.inc
 
 * ---- ideal blocks --------------------------------------------------------------------
