@@ -1,8 +1,8 @@
 * logab_bias: bias generator, fed by the 5 uA bench reference at iref (sunk from vdd).
 * Makes, each from a diode (values at tt, DC operating point of the channel):
-*   ndac   gate of the DAC units (0.5 uA a unit), from a unit + LV cascode replica: vss + 0.29 V
-*   ndcas  gate of the DAC units' LV cascodes: vss + 0.42 V (unit Vds ~0.15 V)
-*   nhv    gate of the DACs' HV cascodes: vss + 1.16 V (nsum ~0.35 V above vss)
+*   ndac   gate of the DAC units (0.5 uA a unit), from a unit + LV cascode replica: vss + 0.37 V
+*   ndcas  gate of the DAC units' LV cascodes: vss + 0.53 V (unit Vds ~0.26 V)
+*   nhv    gate of the DACs' HV cascodes: vss + 1.44 V (nsum ~0.58 V above vss)
 *   pcas   PMOS x10 cascodes: vdd - 1.03 V (bottom units at Vds ~0.25 V)
 *   ncas   NMOS x10 cascodes: vss + 1.08 V (bottom units at Vds ~0.31 V)
 *   fcas   fold cascodes: vdd - 1.18 V (bottom units at Vds ~0.28 V)
@@ -36,12 +36,12 @@ XDF fcas fcas vdd vdd sg13_hv_pmos w=1u l=4u            ; fcas: vdd - 1.18 V at 
 XDN ncas ncas vss vss sg13_hv_nmos w=1u l=10u           ; ncas: vss + 1.07 V at 1 uA (tt): bottom units ~0.3 V
 * DAC unit replica: unit + LV cascode, diode taken at the cascode's drain
 XRC ndac ndcas rr vss sg13_lv_nmos w=2u l=1u            ; replica of the unit's LV cascode
-XRU rr ndac vss vss sg13_lv_nmos w=2u l=6u              ; replica of the DAC unit: 0.5 uA sets ndac
+XRU rr ndac vss vss sg13_lv_nmos w=2u l=24u             ; replica of the DAC unit (equal to XU0a in logab_dac): 0.5 uA sets ndac
 * ndcas: one long LV diode at 0.5 uA
-XDC ndcas ndcas vss vss sg13_lv_nmos w=0.5u l=8u        ; ndcas ~0.42 V at 0.5 uA: unit Vds ~0.18 V
+XDC ndcas ndcas vss vss sg13_lv_nmos w=0.5u l=20u       ; ndcas 0.57 V at 0.5 uA (slow_cold), 0.50 V (fast_hot): unit Vds 0.24 / 0.30 V for its Vdsat 0.18 / 0.22 V
 * nhv: HV diode on an LV diode at 0.5 uA
-XDH1 nhv nhv nh1 vss sg13_hv_nmos w=1u l=4u            ; hv diode ~0.87 V: nhv ~1.15 V, nsum ~0.5 V
-XDH2 nh1 nh1 vss vss sg13_lv_nmos w=2u l=6u             ; lv diode, a unit's Vgs
+XDH1 nhv nhv nh1 vss sg13_hv_nmos w=1u l=12u           ; hv diode: nhv 1.55 V (slow_cold) .. 1.33 V (fast_hot), nsum 0.61 .. 0.55 V: the units' LV cascodes keep Vds >= 0.25 V
+XDH2 nh1 nh1 vss vss sg13_lv_nmos w=2u l=24u            ; lv diode, a unit's Vgs (equal to the unit)
 * decoupling of the core's cascode gates: each mirror's turn-on and turn-off kicks its
 * cascode gates through Cgs of 11 wide cascodes (~1 pF); about 1 pF of gate capacitance
 * on each line holds it (a 1 uA diode alone recovers in ~50 ns), and gives the
@@ -54,7 +54,7 @@ XKN ncas vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=2     ; MOS capacitor, 0.8 
 XKI iref vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=8     ; MOS capacitor, 800 um2: 3.2 pF to vss, tau ~40 ns with the diode
 * decoupling of the DAC bias lines: each diode above runs at 0.5 uA (1/gm ~100 kOhm)
 * and every bit switch kicks ndcas through its passes; the DAC unit gates hang on ndac
-XKA ndac vddl vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1  ; MOS capacitor, 100 um2 thin oxide (~1.2 pF), inverted (Vgs -0.9 V)
+XKA ndac vddl vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1  ; MOS capacitor, 100 um2 thin oxide (~1.2 pF), inverted (Vgs -0.8 V); the 30 unit gates add ~10 pF
 XKC ndcas vddl vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1 ; MOS capacitor, ~1.2 pF, inverted (Vgs -0.8 V)
 XKH nhv vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=2      ; MOS capacitor, 0.8 pF (nhv is ~1.15 V above vss, above vddl)
 .ends logab_bias
