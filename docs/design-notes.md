@@ -77,3 +77,64 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Kept: the switch (a fast, defined turn-off and a gate line held at vss in idle). The
   fault stays in the configuration as a listed miss (signoff/pending); a second fault,
   the off line wired to the fold's polarity (R1), is caught by spec:imbalance.
+
+## 8. Mismatch: the DAC pair was the largest term, its units near weak inversion (R4, R11)
+- Failed: |mean| + 3 sigma of imbalance_signed_pct = 3.34 % at slow_cold (mean +0.114 %,
+  sigma 1.075 %, 100 samples; `signoff sim signoff/logab.toml pulse --corner slow_cold
+  --samples 100`, at commit 0b67923, the R10 change in) against the stage's 2.5 % target.
+- Breakdown (`signoff sim signoff/logab.toml mcterms --corner slow_cold --samples 100`,
+  same commit, sigma of each term): DAC pair 0.699 %, fold 0.153 %, PMOS x10 0.427 %,
+  NMOS x10 0.535 %; root-sum-square 0.99 %, the imbalance they predict 1.05 % (the pulse
+  bench: 1.075 %, so the edges add almost nothing under mismatch).
+- Cause: the DAC unit (2u/6u, 0.5 uA) ran at Vgs - Vth = 0.08 V, gm/Id 17 at slow_cold,
+  so sigma(I)/I = (gm/Id) sigma(Vth) = 17 x 3.9 mV um / sqrt(12 um2) = 1.9 % a unit; the
+  NMOS x10 unit (40u/5u) at gm/Id 11.3 with 200 um2.
+- Fix: DAC units 2u/24u (gm/Id 10.4 at slow_cold, 48 um2, LV; the DAC output sits under
+  the HV cascode, so only area is spent), with the bias replica XRU and the nhv diode XDH2
+  equal to the unit; XDC 0.5u/20u and XDH1 1u/12u raise ndcas and nhv so that the unit
+  keeps Vds 0.24 V for Vdsat 0.18 V at slow_cold (0.30 / 0.22 V at fast_hot) and its LV
+  cascode stays saturated. NMOS x10 units 40u/10u (W/L 4, gm/Id 8.7, Vdsat 0.20 V,
+  400 um2): the knee bench had 267 mV of margin at slow_hot, and with the longer unit it
+  keeps 267 mV (the 0.5 % knee even moves down, 0.31 to 0.29 V, from the longer unit's
+  output resistance). PMOS x10 units 60u/4.5u ng 6 (same W/L 13, so the same Vdsat under
+  the unchanged pcas; 270 um2). The fold (400 um2 a device, 0.15 %) is kept.
+- On the way: the first try of 2u/24u units with the old XDC (0.5u/8u) left the unit at
+  Vds 0.144 V for Vdsat 0.187 V at slow_cold (plain ngspice operating point of the
+  mcterms deck): in triode, its current would have followed its cascode's Vth.
+- After (`... mcterms --corner slow_cold --samples 100`): DAC pair 0.229 %, fold 0.168 %,
+  PMOS x10 0.293 %, NMOS x10 0.327 %; rss 0.52 %, predicted imbalance sigma 0.558 %
+  (the fold's figure moved from 0.153 to 0.168 % only because the new devices reorder the
+  seeds' draws). The pulse bench under mismatch: see section 11.
+
+## 9. Code-1 step 6.33 uA at fast_hot: the off bits' cascodes leaked (R13)
+- Failed: at fast_hot the phase-mean current at code 1 was 6.33 uA cathodic and 6.32 uA
+  anodic for an LSB of 4.99 uA, so DNL 0.245 LSB on both polarities (half the 0.5 LSB
+  limit; 0.02 LSB before the R10 change). Code 0 gave 0.1 nA (`signoff sim
+  signoff/logab.toml linearity --corner fast_hot --samples 0`, commit 0b67923; per-code
+  currents from its linearity.dat). The first cut's 1.37 uA at code 0 was the same path:
+  then the DAC ran at code 0 with all 15 bits off; since R10 a DAC at code 0 is off, so
+  the error moved to the codes with off bits.
+- Cause: an off bit's LV cascode had its gate at vss while its unit stayed on (gate on
+  ndac), so the unit pulled the cascode's source to vss: Vgs = 0, Vds 0.41 V. At ff and
+  70 C each such cascode leaked 8.8 nA into nsum (operating point of the mcterms deck with
+  DAC_A at code 1, fast_hot: DAC_A 0.632 uA for 0.508 uA), 14 of them 0.12 uA at code 1,
+  1.25 uA after the x10 mirror; the excess fell by one unit's leak per code and vanished
+  at code 15.
+- Fix: current steering. Each unit has a second, equal LV cascode to vddl (XD, gate gd_k),
+  on while the DAC runs and the bit is low (gd_k = ndcas when NOR(d_k, enb), else vss), so
+  every unit of a running DAC conducts, its drain stays at its operating point, and an off
+  cascode sees Vgs = -0.25..-0.32 V: 0.35 pA at fast_hot (same deck). In idle both
+  cascodes are off, so no dump current flows then; at code k < 15 the dump draws
+  (15 - k) x 0.5 uA from vddl during the phase, nothing at full scale (the overhead row).
+- After (`... linearity --corner fast_hot --samples 0`): code 0 0.097 nA; code-1 step
+  5.034 uA cathodic, 5.030 uA anodic for an LSB of 5.026 uA (0.007 LSB from 5 uA); DNL
+  0.0016 / 0.0010 LSB, INL 0.0024 / 0.0025 LSB.
+
+## 10. The dump's idle pull-down saw 1.33 V on its gate for a nanosecond
+- Failed: lv_vmax_v = 1.333 V raw (limit 1.32 V; settled 1.215 V) on XPD3, the LV NMOS
+  that holds gd at vss while the DAC is idle, gate on enb (`signoff sim
+  signoff/logab.toml pulse --corner tt --samples 0`, first version of the steering DAC).
+- Cause: when the code rises, the bit lines kick the NOR4 output enb to 1.33 V through
+  its pull-downs' Cgd before it falls; before the dump, only sg13_hv gates hung on enb.
+- Fix: XPD3 is an sg13_hv NMOS (0.5u/0.45u, like the NOR gates): lv_vmax_v 1.266 V raw
+  at tt (same bench).
