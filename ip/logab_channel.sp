@@ -12,10 +12,11 @@ XBIAS vdd vss vddl iref ndac ndcas nhv pcas ncas fcas logab_bias
 * lines settle before the output switches close (design review R10).
 XDACA pin vss vddl ndac ndcas nhv ca3 ca2 ca1 ca0 logab_dac
 XDACC fin vss vddl ndac ndcas nhv cc3 cc2 cc1 cc0 logab_dac
-* level shifters: ona_b = LS(anod_en).outb (PMOS x10 output switch),
-* onc = LS(cath_en).out (NMOS x10 output switch), shortg = LS(short_en).outb
-XLSA vdd vss vddl anod_en lsa_o ona_b logab_lvshift
-XLSC vdd vss vddl cath_en onc lsc_b logab_lvshift
+* level shifters: ona_b = LS(anod_en).outb (PMOS x10 output switch), ona = LS(anod_en).out
+* (its dump), onc = LS(cath_en).out (NMOS x10 output switch), onc_b = LS(cath_en).outb
+* (its dump), shortg = LS(short_en).outb
+XLSA vdd vss vddl anod_en ona ona_b logab_lvshift
+XLSC vdd vss vddl cath_en onc onc_b logab_lvshift
 XLSS vdd vss vddl short_en lss_o shortg logab_lvshift
-XCORE vdd vss ret elec pin fin pcas ncas fcas ona_b onc shortg logab_core
+XCORE vdd vss ret elec pin fin pcas ncas fcas ona_b ona onc onc_b shortg logab_core
 .ends logab_channel

@@ -8,10 +8,12 @@
 * rail. DAC_C and the fold run from one tick before the cathodic phase, so nin sits at
 * its operating point when the phase starts; the phase is switched on the output side
 * by XSO, in series between the output bottoms (xo) and their cascodes (xm). on high
-* (vdd) = on. XSI, the same switch at 1/10 width, always on, puts the same drop under
+* (vdd) = on. Off, the current is steered by XSD into the dump cascode XMD (drain at
+* vdd), so the output bottoms stay saturated (see logab_pmirror.sp); the dump runs
+* only while DAC_C runs ahead of its phase (the break tick). XSI, the same switch at 1/10 width, always on, puts the same drop under
 * the input cascode, so input and output bottoms keep equal Vds.
-* Ports: vdd vss nin elec ncas on (vdd only biases XSI's gate)
-.subckt logab_nmirror vdd vss nin elec ncas on
+* Ports: vdd vss nin elec ncas on onb (vdd: XSI's gate and the dump's drain)
+.subckt logab_nmirror vdd vss nin elec ncas on onb
 * input unit
 XMB0  xin nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; bottom unit: 400 um2 at W/L 4 (gm/Id 8.7, Vdsat 0.20 V, Vds 0.35 V at slow_cold; 7.7, 0.22, 0.38 V at slow_hot): ratio sigma 0.29 % (mcterms, slow_cold, 100 samples; 0.54 % at 40u/5u); the knee bench allows the higher Vdsat
 XSI   xin vdd xmi vss sg13_hv_nmos w=6u l=0.45u ng=1  ; replica of XSO at 1/10 width, always on (gate at vdd): the input bottom sees the same switch drop as the outputs
@@ -29,6 +31,9 @@ XMB9  xo nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; output unit 9
 XMB10 xo nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; output unit 10
 * output switch: on while cathodic (on = vdd); Vgs = 2 vdd - 0.3 V, at most 3.0 V at fast_hot
 XSO   xo on xm vss sg13_hv_nmos w=60u l=0.45u ng=6 ; ~100 Ohm at slow_hot: 7.5 mV of the 75 uA output's headroom; 6 fingers of 10 um
+* dump: on while the cathodic phase is off (onb = LS(cath_en).outb, high when cath_en is low)
+XSD   xo onb xd vss sg13_hv_nmos w=60u l=0.45u ng=6    ; equal to XSO, so xo keeps its voltage when the current changes path
+XMD   vdd ncas xd vss sg13_hv_nmos w=400u l=0.5u ng=40 ; dump cascode: the ten output cascodes' width at their L, same Vgs at 75 uA; drain at vdd
 XMC1  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 1 of 10, equal to XMC0
 XMC2  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 2
 XMC3  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 3

@@ -8,11 +8,15 @@
 * rail. DAC_A runs from one tick before the anodic phase, so pin sits at its operating
 * point when the phase starts; the phase is switched on the output side by XSO, in
 * series between the output bottoms (xo) and their cascodes (xm). onb low (vss) = on.
-* Off, the output bottoms sit at Vds = 0 and no charge of the gate line is spent.
+* Off, the current is steered by XSD into the dump cascode XMD (drain at vss), so the
+* output bottoms stay saturated at the same Vds: were they left at Vds = 0 (triode),
+* each turn-on would hand back a third of their channel charge to the gate line, which
+* the x10 gain turns into about 5 pC of extra anodic charge at code 15 (docs/design-
+* notes.md). The dump runs only while DAC_A runs ahead of its phase (the gap).
 * XSI, the same switch at 1/10 width, always on, puts the same drop under the input
 * cascode, so input and output bottoms keep equal Vds.
-* Ports: vdd vss pin elec pcas onb (vss only biases XSI's gate)
-.subckt logab_pmirror vdd vss pin elec pcas onb
+* Ports: vdd vss pin elec pcas onb on (vss: XSI's gate and the dump's drain)
+.subckt logab_pmirror vdd vss pin elec pcas onb on
 * input unit
 XMB0  xin pin  vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; bottom unit: 270 um2 at W/L 13 (gm/Id 9.0, Vdsat 0.165 V, Vds 0.25 V at slow_cold; 7.7, 0.19, 0.28 V at slow_hot): ratio sigma 0.28 % (mcterms, slow_cold, 100 samples; 0.43 % at 40u/3u); 6 fingers of 10 um
 XSI   xin vss  xmi vdd sg13_hv_pmos w=12u l=0.45u ng=2 ; replica of XSO at 1/10 width, always on (gate at vss): the input bottom sees the same switch drop as the outputs
@@ -30,6 +34,9 @@ XMB9  xo pin vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; output unit 9
 XMB10 xo pin vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; output unit 10
 * output switch: on while anodic (onb = vss); |Vgs| = 2 vdd - 0.25 V, at most 3.05 V at fast_hot
 XSO   xo onb xm vdd sg13_hv_pmos w=120u l=0.45u ng=12 ; ~120 Ohm at slow_hot: 9 mV of the 75 uA output's headroom; 12 fingers of 10 um
+* dump: on while the anodic phase is off (on = LS(anod_en).out, low when anod_en is low)
+XSD   xo on xd vdd sg13_hv_pmos w=120u l=0.45u ng=12  ; equal to XSO, so xo keeps its voltage when the current changes path
+XMD   vss pcas xd vdd sg13_hv_pmos w=400u l=0.5u ng=40 ; dump cascode: the ten output cascodes' width at their L, same Vsg at 75 uA; drain at vss
 XMC1  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; output cascode 1 of 10, equal to XMC0
 XMC2  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; output cascode 2
 XMC3  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; output cascode 3
