@@ -31,16 +31,16 @@ iref vdd irefp 5u
 rrefp irefp iref 10k
 * code 15 on both DACs: every bit at vddl
 vcode d vss {vlogic}
-* output switches closed: PMOS x10 (onb low = vss), NMOS x10 (on high = vdd)
+* output switches closed: PMOS x10 (onb low = vss), NMOS x10 (on high = vdd); dumps open
 XBIAS vdd vss vddl iref ndac ndcas nhv pcas ncas fcas logab_bias
 XDACA pina vss vddl ndac ndcas nhv d d d d logab_dac
 XDACC finc vss vddl ndac ndcas nhv d d d d logab_dac
 vsa pin pina 0                                          ; i(vsa) = DAC_A's sink current
 vsc fin finc 0                                          ; i(vsc) = DAC_C's sink current
-XP vdd vss pin eleca pcas vss logab_pmirror
+XP vdd vss pin eleca pcas vss vdd logab_pmirror
 XF vdd fin fout fcas logab_fold
 vsf fout nin 0                                          ; i(vsf) = the fold's output current
-XN vdd vss nin elecc ncas vdd logab_nmirror
+XN vdd vss nin elecc ncas vdd vss logab_nmirror
 vea eleca 0 {va}                                        ; i(vea) = PMOS x10 output current, into the source
 vec elecc 0 {vc}                                        ; -i(vec) = NMOS x10 output current, out of the source
 

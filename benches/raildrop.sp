@@ -29,7 +29,7 @@ vl   vddl vss {vlogic}
 
 * ---- (a) mirrors with their source rails ---------------------------------------------
 * logab_pmirror with a source resistor at each bottom unit
-.subckt rd_pmirror vdd vss pin elec pcas onb k=1
+.subckt rd_pmirror vdd vss pin elec pcas onb on k=1
 R0    vdd sp0  {k*rs_p0 + rz}                            ; rail to the input unit's source
 R1    vdd sp1  {k*rs_p1 + rz}                            ; rail to output unit 1
 R2    vdd sp2  {k*rs_p2 + rz}
@@ -55,6 +55,8 @@ XMB8  xo pin sp8 vdd sg13_hv_pmos w=60u l=4.5u ng=6
 XMB9  xo pin sp9 vdd sg13_hv_pmos w=60u l=4.5u ng=6
 XMB10 xo pin sp10 vdd sg13_hv_pmos w=60u l=4.5u ng=6
 XSO   xo onb xm vdd sg13_hv_pmos w=120u l=0.45u ng=12
+XSD   xo on xd vdd sg13_hv_pmos w=120u l=0.45u ng=12
+XMD   vss pcas xd vdd sg13_hv_pmos w=400u l=0.5u ng=40
 XMC1  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4
 XMC2  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4
 XMC3  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4
@@ -78,7 +80,7 @@ XMC1 fout fcas xo vdd sg13_hv_pmos w=40u l=2u ng=4
 .ends rd_fold
 
 * logab_nmirror with a source resistor at each bottom unit
-.subckt rd_nmirror vdd vss nin elec ncas on k=1
+.subckt rd_nmirror vdd vss nin elec ncas on onb k=1
 R0    vss sn0  {k*rs_n0 + rz}                            ; rail to the input unit's source
 R1    vss sn1  {k*rs_n1 + rz}                            ; rail to output unit 1
 R2    vss sn2  {k*rs_n2 + rz}
@@ -104,6 +106,8 @@ XMB8  xo nin sn8 vss sg13_hv_nmos w=40u l=10u ng=4
 XMB9  xo nin sn9 vss sg13_hv_nmos w=40u l=10u ng=4
 XMB10 xo nin sn10 vss sg13_hv_nmos w=40u l=10u ng=4
 XSO   xo on xm vss sg13_hv_nmos w=60u l=0.45u ng=6
+XSD   xo onb xd vss sg13_hv_nmos w=60u l=0.45u ng=6
+XMD   vdd ncas xd vss sg13_hv_nmos w=400u l=0.5u ng=40
 XMC1  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4
 XMC2  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4
 XMC3  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4
@@ -122,10 +126,10 @@ rrefp irefp iref 10k
 XB vdd vss vddl iref ndac ndcas nhv pcas ncas fcas logab_bias
 * PMOS x10, rails (1) and none (0): 7.5 uA sunk from pin, elec held at vea
 ip1 pin1 vss {iin}
-XP1 vdd vss pin1 ep1 pcas vss rd_pmirror k=1
+XP1 vdd vss pin1 ep1 pcas vss vdd rd_pmirror k=1
 vp1 ep1 0 {vea}
 ip0 pin0 vss {iin}
-XP0 vdd vss pin0 ep0 pcas vss rd_pmirror k=0
+XP0 vdd vss pin0 ep0 pcas vss vdd rd_pmirror k=0
 vp0 ep0 0 {vea}
 * fold: 7.5 uA sunk from fin, fout held where the NMOS x10 input sits (vnin above vss)
 if1 fin1 vss {iin}
@@ -136,27 +140,27 @@ XF0 vdd fin0 fo0 fcas rd_fold k=0
 vf0 fo0 vss {vnin}
 * NMOS x10: 7.5 uA sourced into nin, elec held at vec
 in1 vdd nin1 {iin}
-XN1 vdd vss nin1 en1 ncas vdd rd_nmirror k=1
+XN1 vdd vss nin1 en1 ncas vdd vss rd_nmirror k=1
 vn1 0 en1 {-vec}
 in0 vdd nin0 {iin}
-XN0 vdd vss nin0 en0 ncas vdd rd_nmirror k=0
+XN0 vdd vss nin0 en0 ncas vdd vss rd_nmirror k=0
 vn0 0 en0 {-vec}
 
 * ---- (b) the channel on split vss leads ----------------------------------------------
 * bias, both DACs and the core, each block's vss on its own node (ports b a c n); the
 * control lines of the core come from sources (no level shifters: a DC operating point
 * would leave their latches undefined)
-.subckt rd_chan vdd vss vddl iref elec ca cc ona_b onc b a c n
+.subckt rd_chan vdd vss vddl iref elec ca cc ona_b ona onc onc_b b a c n
 XBIAS vdd b vddl iref ndac ndcas nhv pcas ncas fcas logab_bias
 XDACA pin a vddl ndac ndcas nhv ca ca ca ca logab_dac
 XDACC fin c vddl ndac ndcas nhv cc cc cc cc logab_dac
-XCORE vdd n ret elec pin fin pcas ncas fcas ona_b onc vdd logab_core
+XCORE vdd n ret elec pin fin pcas ncas fcas ona_b ona onc onc_b vdd logab_core
 vret ret 0 0
 .ends rd_chan
 * cathodic state: DAC_C at code 15, NMOS x10 on, PMOS x10 off, elec held at vec
 irc vdd ircp 5u
 rrc ircp irc 10k
-XC vdd vss vddl irc ec vss vddl vdd vdd bc ac cc nc rd_chan
+XC vdd vss vddl irc ec vss vddl vdd vss vdd vss bc ac cc nc rd_chan
 vmc ec 0 {vec}
 rbc bc vss {rz}
 rac ac vss {rz}
@@ -166,7 +170,7 @@ rnc nc jc {rz}
 * anodic state: DAC_A at code 15, PMOS x10 on, NMOS x10 off, elec held at vea
 ira vdd irap 5u
 rra irap ira 10k
-XA vdd vss vddl ira ea vddl vss vss vss ba aa ca na rd_chan
+XA vdd vss vddl ira ea vddl vss vss vdd vss vdd ba aa ca na rd_chan
 vma ea 0 {vea}
 rba ba vss {rz}
 raa aa vss {rz}

@@ -40,41 +40,38 @@ bf  vdd fout i = i(vsf)                                 ; gain 1 from vdd into f
 .ends terms_fold_ideal
 
 * PMOS x10: DAC_A sinks from pin; ten times that current is sourced into elec while onb is low
-.subckt terms_pmirror_ideal vdd vss pin elec pcas onb
+.subckt terms_pmirror_ideal vdd vss pin elec pcas onb on
 vsp vdd pin 0.84                                        ; pin where the real wide-swing input sits at 7.5 uA (tt, 0.84 V below vdd)
 bp  vdd elec i = 10 * i(vsp) * 0.5 * (1 + tanh((1.5 - v(onb, vss)) / 0.05))  ; gain 10 from vdd into elec, on when onb = vss
 .ends terms_pmirror_ideal
 
 * NMOS x10: the fold sources into nin; ten times that current is sunk from elec while on
 * is high. With DAC_C off the fold, and so nin, carries nothing.
-.subckt terms_nmirror_ideal vdd vss nin elec ncas on
+.subckt terms_nmirror_ideal vdd vss nin elec ncas on onb
 vsn nin vss 0.70                                        ; nin where the real wide-swing input sits at 7.5 uA (tt, 0.70 V above vss)
 bn  elec vss i = 10 * i(vsn) * 0.5 * (1 + tanh((v(on, vss) - 1.5) / 0.05))    ; gain 10 from elec into vss, on when on = vdd
 .ends terms_nmirror_ideal
 
 * ---- cores with one block ideal (same ports and wiring as logab_core) ---------------
-.subckt terms_core_idealfold vdd vss ret elec pin fin pcas ncas fcas ona_b onc shortg
-XP vdd vss pin elec pcas ona_b logab_pmirror
+.subckt terms_core_idealfold vdd vss ret elec pin fin pcas ncas fcas ona_b ona onc onc_b shortg
+XP vdd vss pin elec pcas ona_b ona logab_pmirror
 XF vdd fin fout fcas terms_fold_ideal
-XN vdd vss fout elec ncas onc logab_nmirror
+XN vdd vss fout elec ncas onc onc_b logab_nmirror
 XS elec ret vdd shortg logab_short
-Cwel elec ret 40f                                       ; the same wire load estimate as logab_core
 .ends terms_core_idealfold
 
-.subckt terms_core_idealpmir vdd vss ret elec pin fin pcas ncas fcas ona_b onc shortg
-XP vdd vss pin elec pcas ona_b terms_pmirror_ideal
+.subckt terms_core_idealpmir vdd vss ret elec pin fin pcas ncas fcas ona_b ona onc onc_b shortg
+XP vdd vss pin elec pcas ona_b ona terms_pmirror_ideal
 XF vdd fin fout fcas logab_fold
-XN vdd vss fout elec ncas onc logab_nmirror
+XN vdd vss fout elec ncas onc onc_b logab_nmirror
 XS elec ret vdd shortg logab_short
-Cwel elec ret 40f                                       ; the same wire load estimate as logab_core
 .ends terms_core_idealpmir
 
-.subckt terms_core_idealnmir vdd vss ret elec pin fin pcas ncas fcas ona_b onc shortg
-XP vdd vss pin elec pcas ona_b logab_pmirror
+.subckt terms_core_idealnmir vdd vss ret elec pin fin pcas ncas fcas ona_b ona onc onc_b shortg
+XP vdd vss pin elec pcas ona_b ona logab_pmirror
 XF vdd fin fout fcas logab_fold
-XN vdd vss fout elec ncas onc terms_nmirror_ideal
+XN vdd vss fout elec ncas onc onc_b terms_nmirror_ideal
 XS elec ret vdd shortg logab_short
-Cwel elec ret 40f                                       ; the same wire load estimate as logab_core
 .ends terms_core_idealnmir
 
 * ---- channels around them (the same wiring as logab_channel) ------------------------
@@ -82,30 +79,30 @@ Cwel elec ret 40f                                       ; the same wire load est
 XBIAS vdd vss vddl iref ndac ndcas nhv pcas ncas fcas logab_bias
 XDACA pin vss vddl ndac ndcas nhv ca3 ca2 ca1 ca0 logab_dac
 XDACC fin vss vddl ndac ndcas nhv cc3 cc2 cc1 cc0 logab_dac
-XLSA vdd vss vddl anod_en lsa_o ona_b logab_lvshift
-XLSC vdd vss vddl cath_en onc lsc_b logab_lvshift
+XLSA vdd vss vddl anod_en ona ona_b logab_lvshift
+XLSC vdd vss vddl cath_en onc onc_b logab_lvshift
 XLSS vdd vss vddl short_en lss_o shortg logab_lvshift
-XCORE vdd vss ret elec pin fin pcas ncas fcas ona_b onc shortg terms_core_idealfold
+XCORE vdd vss ret elec pin fin pcas ncas fcas ona_b ona onc onc_b shortg terms_core_idealfold
 .ends terms_channel_idealfold
 
 .subckt terms_channel_idealpmir vdd vss ret vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0
 XBIAS vdd vss vddl iref ndac ndcas nhv pcas ncas fcas logab_bias
 XDACA pin vss vddl ndac ndcas nhv ca3 ca2 ca1 ca0 logab_dac
 XDACC fin vss vddl ndac ndcas nhv cc3 cc2 cc1 cc0 logab_dac
-XLSA vdd vss vddl anod_en lsa_o ona_b logab_lvshift
-XLSC vdd vss vddl cath_en onc lsc_b logab_lvshift
+XLSA vdd vss vddl anod_en ona ona_b logab_lvshift
+XLSC vdd vss vddl cath_en onc onc_b logab_lvshift
 XLSS vdd vss vddl short_en lss_o shortg logab_lvshift
-XCORE vdd vss ret elec pin fin pcas ncas fcas ona_b onc shortg terms_core_idealpmir
+XCORE vdd vss ret elec pin fin pcas ncas fcas ona_b ona onc onc_b shortg terms_core_idealpmir
 .ends terms_channel_idealpmir
 
 .subckt terms_channel_idealnmir vdd vss ret vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0
 XBIAS vdd vss vddl iref ndac ndcas nhv pcas ncas fcas logab_bias
 XDACA pin vss vddl ndac ndcas nhv ca3 ca2 ca1 ca0 logab_dac
 XDACC fin vss vddl ndac ndcas nhv cc3 cc2 cc1 cc0 logab_dac
-XLSA vdd vss vddl anod_en lsa_o ona_b logab_lvshift
-XLSC vdd vss vddl cath_en onc lsc_b logab_lvshift
+XLSA vdd vss vddl anod_en ona ona_b logab_lvshift
+XLSC vdd vss vddl cath_en onc onc_b logab_lvshift
 XLSS vdd vss vddl short_en lss_o shortg logab_lvshift
-XCORE vdd vss ret elec pin fin pcas ncas fcas ona_b onc shortg terms_core_idealnmir
+XCORE vdd vss ret elec pin fin pcas ncas fcas ona_b ona onc onc_b shortg terms_core_idealnmir
 .ends terms_channel_idealnmir
 
 * ---- the four channels --------------------------------------------------------------

@@ -8,7 +8,8 @@ Each phase is integrated over its enable window widened by the pulse bench's gua
 (meas.bench_pulse.GUARD), edges included (meas.charge.phase_charges).
 
   imbalance_pct, imbalance_signed_pct, qc_nc, qa_nc   the code-15 pulse
-  imbalance_code1_pct (signed), qc_code1_nc, qa_code1_nc   the code-1 pulse
+  imbalance_code1_pct (signed), imbalance_code1_abs_pct, qc_code1_nc, qa_code1_nc
+                       the code-1 pulse
   phase_us   the cathodic enable width of the code-15 pulse (10 us expected)
 """
 
@@ -49,6 +50,7 @@ def figures(data: dict) -> dict:
             "imbalance_signed_pct": imbalance_signed_pct(qc15, qa15),
             "qc_nc": qc15 * 1e9, "qa_nc": qa15 * 1e9,
             "imbalance_code1_pct": imbalance_signed_pct(qc1, qa1),
+            "imbalance_code1_abs_pct": imbalance_pct(qc1, qa1),
             "qc_code1_nc": qc1 * 1e9, "qa_code1_nc": qa1 * 1e9,
             "phase_us": (wc[0][1] - wc[0][0]) * 1e6}
 

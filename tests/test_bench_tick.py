@@ -39,6 +39,7 @@ def test_tick_known_charges():
     assert f["imbalance_signed_pct"] == pytest.approx(1 / 750 * 100, rel=1e-2)
     assert f["imbalance_pct"] == pytest.approx(1 / 750 * 100, rel=1e-2)
     assert f["imbalance_code1_pct"] == pytest.approx(2.0, rel=1e-2)
+    assert f["imbalance_code1_abs_pct"] == pytest.approx(2.0, rel=1e-2)
     assert f["phase_us"] == pytest.approx(10.0, abs=1e-3)
 
 
