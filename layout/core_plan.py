@@ -106,15 +106,17 @@ def read_core(ip: Path = ROOT / "ip") -> dict[str, dict[str, Mos]]:
 # net of the core for each subcircuit's local net (logab_core.sp's X lines)
 NETMAP = {
     "pmirror": {"vdd": "vdd", "vss": "vss", "pin": "pin", "elec": "elec", "pcas": "pcas",
-                "onb": "ona_b", "xin": "p_xin", "xmi": "p_xmi", "xo": "p_xo", "xm": "p_xm"},
+                "onb": "ona_b", "on": "ona", "xin": "p_xin", "xmi": "p_xmi", "xo": "p_xo",
+                "xm": "p_xm", "xd": "p_xd"},
     "fold": {"vdd": "vdd", "fin": "fin", "fout": "fout", "fcas": "fcas",
              "xin": "f_xin", "xo": "f_xo"},
     "nmirror": {"vdd": "vdd", "vss": "vss", "nin": "fout", "elec": "elec", "ncas": "ncas",
-                "on": "onc", "xin": "n_xin", "xmi": "n_xmi", "xo": "n_xo", "xm": "n_xm"},
+                "on": "onc", "onb": "onc_b", "xin": "n_xin", "xmi": "n_xmi", "xo": "n_xo",
+                "xm": "n_xm", "xd": "n_xd"},
     "short": {"elec": "elec", "ret": "ret", "vdd": "vdd", "g": "shortg"},
 }
-PORTS = ["vdd", "vss", "ret", "elec", "pin", "fin", "pcas", "ncas", "fcas", "ona_b", "onc",
-         "shortg"]
+PORTS = ["vdd", "vss", "ret", "elec", "pin", "fin", "pcas", "ncas", "fcas", "ona_b", "ona",
+         "onc", "onc_b", "shortg"]
 
 
 # ---- placed devices -------------------------------------------------------------
@@ -200,15 +202,17 @@ LEVELS = {
     # PMOS x10 units and fold bottoms; gates below; the source rail on top, tapped upward
     "P1": {"p_xo": (0.3, 2.3), "f_xo": (0.3, 2.3), "p_xin": (2.8, 4.4), "f_xin": (2.8, 4.4),
            "vdd": (4.9, 9.7)},
-    # PMOS cascodes, switches, short switch, fold cascodes; gates below
-    "P2": {"p_xm": (0.3, 1.5), "ret": (0.3, 1.5), "f_xin": (0.3, 1.5),
+    # PMOS cascodes, switches, dump, short switch, fold cascodes; gates below (the
+    # switches' above). The elec band of the cascodes runs on over the switches and the
+    # dump to the short switch, so the dump's drain (vss) and source (p_xd) sit below it.
+    "P2": {"p_xm": (0.3, 1.5), "ret": (0.3, 1.5), "f_xin": (0.3, 1.5), "p_xd": (0.3, 3.1),
            "p_xmi": (1.9, 3.1), "f_xo": (1.9, 3.1),
            "p_xin": (3.5, 4.7), "p_xo": (3.5, 4.7),
-           "pin": (5.1, 7.1), "fin": (5.1, 7.1),
+           "pin": (5.1, 7.1), "fin": (5.1, 7.1), "vss": (5.1, 7.1),
            "elec": (7.5, 9.7), "fout": (7.5, 9.7)},
-    # NMOS cascodes and switches; gates above
+    # NMOS cascodes, switches and dump; gates above (the switches' below)
     "N2": {"n_xo": (0.3, 1.5), "n_xin": (0.3, 1.5), "n_xmi": (1.9, 3.1), "n_xm": (3.5, 4.7),
-           "fout": (5.1, 7.1), "elec": (7.5, 9.7)},
+           "n_xd": (1.9, 4.7), "fout": (5.1, 7.1), "vdd": (5.1, 7.1), "elec": (7.5, 9.7)},
     # NMOS x10 units; gates above; the source rail at the bottom, tapped downward
     "N1": {"vss": (0.3, 5.1), "n_xin": (5.6, 7.2), "n_xo": (7.7, 9.7)},
 }
@@ -238,9 +242,16 @@ def _by(devs, name):
     return next(d for d in devs if d.name == name)
 
 
+# The switches of each mirror's cascode row take their gates on the far side of the
+# row from the cascode gate line, so that line runs on under (or over) them to the
+# dump cascode XMD at the row's end.
+SWITCHES = ("XSO", "XSD")
+
+
 def mirror_rows(blk: dict[str, Mos], nm: dict, pre: str, rail: str):
     """Bottom row (dummy, units 1..5, input, units 6..10, dummy) and cascode row
-    (cascodes 1..5, XSI, cascode 0, cascodes 6..10, XSO)."""
+    (cascodes 1..5, XSI, cascode 0, cascodes 6..10, XSO, then the dump: XSD beside
+    XSO on their common node xo, XMD beside XSD on node xd)."""
     n_out = sum(1 for k in blk if re.fullmatch(r"XMB\d+", k)) - 1
     if n_out != 10:
         raise ValueError(f"{pre}: expected 1 + 10 bottom units, found 1 + {n_out}")
@@ -259,7 +270,11 @@ def mirror_rows(blk: dict[str, Mos], nm: dict, pre: str, rail: str):
     for d in bottom:
         d.kind = kind
     corder = [f"XMC{k}" for k in range(1, half + 1)] + ["XSI", "XMC0"] + \
-             [f"XMC{k}" for k in range(half + 1, n_out + 1)] + ["XSO"]
+             [f"XMC{k}" for k in range(half + 1, n_out + 1)] + ["XSO", "XSD", "XMD"]
+    missing = [k for k in corder if k not in blk]
+    extra = sorted(set(blk) - set(corder) - {f"XMB{k}" for k in range(n_out + 1)})
+    if missing or extra:
+        raise ValueError(f"{pre}: cascode row expects {corder}; missing {missing}, not drawn {extra}")
     casc = [_unit(blk[k], nm, f"{pre}.{k}") for k in corder]
     return bottom, casc
 
@@ -294,7 +309,7 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
     xc_f = (fb[1].x + fb[1].width + fb[2].x) / 2
     _row(pc, 0.0)
     _shift(pc, xc_p - _by(pc, "XP.XMC0").cx)
-    sw_x = _by(pc, "XP.XSO").x + _by(pc, "XP.XSO").width + 3.0
+    sw_x = pc[-1].x + pc[-1].width + 3.0
     _row([sw], sw_x)
     _row(fc, 0.0)
     _shift(fc, xc_f - (fc[1].x + fc[1].width + fc[2].x) / 2)
@@ -330,6 +345,8 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
             d.gate_side = GATE_SIDE[r]
             if d.wf < max(x.wf for x in devs) and d.gate_side == "bot":
                 d.gate_side = "top"         # a shorter device's gate above it, out of the run below
+            if d.name.split(".")[-1] in SWITCHES and d.name.split(".")[0] in ("XP", "XN"):
+                d.gate_side = "top" if GATE_SIDE[r] == "bot" else "bot"
         P.devices += devs
 
     # ---- Metal2 bands across the bodies ----
@@ -362,15 +379,19 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
 
     # one segment per run of equal gate nets at one y; a device whose gate sits at
     # another y (a shorter replica) does not break the run over it
+    # (the run stops at a gap of 8 um or more between neighbouring devices)
     gsegs = []
     for r, devs in rows.items():
         last: dict[float, Band] = {}
+        dev_end = -1e9
         for d in sorted(devs, key=lambda d: d.x):
             b = d.bar()
             y0, y1 = gate_y(d)
             k = snap(y0)
             prev = last.get(k)
-            if prev is not None and prev.net == d.gate and d.x - prev.x1 < 8.0:
+            near = d.x - dev_end < 8.0
+            dev_end = max(dev_end, d.x + d.width)
+            if prev is not None and prev.net == d.gate and near:
                 prev.x1 = snap(b[2])
             else:
                 s_ = Band(d.gate, snap(b[0]), snap(y0), snap(b[2]), snap(y1))
@@ -472,6 +493,29 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
     g = gseg("vdd", "N2", XSIn.cx)
     vert("vdd", XSIn.cx - 0.9, [g], y_extra=(y_ring_pb, y_ring_pb + RING_W))
     P.ring_vias.append(("vdd", snap(XSIn.cx - 0.9), snap(y_ring_pb + RING_W / 2), "Metal3"))
+
+    def free_x(lo, hi, y0, y1, w=M3_W, step=0.5):
+        """An x in lo..hi, nearest its middle, where a Metal3 wire of width w from y0
+        to y1 keeps 1.3 um from every other vertical it would run beside."""
+        n = int((hi - lo) / step) + 1
+        for x in sorted((lo + i * step for i in range(n)), key=lambda x: abs(x - (lo + hi) / 2)):
+            if not any(v.x0 - 1.3 < x + w / 2 and x - w / 2 < v.x1 + 1.3 and v.y0 < y1 and y0 < v.y1
+                       for v in P.verticals):
+                return snap(x)
+        raise ValueError(f"no room for a Metal3 wire in x {lo:.2f}..{hi:.2f}, y {y0:.2f}..{y1:.2f}")
+
+    # the dumps' drains to the opposite rail's guard ring, a Metal3 wire across the gap
+    # between the regions: the PMOS XMD to the ptap ring (vss), the NMOS XMD to the
+    # ntap ring (vdd); their current never runs in the units' source rails
+    MDp, MDn = _by(pc, "XP.XMD"), _by(nc, "XN.XMD")
+    bp = band_of("vss", "P2", MDp.cx)
+    x = free_x(MDp.x + 1.0, MDp.x + MDp.width - 1.0, y_ring_nt, bp.y1)
+    vert("vss", x, [bp], y_extra=(y_ring_nt, y_ring_nt + RING_W))
+    P.ring_vias.append(("vss", x, snap(y_ring_nt + RING_W / 2), "Metal3"))
+    bn = band_of("vdd", "N2", MDn.cx)
+    x = free_x(MDn.x + 1.0, MDn.x + MDn.width - 1.0, bn.y0, y_ring_pb + RING_W)
+    vert("vdd", x, [bn], y_extra=(y_ring_pb, y_ring_pb + RING_W))
+    P.ring_vias.append(("vdd", x, snap(y_ring_pb + RING_W / 2), "Metal3"))
     pending_verts = []
     # elec: the PMOS cascodes, the NMOS cascodes and the short switch
     pe, ne = band_of("elec", "P2", sw.x), band_of("elec", "N2", xc_n)
@@ -512,6 +556,8 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
     lab("shortg", "Metal2", gseg("shortg", "P2", sw.cx))
     lab("ncas", "Metal2", gseg("ncas", "N2", xc_n))
     lab("onc", "Metal2", gseg("onc", "N2", XSOn.cx))
+    lab("ona", "Metal2", gseg("ona", "P2", _by(pc, "XP.XSD").cx))
+    lab("onc_b", "Metal2", gseg("onc_b", "N2", _by(nc, "XN.XSD").cx))
 
     # ---- rails: resistance from each mirror's supply tap to each unit's source ----
     P.rails = {"P": (tp, band_of("vdd", "P1", xc_p), pb, "XP"),
