@@ -6,7 +6,9 @@ LOGAB core: one cathodic-first pulse through the output core alone, ideal inputs
 * Inputs: ideal 7.5 uA sinks at fin (cathodic, DAC_C) and pin (anodic, DAC_A), each on
 * from one tick (10 us) before its phase to the phase's end, as the sequencer runs the
 * DACs (design review R10). Switches: onc, ona_b and shortg are pulse sources against
-* vss swinging vss..vdd, as the level shifters drive them.
+* vss swinging vss..vdd, as the level shifters drive them; the dumps' gates ona and
+* onc_b are the complements of ona_b and onc (the level shifters' other outputs), so
+* each x10 output runs into its dump whenever its phase is off.
 *   0..10 us     shortg low: the electrode shorted to the return
 *   10 us        short off; fin on
 *   20..120 us   onc high: cathodic phase (fin off at 120 us)
@@ -34,7 +36,9 @@ ifin fin vss PULSE(0 7.5u 10u 100n 100n 110u 1)
 ipin pin vss PULSE(0 7.5u 130u 100n 100n 110u 1)
 * switch drives against vss
 vonc  onc  vss PULSE(0 {2*vdd} 20u 10n 10n 100u 1)
+voncb onc_b vss PULSE({2*vdd} 0 20u 10n 10n 100u 1)
 vona  ona_b vss PULSE({2*vdd} 0 140u 10n 10n 100u 1)
+vonat ona vss PULSE(0 {2*vdd} 140u 10n 10n 100u 1)
 vshg  shortg vss PWL(0 0 10u 0 10.01u {2*vdd} 250u {2*vdd} 250.01u 0)
 
 * electrode: vsense reads the current into it (cathodic negative)
@@ -43,7 +47,7 @@ rtis ea ecap 10k
 cdl  ecap 0 0.1u
 .ic v(elec)=0 v(ea)=0 v(ecap)=0
 
-X1 vdd vss 0 elec pin fin pcas ncas fcas ona_b onc shortg logab_core
+X1 vdd vss 0 elec pin fin pcas ncas fcas ona_b ona onc onc_b shortg logab_core
 
 .option method=gear reltol=1e-4
 .save i(vsense) v(ecap)
