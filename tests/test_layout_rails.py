@@ -86,6 +86,26 @@ def test_plan_follows_the_netlists(plan):
     assert sum(1 for d in plan.devices if d.dummy) == 4
 
 
+def test_ports_are_the_schematics(plan):
+    text = (ROOT / "ip" / "logab_core.sp").read_text()
+    m = re.search(r"^\.subckt\s+logab_core\s+(.*)$", text, re.M)
+    assert m and m.group(1).split() == cp.PORTS
+
+
+def test_dumps_wired_as_the_netlists(plan):
+    drawn = {d.name: d for d in plan.devices}
+    want = {"XP.XSD": ("p_xd", "p_xo", "ona"), "XP.XMD": ("p_xd", "vss", "pcas"),
+            "XN.XSD": ("n_xd", "n_xo", "onc_b"), "XN.XMD": ("n_xd", "vdd", "ncas")}
+    for name, (src, drn, gate) in want.items():
+        d = drawn[name]
+        assert (d.even, d.odd, d.gate) == (src, drn, gate), name
+    # each dump cascode's gate is on its mirror's cascode gate line: one segment
+    for net, row, dump in (("pcas", "P2", "XP.XMD"), ("ncas", "N2", "XN.XMD")):
+        segs = [b for b in plan.bands if b.net == net and getattr(b, "row", None) == row]
+        assert len(segs) == 1
+        assert segs[0].x1 >= drawn[dump].bar()[2] - 1e-6
+
+
 def test_every_port_labelled_and_no_conflicts(plan):
     assert sorted(n for n, _, _ in plan.labels) == sorted(cp.PORTS)
     assert cp.conflicts(plan) == []
