@@ -3,7 +3,7 @@
 *   ndac   gate of the DAC units (0.5 uA a unit), from a unit + LV cascode replica: vss + 0.37 V
 *   ndcas  gate of the DAC units' LV cascodes: vss + 0.53 V (unit Vds ~0.26 V)
 *   nhv    gate of the DACs' HV cascodes: vss + 1.44 V (nsum ~0.58 V above vss)
-*   pcas   PMOS x10 cascodes: vdd - 1.03 V (bottom units at Vds ~0.25 V)
+*   pcas   PMOS x10 cascodes: vdd - 1.16 V (bottom units at Vds ~0.36 V)
 *   ncas   NMOS x10 cascodes: vss + 1.08 V (bottom units at Vds ~0.31 V)
 *   fcas   fold cascodes: vdd - 1.18 V (bottom units at Vds ~0.28 V)
 * The cascode diodes are sized by simulation, not derived from the units' W/L: their
@@ -31,7 +31,7 @@ XP3  ndcas pref vdd vdd sg13_hv_pmos w=2u l=10u         ; 0.5 uA through the ndc
 XP4  nhv pref vdd vdd sg13_hv_pmos w=2u l=10u           ; 0.5 uA through the nhv stack
 * cascode gate diodes of the core (hv, biased at 1 uA; W/L set by simulation so that
 * the bottom units of each mirror sit ~0.25 V into saturation at typical)
-XDP pcas pcas vdd vdd sg13_hv_pmos w=2u l=4u            ; pcas: vdd - 1.03 V at 1 uA (tt), W/L 0.5 picked by simulation
+XDP pcas pcas vdd vdd sg13_hv_pmos w=2u l=7u            ; pcas: vdd - 1.16 V at 1 uA (tt), 1.22 V (slow_cold): PMOS x10 bottoms at Vds 0.34 V for Vdsat 0.21 V (slow_cold), 0.38 / 0.24 V (slow_hot); W/L 2/7 picked by simulation
 XDF fcas fcas vdd vdd sg13_hv_pmos w=1u l=4u            ; fcas: vdd - 1.18 V at 1 uA (tt): the long fold units need ~0.28 V
 XDN ncas ncas vss vss sg13_hv_nmos w=1u l=10u           ; ncas: vss + 1.07 V at 1 uA (tt): bottom units ~0.3 V
 * DAC unit replica: unit + LV cascode, diode taken at the cascode's drain

@@ -13,20 +13,20 @@
 * Ports: vdd vss nin elec ncas on (vdd only biases XSI's gate)
 .subckt logab_nmirror vdd vss nin elec ncas on
 * input unit
-XMB0  xin nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; bottom unit: 400 um2 at W/L 4 (gm/Id 8.7, Vdsat 0.20 V, Vds 0.35 V at slow_cold; 7.7, 0.22, 0.38 V at slow_hot): ratio sigma 0.29 % (mcterms, slow_cold, 100 samples; 0.54 % at 40u/5u); the knee bench allows the higher Vdsat
+XMB0  xin nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; bottom unit: 200 um2 at W/L 2, strong inversion (gm/Id 6.6, Vdsat 0.25 V, Vds 0.35 V at slow_cold; 5.8, 0.28, 0.39 V at slow_hot): ratio sigma 0.35 % (mcterms, slow_cold, 100 samples; 0.54 % at 40u/5u, gm/Id 11); small area keeps the edge charge of its inversion layer low; 2 fingers of 10 um
 XSI   xin vdd xmi vss sg13_hv_nmos w=6u l=0.45u ng=1  ; replica of XSO at 1/10 width, always on (gate at vdd): the input bottom sees the same switch drop as the outputs
 XMC0  nin ncas xmi vss sg13_hv_nmos w=40u l=0.5u ng=4 ; cascode: W/L 80, near weak inversion (gm/Id ~20), Vdsat ~0.1 V
 * ten output units, equal instances of the input unit
-XMB1  xo nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; output unit 1 of 10, equal to XMB0
-XMB2  xo nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; output unit 2
-XMB3  xo nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; output unit 3
-XMB4  xo nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; output unit 4
-XMB5  xo nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; output unit 5
-XMB6  xo nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; output unit 6
-XMB7  xo nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; output unit 7
-XMB8  xo nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; output unit 8
-XMB9  xo nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; output unit 9
-XMB10 xo nin vss vss sg13_hv_nmos w=40u l=10u ng=4  ; output unit 10
+XMB1  xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 1 of 10, equal to XMB0
+XMB2  xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 2
+XMB3  xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 3
+XMB4  xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 4
+XMB5  xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 5
+XMB6  xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 6
+XMB7  xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 7
+XMB8  xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 8
+XMB9  xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 9
+XMB10 xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 10
 * output switch: on while cathodic (on = vdd); Vgs = 2 vdd - 0.3 V, at most 3.0 V at fast_hot
 XSO   xo on xm vss sg13_hv_nmos w=60u l=0.45u ng=6 ; ~100 Ohm at slow_hot: 7.5 mV of the 75 uA output's headroom; 6 fingers of 10 um
 XMC1  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 1 of 10, equal to XMC0

@@ -14,20 +14,20 @@
 * Ports: vdd vss pin elec pcas onb (vss only biases XSI's gate)
 .subckt logab_pmirror vdd vss pin elec pcas onb
 * input unit
-XMB0  xin pin  vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; bottom unit: 270 um2 at W/L 13 (gm/Id 9.0, Vdsat 0.165 V, Vds 0.25 V at slow_cold; 7.7, 0.19, 0.28 V at slow_hot): ratio sigma 0.28 % (mcterms, slow_cold, 100 samples; 0.43 % at 40u/3u); 6 fingers of 10 um
+XMB0  xin pin  vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; bottom unit: 135 um2 at W/L 6.7, strong inversion (gm/Id 6.7, Vdsat 0.21 V, Vds 0.34 V at slow_cold; 5.8, 0.24, 0.38 V at slow_hot): ratio sigma 0.29 % (mcterms, slow_cold, 100 samples; 0.43 % at 40u/3u, gm/Id 9); small area keeps the edge charge of its inversion layer low; 3 fingers of 10 um
 XSI   xin vss  xmi vdd sg13_hv_pmos w=12u l=0.45u ng=2 ; replica of XSO at 1/10 width, always on (gate at vss): the input bottom sees the same switch drop as the outputs
 XMC0  pin pcas xmi vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; cascode: W/L 80 puts it near weak inversion (gm/Id ~20), Vdsat ~0.1 V, leaving room for the bottom unit
 * ten output units, equal instances of the input unit (matched units are never a scaled W)
-XMB1  xo pin vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; output unit 1 of 10, equal to XMB0
-XMB2  xo pin vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; output unit 2
-XMB3  xo pin vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; output unit 3
-XMB4  xo pin vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; output unit 4
-XMB5  xo pin vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; output unit 5
-XMB6  xo pin vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; output unit 6
-XMB7  xo pin vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; output unit 7
-XMB8  xo pin vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; output unit 8
-XMB9  xo pin vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; output unit 9
-XMB10 xo pin vdd vdd sg13_hv_pmos w=60u l=4.5u ng=6 ; output unit 10
+XMB1  xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 1 of 10, equal to XMB0
+XMB2  xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 2
+XMB3  xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 3
+XMB4  xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 4
+XMB5  xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 5
+XMB6  xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 6
+XMB7  xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 7
+XMB8  xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 8
+XMB9  xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 9
+XMB10 xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 10
 * output switch: on while anodic (onb = vss); |Vgs| = 2 vdd - 0.25 V, at most 3.05 V at fast_hot
 XSO   xo onb xm vdd sg13_hv_pmos w=120u l=0.45u ng=12 ; ~120 Ohm at slow_hot: 9 mV of the 75 uA output's headroom; 12 fingers of 10 um
 XMC1  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; output cascode 1 of 10, equal to XMC0

@@ -138,3 +138,18 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   its pull-downs' Cgd before it falls; before the dump, only sg13_hv gates hung on enb.
 - Fix: XPD3 is an sg13_hv NMOS (0.5u/0.45u, like the NOR gates): lv_vmax_v 1.266 V raw
   at tt (same bench).
+
+## 11. Mismatch after the resize (R4): 3.34 % to 1.52 %
+- Run: `signoff sim signoff/logab.toml pulse --corner slow_cold --samples 100` on the
+  resized schematic (sections 8 to 10): imbalance_signed_pct mean -0.058 %, sigma
+  0.489 %, |mean| + 3 sigma = 1.52 % (target 2.5 %, limit 5 %); the nominal sample
+  -0.070 %.
+- The terms' prediction for the same seeds (mcterms, section 8) was sigma 0.558 %; the
+  two benches draw different devices for one seed (their netlists differ), and a sigma
+  from 100 samples is uncertain by about 7 %, so they agree within about 1.4 of their
+  combined uncertainty. Before the resize the two gave 1.05 % and 1.075 %.
+- Cost: unit gate area (schematic) PMOS x10 11 x 270 um2, NMOS x10 11 x 400 um2 (were
+  120 and 200), DAC 30 x 48 um2 of thin oxide (were 12); overhead_uw 77.02 at tt (77.1
+  before; `... pulse --corner tt --samples 0`). The larger gate lines move the
+  systematic imbalance at tt from +0.034 % to -0.096 % (edge_diff_pct 0.083 %: the
+  cathodic path's edges lose 0.15 % of its charge, the anodic path's 0.07 %).
