@@ -41,19 +41,19 @@ R7    vdd sp7  {k*rs_p7 + rz}
 R8    vdd sp8  {k*rs_p8 + rz}
 R9    vdd sp9  {k*rs_p9 + rz}
 R10   vdd sp10 {k*rs_p10 + rz}
-XMB0  xin pin  sp0 vdd sg13_hv_pmos w=60u l=4.5u ng=6
+XMB0  xin pin  sp0 vdd sg13_hv_pmos w=30u l=4.5u ng=3
 XSI   xin vss  xmi vdd sg13_hv_pmos w=12u l=0.45u ng=2
 XMC0  pin pcas xmi vdd sg13_hv_pmos w=40u l=0.5u ng=4
-XMB1  xo pin sp1 vdd sg13_hv_pmos w=60u l=4.5u ng=6
-XMB2  xo pin sp2 vdd sg13_hv_pmos w=60u l=4.5u ng=6
-XMB3  xo pin sp3 vdd sg13_hv_pmos w=60u l=4.5u ng=6
-XMB4  xo pin sp4 vdd sg13_hv_pmos w=60u l=4.5u ng=6
-XMB5  xo pin sp5 vdd sg13_hv_pmos w=60u l=4.5u ng=6
-XMB6  xo pin sp6 vdd sg13_hv_pmos w=60u l=4.5u ng=6
-XMB7  xo pin sp7 vdd sg13_hv_pmos w=60u l=4.5u ng=6
-XMB8  xo pin sp8 vdd sg13_hv_pmos w=60u l=4.5u ng=6
-XMB9  xo pin sp9 vdd sg13_hv_pmos w=60u l=4.5u ng=6
-XMB10 xo pin sp10 vdd sg13_hv_pmos w=60u l=4.5u ng=6
+XMB1  xo pin sp1 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB2  xo pin sp2 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB3  xo pin sp3 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB4  xo pin sp4 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB5  xo pin sp5 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB6  xo pin sp6 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB7  xo pin sp7 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB8  xo pin sp8 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB9  xo pin sp9 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB10 xo pin sp10 vdd sg13_hv_pmos w=30u l=4.5u ng=3
 XSO   xo onb xm vdd sg13_hv_pmos w=120u l=0.45u ng=12
 XSD   xo on xd vdd sg13_hv_pmos w=120u l=0.45u ng=12
 XMD   vss pcas xd vdd sg13_hv_pmos w=400u l=0.5u ng=40
@@ -92,19 +92,19 @@ R7    vss sn7  {k*rs_n7 + rz}
 R8    vss sn8  {k*rs_n8 + rz}
 R9    vss sn9  {k*rs_n9 + rz}
 R10   vss sn10 {k*rs_n10 + rz}
-XMB0  xin nin sn0 vss sg13_hv_nmos w=40u l=10u ng=4
+XMB0  xin nin sn0 vss sg13_hv_nmos w=20u l=10u ng=2
 XSI   xin vdd xmi vss sg13_hv_nmos w=6u l=0.45u ng=1
 XMC0  nin ncas xmi vss sg13_hv_nmos w=40u l=0.5u ng=4
-XMB1  xo nin sn1 vss sg13_hv_nmos w=40u l=10u ng=4
-XMB2  xo nin sn2 vss sg13_hv_nmos w=40u l=10u ng=4
-XMB3  xo nin sn3 vss sg13_hv_nmos w=40u l=10u ng=4
-XMB4  xo nin sn4 vss sg13_hv_nmos w=40u l=10u ng=4
-XMB5  xo nin sn5 vss sg13_hv_nmos w=40u l=10u ng=4
-XMB6  xo nin sn6 vss sg13_hv_nmos w=40u l=10u ng=4
-XMB7  xo nin sn7 vss sg13_hv_nmos w=40u l=10u ng=4
-XMB8  xo nin sn8 vss sg13_hv_nmos w=40u l=10u ng=4
-XMB9  xo nin sn9 vss sg13_hv_nmos w=40u l=10u ng=4
-XMB10 xo nin sn10 vss sg13_hv_nmos w=40u l=10u ng=4
+XMB1  xo nin sn1 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB2  xo nin sn2 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB3  xo nin sn3 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB4  xo nin sn4 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB5  xo nin sn5 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB6  xo nin sn6 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB7  xo nin sn7 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB8  xo nin sn8 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB9  xo nin sn9 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB10 xo nin sn10 vss sg13_hv_nmos w=20u l=10u ng=2
 XSO   xo on xm vss sg13_hv_nmos w=60u l=0.45u ng=6
 XSD   xo onb xd vss sg13_hv_nmos w=60u l=0.45u ng=6
 XMD   vdd ncas xd vss sg13_hv_nmos w=400u l=0.5u ng=40

@@ -202,7 +202,7 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - After (`... mcterms --corner slow_cold --samples 100`): DAC pair 0.229 %, fold 0.168 %,
   PMOS x10 0.293 %, NMOS x10 0.327 %; rss 0.52 %, predicted imbalance sigma 0.558 %
   (the fold's figure moved from 0.153 to 0.168 % only because the new devices reorder the
-  seeds' draws). The pulse bench under mismatch: see section 11.
+  seeds' draws). The pulse bench under mismatch: see section 17.
 
 ## 15. Code-1 step 6.33 uA at fast_hot: the off bits' cascodes leaked (R13)
 - Failed: at fast_hot the phase-mean current at code 1 was 6.33 uA cathodic and 6.32 uA
@@ -237,12 +237,12 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Fix: XPD3 is an sg13_hv NMOS (0.5u/0.45u, like the NOR gates): lv_vmax_v 1.266 V raw
   at tt (same bench).
 
-## 11. Mismatch after the resize (R4): 3.34 % to 1.52 %
+## 17. Mismatch after the resize (R4): 3.34 % to 1.52 %
 - Run: `signoff sim signoff/logab.toml pulse --corner slow_cold --samples 100` on the
-  resized schematic (sections 8 to 10): imbalance_signed_pct mean -0.058 %, sigma
+  resized schematic (sections 14 to 16): imbalance_signed_pct mean -0.058 %, sigma
   0.489 %, |mean| + 3 sigma = 1.52 % (target 2.5 %, limit 5 %); the nominal sample
   -0.070 %.
-- The terms' prediction for the same seeds (mcterms, section 8) was sigma 0.558 %; the
+- The terms' prediction for the same seeds (mcterms, section 14) was sigma 0.558 %; the
   two benches draw different devices for one seed (their netlists differ), and a sigma
   from 100 samples is uncertain by about 7 %, so they agree within about 1.4 of their
   combined uncertainty. Before the resize the two gave 1.05 % and 1.075 %.
