@@ -7,7 +7,7 @@ LOGAB rails: full-scale current of both polarities at rails of 1.35, 1.5 and 1.6
 * meas/bench_rails.py turns rails.dat into ifs_*_ua at each rail and fs_change_pct.
 .include ../ip/logab_channel.sp
 .option method=gear reltol=1e-4
-.param tr=100n
+.param tr=1n
 .subckt rails_fixture vdd vss vddl iref elec cath_en anod_en short_en b ecap vrail=1.5
 vdd  vdd 0 {vrail}
 vss  vss 0 {-vrail}

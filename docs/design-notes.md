@@ -251,3 +251,17 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   before; `... pulse --corner tt --samples 0`). The larger gate lines move the
   systematic imbalance at tt from +0.034 % to -0.096 % (edge_diff_pct 0.083 %: the
   cathodic path's edges lose 0.15 % of its charge, the anodic path's 0.07 %).
+
+## 18. Rails bench: 'timestep too small' at the cathodic phase's end on the extracted core
+- Failed: `signoff sim signoff/logab.toml rails --corner tt --samples 0` (and fast_hot)
+  stopped at t = 110.1 us, the end of the cathodic phase, naming a level shifter's
+  input inverter node or the reference input, on the extracted core with the dump path.
+  The pulse, tick and linearity benches, which take their enables from the sequencer's
+  bridges (1 ns edges), ran at every corner.
+- Cause: the rails bench drove the enables from pulse sources with 100 ns edges, so
+  each level shifter's input inverter sat mid-swing for tens of ns while the output
+  switch and its dump changed over; the step control did not find its way through.
+  In the product the enables are flop outputs with ns edges.
+- Fix: the rails bench's edges are 1 ns, as the sequencer's bridges give (`.param tr`
+  in benches/rails.sp). Then fs_change_pct 0.409 % (tt), 0.390 % (fast_hot), same
+  command.
