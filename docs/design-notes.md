@@ -88,32 +88,34 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   bench: 1.075 %, so the edges add almost nothing under mismatch).
 - Cause: the DAC unit (2u/6u, 0.5 uA) ran at Vgs - Vth = 0.08 V, gm/Id 17 at slow_cold,
   so sigma(I)/I = (gm/Id) sigma(Vth) = 17 x 3.9 mV um / sqrt(12 um2) = 1.9 % a unit; the
-  NMOS x10 unit (40u/5u) at gm/Id 11.3 with 200 um2.
-- Fix: DAC units 2u/24u (gm/Id 10.4 at slow_cold, 48 um2, LV; the DAC output sits under
-  the HV cascode, so only area is spent), with the bias replica XRU and the nhv diode XDH2
-  equal to the unit; XDC 0.5u/20u and XDH1 1u/12u raise ndcas and nhv so that the unit
-  keeps Vds 0.24 V for Vdsat 0.18 V at slow_cold (0.30 / 0.22 V at fast_hot) and its LV
-  cascode stays saturated. NMOS x10 units 40u/10u (W/L 4, gm/Id 8.7, Vdsat 0.20 V,
-  400 um2): the knee bench had 267 mV of margin at slow_hot, and with the longer unit it
-  keeps 267 mV (the 0.5 % knee even moves down, 0.31 to 0.29 V, from the longer unit's
-  output resistance). PMOS x10 units 60u/4.5u ng 6 (same W/L 13, so the same Vdsat under
-  the unchanged pcas; 270 um2). The fold (400 um2 a device, 0.15 %) is kept.
-- On the way: the first try of 2u/24u units with the old XDC (0.5u/8u) left the unit at
-  Vds 0.144 V for Vdsat 0.187 V at slow_cold (plain ngspice operating point of the
-  mcterms deck): in triode, its current would have followed its cascode's Vth.
+  mirror units at gm/Id 9 (PMOS) and 11 (NMOS).
+- Fix, DAC: units 2u/24u (gm/Id 10.4 at slow_cold, 48 um2 of LV gate; the DAC output sits
+  under the HV cascode, so only area is spent), with the bias replica XRU and the nhv
+  diode XDH2 equal to the unit; XDC 0.5u/20u and XDH1 1u/12u raise ndcas and nhv so that
+  the unit keeps Vds 0.24 V for Vdsat 0.18 V at slow_cold (0.30 / 0.22 V at fast_hot) and
+  its LV cascode stays saturated. On the way: 2u/24u units with the old XDC (0.5u/8u) sat
+  at Vds 0.144 V for Vdsat 0.187 V at slow_cold (plain ngspice operating point of the
+  mcterms deck): in triode, their current would have followed their cascodes' Vth.
+- Fix, mirrors (the second try; the first is section 12): units in strong inversion at
+  the first cut's gate area, PMOS x10 30u/4.5u (135 um2, gm/Id 6.7 at slow_cold) with
+  the pcas diode XDP 2u/7u so that the bottoms keep Vds 0.34 V for Vdsat 0.21 V; NMOS
+  x10 20u/10u (200 um2, gm/Id 6.6, Vds 0.35 V for Vdsat 0.25 V under the unchanged
+  ncas). The fold (400 um2 a device, 0.15 %) is kept. The knee bench keeps 217 mV at
+  slow_hot (`signoff sim signoff/logab.toml knee --corner tt,slow_cold,slow_hot,fast_hot
+  --samples 0`; 267 mV before).
 - After (`... mcterms --corner slow_cold --samples 100`): DAC pair 0.229 %, fold 0.168 %,
-  PMOS x10 0.293 %, NMOS x10 0.327 %; rss 0.52 %, predicted imbalance sigma 0.558 %
+  PMOS x10 0.285 %, NMOS x10 0.353 %; rss 0.54 %, predicted imbalance sigma 0.565 %
   (the fold's figure moved from 0.153 to 0.168 % only because the new devices reorder the
-  seeds' draws). The pulse bench under mismatch: see section 11.
+  seeds' draws). The pulse bench under mismatch: section 11.
 
 ## 9. Code-1 step 6.33 uA at fast_hot: the off bits' cascodes leaked (R13)
 - Failed: at fast_hot the phase-mean current at code 1 was 6.33 uA cathodic and 6.32 uA
   anodic for an LSB of 4.99 uA, so DNL 0.245 LSB on both polarities (half the 0.5 LSB
-  limit; 0.02 LSB before the R10 change). Code 0 gave 0.1 nA (`signoff sim
-  signoff/logab.toml linearity --corner fast_hot --samples 0`, commit 0b67923; per-code
-  currents from its linearity.dat). The first cut's 1.37 uA at code 0 was the same path:
-  then the DAC ran at code 0 with all 15 bits off; since R10 a DAC at code 0 is off, so
-  the error moved to the codes with off bits.
+  limit). Code 0 gave 0.1 nA (`signoff sim signoff/logab.toml linearity --corner
+  fast_hot --samples 0`, commit 0b67923; per-code currents from its linearity.dat). The
+  first cut's 1.37 uA at code 0 was the same path: then the DAC ran at code 0 with all 15
+  bits off; since R10 a DAC at code 0 is off, so the error moved to the codes with off
+  bits.
 - Cause: an off bit's LV cascode had its gate at vss while its unit stayed on (gate on
   ndac), so the unit pulled the cascode's source to vss: Vgs = 0, Vds 0.41 V. At ff and
   70 C each such cascode leaked 8.8 nA into nsum (operating point of the mcterms deck with
@@ -126,9 +128,9 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   cascode sees Vgs = -0.25..-0.32 V: 0.35 pA at fast_hot (same deck). In idle both
   cascodes are off, so no dump current flows then; at code k < 15 the dump draws
   (15 - k) x 0.5 uA from vddl during the phase, nothing at full scale (the overhead row).
-- After (`... linearity --corner fast_hot --samples 0`): code 0 0.097 nA; code-1 step
-  5.034 uA cathodic, 5.030 uA anodic for an LSB of 5.026 uA (0.007 LSB from 5 uA); DNL
-  0.0016 / 0.0010 LSB, INL 0.0024 / 0.0025 LSB.
+- After (`... linearity --corner fast_hot --samples 0`, final sizes): code 0 +0.07 nA
+  cathodic, -0.10 nA anodic; code-1 step 5.033 uA cathodic, 5.030 uA anodic for an LSB of
+  5.026 uA (0.007 LSB from 5 uA); DNL 0.0013 / 0.0010 LSB, INL 0.0024 / 0.0025 LSB.
 
 ## 10. The dump's idle pull-down saw 1.33 V on its gate for a nanosecond
 - Failed: lv_vmax_v = 1.333 V raw (limit 1.32 V; settled 1.215 V) on XPD3, the LV NMOS
@@ -139,17 +141,59 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Fix: XPD3 is an sg13_hv NMOS (0.5u/0.45u, like the NOR gates): lv_vmax_v 1.266 V raw
   at tt (same bench).
 
-## 11. Mismatch after the resize (R4): 3.34 % to 1.52 %
+## 11. Mismatch after the resize (R4): 3.34 % to 1.5 %
 - Run: `signoff sim signoff/logab.toml pulse --corner slow_cold --samples 100` on the
-  resized schematic (sections 8 to 10): imbalance_signed_pct mean -0.058 %, sigma
-  0.489 %, |mean| + 3 sigma = 1.52 % (target 2.5 %, limit 5 %); the nominal sample
-  -0.070 %.
-- The terms' prediction for the same seeds (mcterms, section 8) was sigma 0.558 %; the
-  two benches draw different devices for one seed (their netlists differ), and a sigma
-  from 100 samples is uncertain by about 7 %, so they agree within about 1.4 of their
-  combined uncertainty. Before the resize the two gave 1.05 % and 1.075 %.
-- Cost: unit gate area (schematic) PMOS x10 11 x 270 um2, NMOS x10 11 x 400 um2 (were
-  120 and 200), DAC 30 x 48 um2 of thin oxide (were 12); overhead_uw 77.02 at tt (77.1
-  before; `... pulse --corner tt --samples 0`). The larger gate lines move the
-  systematic imbalance at tt from +0.034 % to -0.096 % (edge_diff_pct 0.083 %: the
-  cathodic path's edges lose 0.15 % of its charge, the anodic path's 0.07 %).
+  final schematic (sections 8 to 10): imbalance_signed_pct mean +0.011 %, sigma 0.542 %,
+  |mean| + 3 sigma = 1.64 % (target 2.5 %, limit 5 %; 3.34 % before); the nominal
+  sample 0.036 %. The terms' prediction for the same seeds (mcterms) is sigma 0.565 %;
+  the two benches draw different devices for one seed (their netlists differ), and a
+  sigma from 100 samples is uncertain by about 7 %, so the two agree.
+- Cost: unit gate area PMOS x10 11 x 135 um2, NMOS x10 11 x 200 um2 (about the first
+  cut's 120 and 200), DAC 30 x 48 um2 of thin oxide (were 12); overhead_uw 77.02 at tt
+  (77.1 before; `... pulse --corner tt --samples 0`); pulse imbalance -0.067 % at tt,
+  -0.059 % slow_hot, -0.101 % fast_hot (+0.034 % at tt before).
+
+## 12. Larger mirror units at the same gm/Id quadrupled a one-tick phase's edge loss
+- Failed: the first mirror resize (PMOS x10 60u/4.5u, same W/L 13; NMOS x10 40u/10u,
+  W/L 4; 270 and 400 um2) met the mismatch target (mcterms sigma 0.293 / 0.327 %, pulse
+  MC |mean| + 3 sigma 1.52 %: mean -0.058 %, sigma 0.489 %), but a one-tick (10 us)
+  phase at code 15 gave imbalance_signed_pct -0.83 % at tt (edge_cath_pct -1.36 %,
+  edge_anod_pct -0.68 %) against -0.22 % on the first cut (-0.50 / -0.30 %). Run: the
+  pulse deck with `+t_phase=1` and a 150 us transient (a scratch copy, not committed;
+  section A's short-phase bench is the project's), `signoff sim ... --corner tt`.
+- Cause: each x10 output switch moves the ten bottoms between Vds = 0 and saturation at
+  every edge, and the charge that costs scales with the bottoms' inversion charge, about
+  W L (Vgs - Vth). Reverting one mirror at a time put the extra loss on the NMOS x10
+  (cathodic -0.56 % with 40u/5u) and the PMOS x10 (anodic -0.30 % with 40u/3u).
+- Fix: mismatch sigma goes as (gm/Id) / sqrt(W L), about 1 / (Vov sqrt(W L)), and the
+  edge charge as W L Vov, so for a given sigma a smaller unit in stronger inversion costs
+  less edge charge: PMOS x10 30u/4.5u (with pcas lowered, XDP 2u/7u), NMOS x10 20u/10u
+  (section 8). Same mismatch (mcterms sigma 0.285 / 0.353 %), one-tick phase -0.61 % at
+  tt and -0.49 % at slow_cold (-0.18 % on the first cut), 100 us phases -0.067 % at tt.
+  Going further (NMOS 10u/10u, Vdsat ~0.4 V) would need ncas about 0.15 V higher and
+  leave about 70 mV of knee margin at slow_hot: not taken.
+
+## 13. The 1 % stretch row: three attempts, none sane at its area
+- Need: |mean| + 3 sigma <= 1 % at slow_cold with a mean near -0.06 % asks sigma
+  <= 0.31 %, about 0.55 times the final design's 0.565 % (mcterms); at a fixed gm/Id
+  sigma goes as 1 / sqrt(area), so about 3.3 times every unit's gate area, and a mean
+  edge term that stays under about 0.1 %.
+- Attempt 1, every unit about 2.5 times the area at its W/L (PMOS x10 100u/7.5u,
+  NMOS x10 60u/15u, fold 60u/15u, DAC 3u/36u; on the first resize's W/L): mcterms
+  predicts sigma 0.362 %, 3 sigma 1.09 % before any mean (scratch plain-ngspice runs of
+  the mcterms deck at slow_cold, seeds 1..100).
+- Attempt 2, every unit 4 times (PMOS x10 120u/9u, NMOS x10 80u/20u, fold 80u/20u, DAC
+  4u/48u): mcterms predicts sigma 0.282 %; the pulse bench under mismatch gave sigma
+  0.215 % but mean -1.33 % (|mean| + 3 sigma 1.98 %, 49 samples before the run was
+  stopped), because the 11 x 1600 um2 of NMOS gate lose 1.65 % of the cathodic charge at
+  the switch edges (pulse at tt -1.62 %), and the linearity run at tt gave +17.8 % at
+  code 1 (a gate line of about 80 pF that 0.5 uA cannot settle in the one-tick lead) and
+  DNL 0.17 LSB. Unit gate area about 38 000 um2 against 9 600 um2.
+- Attempt 3, the final design (strong-inversion mirror units, sections 8 and 12): pulse
+  MC |mean| + 3 sigma 1.64 % (mean +0.011 %, sigma 0.542 %; section 11), the best
+  measured figure for the stretch row. The first resize (section 12) gave 1.52 %
+  (sigma 0.489 %) but four times the one-tick edge loss.
+- Verdict: the sigma can be bought with area, but the x10 mirrors' switch-edge charge
+  grows with the same area and sets a mean of the same size as the target; a 1 % design
+  needs edge charge matched to about 0.1 % (the plan's estimate), for example the two
+  paths' edges made equal by construction, before more area is worth spending.
