@@ -38,7 +38,7 @@ typ: cosim-vvp
 # (power-up, per-term) and the block benches too.
 corners: cosim-vvp
 	mkdir -p reports
-	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse residual linearity rails powerup terms lvshift short \
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse tick residual linearity rails knee raildrop powerup terms lvshift short \
 	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/corners \
 	  | tee reports/corners.txt
 

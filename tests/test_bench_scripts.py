@@ -37,6 +37,21 @@ def biphasic_columns(t_end=T_END, short_rise=240e-6, cath_amp=I_FS, anod_amp=I_F
     return d
 
 
+def add_supply_columns(d):
+    """Supplies and logic lines of a pulse run: vdd delivers 20 uA, vss takes 20 uA
+    back plus the cathodic load current; the code lines follow the cathodic enable."""
+    t = d["time"]
+    i = d["iload"]
+    d["vvdd"] = np.full_like(t, 1.5)
+    d["ivdd"] = np.full_like(t, -20e-6)
+    d["ivss"] = 20e-6 + np.maximum(-i, 0.0)
+    d["vvl"] = np.full_like(t, 1.2)
+    d["ivl"] = np.zeros_like(t)
+    d["iret"] = np.full_like(t, 0.5e-9)
+    for name in ("lca3", "lca2", "lca1", "lca0", "lcc3", "lcc2", "lcc1", "lcc0"):
+        d[name] = d["cath"]
+
+
 def test_pulse_figures_known_imbalance():
     d = biphasic_columns(anod_amp=I_FS * 1.02)
     d["vcap"] = np.zeros_like(d["time"])
@@ -50,15 +65,7 @@ def test_supply_figures_overhead_and_levels():
     d = biphasic_columns()
     t = d["time"]
     i = d["iload"]
-    # vdd delivers 20 uA, vss takes 20 uA back plus the cathodic load current
-    d["vvdd"] = np.full_like(t, 1.5)
-    d["ivdd"] = np.full_like(t, -20e-6)
-    d["ivss"] = 20e-6 + np.maximum(-i, 0.0)
-    d["vvl"] = np.full_like(t, 1.2)
-    d["ivl"] = np.zeros_like(t)
-    d["iret"] = np.full_like(t, 0.5e-9)
-    for name in ("lca3", "lca2", "lca1", "lca0", "lcc3", "lcc2", "lcc1", "lcc0"):
-        d[name] = d["cath"]
+    add_supply_columns(d)
     f = supply_figures(d)
     assert f["overhead_uw"] == pytest.approx(60.0, rel=1e-6)   # 20 uA x 3 V
     assert f["short_i_cath_na"] == pytest.approx(0.5, rel=1e-6)

@@ -12,7 +12,7 @@ from meas.bench_residual import residual_figures
 from meas.bench_typ import figures
 
 from conftest import I_FS, ROOT, W
-from test_bench_scripts import biphasic_columns
+from test_bench_scripts import add_supply_columns, biphasic_columns
 
 T_END = 6e-3
 SHORT_RISE = 240e-6
@@ -24,14 +24,7 @@ def typ_columns(anod_amp=I_FS):
     i = d["iload"]
     d["vcap"] = -2e-5 * np.exp(-np.maximum(t - SHORT_RISE, 0.0) / 1e-3)
     d["velec"] = d["vcap"] + 1e4 * i
-    d["vvdd"] = np.full_like(t, 1.5)
-    d["ivdd"] = np.full_like(t, -20e-6)
-    d["ivss"] = 20e-6 + np.maximum(-i, 0.0)
-    d["vvl"] = np.full_like(t, 1.2)
-    d["ivl"] = np.zeros_like(t)
-    d["iret"] = np.full_like(t, 0.5e-9)
-    for name in ("lca3", "lca2", "lca1", "lca0", "lcc3", "lcc2", "lcc1", "lcc0"):
-        d[name] = d["cath"]
+    add_supply_columns(d)
     return d
 
 
