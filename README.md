@@ -9,9 +9,10 @@ rail that floats on vss; sg13_hv wide-swing cascode mirrors scale them x10 into 
 push-pull output, the cathodic path through a 1:1 PMOS fold. The balance holds at every
 code and phase width: the mirrors' gate lines stay at their operating point and each
 phase is switched at the mirror's output. A SystemVerilog sequencer
-times the phases in 10 us ticks. No trim: every figure is untrimmed. This is the first
-cut: schematic level, every block simulated at transistor level at the four locked
-corners; layout, extraction, the Verilog-A model and the logic flow are later stages.
+times the phases in 10 us ticks. No trim: every figure is untrimmed. This is the second
+stage: every block simulated at transistor level at the four locked corners, the output
+core drawn from the kit's PCells and simulated extracted; the Verilog-A model, the logic
+flow and the datasheet are later stages.
 
 ## Block diagram
 
@@ -46,39 +47,84 @@ block: both mirrors, fold, switch), `logab_lvshift` (x3), `logab_channel`. Logic
 
 ## Results
 
-Schematic netlists (the core is not drawn yet), nominal unless said. "pending" rows are
-in `signoff/pending` with their reason; the design-review figures are in
-[docs/review.md](docs/review.md), the design failures met on the way in
-[docs/design-notes.md](docs/design-notes.md).
+The output core is drawn (`make layout`) and passes DRC, LVS and extraction
+(`signoff run signoff/logab_core.toml`); every row below runs on its extracted netlist
+(capacitance only) unless it says schematic. Each cell gives the extracted figure and,
+after the slash, the schematic one. "pending" rows are in `signoff/pending` with their
+reason; the design-review findings are closed or kept in [docs/review.md](docs/review.md),
+the design failures met on the way are in [docs/design-notes.md](docs/design-notes.md).
 
-Run: `signoff run signoff/logab.toml` (schematic netlists, the kit's tt/ss/ff models;
-residual at 70 C at every corner; mismatch 100 fixed seeds). Corners: tt 1.5 V 27 C,
-slow_cold ss 1.35 V 0 C, slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C.
+Runs: extracted, `signoff sim signoff/logab.toml pulse tick linearity rails residual knee
+raildrop short lvshift --corner tt,slow_cold,slow_hot,fast_hot --samples 0`; schematic,
+the same with `--schematic`; mismatch, `signoff sim signoff/logab.toml pulse --corner
+slow_cold --samples 100` (`make mc`). Corners: tt 1.5 V 27 C, slow_cold ss 1.35 V 0 C,
+slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C; the residual row at 70 C at each.
+`signoff run signoff/logab.toml` (the README's test command, also in CI) judges the same
+rows and ends SIGNOFF OPEN with the pending list.
 
 | row (specification) | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
-| charge imbalance \|Qa-Qc\|/Qc, code 15 | <= 3 % (extracted) | 0.290 % | 0.320 % | 0.317 % | 0.286 % | met on the schematic; extraction pending (no layout yet) |
-| mismatch imbalance \|mean\| + 3 sigma, 1.35 V, ss, 0 C | <= 5 % | | 3.70 % (mean 0.42 %, sigma 1.09 %) | | | met (schematic) |
-| stretch: mismatch imbalance | <= 1 % | | 3.70 % | | | unmet (stretch) |
-| INL cathodic / anodic | <= 0.5 LSB | 0.016 / 0.015 | 0.011 / 0.007 | 0.023 / 0.021 | 0.024 / 0.003 | met |
+| charge imbalance \|Qa-Qc\|/Qc, code 15 | <= 3 % (extracted) | 0.028 / 0.029 % | 0.001 / 0.000 % | 0.021 / 0.022 % | 0.058 / 0.059 % | met |
+| mismatch imbalance \|mean\| + 3 sigma, 1.35 V, ss, 0 C | <= 5 % | | 1.70 % (mean +0.020 %, sigma 0.559 %) | | | met (stage target 2.5 %) |
+| stretch: mismatch imbalance | <= 1 % | | 1.70 % (mean +0.020 %, sigma 0.559 %) | | | unmet (stretch; pending, design note 19) |
+| INL cathodic / anodic | <= 0.5 LSB | 0.003 / 0.002 | 0.004 / 0.002 | 0.004 / 0.003 | 0.002 / 0.003 | met (schematic within 0.0002) |
 | stretch: INL | <= 0.25 LSB | | | | | met at every corner |
-| DNL cathodic / anodic | <= 0.5 LSB | 0.010 / 0.014 | 0.017 / 0.003 | 0.015 / 0.021 | 0.024 / 0.003 | met |
-| full scale cathodic / anodic | 75 uA +/- 10 % | 75.79 / 75.78 uA | 75.55 / 75.55 uA | 75.57 / 75.57 uA | 76.25 / 76.24 uA | met |
-| full-scale change over 1.35..1.65 V | <= 2 % | 0.42 % | 0.44 % | 0.39 % | 0.41 % | met |
-| residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.032 mV | 0.038 mV | 0.038 mV | 0.030 mV | met |
-| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.1 uW | | | | met (the sequencer's own power is not simulated: flow pending) |
+| DNL cathodic / anodic | <= 0.5 LSB | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | met |
+| full scale cathodic / anodic | 75 uA +/- 10 % | 75.63 / 75.62 uA | 75.52 / 75.53 uA | 75.51 / 75.52 uA | 75.40 / 75.38 uA | met (schematic equal to 0.01 uA) |
+| full-scale change over 1.35..1.65 V | <= 2 % | 0.41 / 0.41 % | 0.42 / 0.42 % | 0.39 / 0.39 % | 0.39 / 0.39 % | met |
+| residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.030 / 0.030 mV | 0.036 / 0.036 mV | 0.036 / 0.036 mV | 0.028 / 0.028 mV | met |
+| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.0 / 77.0 uW | (69.2) | (69.2) | (85.0) | met (plan budget 100 uW; the sequencer's own power is not simulated: flow pending) |
 | model charge error, model drift over 600 frames | <= 2 %, <= 1 mV | | | | | not built (pending) |
 | sequencer RTL bench failures | 0 | 0 | | | | met |
 | flow setup/hold slack, DRC | >= 0 ns, 0 | | | | | not built (pending) |
 
-Block figures (`signoff sim signoff/logab.toml lvshift short --corner C --samples 0`):
-level shifter delay 3.5..6.9 ns, static current <= 0.12 nA (fast_hot); short switch
-on-resistance 292 Ohm (fast_hot) .. 935 Ohm (slow_cold) at elec = 0 +/- 50 mV, off
-leakage <= 0.075 nA (fast_hot); electrode drain time constant 1.03..1.09 ms (the 10 kOhm
-tissue dominates).
+Project rows (`signoff/logab.toml`, the specification's limits carried to cases it does
+not name, and the plan's and the design review's targets), same runs:
 
-The pulse at typical (`make typ`: residual bench at tt, 27 C): the elec pin with the load
-current and the logic lines, and the 0.1 uF capacitor over the 5 ms shorting window.
+| row | limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| largest imbalance over codes 1..15, 100 us phases (R10) | <= 3 % | 0.052 / 0.056 % | 0.038 / 0.041 % | 0.064 / 0.066 % | 0.087 / 0.093 % |
+| imbalance, code 15, one-tick (10 us) phases (R10) | <= 3 % | 0.22 / 0.23 % | 0.13 / 0.13 % | 0.33 / 0.34 % | 0.37 / 0.38 % |
+| imbalance, code 1, one-tick phases | <= 3 % | 0.26 / 0.29 % | 0.17 / 0.20 % | 0.44 / 0.45 % | 0.45 / 0.49 % |
+| current at code 0, larger polarity (R13) | <= 0.1 LSB | 0.023 nA | 0.019 nA | 0.057 nA | 0.065 nA |
+| knee margin to the full-scale swing, worse polarity (R5, R12) | >= 50 mV | 392 mV | 253 mV | 217 mV | 526 mV |
+| source-rail drop, largest ratio change (R8) | <= 0.1 % | 0.008 % | 0.008 % | 0.007 % | 0.007 % |
+| short switch on-resistance, elec +/-0.1 V | <= 2 kOhm | 548 Ohm | 1472 Ohm | 1193 Ohm | 332 Ohm |
+| short switch off leakage | <= 1 nA | 0.001 nA | 0.001 nA | 0.004 nA | 0.076 nA |
+| level-shifter static current | <= 10 nA | 0.038 nA | 0.032 nA | 0.035 nA | 0.154 nA |
+| power-up drain, capacitor at the first phase from +0.5 V (R6) | +/-1 mV | | 0.324 mV | | |
+| mismatch terms' sigma: DAC pair, fold, PMOS x10, NMOS x10 (R4) | 0.66, 0.35, 0.45, 0.55 % | | 0.229, 0.177, 0.285, 0.378 % (root-sum-square 0.555 %, the pulse bench's sigma 0.559 %) | | |
+| the core alone, ideal 7.5 uA inputs (`signoff/logab_core.toml`) | <= 3 % | 0.006 % | 0.015 % | | 0.023 % |
+
+The core (`make layout`, `layout/logab_core.py`): 306.5 x 67.9 um = 20,796 um2; each x10
+mirror one row of 1 + 10 unit instances interdigitated with a dummy at each end (input
+unit in the middle, its source tapped Kelvin-style there), cascodes, output and dump
+switches and the dump cascode in the row beside it; the fold pair common-centroid
+(A B B A); the short switch beside elec; ntap and ptap guard rings; source rails on
+4.8 um Metal2 (unit source resistance 0.38..1.84 Ohm PMOS x10, 0.38..2.40 Ohm NMOS x10,
+0.29..0.49 Ohm fold, `benches/common/core_rails.inc`, written by `make layout`).
+
+![core layout](docs/layout_core.png)
+
+**vss integration rule (design review R11).** The DAC units set the charge balance
+through their vss, and the NMOS x10 returns 82.5 uA more into vss in the cathodic phase
+than in the anodic one, so every ohm it shares with the path from the bias replica
+(XRU/XRC in `ip/logab_bias.sp`) to DAC_C's units moves the imbalance by about 0.09 %
+(raildrop bench: vss_sens_shared_pct_per_ohm 0.089 % at tt, 0.077..0.096 % over the
+corners), always with the same sign. Place the replica beside the DAC units in one array;
+interleave DAC_A and DAC_C units (A B A B ..., the replica in the middle); put both DACs
+and the replica on a local vss bus of wide metal, joined to the channel's vss at one
+point away from the NMOS x10 source rail (keep that shared resistance under 1 Ohm for the
+plan's 0.1 % share); keep ndac and ndcas short and away from the switched gate lines.
+
+Block figures (`signoff sim signoff/logab.toml lvshift short --corner C --samples 0`):
+level shifter delay 3.1..6.9 ns; short switch on-resistance 292 Ohm (fast_hot) .. 935 Ohm
+(slow_cold) at elec = 0 +/- 50 mV; electrode drain time constant 1.03..1.09 ms (the
+10 kOhm tissue dominates).
+
+The pulse at typical (`make typ`: the typ bench, one channel at tt, 27 C; about 20 s):
+the elec pin with the load current and the logic lines, and |V(0.1 uF)| on a log axis
+with the 1 mV line over the 5 ms shorting window.
 
 ![pulse at tt](docs/typ_pulse.png)
 ![shorting at tt](docs/typ_shorting.png)
@@ -90,17 +136,23 @@ current and the logic lines, and the 0.1 uF capacitor over the 5 ms shorting win
 
 The test command (what CI runs):
 
-    make test                                      # pytest, then signoff run signoff/logab.toml
+    make test                                      # draws the core, pytest, signoff run signoff/logab_core.toml, then signoff/logab.toml
 
-Other targets: `make corners` (pulse, residual, linearity and rails at every corner),
-`make mc VRAIL=1.35` (the pulse bench under mismatch at slow_cold, 100 fixed seeds),
-`make seq-bench` (the sequencer's RTL bench). `make layout`, `make pex`, `make model`,
-`make datasheet` and the flow part of `make seq` stop with a message: not built yet.
+Other targets: `make layout` (the core drawn with KLayout from the kit's PCells:
+build/layout/logab_core.gds, never committed, with benches/common/core_rails.inc and
+docs/layout_core.png), `make pex` (DRC, LVS, extraction and the core's own row, then the
+pulse bench at every corner on the extracted core), `make corners` (the corner, review
+and block benches at every corner), `make mc VRAIL=1.35` (the pulse bench under mismatch
+at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL bench). `make
+model`, `make datasheet` and the flow part of `make seq` stop with a message: not built
+yet.
 
 ## Tools the project needs
 
 - ngspice (45, with XSPICE d_cosim and its Icarus bridge `ivlng`), Icarus Verilog 13,
   Python 3 with numpy, scipy, matplotlib and pytest, GNU make.
+- KLayout (with the kit's PCell library SG13_dev), Magic and Netgen (signoff's DRC, LVS
+  and extraction of the drawn core).
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - `signoff`, the project's sign-off command: it supplies the kit's models and corners to
   the benches and judges the locked limits (`signoff/logab.limits.toml`). Its last line
@@ -109,7 +161,8 @@ Other targets: `make corners` (pulse, residual, linearity and rails at every cor
 
 ## Repository
 
-`ip/` subcircuits, `rtl/` SystemVerilog, `tb/` the RTL bench, `benches/` ngspice decks
+`ip/` subcircuits, `layout/` the core's KLayout script (`core_plan.py` places and wires,
+`logab_core.py` draws the PCells), `rtl/` SystemVerilog, `tb/` the RTL bench, `benches/` ngspice decks
 (`common/` fixtures, `cosim/` the d_cosim top, `unit/` block benches), `meas/` the
 measurement code (numpy, scipy) with its tests in `tests/`, `signoff/` the sign-off
 configuration, the locked limits and the pending list, `docs/` design notes, the review
