@@ -102,9 +102,16 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   slow_cold (code 1); tick (code 15, one-tick phases): 0.218 % (tt), 0.183 %
   (slow_cold), 0.189 % (slow_hot), 0.221 % (fast_hot); code 1 with one-tick phases
   (50 pC a phase) -1.18 % at tt.
-- The planted fault tests/faults/gate_lines_to_rail.patch puts the first cut's
-  pull-offs back on the phase enables: the tick row then reads 3.14 % at tt and
-  3.26 % at slow_cold (limit 3 %).
+- The planted fault tests/faults/gate_lines_to_rail.patch puts the first cut's edge
+  back where the simulation reads it (the channel and the sequencer; the core itself is
+  simulated from its drawn layout): pull-offs on the PMOS x10's and the fold's gate
+  lines on the phase enables, and the DAC codes gated by the phase. On the final design
+  (extracted core, dump path, `signoff sim signoff/logab.toml tick --corner C --samples
+  0` in a patched copy) it gives 13.5 % (tt) and 8.0 % (slow_cold) at code 1 with
+  one-tick phases, against the 3 % row imbalance_tick_code1 it is aimed at; at code 15
+  with one-tick phases it gives 2.72 % (tt) and 2.39 % (slow_cold), so that row alone
+  would not catch it there (the NMOS x10's gate line is inside the drawn core, out of a
+  channel patch's reach).
 
 ## 9. Residual bench: 250 s of CPU, 87 % of it in the quiet shorting window
 - Failed (time, not a figure): `signoff sim signoff/logab.toml residual --corner tt
