@@ -60,7 +60,10 @@ the same with `--schematic`; mismatch, `signoff sim signoff/logab.toml pulse --c
 slow_cold --samples 100` (`make mc`). Corners: tt 1.5 V 27 C, slow_cold ss 1.35 V 0 C,
 slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C; the residual row at 70 C at each.
 `signoff run signoff/logab.toml` (the README's test command, also in CI) judges the same
-rows and ends SIGNOFF OPEN with the pending list.
+rows and ends SIGNOFF OPEN with the pending list; its table labels them "on the
+schematic" because the bias, the DACs and the level shifters are not drawn, while the
+core in that run is its extracted netlist (its figures equal the extracted runs above).
+A clean-clone CI run (`bash .ci/run`, 8 cores) took 20 min and 142 CPU-minutes.
 
 | row (specification) | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
