@@ -30,7 +30,7 @@ XMB8  xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 8
 XMB9  xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 9
 XMB10 xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 10
 * output switch: on while cathodic (on = vdd); Vgs = 2 vdd - 0.3 V, at most 3.0 V at fast_hot
-XSO   xo on xm vss sg13_hv_nmos w=60u l=0.45u ng=6 ; ~100 Ohm at slow_hot: 7.5 mV of the 75 uA output's headroom; 6 fingers of 10 um
+XSO   xo on xm vss sg13_hv_nmos w=60u l=0.45u ng=6 ; 39 Ohm at slow_hot (3.0 mV of the output's headroom at 75 uA; 28 Ohm at tt), pulse bench, extracted; 6 fingers of 10 um
 * dump: on while the cathodic phase is off (onb = LS(cath_en).outb, high when cath_en is low)
 XSD   xo onb xd vss sg13_hv_nmos w=60u l=0.45u ng=6    ; equal to XSO, so xo keeps its voltage when the current changes path
 XMD   vdd ncas xd vss sg13_hv_nmos w=400u l=0.5u ng=40 ; dump cascode: the ten output cascodes' width at their L, same Vgs at 75 uA; drain at vdd

@@ -19,7 +19,7 @@
 .subckt logab_pmirror vdd vss pin elec pcas onb on
 * input unit
 XMB0  xin pin  vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; bottom unit: 135 um2 at W/L 6.7, strong inversion (gm/Id 6.7, Vdsat 0.21 V, Vds 0.34 V at slow_cold; 5.8, 0.24, 0.38 V at slow_hot): ratio sigma 0.29 % (mcterms, slow_cold, 100 samples; 0.43 % at 40u/3u, gm/Id 9); small area keeps the edge charge of its inversion layer low; 3 fingers of 10 um
-XSI   xin vss  xmi vdd sg13_hv_pmos w=12u l=0.45u ng=2 ; replica of XSO at 1/10 width, always on (gate at vss): the input bottom sees the same switch drop as the outputs
+XSI   xin vss  xmi vdd sg13_hv_pmos w=12u l=0.45u ng=2 ; replica of XSO at 1/10 width, always on (gate at vss): the input bottom sees the same switch drop as the outputs (6.21 against 6.27 mV at slow_hot, pulse bench)
 XMC0  pin pcas xmi vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; cascode: W/L 80 puts it near weak inversion (gm/Id ~20), Vdsat ~0.1 V, leaving room for the bottom unit
 * ten output units, equal instances of the input unit (matched units are never a scaled W)
 XMB1  xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 1 of 10, equal to XMB0
@@ -33,7 +33,7 @@ XMB8  xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 8
 XMB9  xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 9
 XMB10 xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 10
 * output switch: on while anodic (onb = vss); |Vgs| = 2 vdd - 0.25 V, at most 3.05 V at fast_hot
-XSO   xo onb xm vdd sg13_hv_pmos w=120u l=0.45u ng=12 ; ~120 Ohm at slow_hot: 9 mV of the 75 uA output's headroom; 12 fingers of 10 um
+XSO   xo onb xm vdd sg13_hv_pmos w=120u l=0.45u ng=12 ; 83 Ohm at slow_hot (6.3 mV of the output's headroom at 75 uA; 57 Ohm at tt), pulse bench, extracted; 12 fingers of 10 um
 * dump: on while the anodic phase is off (on = LS(anod_en).out, low when anod_en is low)
 XSD   xo on xd vdd sg13_hv_pmos w=120u l=0.45u ng=12  ; equal to XSO, so xo keeps its voltage when the current changes path
 XMD   vss pcas xd vdd sg13_hv_pmos w=400u l=0.5u ng=40 ; dump cascode: the ten output cascodes' width at their L, same Vsg at 75 uA; drain at vss
