@@ -33,7 +33,7 @@ XMB10 xo nin vss vss sg13_hv_nmos w=20u l=10u ng=2  ; output unit 10
 XSO   xo on xm vss sg13_hv_nmos w=60u l=0.45u ng=6 ; 39 Ohm at slow_hot (3.0 mV of the output's headroom at 75 uA; 28 Ohm at tt), pulse bench, extracted; 6 fingers of 10 um
 * dump: on while the cathodic phase is off (onb = LS(cath_en).outb, high when cath_en is low)
 XSD   xo onb xd vss sg13_hv_nmos w=60u l=0.45u ng=6    ; equal to XSO, so xo keeps its voltage when the current changes path
-XMD   vdd ncas xd vss sg13_hv_nmos w=400u l=0.5u ng=40 ; dump cascode: the ten output cascodes' width at their L, same Vgs at 75 uA; drain at vdd
+XMD   vdd ncas xd vss sg13_hv_nmos w=400u l=0.5u ng=40 ; dump cascode: the ten output cascodes' width at their L; drain at vdd. Its 2.9 V drain lowers its Vth (DIBL): xo sits 35 mV higher in the dump than in the phase (402 against 367 mV above vss at tt, pulse bench, extracted), bottoms saturated in both
 XMC1  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 1 of 10, equal to XMC0
 XMC2  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 2
 XMC3  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4 ; output cascode 3

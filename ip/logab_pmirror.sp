@@ -36,7 +36,7 @@ XMB10 xo pin vdd vdd sg13_hv_pmos w=30u l=4.5u ng=3 ; output unit 10
 XSO   xo onb xm vdd sg13_hv_pmos w=120u l=0.45u ng=12 ; 83 Ohm at slow_hot (6.3 mV of the output's headroom at 75 uA; 57 Ohm at tt), pulse bench, extracted; 12 fingers of 10 um
 * dump: on while the anodic phase is off (on = LS(anod_en).out, low when anod_en is low)
 XSD   xo on xd vdd sg13_hv_pmos w=120u l=0.45u ng=12  ; equal to XSO, so xo keeps its voltage when the current changes path
-XMD   vss pcas xd vdd sg13_hv_pmos w=400u l=0.5u ng=40 ; dump cascode: the ten output cascodes' width at their L, same Vsg at 75 uA; drain at vss
+XMD   vss pcas xd vdd sg13_hv_pmos w=400u l=0.5u ng=40 ; dump cascode: the ten output cascodes' width at their L; drain at vss. xo sits 8 mV lower in the dump than in the phase (365 against 357 mV below vdd at tt, pulse bench, extracted)
 XMC1  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; output cascode 1 of 10, equal to XMC0
 XMC2  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; output cascode 2
 XMC3  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4 ; output cascode 3
