@@ -24,6 +24,15 @@ with the terms, each in % of its ideal value:
     nmirror_err_pct  = (inout / (10 ifold) - 1) * 100       rn = inout / ifold
     daca_err_pct, dacc_err_pct = (idac / 7.5 uA - 1) * 100 (each DAC's own full scale)
 
+Two more operating points of the same sample (the datasheet's error budget):
+
+    mcterms0v.dat   code 15, both electrode nodes at 0 V: pmirror_err_0v_pct,
+                    nmirror_err_0v_pct, imbalance_pred_0v_pct, and
+                    gout_pct = imbalance_pred_pct - imbalance_pred_0v_pct, the share of
+                    the outputs' conductance across the electrode's mid-phase swing
+    mcterms1.dat    code 1 at code 1's mid-phase voltages: every term above with the
+                    suffix _code1 (nominal currents 1/15 of full scale)
+
 The edge charge of the transient (the pulse bench's systematic part) is not in
 these terms; under mismatch it hardly moves, so the terms' sigmas carry the pulse
 bench's sigma. Every current must come out positive and within a factor of two
@@ -49,10 +58,12 @@ NOMINAL = {"idaca": I_UNIT_FS, "idacc": I_UNIT_FS, "ifold": I_UNIT_FS,
            "ipout": GAIN * I_UNIT_FS, "inout": GAIN * I_UNIT_FS}
 
 
-def currents(d: Mapping[str, np.ndarray]) -> dict[str, float]:
-    """The five currents of the one operating point, checked for sanity."""
+def currents(d: Mapping[str, np.ndarray], scale: float = 1.0) -> dict[str, float]:
+    """The five currents of the one operating point, checked for sanity against the
+    full-scale values times scale (1/15 at code 1)."""
     out = {}
-    for name, nominal in NOMINAL.items():
+    for name, full in NOMINAL.items():
+        nominal = full * scale
         col = np.asarray(column(d, name), dtype=float)
         if col.size != 1:
             raise MeasError(f"mcterms: {col.size} rows of {name}, expected one operating point")
@@ -64,13 +75,13 @@ def currents(d: Mapping[str, np.ndarray]) -> dict[str, float]:
     return out
 
 
-def term_figures(i: Mapping[str, float]) -> dict[str, float]:
+def term_figures(i: Mapping[str, float], scale: float = 1.0) -> dict[str, float]:
     """The figures from the five currents (see the module's equations)."""
     return {
         "idaca_ua": i["idaca"] * 1e6,
         "idacc_ua": i["idacc"] * 1e6,
-        "daca_err_pct": (i["idaca"] / I_UNIT_FS - 1.0) * 100.0,
-        "dacc_err_pct": (i["idacc"] / I_UNIT_FS - 1.0) * 100.0,
+        "daca_err_pct": (i["idaca"] / (I_UNIT_FS * scale) - 1.0) * 100.0,
+        "dacc_err_pct": (i["idacc"] / (I_UNIT_FS * scale) - 1.0) * 100.0,
         "dac_pair_pct": (i["idaca"] / i["idacc"] - 1.0) * 100.0,
         "fold_err_pct": (i["ifold"] / i["idacc"] - 1.0) * 100.0,
         "pmirror_err_pct": (i["ipout"] / (GAIN * i["idaca"]) - 1.0) * 100.0,
@@ -79,10 +90,25 @@ def term_figures(i: Mapping[str, float]) -> dict[str, float]:
     }
 
 
+def extra_figures(mid: Mapping[str, float], zero: Mapping[str, float],
+                  one: Mapping[str, float]) -> dict[str, float]:
+    """The 0 V point's mirror terms and gout_pct, and the code-1 terms."""
+    out = {f"{k}_0v_pct": zero[f"{k}_pct"]
+           for k in ("pmirror_err", "nmirror_err", "imbalance_pred")}
+    out["gout_pct"] = mid["imbalance_pred_pct"] - zero["imbalance_pred_pct"]
+    for k in ("dac_pair", "fold_err", "pmirror_err", "nmirror_err", "imbalance_pred"):
+        out[f"{k}_code1_pct"] = one[f"{k}_pct"]
+    return out
+
+
 def main() -> None:
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    d = read_wrdata(folder / "mcterms.dat", check_scale=False)
-    emit(term_figures(currents(d)))
+    figs = term_figures(currents(read_wrdata(folder / "mcterms.dat", check_scale=False)))
+    zero = term_figures(currents(read_wrdata(folder / "mcterms0v.dat", check_scale=False)))
+    one = term_figures(currents(read_wrdata(folder / "mcterms1.dat", check_scale=False),
+                                scale=1 / 15), scale=1 / 15)
+    figs.update(extra_figures(figs, zero, one))
+    emit(figs)
 
 
 if __name__ == "__main__":

@@ -69,8 +69,15 @@ def test_missing_column_is_refused():
         currents(d)
 
 
-def _write(folder, row):
-    (folder / "mcterms.dat").write_text(f" {HEADER}\n {row}\n")
+ROW15 = "1.5 7.5e-06 7.5e-06 7.5e-06 7.5e-05 7.5e-05 0.7125 -0.7875"
+ROW0V = "1.5 7.5e-06 7.5e-06 7.5e-06 7.49e-05 7.51e-05 0 0"
+ROW1 = "1.5 5e-07 5e-07 5e-07 5.01e-06 5e-06 0.0475 -0.0525"
+
+
+def _write(folder, row, row0v=ROW0V, row1=ROW1):
+    for name, r in (("mcterms.dat", row), ("mcterms0v.dat", row0v), ("mcterms1.dat", row1)):
+        if r is not None:
+            (folder / name).write_text(f" {HEADER}\n {r}\n")
 
 
 def test_reads_the_deck_file(tmp_path):
@@ -91,6 +98,28 @@ def test_script_prints_figures(tmp_path):
     lines = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
     assert float(lines["nmirror_err_pct"]) == pytest.approx(1.0, abs=1e-4)
     assert float(lines["imbalance_pred_pct"]) == pytest.approx(-0.990099, abs=1e-4)
+    # at 0 V the PMOS x10 gives 0.1 % less and the NMOS x10 0.1 % more
+    assert float(lines["pmirror_err_0v_pct"]) == pytest.approx(-0.133333, abs=1e-4)
+    want0 = (7.49 / 7.51 - 1) * 100
+    assert float(lines["imbalance_pred_0v_pct"]) == pytest.approx(want0, abs=1e-4)
+    assert float(lines["gout_pct"]) == pytest.approx(-0.990099 - want0, abs=1e-4)
+    assert float(lines["pmirror_err_code1_pct"]) == pytest.approx(0.2, abs=1e-4)
+    assert float(lines["imbalance_pred_code1_pct"]) == pytest.approx(0.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("which", ["row0v", "row1"])
+def test_script_without_an_extra_point_fails(tmp_path, which):
+    _write(tmp_path, ROW15, **{which: None})
+    r = _script(tmp_path)
+    assert r.returncode != 0
+    assert r.stdout == ""
+
+
+def test_code1_point_checked_at_its_own_scale(tmp_path):
+    # a code-1 point that ran at full scale (bits 3..1 never dropped) is refused
+    _write(tmp_path, ROW15, row1=ROW15)
+    r = _script(tmp_path)
+    assert r.returncode != 0
 
 
 def test_script_without_data_fails_and_prints_nothing(tmp_path):
