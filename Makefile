@@ -34,11 +34,11 @@ typ: cosim-vvp
 	$(PYTHON) -m meas.plot_typ "$$(ls -d build/typ/spec/typ/tt* | head -n 1)" reports
 	@echo "make typ: figures in reports/typ.txt, plots reports/typ_pulse.png reports/typ_shorting.png"
 
-# Every corner bench at every corner of the locked limits, the design-review benches
-# (power-up, per-term) and the block benches too.
+# Every corner bench at every corner of the locked limits, the link-sag bench, the design-review benches
+# (power-up, per-term, mismatch terms at samples 0) and the block benches too.
 corners: cosim-vvp
 	mkdir -p reports
-	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse tick residual linearity rails knee raildrop powerup terms lvshift short \
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse tick residual linearity rails sag knee raildrop powerup terms mcterms lvshift short \
 	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/corners \
 	  | tee reports/corners.txt
 
