@@ -5,7 +5,8 @@ LOGAB sag: the pulse bench's sequence while the inductive link sags and recovers
 * vdd through 10 kOhm, as benches/common/supplies.inc) and its own electrode
 * (10 kOhm + 0.1 uF from 0 V). The sequence is the pulse bench's: code 15, 100 us
 * phases, 20 us gap (+t_phase=10 +t_gap=2), cathodic first; the phases run
-* 55..155 us (cathodic) and 175..275 us (anodic), short_en rises at 285 us.
+* 55..155 us (cathodic) and 175..275 us (anodic), short_en rises at 285 us; the run
+* stops at 292 us, past the anodic window widened by the 8 us guard (283 us).
 * Rails, symmetric about the return, vddl = vss + vlogic following vss:
 *   channel 1  step down  +/-1.65 V, stepping to +/-1.35 V in the gap (164.5..165.5 us)
 *   channel 2  step up    +/-1.35 V, stepping to +/-1.65 V in the gap
@@ -84,7 +85,7 @@ shell ln -sf "$ROOT/build/rtl/logab_cosim_top.vvp" logab_cosim_top.vvp
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.1u 330u 0 0.5u
+tran 0.1u 292u 0 0.5u
 let vcap0 = v(ecap)[0] * 1e6
 echo "vcap_t0_uv = $&vcap0"
 let i1 = i(v.xl1.vsense)

@@ -11,7 +11,7 @@ from test_bench_scripts import EDGE, ramp_line
 
 WC = (55e-6, 155e-6)
 WA = (175e-6, 275e-6)
-T_END = 330e-6
+T_END = 292e-6
 I_FS = 75e-6
 
 
