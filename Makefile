@@ -50,8 +50,17 @@ mc: cosim-vvp
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse --corner slow_cold --samples $(SAMPLES) \
 	  --out build/mc | tee reports/mc.txt
 
-seq: seq-bench
-	@echo "make seq: the OpenROAD flow of the logic is not built yet (signoff/pending: flow)"; exit 2
+# The sequencer's RTL bench, then the logic (rtl/logab_logic.sv: configuration
+# register and sequencer) through the stock OpenROAD flow on ihp-sg13g2 at the
+# 100 kHz clock with the slow and fast corners, the routed netlist through one
+# 60 Hz frame, OpenSTA at each corner, the kit's DRC on the routed GDS
+# (flow/run_flow.sh; a few minutes). Work folder build/flow, figures in
+# reports/seq.txt and reports/flow.txt.
+FLOW_CORES ?= 2
+seq: $(SEQ_TB_VVP)
+	@mkdir -p reports
+	set -o pipefail; $(VVP) -n $(SEQ_TB_VVP) | tee reports/seq.txt
+	set -o pipefail; NUM_CORES=$(FLOW_CORES) bash flow/run_flow.sh build/flow | tee reports/flow.txt
 
 # The output core drawn from the kit's PCells: build/layout/logab_core.gds (never
 # committed), benches/common/core_rails.inc and docs/layout_core.png.
