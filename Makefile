@@ -17,14 +17,14 @@ space    := $(empty) $(empty)
 
 include rtl/rtl.mk
 
-.PHONY: all typ corners mc layout pex model seq datasheet test signoff clean
+.PHONY: all typ corners mc layout pex model osdi seq datasheet test signoff clean
 
 all: typ
 
 # The whole channel at transistor level at typical: the typ bench (one channel, a
 # cathodic-first pulse at code 15, 100 us phases, 20 us gap, 5 ms of shorting, at tt,
 # 1.5 V, 27 C), then its plots and figures.
-typ: cosim-vvp
+typ: osdi cosim-vvp
 	@echo "make typ: 1/2 simulating the channel at tt (1.5 V, 27 C): a cathodic-first pulse at code 15,"
 	@echo "          100 us phases, 20 us gap, 5 ms of shorting (benches/typ.sp; under a minute)"
 	@mkdir -p reports
@@ -36,7 +36,7 @@ typ: cosim-vvp
 
 # Every corner bench at every corner of the locked limits, the link-sag bench, the design-review benches
 # (power-up, per-term, mismatch terms at samples 0) and the block benches too.
-corners: cosim-vvp
+corners: osdi cosim-vvp
 	mkdir -p reports
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse tick residual linearity rails sag knee raildrop powerup terms mcterms lvshift short \
 	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/corners \
@@ -44,7 +44,7 @@ corners: cosim-vvp
 
 # Mismatch: the pulse bench with fixed seeds at the lowest rail (slow_cold is the
 # locked corner at 1.35 V and 0 C).
-mc: cosim-vvp
+mc: osdi cosim-vvp
 	@test "$(VRAIL)" = "1.35" || { echo "make mc: only VRAIL=1.35 (corner slow_cold) is defined"; exit 2; }
 	mkdir -p reports
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse --corner slow_cold --samples $(SAMPLES) \
@@ -71,19 +71,54 @@ layout:
 # DRC, LVS and extraction of the drawn core with its own row (signoff/logab_core.toml),
 # then the channel's pulse bench at every corner on the extracted core
 # (logab_core has its layout in signoff/logab.toml).
-pex: layout cosim-vvp
+pex: osdi layout cosim-vvp
 	mkdir -p reports
 	set -o pipefail; $(SIGNOFF) run signoff/logab_core.toml | tee reports/pex.txt
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse \
 	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/pex \
 	  | tee -a reports/pex.txt
 
-model datasheet:
+# The channel's Verilog-A model compiled with OpenVAF. signoff/logab.toml loads it into
+# every simulation ([spice] osdi), so every target that runs signoff needs it first.
+MODEL_OSDI := build/model/logab_channel.osdi
+OPENVAF    ?= openvaf
+
+$(MODEL_OSDI): model/logab_channel.va
+	mkdir -p $(dir $@)
+	$(OPENVAF) model/logab_channel.va -o $@
+
+osdi: $(MODEL_OSDI)
+
+# The model: transistor runs at every corner (linearity, pulse, knee, short; about an hour
+# of CPU, -j 3), the fit into model/logab_channel_params.inc (committed), then the model
+# bench at every corner (the model against a fresh transistor pulse, 600 frames at 60 Hz)
+# and its plots docs/model_pulse.png, docs/model_drift.png (from the tt run).
+MODEL_FIT := build/model/fit
+MODEL_SIM := build/model/sim
+
+model: osdi cosim-vvp layout
+	@echo "make model: 1/4 transistor runs for the fit at $(CORNERS) (linearity pulse knee short)"
+	mkdir -p reports
+	rm -rf $(MODEL_FIT)
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) linearity pulse knee short \
+	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 3 --out $(MODEL_FIT) \
+	  | tee reports/model_fit_runs.txt
+	@echo "make model: 2/4 fitting model/logab_channel_params.inc"
+	$(PYTHON) -m model.fit $(MODEL_FIT)/spec model/logab_channel_params.inc
+	@echo "make model: 3/4 the model bench at $(CORNERS)"
+	rm -rf $(MODEL_SIM)
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) model \
+	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 3 --out $(MODEL_SIM) \
+	  | tee reports/model.txt
+	@echo "make model: 4/4 plots docs/model_pulse.png docs/model_drift.png (tt)"
+	$(PYTHON) -m model.plots $(MODEL_SIM)/spec/model/tt docs
+
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 2
 
 # The README's test command: the core drawn (no GDS is committed), unit tests, then the
 # core's own sign-off (DRC, LVS, extraction, its row) and the channel's.
-test: cosim-vvp layout
+test: osdi cosim-vvp layout
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/logab_core.toml
 	$(SIGNOFF) run $(CONFIG)

@@ -10,3 +10,15 @@ documented convention).  Scripts turn it into a non-zero exit through
 
 class MeasError(ValueError):
     """A waveform or an argument from which a figure cannot be computed."""
+
+
+def finite_number(token: str, where: str) -> float:
+    """The float that ``token`` spells; ``MeasError`` naming ``where`` if it is not a
+    finite number (a report's unparsed field never becomes zero or NaN)."""
+    try:
+        value = float(token)
+    except ValueError:
+        raise MeasError(f"{where}: {token!r} is not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise MeasError(f"{where}: {token!r} is not finite")
+    return value

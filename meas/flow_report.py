@@ -25,13 +25,12 @@ and then nothing is printed.
 
 from __future__ import annotations
 
-import math
 import re
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from .errors import MeasError
+from .errors import MeasError, finite_number
 from .report import emit, run
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -44,15 +43,6 @@ STA_SECTIONS = ("corner", "checks", "setup", "hold", "drv", "area", "end")
 PIN_DATATYPE = 2
 FOREIGN_PIN_DATATYPES = (16,)
 
-
-def _float(text: str, what: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasError(f"{what}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise MeasError(f"{what}: {text!r} is not finite")
-    return value
 
 
 def split_sections(text: str, source: str = "report") -> dict[str, list[str]]:
@@ -88,7 +78,7 @@ def _worst_slack(lines: list[str], kind: str, source: str) -> float:
         values.append(match.group(1))
     if len(values) != 1:
         raise MeasError(f"{source}: {len(values)} worst-slack lines for {kind}, not 1")
-    return _float(values[0], f"{source}: worst slack {kind} (no path timed?)")
+    return finite_number(values[0], f"{source}: worst slack {kind} (no path timed?)")
 
 
 def _drv_count(lines: list[str], source: str) -> int:
@@ -122,11 +112,11 @@ def _area(lines: list[str], source: str) -> dict[str, float]:
                 if key in out:
                     raise MeasError(f"{source}: area line {key} repeated")
                 if key == "die_um":
-                    out["die_w_um"] = _float(match.group(1), f"{source}: die width")
-                    out["die_h_um"] = _float(match.group(2), f"{source}: die height")
+                    out["die_w_um"] = finite_number(match.group(1), f"{source}: die width")
+                    out["die_h_um"] = finite_number(match.group(2), f"{source}: die height")
                     out[key] = 1.0
                 else:
-                    out[key] = _float(match.group(1), f"{source}: {key}")
+                    out[key] = finite_number(match.group(1), f"{source}: {key}")
                 break
         else:
             raise MeasError(f"{source}: unparsed line in area: {line!r}")
@@ -163,8 +153,8 @@ def _power(lines: list[str], source: str) -> dict[str, float]:
         if match and match.group(1) == "Total":
             if "total_w" in out:
                 raise MeasError(f"{source}: two Total rows in report_power")
-            out["total_w"] = _float(match.group(5), f"{source}: total power")
-            out["leakage_w"] = _float(match.group(4), f"{source}: leakage power")
+            out["total_w"] = finite_number(match.group(5), f"{source}: total power")
+            out["leakage_w"] = finite_number(match.group(4), f"{source}: leakage power")
             continue
         if match and match.group(1) in groups:
             continue

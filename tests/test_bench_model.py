@@ -1,0 +1,224 @@
+"""meas.drift and meas.bench_model on synthetic runs with known answers (no ngspice)."""
+
+import os
+import stat
+
+import numpy as np
+import pytest
+
+from meas import MeasError
+from meas import bench_model as bm
+from meas.drift import collapse_equal_times, drift, frame_ends, growth, sample, sim_error
+
+from conftest import grid
+
+VL = 1.2
+
+
+# ---- frame-end sampling ---------------------------------------------------------------
+
+def test_frame_ends_and_sampling():
+    t0, T, n = 10e-6, 1 / 60, 600
+    ends = frame_ends(t0, T, n)
+    assert ends[0] == pytest.approx(t0 + T) and ends[-1] == pytest.approx(t0 + n * T)
+    # a voltage that is exactly k mV at the end of frame k, ramping in between
+    t = np.concatenate(([0.0], ends, [ends[-1] + 1e-3]))
+    v = np.concatenate(([0.0], np.arange(1, n + 1) * 1e-3, [0.0]))
+    tt = grid(t, t_end=t[-1], n=20000)
+    got = sample(tt, np.interp(tt, t, v), ends)
+    assert got == pytest.approx(np.arange(1, n + 1) * 1e-3, abs=1e-12)
+
+
+def test_sampling_outside_the_run_raises():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(MeasError):
+        sample(t, t, [0.5, 1.5])
+
+
+def test_drift_growth_direction():
+    v = np.full(600, -2e-6)
+    v[-1] = -3e-6                     # drifting negative and growing: positive growth
+    assert drift(v) == pytest.approx(3e-6)
+    assert growth(v, 100) == pytest.approx(1e-6)
+    v[-1] = -1e-6                     # shrinking towards 0 V
+    assert growth(v, 100) == pytest.approx(-1e-6)
+    assert growth(-v, 100) == pytest.approx(-1e-6)   # same on the positive side
+    with pytest.raises(MeasError):
+        growth(v[:100], 100)
+
+
+def test_sim_error():
+    a = np.array([1.0, 2.0, 3.0])
+    assert sim_error(a, a + [0, -0.5, 0.1]) == pytest.approx(0.5)
+    with pytest.raises(MeasError):
+        sim_error(a, a[:2])
+
+
+def test_collapse_equal_times():
+    t, v = collapse_equal_times([0, 1, 1, 2], [5, 6, 7, 8])
+    assert list(t) == [0, 1, 2] and list(v) == [5, 7, 8]
+    with pytest.raises(MeasError):
+        collapse_equal_times([0, 2, 1], [1, 2, 3])
+
+
+def test_frame_samples_of_a_known_train():
+    # the capacitor at 3 mV after each pulse, 30 uV 5 ms into the shorting, 0 at frame ends
+    starts = bm.T0 + bm.FRAME * np.arange(bm.FRAMES)
+    tick = bm.TICK
+    bp_t, bp_v = [0.0], [0.0]
+    for s in starts:
+        bp_t += [s + 13 * tick, s + 23 * tick, s + 24 * tick, s + 24 * tick + 5e-3,
+                 s + bm.FRAME - 1e-6]
+        bp_v += [0.0, 3e-3, 3e-3, 30e-6, 0.0]
+    bp_t.append(bm.T0 + bm.FRAMES * bm.FRAME + tick)
+    bp_v.append(0.0)
+    t = np.asarray(bp_t)
+    f = bm.frame_samples(t, np.asarray(bp_v))
+    assert f["pulse"] == pytest.approx(np.full(bm.FRAMES, 3e-3))
+    assert f["short5ms"] == pytest.approx(np.full(bm.FRAMES, 30e-6))
+    assert np.max(np.abs(f["end"])) < 1e-12
+
+
+def test_drift_figures_pick_the_worse():
+    n = bm.FRAMES
+    fit = {"pulse": np.full(n, 1e-5), "short5ms": np.full(n, 1e-7), "end": np.full(n, 1e-12)}
+    g5 = {"pulse": np.full(n, 3.7e-3), "short5ms": np.full(n, 3e-5), "end": np.full(n, 5e-10)}
+    g5["end"][-1] = 6e-10
+    tight = {"fit": dict(fit, end=fit["end"] + 1e-13), "gain5": dict(g5, end=g5["end"] - 2e-13)}
+    f = bm.drift_figures({"fit": fit, "gain5": g5}, tight)
+    assert f["drift_mv"] == pytest.approx(6e-7)
+    assert f["drift_growth_mv"] == pytest.approx(1e-7)
+    assert f["drift_sim_error_mv"] == pytest.approx(2e-10)
+    assert f["vpulse_gain5_mv"] == pytest.approx(3.7)
+    g5["pulse"][-1] = -1e-3
+    with pytest.raises(MeasError, match="anodic gain"):
+        bm.drift_figures({"fit": fit, "gain5": g5}, tight)
+
+
+def test_gain5_card():
+    p = bm.gain5_card({"gain_a": 0.01, "gain_c": 0.02})
+    assert p["gain_a"] == pytest.approx(1.01 * 1.05 - 1)
+    assert p["gain_c"] == 0.02
+
+
+# ---- the pulse against the transistors ------------------------------------------------
+
+def _line(t, a, b, vhigh=VL, edge=1e-9):
+    return np.interp(t, [0, a - edge / 2, a + edge / 2, b - edge / 2, b + edge / 2, 1],
+                     [0, 0, vhigh, vhigh, 0, 0])
+
+
+def _compare(model_gain_c=1.0, model_gain_a=1.0, cath_late=0.0):
+    t_bbm = 45e-6
+    tick = bm.TICK
+    on = {k: (t_bbm + a * tick, t_bbm + b * tick) for k, (a, b) in bm.TICKS.items()}
+    edges = sorted(x for w in on.values() for x in w)
+    t = grid(edges + [e + d for e in edges for d in (-1e-9, 1e-9, 10e-9)],
+             t_end=300e-6, n=6000)
+    wc, wa = on["cath"], on["anod"]
+    cath_w = (wc[0] + cath_late, wc[1])
+    itr = np.where((t >= wc[0]) & (t < wc[1]), -75e-6, 0.0) + np.where((t >= wa[0]) & (t < wa[1]), 75e-6, 0.0)
+    imod = (np.where((t >= wc[0]) & (t < wc[1]), -75e-6 * model_gain_c, 0.0)
+            + np.where((t >= wa[0]) & (t < wa[1]), 75e-6 * model_gain_a, 0.0))
+    d = {"time": t, "itr": itr, "imod": imod,
+         "vcaptr": np.zeros_like(t), "vcapm": np.zeros_like(t),
+         "cath": _line(t, *cath_w), "anod": _line(t, *wa),
+         "short": VL - _line(t, *on["short_low"]), "cc": _line(t, *on["cc"]),
+         "ca": _line(t, *on["ca"]), "vvdd": np.full_like(t, 1.5), "vvl": np.full_like(t, VL)}
+    for sfx, load in (("", itr), ("m", imod)):
+        d[f"ivdd{sfx}"] = np.full_like(t, -10e-6)
+        d[f"ivss{sfx}"] = 10e-6 + np.maximum(-load, 0.0)
+        d[f"ivl{sfx}"] = np.zeros_like(t)
+    return d
+
+
+def test_compare_known_errors():
+    f = bm.compare_figures(_compare(model_gain_c=1.01, model_gain_a=0.995))
+    assert f["charge_error_cath_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert f["charge_error_anod_pct"] == pytest.approx(-0.5, abs=1e-6)
+    assert f["charge_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert f["qc_tr_nc"] == pytest.approx(7.5, rel=1e-6)
+    assert f["imbalance_model_pct"] == pytest.approx((0.995 - 1.01) / 1.01 * 100, rel=1e-6)
+    assert f["overhead_tr_uw"] == pytest.approx(30.0, rel=1e-6)      # 10 uA x 3 V
+
+
+def test_compare_refuses_other_timing():
+    with pytest.raises(MeasError, match="cath"):
+        bm.compare_figures(_compare(cath_late=10e-9))
+
+
+def test_compare_refuses_a_lost_start():
+    d = _compare()
+    d["vcapm"] = d["vcapm"] + 5e-3
+    with pytest.raises(MeasError, match="starts at"):
+        bm.compare_figures(d)
+
+
+# ---- running ngspice --------------------------------------------------------------------
+
+def test_check_log():
+    bm.check_log("Note: fine\nNo. of Data Rows : 10\n", 0, "x.log")
+    for bad in ("Error: unknown subckt", "doAnalyses: TRAN:  Timestep too small",
+                "tran simulation(s) aborted", "Note: Transient op started"):
+        with pytest.raises(MeasError):
+            bm.check_log(bad + "\n", 0, "x.log")
+    with pytest.raises(MeasError, match="exited with 1"):
+        bm.check_log("", 1, "x.log")
+
+
+def _fake_ngspice(tmp_path, monkeypatch, script):
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    exe = bindir / "ngspice"
+    exe.write_text("#!/bin/sh\n" + script)
+    exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_missing_output_raises(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'Note: ran'\nexit 0\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    with pytest.raises(MeasError, match="left no out.dat"):
+        bm.ngspice(run, "deck", "title\n.end\n", ["out.dat"])
+
+
+def test_stale_output_is_not_taken(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "out.dat").write_text("time v\n0 1\n")       # left by an earlier run
+    with pytest.raises(MeasError):
+        bm.ngspice(run, "deck", "title\n.end\n", ["out.dat"])
+
+
+def test_failed_run_raises(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'doAnalyses: TRAN:  Timestep too small'\n"
+                                         "touch out.dat\nexit 0\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    with pytest.raises(MeasError, match="Timestep too small"):
+        bm.ngspice(run, "deck", "title\n.end\n", ["out.dat"])
+
+
+def test_template_fields_must_all_be_filled(tmp_path):
+    tpl = tmp_path / "t.sp"
+    tpl.write_text("title\n.include @HEADER@\n.model @CARD@\n")
+    assert ".include h" in bm.fill(tpl, {"HEADER": "h", "CARD": "c"})
+    with pytest.raises(MeasError, match="CARD"):
+        bm.fill(tpl, {"HEADER": "h"})
+
+
+def test_main_needs_signoff(monkeypatch):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(k, raising=False)
+    with pytest.raises(MeasError, match="runs under signoff"):
+        bm.main()
+
+
+def test_corner_missing_from_the_params_fails(tmp_path, monkeypatch):
+    params = tmp_path / "p.inc"
+    params.write_text(".model logab_channel_tt logab_channel (lsb=5e-06)\n")
+    monkeypatch.setattr(bm, "PARAMS", params)
+    with pytest.raises(MeasError, match="not fitted at corner 'slow_hot'"):
+        bm.figures(tmp_path, "slow_hot")
