@@ -41,7 +41,9 @@ from .wave import column, read_wrdata
 CODES = 16
 
 
-def figures(data: dict) -> dict:
+def code_currents(data: dict) -> dict:
+    """The 16 pulses code by code: t, i, each polarity's enable windows and its
+    phase-mean current (A, magnitude sign kept), after checking each pulse's code."""
     t = column(data, "time")
     i = column(data, "iload")
     code = column(data, "code")
@@ -49,14 +51,28 @@ def figures(data: dict) -> dict:
         got = float(np.interp((w[0] + w[1]) / 2, t, code))
         if abs(got - k) > 0.01:
             raise MeasError(f"linearity: pulse {k} ran code {got:g}")
-    out = {}
-    wins = {}
-    i0_lsb = []
+    out = {"t": t, "i": i, "windows": {}, "current": {}}
     for name, line in (("cathodic", "cath"), ("anodic", "anod")):
-        wins[name] = high_windows(t, column(data, line))
-        if len(wins[name]) != CODES:
-            raise MeasError(f"linearity: {len(wins[name])} {name} windows, expected {CODES}")
-        cur = [phase_mean_current(t, i, w) for w in wins[name]]
+        wins = high_windows(t, column(data, line))
+        if len(wins) != CODES:
+            raise MeasError(f"linearity: {len(wins)} {name} windows, expected {CODES}")
+        out["windows"][name] = wins
+        out["current"][name] = [phase_mean_current(t, i, w) for w in wins]
+    return out
+
+
+def edge_pct(t, i, window, sign: float) -> float:
+    """One phase's edge charge in % of its ideal (flat-top x enable width) charge."""
+    return edge_charge(t, sign * i, window, guard=GUARD) * 100.0
+
+
+def figures(data: dict) -> dict:
+    c = code_currents(data)
+    t, i, wins = c["t"], c["i"], c["windows"]
+    out = {}
+    i0_lsb = []
+    for name in ("cathodic", "anodic"):
+        cur = c["current"][name]
         inl, dnl, ifs = linearity(cur)
         out[f"inl_{name}_lsb"] = inl
         out[f"dnl_{name}_lsb"] = dnl
@@ -69,12 +85,12 @@ def figures(data: dict) -> dict:
         for k in (1, 15):
             w = wins[name][k]
             q_ideal = sign * flat_top(t, i, w) * (w[1] - w[0])
-            out[f"edge_{name}_code{k}_pc"] = edge_charge(t, sign * i, w, guard=GUARD) * q_ideal * 1e12
+            out[f"edge_{name}_code{k}_pc"] = edge_pct(t, i, w, sign) / 100.0 * q_ideal * 1e12
     return out
 
 
-def code_balance(t, i, cath_wins, anod_wins) -> dict:
-    """Charge balance of each code's own pulse, codes 1..15 (code 0 has no charge)."""
+def code_imbalances(t, i, cath_wins, anod_wins) -> tuple[list, list]:
+    """(Qa - Qc)/Qc in % and Qa - Qc in pC of each code's own pulse, codes 1..15."""
     imb, dq = [], []
     for wc, wa in zip(cath_wins[1:], anod_wins[1:]):
         if not wc[1] < wa[0]:
@@ -82,6 +98,12 @@ def code_balance(t, i, cath_wins, anod_wins) -> dict:
         qc, qa = phase_charges(t, i, wc, wa, GUARD)
         imb.append((qa - qc) / qc * 100.0)
         dq.append((qa - qc) * 1e12)
+    return imb, dq
+
+
+def code_balance(t, i, cath_wins, anod_wins) -> dict:
+    """Charge balance of each code's own pulse, codes 1..15 (code 0 has no charge)."""
+    imb, dq = code_imbalances(t, i, cath_wins, anod_wins)
     k = int(np.argmax(np.abs(imb)))
     return {"imbalance_code_max_pct": abs(imb[k]), "imbalance_code_max_at": k + 1,
             "imbalance_code1_pct": imb[0], "imbalance_code15_pct": imb[-1],

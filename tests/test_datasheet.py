@@ -1,0 +1,149 @@
+"""The datasheet generator's reading, budget and formatting (meas/datasheet.py) and
+its curves (meas/datasheet_plots.py), on small made-up run folders."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import datasheet as ds
+from meas import datasheet_plots as dp
+from meas.errors import MeasError
+
+
+def _folder(tmp_path: Path, bench: str, name: str, text: str, log="post.log") -> Path:
+    p = tmp_path / bench / name
+    p.mkdir(parents=True)
+    (p / log).write_text(text)
+    return p
+
+
+def test_read_figures_keeps_name_number_lines_only(tmp_path):
+    _folder(tmp_path, "pulse", "tt", "ngspice noise\nimbalance_pct = 0.03\n a = -1e-3 \n")
+    assert ds.figures(tmp_path, "pulse", "tt") == {"imbalance_pct": 0.03, "a": -1e-3}
+
+
+def test_read_figures_fails_on_bad_number_and_on_empty(tmp_path):
+    _folder(tmp_path, "pulse", "tt", "imbalance_pct = nan\n")
+    with pytest.raises(MeasError):
+        ds.figures(tmp_path, "pulse", "tt")
+    _folder(tmp_path, "knee", "tt", "no figures here\n")
+    with pytest.raises(MeasError):
+        ds.figures(tmp_path, "knee", "tt")
+
+
+def test_command_bench_log_is_read(tmp_path):
+    _folder(tmp_path, "flow", "tt", "run_flow.sh: 1/5\nsetup_slack_ns = 7994.6\n",
+            log="command.log")
+    assert ds.figures(tmp_path, "flow", "tt")["setup_slack_ns"] == 7994.6
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(MeasError):
+        ds.figures(tmp_path, "pulse", "tt")
+
+
+def test_run_folder_takes_the_rows_own_temperature_but_not_a_sample(tmp_path):
+    _folder(tmp_path, "residual", "tt_temp70", "residual_mv = 0.03\n")
+    _folder(tmp_path, "residual", "tt_sample_1", "residual_mv = 0.04\n")
+    assert ds.run_folder(tmp_path, "residual", "tt").name == "tt_temp70"
+    _folder(tmp_path, "residual", "tt_temp0", "residual_mv = 0.03\n")
+    with pytest.raises(MeasError):
+        ds.run_folder(tmp_path, "residual", "tt")
+
+
+def test_samples_in_order_and_their_statistics(tmp_path):
+    for n, x in ((2, 3.0), (10, 5.0), (1, 1.0)):
+        _folder(tmp_path, "pulse", f"slow_cold_sample_{n}", f"imbalance_signed_pct = {x}\n")
+    rows = ds.samples(tmp_path, "pulse", "slow_cold")
+    assert [r["imbalance_signed_pct"] for r in rows] == [1.0, 3.0, 5.0]
+    m, s, n = ds.sample_stats(rows, "imbalance_signed_pct")
+    assert (m, s, n) == (3.0, 2.0, 3)
+    with pytest.raises(MeasError):
+        ds.sample_stats(rows, "other_pct")
+    with pytest.raises(MeasError):
+        ds.samples(tmp_path, "pulse", "tt")
+
+
+def test_budget_sums_terms_with_their_signs():
+    t = {"dac_pair_pct": 0.1, "fold_err_pct": 0.02, "pmirror_err_0v_pct": 0.03,
+         "nmirror_err_0v_pct": -0.05, "gout_pct": 0.01}
+    edges = {"edge_a": 0.004, "edge_c": -0.02, "measured": 0.2}
+    rows = ds.budget(15, {"tt": t}, {"tt": edges}, None)
+    total = dict((label, v["tt"]) for label, v, _ in rows)
+    want = 0.1 - 0.02 + 0.03 + 0.05 + 0.01 - 0.004 - 0.02
+    assert total["= sum of the terms"] == pytest.approx(want)
+    assert total["measured less the sum (second-order terms)"] == pytest.approx(0.2 - want)
+    assert all(sig is None for _, _, sig in rows)
+
+
+def test_budget_code1_has_no_split_conductance_and_takes_sigmas():
+    t = {"dac_pair_code1_pct": 0.3, "fold_err_code1_pct": 0.0,
+         "pmirror_err_code1_pct": 0.0, "nmirror_err_code1_pct": 0.1}
+    mc = [dict(t, dac_pair_code1_pct=x) for x in (0.1, 0.3, 0.5)]
+    rows = ds.budget(1, {"tt": t}, {"tt": {"edge_a": 0, "edge_c": 0, "measured": 0.2}}, mc)
+    labels = [label for label, _, _ in rows]
+    assert not any("conductance at compliance" in s for s in labels)
+    assert rows[0][2] == pytest.approx(0.2)
+    assert rows[-3][1]["tt"] == pytest.approx(0.2)
+
+
+def test_limits_margins_and_format():
+    assert ds.limit_text({"max": 3, "unit": "%"}) == "<= 3 %"
+    assert ds.limit_text({"min": -5, "max": 5, "unit": "%"}) == "+/-5 %"
+    assert ds.limit_text({"min": 50, "unit": "mV"}) == ">= 50 mV"
+    assert ds.margin({"max": 3}, 0.5) == 2.5
+    assert ds.margin({"min": -1, "max": 1}, -1.5) == -0.5
+    assert ds.fmt(0.0277927) == "0.02779"
+    assert ds.pct(0.000546) == "+0.0005"
+    assert ds.fmt(20796) == "20,796"
+    assert ds.fmt(3.5e-12) == "3.5e-12"
+    with pytest.raises(MeasError):
+        ds.fmt(float("nan"))
+    with pytest.raises(MeasError):
+        ds.limit_text({"unit": "%"})
+
+
+def test_electrical_rows_min_typ_max_and_unknown_row():
+    rows = {"imbalance": {"name": "imbalance", "max": 3, "unit": "%", "about": "|Qa-Qc|/Qc",
+                          "source": "specification"}}
+    values = [{"row": "imbalance", "where": k, "value": v, "unit": "%", "netlist": "schematic"}
+              for k, v in (("tt", "0.03"), ("fast_hot", "0.06"), ("slow_cold", "0.001"))]
+    (line,) = ds.electrical(values, rows)
+    assert line[2:6] == ["0.001", "0.03", "0.06", "%"]
+    assert line[7] == "2.94" and line[8] == "met"
+    assert line[10].startswith("core extracted")
+    assert "|" in line[1]
+    with pytest.raises(MeasError):
+        ds.electrical([dict(values[0], row="other")], rows)
+
+
+def test_read_values_needs_its_columns(tmp_path):
+    p = tmp_path / "values.csv"
+    p.write_text("row,where,value\nimbalance,tt,0.03\n")
+    with pytest.raises(MeasError):
+        ds.read_values(p)
+    with pytest.raises(MeasError):
+        ds.read_values(tmp_path / "none.csv")
+
+
+def test_plots_write_pngs(tmp_path):
+    k = np.arange(16)
+    cur = {"tt": {"cathodic": 5.0 * k, "anodic": 5.0 * k}}
+    zero = {"tt": {"cathodic": np.zeros(16), "anodic": np.zeros(16)}}
+    dz = {"tt": {"cathodic": np.zeros(15), "anodic": np.zeros(15)}}
+    assert dp.plot_linearity(tmp_path / "a.png", cur, zero, dz).stat().st_size > 0
+    assert dp.plot_imbalance(tmp_path / "b.png", {"tt": np.zeros(15)}).is_file()
+    v = np.linspace(-1.5, 1.5, 31)
+    knees = {"tt": {"velec": v, "ianod": np.full(31, 75e-6), "icath": np.full(31, -75e-6),
+                    "vrail": 1.5}}
+    assert dp.plot_knees(tmp_path / "c.png", knees, {"tt": {"anod": 0.8, "cath": 0.8}}).is_file()
+    assert dp.plot_mc(tmp_path / "d.png", np.random.default_rng(1).normal(0, 0.5, 100),
+                      5.0, 1.0, "mc").is_file()
+    t = np.linspace(0, 5.5e-3, 100)
+    runs = {"tt": {"t": t, "a": 1e-3 * np.exp(-t / 1e-3)}}
+    assert dp.plot_residual(tmp_path / "e.png", runs, 1.0).is_file()
+    with pytest.raises(MeasError):
+        dp.plot_mc(tmp_path / "f.png", np.array([1.0]), 5, 1, "one")
+    with pytest.raises(MeasError):
+        dp.plot_imbalance(tmp_path / "g.png", {})

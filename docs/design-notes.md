@@ -343,3 +343,26 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   slow_hot / fast_hot); linearity's edge charges at tt: cathodic -0.08 pC (code 1),
   -1.59 pC (code 15), anodic +0.03 and +0.05 pC; pulse 0.028 % and overhead 77.03 uW
   at tt.
+
+## 22. The sag row: signoff refused the configuration until the row said why vdd is unused
+- Failed: with the `sag` bench and its project row `sag_imbalance` (max 3 %), `signoff
+  sim signoff/logab.toml sag --corner tt --samples 0` ended SIGNOFF ERROR: the deck sets
+  its own rails, stepping and drooping between +/-1.65 and +/-1.35 V, so it never uses
+  the corner's `{vdd}`.
+- Cause: signoff expects a bench to take the corner's supply unless the row gives its
+  reason for not doing so.
+- Fix: the row carries `reason` (the bench sets its own rails; the corner gives process
+  and temperature). Same command: worst imbalance 0.422 % (tt, the step down in the gap),
+  0.405..0.423 % over the four corners.
+
+## 23. A stage's rows closed in one commit and their pending rows left in another
+- Failed: the CI run of stop 9 (`bash .ci/run`, clean clone, 1482 s) ended SIGNOFF FAIL:
+  `flow_setup_slack`, `flow_hold_slack` and `flow_drc` were met but still listed in
+  signoff/pending ("nothing fails under the pending row: remove the row"), and the model
+  rows had no `model` bench because the model's merge had not been committed.
+- Cause: the flow was merged and committed before the pending list was brought up to
+  date, and the model's merge was left uncommitted when the session stopped.
+- Fix: the model landed (its bench, the osdi that every signoff target now builds
+  first), and the pending rows of each closed part go in the commit that closes it.
+  `signoff run signoff/logab.toml` then meets model_charge, model_drift and the three
+  flow rows (section 9 of docs/datasheet.md, run named there).
