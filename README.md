@@ -9,10 +9,13 @@ rail that floats on vss; sg13_hv wide-swing cascode mirrors scale them x10 into 
 push-pull output, the cathodic path through a 1:1 PMOS fold. The balance holds at every
 code and phase width: the mirrors' gate lines stay at their operating point and each
 phase is switched at the mirror's output. A SystemVerilog sequencer
-times the phases in 10 us ticks. No trim: every figure is untrimmed. This is the second
+times the phases in 10 us ticks. No trim: every figure is untrimmed. This is the third
 stage: every block simulated at transistor level at the four locked corners, the output
-core drawn from the kit's PCells and simulated extracted; the Verilog-A model, the logic
-flow and the datasheet are later stages.
+core drawn from the kit's PCells and simulated extracted, the balance shown with the
+link sagging; a Verilog-A model of the whole channel for system simulation (`make
+model`), the logic placed and routed on the kit's standard cells (`make seq`), and the
+datasheet with its error budget ([docs/datasheet.md](docs/datasheet.md), `make
+datasheet`).
 
 ## Block diagram
 
@@ -55,7 +58,7 @@ reason; the design-review findings are closed or kept in [docs/review.md](docs/r
 the design failures met on the way are in [docs/design-notes.md](docs/design-notes.md).
 
 Runs: extracted, `signoff sim signoff/logab.toml pulse tick linearity rails residual knee
-raildrop short lvshift --corner tt,slow_cold,slow_hot,fast_hot --samples 0`; schematic,
+raildrop short lvshift sag model --corner tt,slow_cold,slow_hot,fast_hot --samples 0`; schematic,
 the same with `--schematic`; mismatch, `signoff sim signoff/logab.toml pulse --corner
 slow_cold --samples 100` (`make mc`). Corners: tt 1.5 V 27 C, slow_cold ss 1.35 V 0 C,
 slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C; the residual row at 70 C at each.
@@ -76,16 +79,20 @@ A clean-clone CI run (`bash .ci/run`, 8 cores) took 20 min and 142 CPU-minutes.
 | full scale cathodic / anodic | 75 uA +/- 10 % | 75.63 / 75.62 uA | 75.52 / 75.53 uA | 75.51 / 75.52 uA | 75.40 / 75.38 uA | met (schematic equal to 0.01 uA) |
 | full-scale change over 1.35..1.65 V | <= 2 % | 0.41 / 0.41 % | 0.42 / 0.42 % | 0.39 / 0.39 % | 0.39 / 0.39 % | met |
 | residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.030 / 0.030 mV | 0.036 / 0.036 mV | 0.036 / 0.036 mV | 0.028 / 0.028 mV | met |
-| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.0 / 77.0 uW | (69.2) | (69.2) | (85.0) | met (plan budget 100 uW; the sequencer's own power is not simulated: flow pending) |
-| model charge error, model drift over 600 frames | <= 2 %, <= 1 mV | | | | | not built (pending) |
+| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.0 / 77.0 uW | (69.2) | (69.2) | (85.0) | met (plan budget 100 uW); the logic adds 1.22 uW at 100 kHz (flow bench, typical cells): 78.2 uW |
+| model charge error, model against transistors, worse phase | <= 2 % | 0.013 % | 0.013 % | 0.020 % | 0.015 % | met (model bench, extracted core) |
+| model drift, largest \|V(0.1 uF)\| at frame ends, 600 frames at 60 Hz | <= 1 mV | 5.5e-7 mV | 1.1e-6 mV | 9.8e-7 mV | 4.4e-7 mV | met (worse of the fitted part and the part at the 5 % mismatch limit) |
 | sequencer RTL bench failures | 0 | 0 | | | | met |
-| flow setup/hold slack, DRC | >= 0 ns, 0 | | | | | not built (pending) |
+| flow setup / hold slack (worse of the slow and fast cell corners) | >= 0 ns | 7,995 ns / 0.098 ns | | | | met (flow bench, run once) |
+| flow DRC violations (the kit's KLayout deck, routed logic) | 0 | 0 | | | | met |
 
 Project rows (`signoff/logab.toml`, the specification's limits carried to cases it does
 not name, and the plan's and the design review's targets), same runs:
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
+| imbalance with the link sagging: rails stepping 1.65 <-> 1.35 V in the gap, drooping or recovering across the pulse, worst case | <= 3 % | 0.422 % | 0.421 % | 0.405 % | 0.423 % |
+| model drift growth over the last 100 frames | <= 1e-8 mV | 3.6e-12 mV | -1.0e-11 mV | 1.4e-11 mV | 5.6e-12 mV |
 | largest imbalance over codes 1..15, 100 us phases (R10) | <= 3 % | 0.052 / 0.056 % | 0.038 / 0.041 % | 0.064 / 0.066 % | 0.087 / 0.093 % |
 | imbalance, code 15, one-tick (10 us) phases (R10) | <= 3 % | 0.22 / 0.23 % | 0.13 / 0.13 % | 0.33 / 0.34 % | 0.37 / 0.38 % |
 | imbalance, code 1, one-tick phases | <= 3 % | 0.26 / 0.29 % | 0.17 / 0.20 % | 0.44 / 0.45 % | 0.45 / 0.49 % |
@@ -98,6 +105,19 @@ not name, and the plan's and the design review's targets), same runs:
 | power-up drain, capacitor at the first phase from +0.5 V (R6) | +/-1 mV | | 0.324 mV | | |
 | mismatch terms' sigma: DAC pair, fold, PMOS x10, NMOS x10 (R4) | 0.66, 0.35, 0.45, 0.55 % | | 0.229, 0.177, 0.285, 0.378 % (root-sum-square 0.555 %, the pulse bench's sigma 0.559 %) | | |
 | the core alone, ideal 7.5 uA inputs (`signoff/logab_core.toml`) | <= 3 % | 0.006 % | 0.015 % | | 0.023 % |
+
+The error budget of the imbalance at codes 15 and 1 ([docs/datasheet.md](docs/datasheet.md)
+section 1, `make datasheet`) closes: at code 15 the terms (DAC pair, fold, both x10
+ratios, output conductance at compliance, each path's edge charge) add to within
+0.001 % of the measured pulse at every corner, and their sigmas' root-sum-square
+(0.555 %) to within 1 % of the Monte Carlo pulse's (0.559 %). At code 1 the same terms
+predict sigma 1.59 % under mismatch (|mean| + 3 sigma about 5.0 %, slow_cold): each DAC
+is one LSB unit there and the mirrors run nearer weak inversion. The specification's
+mismatch row binds code 15; no Monte Carlo pulse is run at code 1.
+
+The logic (`rtl/logab_logic.sv`) as a hard macro (`make seq`, flow bench): 1,586 cells,
+19,619 um2 of cells in a 55,406 um2 block at 45 % utilisation, 1.22 uW at 100 kHz over one
+60 Hz frame (typical cells, 0.27 uW of it leakage).
 
 The core (`make layout`, `layout/logab_core.py`): 306.5 x 67.9 um = 20,796 um2; each x10
 mirror one row of 1 + 10 unit instances interdigitated with a dummy at each end (input
@@ -144,16 +164,36 @@ The test command (what CI runs):
 Other targets: `make layout` (the core drawn with KLayout from the kit's PCells:
 build/layout/logab_core.gds, never committed, with benches/common/core_rails.inc and
 docs/layout_core.png), `make pex` (DRC, LVS, extraction and the core's own row, then the
-pulse bench at every corner on the extracted core), `make corners` (the corner, review
-and block benches at every corner), `make mc VRAIL=1.35` (the pulse bench under mismatch
-at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL bench). `make
-model`, `make datasheet` and the flow part of `make seq` stop with a message: not built
-yet.
+pulse bench at every corner on the extracted core), `make corners` (the corner, review,
+sag and block benches at every corner), `make mc VRAIL=1.35` (the pulse bench under
+mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL bench).
+
+- `make model`: the transistor runs the fit needs at every corner (linearity, pulse,
+  knee, short; about an hour of CPU), the fit (`model/fit.py`, scipy) into the
+  generated, committed `model/logab_channel_params.inc`, then the model bench at every
+  corner and the plots docs/model_pulse.png and docs/model_drift.png. `make osdi` alone
+  compiles `model/logab_channel.va` with OpenVAF; every target that runs signoff builds
+  it first. To use the model: load build/model/logab_channel.osdi (`osdi` in
+  .spiceinit or a control block), include model/logab_channel_params.inc and
+  instantiate an N device with the channel's pins and the card of the corner
+  (benches/model/drift.sp runs a session of 600 frames that way).
+- `make seq`: the sequencer's RTL bench, then the logic through the OpenROAD flow
+  (`flow/config.mk`, ORFS on ihp-sg13g2 at 100 kHz with the slow and fast cell corners),
+  the routed netlist through one 60 Hz frame (Icarus, the kit's cell models), OpenSTA
+  per corner and the kit's KLayout DRC, one thread (`flow/run_flow.sh`; about 7 minutes);
+  figures in reports/seq.txt and reports/flow.txt, work in build/flow.
+- `make datasheet`: docs/datasheet.md and docs/ds_*.png from the last sign-off run
+  (build/signoff/logab; `signoff run signoff/logab.toml` is run first when there is
+  none, about 25 minutes on 8 cores) and the per-term and mismatch-term benches at every
+  corner (build/datasheet, about 5 minutes).
 
 ## Tools the project needs
 
 - ngspice (45, with XSPICE d_cosim and its Icarus bridge `ivlng`), Icarus Verilog 13,
   Python 3 with numpy, scipy, matplotlib and pytest, GNU make.
+- OpenVAF (`openvaf`), which compiles the Verilog-A model for ngspice.
+- OpenROAD-flow-scripts at `$FLOW_HOME` (default /opt/orfs/flow) with Yosys (its
+  built-in read_slang reads the SystemVerilog) and OpenROAD, for the logic's flow.
 - KLayout (with the kit's PCell library SG13_dev), Magic and Netgen (signoff's DRC, LVS
   and extraction of the drawn core).
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
@@ -166,7 +206,10 @@ yet.
 
 `ip/` subcircuits, `layout/` the core's KLayout script (`core_plan.py` places and wires,
 `logab_core.py` draws the PCells), `rtl/` SystemVerilog, `tb/` the RTL bench, `benches/` ngspice decks
-(`common/` fixtures, `cosim/` the d_cosim top, `unit/` block benches), `meas/` the
-measurement code (numpy, scipy) with its tests in `tests/`, `signoff/` the sign-off
-configuration, the locked limits and the pending list, `docs/` design notes, the review
-table and results, `doc/design_review.rst` the second review's cases.
+(`common/` fixtures, `cosim/` the d_cosim top, `unit/` block benches, `model/` the model
+bench's decks), `model/` the Verilog-A model, its fit and its generated cards, `flow/` the
+logic's OpenROAD flow (configuration, constraints, STA and the gate-level frame bench),
+`meas/` the measurement code (numpy, scipy; also the datasheet's generator) with its
+tests in `tests/`, `signoff/` the sign-off configuration, the locked limits and the
+pending list, `docs/` the datasheet, design notes, the review table and plots,
+`doc/design_review.rst` the second review's cases.
