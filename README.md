@@ -62,11 +62,15 @@ raildrop short lvshift sag model --corner tt,slow_cold,slow_hot,fast_hot --sampl
 the same with `--schematic`; mismatch, `signoff sim signoff/logab.toml pulse --corner
 slow_cold --samples 100` (`make mc`). Corners: tt 1.5 V 27 C, slow_cold ss 1.35 V 0 C,
 slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C; the residual row at 70 C at each.
-`signoff run signoff/logab.toml` (the README's test command, also in CI) judges the same
-rows and ends SIGNOFF OPEN with the pending list; its table labels them "on the
-schematic" because the bias, the DACs and the level shifters are not drawn, while the
-core in that run is its extracted netlist (its figures equal the extracted runs above).
-A clean-clone CI run (`bash .ci/run`, 8 cores) took 20 min and 142 CPU-minutes.
+The sag, model and flow rows were run extracted only. `signoff run signoff/logab.toml`
+(the README's test command, also in CI) judges the same rows and ends SIGNOFF PASS (33 of
+33 rows, 4 of 4 planted faults caught; run 2026-12-22 on 8 cores, 25 min); the stretch
+row that it prints as missed (mismatch, 1 %) and the open review item stay listed in
+`signoff/pending`. Its table labels the rows "on the schematic" because the bias, the
+DACs and the level shifters are not drawn, while the core in that run is its extracted
+netlist (its figures equal the extracted runs above).
+A clean-clone CI run (`bash .ci/run` with an empty HOME, 8 cores, 2026-12-22) took 30 min
+and 174 CPU-minutes (user + sys), with `make model` running beside it.
 
 | row (specification) | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
