@@ -69,8 +69,8 @@ row that it prints as missed (mismatch, 1 %) and the open review item stay liste
 `signoff/pending`. Its table labels the rows "on the schematic" because the bias, the
 DACs and the level shifters are not drawn, while the core in that run is its extracted
 netlist (its figures equal the extracted runs above).
-A clean-clone CI run (`bash .ci/run` with an empty HOME, 8 cores, 2026-12-22) took 30 min
-and 174 CPU-minutes (user + sys), with `make model` running beside it.
+A clean-clone CI run (`bash .ci/run` with an empty HOME, 8 cores, 2026-12-22, commit
+b8cd442) took 27 min and 188 CPU-minutes (user + sys); the budget is 200.
 
 | row (specification) | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
