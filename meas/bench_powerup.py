@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from .charge import imbalance_pct, phase_charges
-from .edges import high_windows
+from .edges import phase_windows
 from .errors import MeasError
 from .report import emit, run
 from .wave import column, read_wrdata
@@ -31,16 +31,13 @@ START_TOL = 1e-3   # V
 def figures(d: dict) -> dict:
     t = column(d, "time")
     vcap = column(d, "vcap")
-    wc = high_windows(t, column(d, "cath"))
-    wa = high_windows(t, column(d, "anod"))
-    if len(wc) != 1 or len(wa) != 1:
-        raise MeasError(f"powerup: {len(wc)} cathodic and {len(wa)} anodic windows, expected 1 each")
+    wc, wa = phase_windows(t, d, "powerup")
     if abs(vcap[0] - V_START) > START_TOL:
         raise MeasError(f"powerup: the capacitor starts at {vcap[0] * 1e3:.6g} mV, not "
                         f"{V_START * 1e3:g} mV (the deck's .ic was not kept)")
-    qc, qa = phase_charges(t, column(d, "iload"), wc[0], wa[0], GUARD)
+    qc, qa = phase_charges(t, column(d, "iload"), wc, wa, GUARD)
     return {"vcap_t0_mv": float(vcap[0]) * 1e3,
-            "vcap_first_phase_mv": float(np.interp(wc[0][0], t, vcap)) * 1e3,
+            "vcap_first_phase_mv": float(np.interp(wc[0], t, vcap)) * 1e3,
             "imbalance_pct": imbalance_pct(qc, qa)}
 
 

@@ -32,7 +32,7 @@ import numpy as np
 from .allwaves import read_all
 from .charge import (edge_charge, imbalance_pct, imbalance_signed_pct,
                      phase_charges, window_mean)
-from .edges import high_windows
+from .edges import high_windows, phase_windows
 from .errors import MeasError
 from .power import overhead_power_uw
 from .report import emit, run
@@ -52,8 +52,7 @@ def middle_half(w: tuple[float, float]) -> tuple[float, float]:
 def pulse_figures(d: dict, prefix: str = "") -> dict:
     t = column(d, "time")
     i = column(d, f"{prefix}iload")
-    (wc,) = _one(high_windows(t, column(d, "cath")), "cathodic")
-    (wa,) = _one(high_windows(t, column(d, "anod")), "anodic")
+    wc, wa = phase_windows(t, d, "pulse")
     qc, qa = phase_charges(t, i, wc, wa, GUARD)
     ec = edge_charge(t, -i, wc, guard=GUARD) * 100
     ea = edge_charge(t, i, wa, guard=GUARD) * 100
@@ -72,16 +71,9 @@ def pulse_figures(d: dict, prefix: str = "") -> dict:
     }
 
 
-def _one(wins, name):
-    if len(wins) != 1:
-        raise MeasError(f"pulse: {len(wins)} {name} windows, expected 1")
-    return wins
-
-
 def supply_figures(d: dict) -> dict:
     t = column(d, "time")
-    (wc,) = _one(high_windows(t, column(d, "cath")), "cathodic")
-    (wa,) = _one(high_windows(t, column(d, "anod")), "anodic")
+    wc, wa = phase_windows(t, d, "pulse")
     vdd = column(d, "vvdd")
     supplies = [(vdd, column(d, "ivdd")), (-vdd, column(d, "ivss")),
                 (column(d, "vvl"), column(d, "ivl"))]

@@ -13,6 +13,7 @@ from __future__ import annotations
 import numpy as np
 
 from .errors import MeasError
+from .wave import column
 
 HALF_SWING = 0.6  # V, half of the 1.2 V logic swing against vss
 
@@ -70,3 +71,15 @@ def levels(v) -> tuple[float, float]:
     if v.size == 0:
         raise MeasError("edges: empty line")
     return float(v.min()), float(v.max())
+
+
+def phase_windows(t, data, who: str) -> tuple[tuple[float, float], tuple[float, float]]:
+    """The one cathodic and the one anodic enable window of a single-pulse run, from
+    its "cath" and "anod" columns; ``who`` names the bench in the error when either
+    line does not pulse exactly once."""
+    wc = high_windows(t, column(data, "cath"))
+    wa = high_windows(t, column(data, "anod"))
+    if len(wc) != 1 or len(wa) != 1:
+        raise MeasError(f"{who}: {len(wc)} cathodic and {len(wa)} anodic windows, "
+                        "expected 1 each")
+    return wc[0], wa[0]

@@ -60,7 +60,7 @@ from scipy.optimize import least_squares
 
 from meas.bench_pulse import GUARD, middle_half
 from meas.charge import edge_charge, flat_top, window_mean
-from meas.edges import high_windows
+from meas.edges import high_windows, phase_windows
 from meas.errors import MeasError
 from meas.linearity import SETTLE, phase_mean_current
 from meas.modelcard import PREFIX, format_card
@@ -267,11 +267,7 @@ def pulse_run(folder: Path) -> dict:
     d = read_wrdata(folder / "pulse.dat")
     t = column(d, "time")
     i = column(d, "iload")
-    wc = high_windows(t, column(d, "cath"))
-    wa = high_windows(t, column(d, "anod"))
-    if len(wc) != 1 or len(wa) != 1:
-        raise MeasError(f"fit: pulse run has {len(wc)} cathodic and {len(wa)} anodic windows")
-    wc, wa = wc[0], wa[0]
+    wc, wa = phase_windows(t, d, "fit: pulse run")
     edge_c = fit_edge(t, -i, wc)
     edge_a = fit_edge(t, i, wa)
     if not (t[0] <= IDLE[0] and wc[0] > IDLE[1] + 5e-6):
