@@ -11,7 +11,7 @@ LOGAB residual: the pulse of the pulse bench, then the 5 ms shorting window
 * sequencer then holds short_en high, as it would through the window and in idle, and
 * the clock's 10 ns edges no longer cut the steps of the 5 ms tail. At tt this took the
 * run from 250 s to 55 s of CPU with residual_mv 0.030096 -> 0.030092 mV
-* (docs/design-notes.md).
+* (doc/design-notes.md).
 .include ../ip/logab_channel.sp
 .include common/supplies.inc
 .include common/save_x1.inc

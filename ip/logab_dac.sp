@@ -5,7 +5,7 @@
 * unit's drain s stays at its operating point and the cascode that is off sees
 * Vgs = -Vds(unit), about -0.25 V. Every unit gate stays on ndac: the code never charges
 * unit gates (15 units of 48 um2 of thin oxide would take ~9 pF from the 0.5 uA ndac line).
-* Why the dump (design review R13, docs/design-notes.md): with an off bit's cascode gate at
+* Why the dump (design review R13, doc/design-notes.md): with an off bit's cascode gate at
 * vss and its unit on, the unit held s at vss, so the off cascode sat at Vgs = 0 and Vds
 * ~0.4 V; at fast_hot each leaked 8.8 nA into nsum, 14 of them 0.12 uA at code 1, which the
 * x10 mirror made 1.25 uA (0.25 LSB, code-1 step 6.33 uA).
@@ -84,11 +84,11 @@ XC3h  nsum g3 s3h vss sg13_lv_nmos w=2u l=1u            ; its cascode to nsum, e
 XD3h  vddl gd3 s3h vss sg13_lv_nmos w=2u l=1u           ; its dump cascode, equal to XD0a
 * off-state clamp: with every bit low every LV cascode is off and nsum would float on leakage;
 * the clamp holds it at vddl (LV devices at nsum see at most 1.2 V). A floating nsum
-* made the transient stop with 'timestep too small' at phase edges (docs/design-notes.md)
+* made the transient stop with 'timestep too small' at phase edges (doc/design-notes.md)
 XCL nsum en vddl vddl sg13_hv_pmos w=1u l=0.45u          ; off (Vgs 0) while the DAC runs: hv for its low leakage into nsum; on (Vgs -1.2 V) when every bit is low
 * en = OR of the bits: a NOR4 and an inverter on vddl/vss, sg13_hv so that the series
 * PMOS stack's inner nodes may be kicked past the rails without overstress (an LV NAND
-* stack node was kicked 0.15 V below vss in the first cut: docs/design-notes.md)
+* stack node was kicked 0.15 V below vss in the first cut: doc/design-notes.md)
 XNO0 enb d0 vss vss sg13_hv_nmos w=0.5u l=0.45u         ; NOR4 pull-down, bit 0; speed is no concern (the code leads its phase by a tick)
 XNO1 enb d1 vss vss sg13_hv_nmos w=0.5u l=0.45u         ; NOR4 pull-down, bit 1
 XNO2 enb d2 vss vss sg13_hv_nmos w=0.5u l=0.45u         ; NOR4 pull-down, bit 2

@@ -11,7 +11,7 @@
 * Off, the current is steered by XSD into the dump cascode XMD (drain at vss), so the
 * output bottoms stay saturated at the same Vds: were they left at Vds = 0 (triode),
 * each turn-on would hand back a third of their channel charge to the gate line, which
-* the x10 gain turns into about 5 pC of extra anodic charge at code 15 (docs/design-
+* the x10 gain turns into about 5 pC of extra anodic charge at code 15 (doc/design-
 * notes.md). The dump runs only while DAC_A runs ahead of its phase (the gap).
 * XSI, the same switch at 1/10 width, always on, puts the same drop under the input
 * cascode, so input and output bottoms keep equal Vds.

@@ -9,7 +9,7 @@
 # checks each PCell against the plan's geometry, and writes
 #   build/layout/logab_core.gds        (never committed)
 #   benches/common/core_rails.inc      (one .param per unit source)
-#   docs/layout_core.png
+#   doc/layout_core.png
 import os
 import sys
 
@@ -195,6 +195,6 @@ lv.max_hier()
 lv.set_config("background-color", "#ffffff")
 lv.set_config("grid-visible", "false")
 lv.zoom_fit()
-png = os.path.join(ROOT, "docs", "layout_core.png")
+png = os.path.join(ROOT, "doc", "layout_core.png")
 lv.save_image(png, 2400, int(2400 * h / w) + 40)
 print(f"wrote {png}")

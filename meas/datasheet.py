@@ -1,4 +1,4 @@
-"""The datasheet, docs/datasheet.md, and its curves (``make datasheet``).
+"""The datasheet, doc/datasheet.md, and its curves (``make datasheet``).
 
     python3 -m meas.datasheet SPEC EXTRA OUT_MD PNG_DIR
 

@@ -1,4 +1,4 @@
-"""The datasheet's curves (docs/ds_*.png), drawn from the sign-off run's bench data.
+"""The datasheet's curves (doc/ds_*.png), drawn from the sign-off run's bench data.
 
 Each function takes the data already read (arrays by corner) and writes one PNG of
 800 px wide at 100 dpi through the Agg canvas (no display, no pyplot state):

@@ -5,7 +5,7 @@ vss  vss 0 {-vdd}
 vl   vddl vss {vlogic}
 * 5 uA bench reference, sunk from vdd into the channel's iref pin through 10 kOhm
 * (the pad's series resistor); fed straight into the pin the transient stopped with
-* 'timestep too small' at phase edges (docs/design-notes.md)
+* 'timestep too small' at phase edges (doc/design-notes.md)
 iref vdd irefp 5u
 rrefp irefp iref 10k
 * electrode: 10 kOhm tissue in series with 0.1 uF double layer; vsense reads the

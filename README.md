@@ -14,7 +14,7 @@ stage: every block simulated at transistor level at the four locked corners, the
 core drawn from the kit's PCells and simulated extracted, the balance shown with the
 link sagging; a Verilog-A model of the whole channel for system simulation (`make
 model`), the logic placed and routed on the kit's standard cells (`make seq`), and the
-datasheet with its error budget ([docs/datasheet.md](docs/datasheet.md), `make
+datasheet with its error budget ([doc/datasheet.md](doc/datasheet.md), `make
 datasheet`).
 
 ## Block diagram
@@ -40,7 +40,7 @@ phase, the gap before the second), so the mirrors' gate lines settle at their op
 point before the phase starts, and the phase is switched on the output side of each x10
 mirror, between its bottom units and their cascodes. The gate lines are never pulled to
 a rail, so the edge charge hardly depends on the code or the phase width (design
-review R10, docs/design-notes.md note 8).
+review R10, doc/design-notes.md note 8).
 
 Blocks, one hand-written subcircuit a file in `ip/`: `logab_bias`, `logab_dac` (x2),
 `logab_pmirror`, `logab_fold`, `logab_nmirror`, `logab_short`, `logab_core` (the drawn
@@ -54,8 +54,8 @@ The output core is drawn (`make layout`) and passes DRC, LVS and extraction
 (`signoff run signoff/logab_core.toml`); every row below runs on its extracted netlist
 (capacitance only) unless it says schematic. Each cell gives the extracted figure and,
 after the slash, the schematic one. "pending" rows are in `signoff/pending` with their
-reason; the design-review findings are closed or kept in [docs/review.md](docs/review.md),
-the design failures met on the way are in [docs/design-notes.md](docs/design-notes.md).
+reason; the design-review findings are closed or kept in [doc/review.md](doc/review.md),
+the design failures met on the way are in [doc/design-notes.md](doc/design-notes.md).
 
 Runs: extracted, `signoff sim signoff/logab.toml pulse tick linearity rails residual knee
 raildrop short lvshift sag model --corner tt,slow_cold,slow_hot,fast_hot --samples 0`; schematic,
@@ -110,7 +110,7 @@ not name, and the plan's and the design review's targets), same runs:
 | mismatch terms' sigma: DAC pair, fold, PMOS x10, NMOS x10 (R4) | 0.66, 0.35, 0.45, 0.55 % | | 0.229, 0.177, 0.285, 0.378 % (root-sum-square 0.555 %, the pulse bench's sigma 0.559 %) | | |
 | the core alone, ideal 7.5 uA inputs (`signoff/logab_core.toml`) | <= 3 % | 0.006 % | 0.015 % | | 0.023 % |
 
-The error budget of the imbalance at codes 15 and 1 ([docs/datasheet.md](docs/datasheet.md)
+The error budget of the imbalance at codes 15 and 1 ([doc/datasheet.md](doc/datasheet.md)
 section 1, `make datasheet`) closes: at code 15 the terms (DAC pair, fold, both x10
 ratios, output conductance at compliance, each path's edge charge) add to within
 0.001 % of the measured pulse at every corner, and their sigmas' root-sum-square
@@ -131,7 +131,7 @@ switches and the dump cascode in the row beside it; the fold pair common-centroi
 4.8 um Metal2 (unit source resistance 0.38..1.84 Ohm PMOS x10, 0.38..2.40 Ohm NMOS x10,
 0.29..0.49 Ohm fold, `benches/common/core_rails.inc`, written by `make layout`).
 
-![core layout](docs/layout_core.png)
+![core layout](doc/layout_core.png)
 
 **vss integration rule (design review R11).** The DAC units set the charge balance
 through their vss, and the NMOS x10 returns 82.5 uA more into vss in the cathodic phase
@@ -153,8 +153,8 @@ The pulse at typical (`make typ`: the typ bench, one channel at tt, 27 C; about 
 the elec pin with the load current and the logic lines, and |V(0.1 uF)| on a log axis
 with the 1 mV line over the 5 ms shorting window.
 
-![pulse at tt](docs/typ_pulse.png)
-![shorting at tt](docs/typ_shorting.png)
+![pulse at tt](doc/typ_pulse.png)
+![shorting at tt](doc/typ_shorting.png)
 
 ## Set up and run
 
@@ -167,7 +167,7 @@ The test command (what CI runs):
 
 Other targets: `make layout` (the core drawn with KLayout from the kit's PCells:
 build/layout/logab_core.gds, never committed, with benches/common/core_rails.inc and
-docs/layout_core.png), `make pex` (DRC, LVS, extraction and the core's own row, then the
+doc/layout_core.png), `make pex` (DRC, LVS, extraction and the core's own row, then the
 pulse bench at every corner on the extracted core), `make corners` (the corner, review,
 sag and block benches at every corner), `make mc VRAIL=1.35` (the pulse bench under
 mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL bench).
@@ -175,7 +175,7 @@ mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL b
 - `make model`: the transistor runs the fit needs at every corner (linearity, pulse,
   knee, short; about an hour of CPU), the fit (`model/fit.py`, scipy) into the
   generated, committed `model/logab_channel_params.inc`, then the model bench at every
-  corner and the plots docs/model_pulse.png and docs/model_drift.png. `make osdi` alone
+  corner and the plots doc/model_pulse.png and doc/model_drift.png. `make osdi` alone
   compiles `model/logab_channel.va` with OpenVAF; every target that runs signoff builds
   it first. To use the model: load build/model/logab_channel.osdi (`osdi` in
   .spiceinit or a control block), include model/logab_channel_params.inc and
@@ -186,7 +186,7 @@ mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL b
   the routed netlist through one 60 Hz frame (Icarus, the kit's cell models), OpenSTA
   per corner and the kit's KLayout DRC, one thread (`flow/run_flow.sh`; about 7 minutes);
   figures in reports/seq.txt and reports/flow.txt, work in build/flow.
-- `make datasheet`: docs/datasheet.md and docs/ds_*.png from the last sign-off run
+- `make datasheet`: doc/datasheet.md and doc/ds_*.png from the last sign-off run
   (build/signoff/logab; `signoff run signoff/logab.toml` is run first when there is
   none, about 25 minutes on 8 cores) and the per-term and mismatch-term benches at every
   corner (build/datasheet, about 5 minutes).
@@ -215,5 +215,5 @@ bench's decks), `model/` the Verilog-A model, its fit and its generated cards, `
 logic's OpenROAD flow (configuration, constraints, STA and the gate-level frame bench),
 `meas/` the measurement code (numpy, scipy; also the datasheet's generator) with its
 tests in `tests/`, `signoff/` the sign-off configuration, the locked limits and the
-pending list, `docs/` the datasheet, design notes, the review table and plots,
+pending list, `doc/` the datasheet, design notes, the review table and plots,
 `doc/design_review.rst` the second review's cases.

@@ -365,4 +365,4 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Fix: the model landed (its bench, the osdi that every signoff target now builds
   first), and the pending rows of each closed part go in the commit that closes it.
   `signoff run signoff/logab.toml` then meets model_charge, model_drift and the three
-  flow rows (section 9 of docs/datasheet.md, run named there).
+  flow rows (section 9 of doc/datasheet.md, run named there).

@@ -42,4 +42,4 @@ rows, 4 of 4 planted faults caught, 2026-12-22).
 | 600 frames at 60 Hz (model_drift <= 1 mV; project row model_drift_growth) | `benches/model/drift.sp`, `meas/drift.py` | the sign-off run, model bench: drift_mv, drift_growth_mv | met: at most 1.13e-6 mV (slow_cold); growth over the last 100 frames at most 1.4e-11 mV |
 | the logic's timing and DRC (flow_setup_slack, flow_hold_slack >= 0; flow_drc = 0) | `flow/config.mk`, `flow/run_flow.sh`, `flow/sta.tcl`, `flow/logab_logic.sdc` | the sign-off run, flow bench (also `make seq`) | met: setup 7,995 ns, hold 0.098 ns (fast corner), 0 DRC violations; 1,586 cells, 1.22 uW at 100 kHz |
 | the balance with the link sagging (project row sag_imbalance <= 3 %) | `benches/sag.sp`, `meas/bench_sag.py` | the sign-off run, sag bench | met: 0.422 / 0.421 / 0.405 / 0.423 % |
-| the error budget adds up (datasheet) | `meas/datasheet.py` | `make datasheet` (docs/datasheet.md section 1) | code 15: terms within 0.001 % of the measured pulse at every corner; random 0.555 % (terms) against 0.559 % (pulse Monte Carlo). Code 1 under mismatch: predicted sigma 1.59 %, no transistor Monte Carlo run at code 1 (the specification binds code 15) |
+| the error budget adds up (datasheet) | `meas/datasheet.py` | `make datasheet` (doc/datasheet.md section 1) | code 15: terms within 0.001 % of the measured pulse at every corner; random 0.555 % (terms) against 0.559 % (pulse Monte Carlo). Code 1 under mismatch: predicted sigma 1.59 %, no transistor Monte Carlo run at code 1 (the specification binds code 15) |
