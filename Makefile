@@ -17,6 +17,14 @@ space    := $(empty) $(empty)
 
 include rtl/rtl.mk
 
+# a target that lacks a tool says so in one line and stops
+need = @command -v $(1) >/dev/null 2>&1 || { echo "make $@: $(1) is not installed ($(2))"; exit 127; }
+need_kit = @test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "make $@: no ihp-sg13g2 kit under PDK_ROOT=$(PDK_ROOT)"; exit 2; }
+
+LAYOUT_GDS := build/layout/logab_core.gds
+LAYOUT_SRC := layout/logab_core.py layout/core_plan.py $(wildcard ip/*.sp)
+SIMULATE   := osdi cosim-vvp $(LAYOUT_GDS)
+
 .PHONY: all typ corners mc layout pex model osdi seq datasheet test signoff clean
 
 all: typ
@@ -24,7 +32,9 @@ all: typ
 # The whole channel at transistor level at typical: the typ bench (one channel, a
 # cathodic-first pulse at code 15, 100 us phases, 20 us gap, 5 ms of shorting, at tt,
 # 1.5 V, 27 C), then its plots and figures.
-typ: osdi cosim-vvp
+typ: $(SIMULATE)
+	$(call need,$(SIGNOFF),the sign-off harness)
+	$(call need,ngspice,the simulator)
 	@echo "make typ: 1/2 simulating the channel at tt (1.5 V, 27 C): a cathodic-first pulse at code 15,"
 	@echo "          100 us phases, 20 us gap, 5 ms of shorting (benches/typ.sp; under a minute)"
 	@mkdir -p reports
@@ -36,7 +46,8 @@ typ: osdi cosim-vvp
 
 # Every corner bench at every corner of the locked limits, the link-sag bench, the design-review benches
 # (power-up, per-term, mismatch terms at samples 0) and the block benches too.
-corners: osdi cosim-vvp
+corners: $(SIMULATE)
+	$(call need,$(SIGNOFF),the sign-off harness)
 	mkdir -p reports
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse tick residual linearity rails sag knee raildrop powerup terms mcterms lvshift short \
 	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/corners \
@@ -44,8 +55,10 @@ corners: osdi cosim-vvp
 
 # Mismatch: the pulse bench with fixed seeds at the lowest rail (slow_cold is the
 # locked corner at 1.35 V and 0 C).
-mc: osdi cosim-vvp
-	@test "$(VRAIL)" = "1.35" || { echo "make mc: only VRAIL=1.35 (corner slow_cold) is defined"; exit 2; }
+mc:
+	@test "$(VRAIL)" = "1.35" || { echo "make mc: VRAIL=$(VRAIL) is not a corner: only VRAIL=1.35 (corner slow_cold, ss, 0 C) is defined"; exit 2; }
+	@$(MAKE) --no-print-directory $(SIMULATE)
+	$(call need,$(SIGNOFF),the sign-off harness)
 	mkdir -p reports
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse --corner slow_cold --samples $(SAMPLES) \
 	  --out build/mc | tee reports/mc.txt
@@ -57,21 +70,34 @@ mc: osdi cosim-vvp
 # (flow/run_flow.sh; a few minutes). Work folder build/flow, figures in
 # reports/seq.txt and reports/flow.txt.
 FLOW_CORES ?= 2
+FLOW_HOME  ?= /opt/orfs/flow
+export FLOW_HOME PDK_ROOT
 seq: $(SEQ_TB_VVP)
+	$(call need,openroad,OpenROAD-flow-scripts)
+	$(call need,yosys,OpenROAD-flow-scripts)
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "make seq: no OpenROAD-flow-scripts at FLOW_HOME=$(FLOW_HOME)"; exit 2; }
 	@mkdir -p reports
 	set -o pipefail; $(VVP) -n $(SEQ_TB_VVP) | tee reports/seq.txt
 	set -o pipefail; NUM_CORES=$(FLOW_CORES) bash flow/run_flow.sh build/flow | tee reports/flow.txt
 
 # The output core drawn from the kit's PCells: build/layout/logab_core.gds (never
 # committed), benches/common/core_rails.inc and doc/layout_core.png.
+# `make layout` always draws; the other targets draw only when the GDS is missing or
+# older than its sources.
 layout:
+	$(call need,$(KLAYOUT),KLayout with the kit's PCell library)
+	$(need_kit)
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/logab_core.py
+
+$(LAYOUT_GDS): $(LAYOUT_SRC)
+	@$(MAKE) --no-print-directory layout
 
 # DRC, LVS and extraction of the drawn core with its own row (signoff/logab_core.toml),
 # then the channel's pulse bench at every corner on the extracted core
 # (logab_core has its layout in signoff/logab.toml).
 pex: osdi layout cosim-vvp
+	$(call need,$(SIGNOFF),the sign-off harness)
 	mkdir -p reports
 	set -o pipefail; $(SIGNOFF) run signoff/logab_core.toml | tee reports/pex.txt
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse \
@@ -84,6 +110,7 @@ MODEL_OSDI := build/model/logab_channel.osdi
 OPENVAF    ?= openvaf
 
 $(MODEL_OSDI): model/logab_channel.va
+	$(call need,$(OPENVAF),the Verilog-A compiler)
 	mkdir -p $(dir $@)
 	$(OPENVAF) model/logab_channel.va -o $@
 
@@ -96,7 +123,8 @@ osdi: $(MODEL_OSDI)
 MODEL_FIT := build/model/fit
 MODEL_SIM := build/model/sim
 
-model: osdi cosim-vvp layout
+model: $(SIMULATE)
+	$(call need,$(SIGNOFF),the sign-off harness)
 	@echo "make model: 1/4 transistor runs for the fit at $(CORNERS) (linearity pulse knee short)"
 	mkdir -p reports
 	rm -rf $(MODEL_FIT)
@@ -122,7 +150,8 @@ model: osdi cosim-vvp layout
 SIGNOFF_RUN := build/signoff/logab
 DS_EXTRA    := build/datasheet
 
-datasheet: osdi cosim-vvp layout
+datasheet: $(SIMULATE)
+	$(call need,$(SIGNOFF),the sign-off harness)
 	@mkdir -p reports
 	@if [ ! -f $(SIGNOFF_RUN)/spec/values.csv ]; then \
 	  echo "make datasheet: no sign-off run in $(SIGNOFF_RUN): $(SIGNOFF) run $(CONFIG)"; \

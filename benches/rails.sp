@@ -3,7 +3,8 @@ LOGAB rails: full-scale current of both polarities at rails of 1.35, 1.5 and 1.6
 * and the corner's own +/-{vdd}), vddl = vss + vlogic following its vss, each with its
 * own 5 uA reference and electrode (10 kOhm + 0.1 uF from 0 V), at the corner's process
 * and temperature. Code 15; the control lines are pulse sources against each channel's
-* vss: short off at 5 us, cathodic 10..110 us, anodic 130..230 us.
+* vss, each through a kit buffer: short off at 5 us, cathodic 10..110 us, anodic
+* 130..230 us.
 * meas/bench_rails.py turns rails.dat into ifs_*_ua at each rail and fs_change_pct.
 .include ../ip/logab_channel.sp
 .option method=gear reltol=1e-4
@@ -17,9 +18,13 @@ rrefp irefp iref 10k
 vsense elec ea 0
 rtis ea ecap 10k
 cdl  ecap 0 0.1u
-vcath cath_en  vss pulse(0 {vlogic} 10u  {tr} {tr} 100u 1)
-vanod anod_en  vss pulse(0 {vlogic} 130u {tr} {tr} 100u 1)
-vshrt short_en vss pulse({vlogic} 0 5u   {tr} {tr} 230u 1)
+vcath bcath vss pulse(0 {vlogic} 10u  {tr} {tr} 100u 1)
+vanod banod vss pulse(0 {vlogic} 130u {tr} {tr} 100u 1)
+vshrt bshort vss pulse({vlogic} 0 5u   {tr} {tr} 230u 1)
+* the enables through the kit's buffers, as the logic drives them
+XBCATH  cath_en  bcath  vddl vss sg13g2_buf_1
+XBANOD  anod_en  banod  vddl vss sg13g2_buf_1
+XBSHORT short_en bshort vddl vss sg13g2_buf_1
 vb    b vss {vlogic}
 X1 vdd vss 0 vddl iref elec cath_en anod_en short_en b b b b b b b b logab_channel
 .ends rails_fixture

@@ -42,19 +42,26 @@ vl4  vddl4 vss4 {vlogic}
 vstart start_a vss pwl(0 0 {tstart} 0 {tstart+0.01u} {vlogic} {tstart+20u} {vlogic} {tstart+20.01u} 0)
 .model seq d_cosim simulation="ivlng" delay={tcq}
 +     sim_args=["logab_cosim_top.vvp" "+code=15" "+t_phase=10" "+t_gap=2" "+t_short=500" "+cath_first=1"]
-* ... and the same digital lines into channels 2..4, each against its own vss
+* ... and the same digital lines into channels 2..4, each against its own vss and
+* through its own buffers on its own logic rail
 aout2 [d_cath_en d_anod_en d_short_en d_ca3 d_ca2 d_ca1 d_ca0 d_cc3 d_cc2 d_cc1 d_cc0]
-+     [%vd(cath_en2 vss2) %vd(anod_en2 vss2) %vd(short_en2 vss2)
-+      %vd(ca3_2 vss2) %vd(ca2_2 vss2) %vd(ca1_2 vss2) %vd(ca0_2 vss2)
-+      %vd(cc3_2 vss2) %vd(cc2_2 vss2) %vd(cc1_2 vss2) %vd(cc0_2 vss2)] dbr
++     [%vd(bcath2 vss2) %vd(banod2 vss2) %vd(bshort2 vss2)
++      %vd(bca3_2 vss2) %vd(bca2_2 vss2) %vd(bca1_2 vss2) %vd(bca0_2 vss2)
++      %vd(bcc3_2 vss2) %vd(bcc2_2 vss2) %vd(bcc1_2 vss2) %vd(bcc0_2 vss2)] dbr
+XDRV2 vddl2 vss2 cath_en2 anod_en2 short_en2 ca3_2 ca2_2 ca1_2 ca0_2 cc3_2 cc2_2 cc1_2 cc0_2
++ bcath2 banod2 bshort2 bca3_2 bca2_2 bca1_2 bca0_2 bcc3_2 bcc2_2 bcc1_2 bcc0_2 logab_line_drivers
 aout3 [d_cath_en d_anod_en d_short_en d_ca3 d_ca2 d_ca1 d_ca0 d_cc3 d_cc2 d_cc1 d_cc0]
-+     [%vd(cath_en3 vss3) %vd(anod_en3 vss3) %vd(short_en3 vss3)
-+      %vd(ca3_3 vss3) %vd(ca2_3 vss3) %vd(ca1_3 vss3) %vd(ca0_3 vss3)
-+      %vd(cc3_3 vss3) %vd(cc2_3 vss3) %vd(cc1_3 vss3) %vd(cc0_3 vss3)] dbr
++     [%vd(bcath3 vss3) %vd(banod3 vss3) %vd(bshort3 vss3)
++      %vd(bca3_3 vss3) %vd(bca2_3 vss3) %vd(bca1_3 vss3) %vd(bca0_3 vss3)
++      %vd(bcc3_3 vss3) %vd(bcc2_3 vss3) %vd(bcc1_3 vss3) %vd(bcc0_3 vss3)] dbr
+XDRV3 vddl3 vss3 cath_en3 anod_en3 short_en3 ca3_3 ca2_3 ca1_3 ca0_3 cc3_3 cc2_3 cc1_3 cc0_3
++ bcath3 banod3 bshort3 bca3_3 bca2_3 bca1_3 bca0_3 bcc3_3 bcc2_3 bcc1_3 bcc0_3 logab_line_drivers
 aout4 [d_cath_en d_anod_en d_short_en d_ca3 d_ca2 d_ca1 d_ca0 d_cc3 d_cc2 d_cc1 d_cc0]
-+     [%vd(cath_en4 vss4) %vd(anod_en4 vss4) %vd(short_en4 vss4)
-+      %vd(ca3_4 vss4) %vd(ca2_4 vss4) %vd(ca1_4 vss4) %vd(ca0_4 vss4)
-+      %vd(cc3_4 vss4) %vd(cc2_4 vss4) %vd(cc1_4 vss4) %vd(cc0_4 vss4)] dbr
++     [%vd(bcath4 vss4) %vd(banod4 vss4) %vd(bshort4 vss4)
++      %vd(bca3_4 vss4) %vd(bca2_4 vss4) %vd(bca1_4 vss4) %vd(bca0_4 vss4)
++      %vd(bcc3_4 vss4) %vd(bcc2_4 vss4) %vd(bcc1_4 vss4) %vd(bcc0_4 vss4)] dbr
+XDRV4 vddl4 vss4 cath_en4 anod_en4 short_en4 ca3_4 ca2_4 ca1_4 ca0_4 cc3_4 cc2_4 cc1_4 cc0_4
++ bcath4 banod4 bshort4 bca3_4 bca2_4 bca1_4 bca0_4 bcc3_4 bcc2_4 bcc1_4 bcc0_4 logab_line_drivers
 * ---- four channels: reference, electrode, return at ground ---------------------------
 .subckt sag_load vdd iref elec ecap
 iref vdd irefp 5u

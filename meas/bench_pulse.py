@@ -12,6 +12,8 @@ Figures:
   edge_cath_pct, edge_anod_pct   ideal rectangular charge less delivered, % of ideal
   edge_diff_pct          edge_anod_pct - edge_cath_pct
   vcap_end_mv            electrode capacitor voltage just before short_en rises
+  cv_diff_pc, cv_diff_pct   C x (its change from t = 0) less the windowed Qa - Qc:
+                         the charge that the phase windows miss, in pC and % of Qc
   overhead_uw            supplies less |vss| x load current, middle half of the
                          cathodic phase (the 5 uA reference included)
   short_i_cath_na, short_i_anod_na   |return current| through the short switch,
@@ -40,6 +42,7 @@ from .stress import run_records, stress_figures
 from .wave import column, read_wrdata
 
 GUARD = 8e-6      # s each side of an enable window: the tails belong to their phase
+C_DL = 0.1e-6     # F, the electrode's double layer in every bench
 LOGIC = ("cath", "anod", "short", "lca3", "lca2", "lca1", "lca0",
          "lcc3", "lcc2", "lcc1", "lcc0")
 
@@ -62,12 +65,16 @@ def pulse_figures(d: dict, prefix: str = "") -> dict:
     if not rises:
         raise MeasError("pulse: short_en never rises after the anodic phase")
     vcap = column(d, f"{prefix}vcap")
+    v_short = float(np.interp(rises[0], t, vcap)) - float(vcap[0])
+    cv_diff = C_DL * v_short - (qa - qc)
     return {
         "qc_nc": qc * 1e9, "qa_nc": qa * 1e9,
         "imbalance_pct": imbalance_pct(qc, qa),
         "imbalance_signed_pct": imbalance_signed_pct(qc, qa),
         "edge_cath_pct": ec, "edge_anod_pct": ea, "edge_diff_pct": ea - ec,
         "vcap_end_mv": float(np.interp(rises[0], t, vcap)) * 1e3,
+        "cv_diff_pc": cv_diff * 1e12,
+        "cv_diff_pct": cv_diff / qc * 100,
     }
 
 
@@ -95,7 +102,12 @@ def supply_figures(d: dict) -> dict:
 
 
 def stress(folder: Path) -> dict:
-    figs = stress_figures(run_records(folder), read_all(folder / "stress.dat"))
+    """Device voltages of the channel X1; the bench's own fixtures (the logic's
+    buffers) are not judged."""
+    records = [m for m in run_records(folder) if m.name.startswith("x1.")]
+    if not records:
+        raise MeasError("stress: no device of the channel X1 in the run's netlist")
+    figs = stress_figures(records, read_all(folder / "stress.dat"))
     return {k: v for k, v in figs.items()
             if k in ("lv_vmax_v", "lv_vmax_settled_v", "hv_vmax_v", "hv_vmax_settled_v")}
 

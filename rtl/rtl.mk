@@ -19,6 +19,7 @@ $(RTL_BUILD):
 
 # RTL bench: prints "failures = N" last and exits non-zero when N > 0.
 $(SEQ_TB_VVP): $(SEQ_TB) $(RTL_SRC) | $(RTL_BUILD)
+	$(call need,$(IVERILOG),Icarus Verilog)
 	$(IVERILOG) -g2012 -Wall -s logab_seq_tb -o $@ $(SEQ_TB) $(RTL_SRC)
 
 seq-bench: $(SEQ_TB_VVP)
@@ -27,6 +28,7 @@ seq-bench: $(SEQ_TB_VVP)
 # Top that ngspice runs through d_cosim (simulation="ivlng"); one .vvp for
 # every configuration, chosen by plusargs in the model's sim_args.
 $(COSIM_VVP): $(COSIM_TOP) $(RTL_SRC) | $(RTL_BUILD)
+	$(call need,$(IVERILOG),Icarus Verilog)
 	$(IVERILOG) -g2012 -Wall -s logab_cosim_top -o $@ $(COSIM_TOP) $(RTL_SRC)
 
 cosim-vvp: $(COSIM_VVP)

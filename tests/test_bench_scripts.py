@@ -61,6 +61,34 @@ def test_pulse_figures_known_imbalance():
     assert f["imbalance_pct"] == pytest.approx(2.0, abs=0.01)
 
 
+def capacitor_of(d, offset=0.0):
+    """The electrode capacitor integrating the load current from offset volts."""
+    t, i = d["time"], d["iload"]
+    q = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    return offset + q / 0.1e-6
+
+
+def test_pulse_cv_agrees_with_windowed_charge():
+    d = biphasic_columns(anod_amp=I_FS * 1.02)
+    d["vcap"] = capacitor_of(d, offset=3e-3)
+    f = pulse_figures(d)
+    net = (f["qa_nc"] - f["qc_nc"]) * 1e3
+    assert net == pytest.approx(0.02 * I_FS * W * 1e12, rel=2e-3)
+    assert abs(f["cv_diff_pc"]) < 1e-3 * abs(net)
+    assert f["vcap_end_mv"] == pytest.approx(3.0 + net * 1e-12 / 0.1e-6 * 1e3, rel=1e-3)
+
+
+def test_pulse_cv_sees_charge_outside_the_windows():
+    d = biphasic_columns()
+    t = d["time"]
+    late = ANOD[1] + 0.5 * (240e-6 - ANOD[1])      # between the anodic window and short_en
+    for leak_pc in (-100.0, 40.0):
+        d["vcap"] = capacitor_of(d) + leak_pc * 1e-12 / 0.1e-6 * (t > late)
+        f = pulse_figures(d)
+        assert f["cv_diff_pc"] == pytest.approx(leak_pc, rel=1e-2)
+        assert f["cv_diff_pct"] == pytest.approx(leak_pc / (f["qc_nc"] * 1e3) * 100, rel=1e-2)
+
+
 def test_supply_figures_overhead_and_levels():
     d = biphasic_columns()
     t = d["time"]

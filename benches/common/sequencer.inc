@@ -1,6 +1,8 @@
 * LOGAB bench fixture: the sequencer (rtl/, built by `make cosim-vvp`) in the loop through
 * ngspice's d_cosim (Icarus). The logic domain floats on vss: every bridge is referenced
 * to vss, so the levels are 0 / vlogic above vss and follow the rail (design review R2).
+* The channel's lines (cath_en .. cc0) are the outputs of the kit's buffers
+* (drivers.inc) that the bridges drive.
 * Clock 100 kHz (one tick = 10 us), starting high with no delay (a delayed PULSE made
 * ngspice step over clock ramps); rst_n rises at 12 us and the bench top writes the
 * configuration at the next edges, so start may rise from 35 us on.
@@ -16,7 +18,10 @@ aseq [d_clk d_rst_n d_start]
 +     d_cc3 d_cc2 d_cc1 d_cc0 d_armed] seq
 aout [d_cath_en d_anod_en d_short_en d_busy d_ca3 d_ca2 d_ca1 d_ca0
 +     d_cc3 d_cc2 d_cc1 d_cc0 d_armed]
-+    [%vd(cath_en vss) %vd(anod_en vss) %vd(short_en vss) %vd(busy vss)
-+     %vd(ca3 vss) %vd(ca2 vss) %vd(ca1 vss) %vd(ca0 vss)
-+     %vd(cc3 vss) %vd(cc2 vss) %vd(cc1 vss) %vd(cc0 vss) %vd(armed vss)] dbr
++    [%vd(bcath vss) %vd(banod vss) %vd(bshort vss) %vd(busy vss)
++     %vd(bca3 vss) %vd(bca2 vss) %vd(bca1 vss) %vd(bca0 vss)
++     %vd(bcc3 vss) %vd(bcc2 vss) %vd(bcc1 vss) %vd(bcc0 vss) %vd(armed vss)] dbr
+.include drivers.inc
+XDRV vddl vss cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0
++ bcath banod bshort bca3 bca2 bca1 bca0 bcc3 bcc2 bcc1 bcc0 logab_line_drivers
 .model dbr dac_bridge out_low=0 out_high={vlogic} out_undef=0 t_rise={tbr} t_fall={tbr}

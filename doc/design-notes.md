@@ -366,3 +366,22 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   first), and the pending rows of each closed part go in the commit that closes it.
   `signoff run signoff/logab.toml` then meets model_charge, model_drift and the three
   flow rows (section 9 of doc/datasheet.md, run named there).
+
+## 24. No feedback amplifier and no self-biased block in the channel
+- The specification asks for each feedback amplifier's stability and each self-biased
+  block's start-up to be shown. The channel has neither, so no stability or start-up
+  bench exists.
+- The bias generator (`ip/logab_bias.sp`) is a set of diode-connected devices and
+  mirrors fed from the 5 uA reference at iref. Every branch current is a copy of that
+  reference, and no node biases itself: with the reference at zero every branch is at
+  zero, and with the reference present there is one operating point. Nothing has to be
+  started.
+- The DACs, the fold and both x10 mirrors are open-loop current mirrors and cascodes
+  with diode-connected inputs. The only loop in each is the diode's own gate-to-drain
+  connection, a single pole at gm/C that is stable by construction.
+- The level shifter (`ip/logab_lvshift.sp`) is a cross-coupled latch. Its regeneration
+  is meant, its state is set by its input on every edge, and the lvshift bench reads
+  both states and the static current of each.
+- A block with an amplifier in a loop (the comparator of active balancing, a regulated
+  cascode) or a self-biased reference would need its own stability or start-up bench
+  at the corners.
