@@ -1,8 +1,8 @@
 LOGAB residual: the pulse of the pulse bench, then the 5 ms shorting window
 * Three equal channels run the same sequence from one sequencer, each into its own
 * electrode (10 kOhm + 0.1 uF): X1 starts at 0 V, X2 at +3.75 mV and X3 at -3.75 mV,
-* the charge a pulse leaves at the 5% imbalance limit (design review case 1 of
-* issue 4: a switch that never conducts must fail this row). residual_mv is the
+* the charge a pulse leaves at the 5% imbalance limit (the review case of the dead
+* shorting switch: a switch that never conducts must fail this row). residual_mv is the
 * largest |voltage on the electrode capacitor| at the end of the 5 ms window.
 * meas/bench_residual.py turns residual.dat and stress.dat into the figures.
 * Time steps (CPU time, not the figures): the pulse runs at steps of at most 0.25 us
