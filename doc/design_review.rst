@@ -1,19 +1,249 @@
-LOGAB: cases from the second review of the plan
-================================================
+LOGAB design review
+===================
 
-Cases that held for the plan, in the project's words, with what was done.
+The plan was reviewed before any circuit existed (R1 to R9), the first cut was reviewed
+on its schematic at four corners (R10 to R13), and the drawn channel was reviewed
+together with the plan for the modes (R14 to R29). A second review of the plan found the
+case of the dead shorting switch (C1). Each finding below gives the case that fails, its
+severity, the fix or the reason for none, and the test or run that covers it.
 
-Case 1: the residual row passed with a dead shorting switch
-------------------------------------------------------------
+Severity is *high* where a binding row or the patient's safety fails, *medium* where a
+project row, a budget or the sign-off's own check fails, and *low* where only the margin
+or the record suffers. Commands run from the repository root. "The sign-off run" is
+``signoff run signoff/logab.toml`` (the README's test command, run by CI). A corner
+argument ``C`` stands for each of tt, slow_cold, slow_hot and fast_hot. Figures are on
+the extracted core unless they say otherwise.
 
-The plan's residual bench started the electrode at 0 V and ran one nominal pulse. A
-pulse at the plan's systematic imbalance leaves under 1 mV on the 0.1 uF electrode
-without any shorting, so a switch stuck open, far too resistive or never driven would
-still pass the 1 mV row, and no other row measured the switch. A real part at the 5 %
-mismatch limit leaves 3.75 mV after each pulse.
+Open findings stand in ``signoff/pending`` with their reason, and ``.ci/run`` prints
+that list.
 
-Done: ``benches/residual.sp`` runs three equal channels from one sequencer, with
-electrodes starting at 0 V, +3.75 mV and -3.75 mV; ``residual_mv`` is the largest final
-magnitude of the three (``meas/bench_residual.py``). The planted fault
-``tests/faults/short_never_on.patch`` (the switch's gate tied to vdd) must make
-``spec:residual`` fail; it is a ``[[fault]]`` of ``signoff/logab.toml``.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 32 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The short switch had the mirrors' off polarity, so it closed during both phases
+       (12.5 uA of 75 uA reached the load). The NMOS x10 off line had no source.
+     - high
+     - Control wiring in ``ip/logab_channel.sp``: ona_b and ona from LS(anod_en), onc
+       and onc_b from LS(cath_en), shortg from LS(short_en).outb.
+     - Pulse and residual benches print the short switch's current in each phase
+       (under 0.006 nA) and the largest device voltages. The planted fault
+       ``tests/faults/onc_wrong_polarity.patch`` fails ``spec:imbalance``. The HV raw
+       edge peak (3.548 V for under 20 ns at fast_hot) stays open in
+       ``signoff/pending`` (review-R1-hv-edge-spikes) until R14 closes it.
+   * - R2
+     - Bridges referenced to ground: every enable read high and LV gates saw 2.5 V.
+     - high
+     - Every bridge is ``%vd(line vss)`` with out_low 0 and out_high {vlogic}
+       (``benches/common/sequencer.inc``).
+     - Pulse bench: ``logic_low_max_v`` and ``logic_high_min_v`` at every corner.
+   * - R3
+     - Systematic imbalance shares added to 2.2 % against a 1.5 % target.
+     - medium
+     - Shares re-split. The per-term bench replaces fold, PMOS x10 and NMOS x10 in turn
+       by ideal blocks.
+     - ``signoff sim signoff/logab.toml terms --corner C --samples 0``; the pulse
+       bench's ``imbalance_signed_pct`` at every corner.
+   * - R4
+     - Mismatch sized at typical gm/Id and blind to the per-instance W and L draw:
+       sigma 1.03 %, 3 sigma 3.1 %.
+     - high
+     - DAC units 2u/24u as separate instances, PMOS x10 units 30u/4.5u, NMOS x10 units
+       20u/10u, in strong inversion (design notes 14, 17, 18).
+     - ``signoff sim signoff/logab.toml mcterms --corner slow_cold --samples 100``
+       (rows ``mcterm_*_sigma``) and the locked mismatch row
+       ``imbalance_mismatch`` (``make mc VRAIL=1.35``).
+   * - R5
+     - The worst compliance is hot at the low rail, and no locked corner was.
+     - high
+     - Corner slow_hot in the lock. Wide, short cascodes biased by wide-swing replicas.
+     - Knee bench at every corner, project row ``knee_margin`` (>= 50 mV).
+   * - R6
+     - The electrode's start was undefined, so a leakage divider set it.
+     - medium
+     - ``.ic`` 0 V on elec and the capacitor in every deck. The sequencer holds
+       short_en high in reset and idle.
+     - Every bench prints ``vcap_t0_uv``. The power-up bench (project row
+       ``powerup_drain``) starts the capacitor at +0.5 V.
+   * - R7
+     - Codes came straight from outside, so a code change between phases gave 6.7 %.
+     - high
+     - The sequencer latches the code and times at ``start``. The configuration
+       register refuses words whose phase charges differ.
+     - RTL bench ``sh tb/run_seq.sh`` (row ``seq_failures``): codes change at random
+       while busy.
+   * - R8
+     - Source-rail drops were invisible to a capacitance-only extraction (about 0.17 %
+       a mirror).
+     - medium
+     - Kelvin tap of each input unit at its output group's centre, 4.8 um Metal2 rails,
+       each unit's source resistance written by ``make layout``.
+     - Rail-drop bench (project row ``rail_drop_ratio`` <= 0.1 %).
+   * - R9
+     - After reset a zero phase width wrapped to 255 ticks (191 nC).
+     - high
+     - Reset holds a legal word, ``start`` is ignored until a good word is held, and
+       counters never wrap.
+     - RTL bench: start right after reset, zero and largest fields, start while busy.
+       The planted fault ``tests/faults/seq_counter_wraps.patch`` fails
+       ``spec:seq_failures``.
+   * - R10
+     - Every phase recharged its mirrors' gate lines from the rail, so the imbalance
+       grew as 1/(code x width): 2.7 % at code 1 and about 2.9 % at code 15 with
+       one-tick phases.
+     - high
+     - Gate lines are never switched. Each x10 output is switched between its bottom
+       units and cascodes, with a dump path while off, and each DAC runs from one tick
+       before its phase (design notes 8, 18, 21).
+     - Linearity bench (project row ``imbalance_every_code``), tick bench (rows
+       ``imbalance_tick``, ``imbalance_tick_code1``). The planted fault
+       ``tests/faults/gate_lines_to_rail.patch`` fails ``spec:imbalance_tick_code1``.
+   * - R11
+     - DAC units near weak inversion share vss with the NMOS x10 return (about 0.13 %
+       per ohm). The DAC pair's mismatch was one DAC's figure.
+     - medium
+     - Units in stronger inversion. The integration rule (replica among the units,
+       DAC_A and DAC_C interleaved, local vss joined once away from the NMOS x10
+       return) is in the DAC's header and the README.
+     - Rail-drop bench (``vss_sens_shared_pct_per_ohm``) and mismatch-terms bench
+       (row ``mcterm_dac_pair_sigma``). The drawn DAC array is a later stage.
+   * - R12
+     - The NMOS x10 knee sat 30 to 60 mV from the full-scale swing at slow_hot by hand.
+     - high
+     - NMOS x10 units resized in strong inversion under the wide-swing bias.
+     - Knee bench at every corner (row ``knee_margin``).
+   * - R13
+     - 1.37 uA at code 0 at fast_hot (0.27 LSB), from off cascodes at Vgs = 0.
+     - high
+     - Off units steer into an LV dump cascode, and a DAC with every bit low is off
+       (design note 15).
+     - Linearity bench: project row ``code0_current`` (<= 0.1 LSB).
+   * - R14
+     - At fast_hot the output and dump switches, their replicas and the level shifters
+       hold \|Vgs\| = 3.30 V on devices of L 0.4..0.45 um, with raw edges to 3.55 V. The
+       process specification rates sg13_hv VGS at 3.3 V for L of at least 0.6 um (NMOS)
+       and 0.5 um (PMOS).
+     - high
+     - Planned: switch gates driven between their rail and the return, the short
+       switch's driver stacked, rated L where a gate swings more than 2 V.
+     - Not built. Pending as ``review-R14-gate-stress`` with the project row
+       ``hv_vgs_max_v`` (<= 3.3 V at every corner, raw edges included) to come.
+   * - R15
+     - Complementary switch lines are kicked past vdd at the cathodic edges (onc_b
+       +248 mV at fast_hot): small output inverters, overlapping drives.
+     - medium
+     - Planned: drivers sized for their gate load, non-overlap between each switch and
+       its dump.
+     - Not built. Pending as ``review-R15-line-overshoot`` with the project row
+       ``line_overshoot_mv`` (<= 50 mV) to come.
+   * - R16
+     - Each x10 mirror is one row about 290 um long, so a quadratic gradient does not
+       cancel.
+     - medium
+     - Planned: two-dimensional common-centroid arrays with dummies around them.
+     - Not built. Pending as ``review-R16-common-centroid``, with the layout script's
+       centroid test to come.
+   * - R17
+     - The rail-drop model is a star, about 3 times low at the farthest unit.
+     - low
+     - Planned: a ladder model in the layout script.
+     - Not built. Pending as ``review-R17-ladder-rails``. Today's star figure is 0.008 %
+       against the 0.1 % row, so a factor of 3 keeps the row.
+   * - R18
+     - The model read a committed card that CI never refit, so no circuit fault could
+       move a model figure.
+     - medium
+     - The model bench simulates the blocks at its own corner (DAC code sweep, mirror
+       ratio, conductance and knee from DC sweeps of the extracted core, edges from one
+       short transient, the short switch), fits, then compares and runs 600 frames.
+       ``make model`` runs the same code and writes the committed card.
+     - Model bench in the sign-off run (rows ``model_charge``, ``model_drift``,
+       ``model_drift_growth``, ``imbalance_model``). A planted circuit fault fails
+       ``spec:imbalance_model``.
+   * - R19
+     - Three of the four kinds of planted fault were missing, and ``signoff/pending``
+       listed none.
+     - medium
+     - Faults in the layout, in the logic and in a circuit that moves a model figure,
+       beside the four circuit faults. Pending lists every part not built.
+     - The sign-off run's faults check, on ``signoff/logab.toml`` and
+       ``signoff/logab_core.toml``.
+   * - R20
+     - ``make typ``, ``make corners`` and ``make mc`` stopped on a fresh clone with no
+       drawn core.
+     - medium
+     - Every target builds what it needs (the GDS, the osdi, the co-simulated logic)
+       and says in one line what it lacks.
+     - ``.ci/run`` runs ``make typ`` on the clean clone before ``make test``.
+   * - R21
+     - The RTL bench compared two-state fields, so X in reset read as 0. STA had no
+       derate.
+     - medium
+     - Four-state compares and an unknown-value check on every output in reset and
+       after. STA with early 0.95 and late 1.05 at both corners.
+     - The planted fault ``tests/faults/seq_reset_missing.patch`` (an output X in
+       reset) fails ``spec:seq_failures``. The flow bench's STA logs show the derate.
+   * - R22
+     - Seven pick-the-worst figures were tested in one order only.
+     - low
+     - Tests with the larger value in each operand, both orders.
+     - ``python3 -m pytest -q tests``. Each of the seven mutations fails a test.
+   * - R23
+     - Undrawn inter-block nets had no wire load, and the logic lines came from ideal
+       1 ns bridges.
+     - medium
+     - Estimated wire capacitances in ``ip/logab_channel.sp``, each with its route
+       length. Every logic line reaches the channel through the kit's
+       ``sg13g2_buf_1`` after its bridge (``benches/common/drivers.inc``).
+     - Pulse, tick and rails benches with the buffers, rows unchanged. The pulse bench
+       prints ``cv_diff_pc``, the capacitor's charge when shorting starts less the
+       windowed Qa - Qc.
+   * - R24
+     - CI cost 188 to 248 CPU-min on 8 cores before any mode.
+     - medium
+     - Cost cut at its causes (merged-finger extraction, saved nodes, steps in flat
+       phases), no row, corner or sample count cut.
+     - Clean-clone CI measured with ``/usr/bin/time -v`` (figure in the README).
+   * - R25
+     - Sampling the balancing comparator during back-to-back corrections reads I x R,
+       so corrections alternate.
+     - high
+     - Planned: a quiet tick after each correction, sampled at its end.
+     - Not built (active balancing). Pending as ``mode-active-balancing``.
+   * - R26
+     - Ranges in CI at four ranges would add about 370 CPU-min.
+     - medium
+     - Planned: one transient a corner through the ranges, DC code sweeps, mismatch
+       from operating points.
+     - Not built (ranges). Pending as ``mode-ranges``.
+   * - R27
+     - K = 16 corrections could not hold a 5 % part at 250 us phases.
+     - medium
+     - Planned: K a configuration field, reset value 32.
+     - Not built (active balancing). Pending as ``mode-active-balancing``.
+   * - R28
+     - Both window flags at once made corrections alternate; idle short_en ignored the
+       mode.
+     - medium
+     - Planned: stop with ``bal_err``; idle short_en per mode.
+     - Not built (active balancing). Pending as ``mode-active-balancing``.
+   * - R29
+     - A deselected range group loads the gate line more at x1, so the one-tick preset
+       settles slower.
+     - medium
+     - Planned: the short-phase row held at x1.
+     - Not built (ranges). Pending as ``mode-ranges``.
+   * - C1
+     - The residual row passed with a dead shorting switch: a nominal pulse leaves under
+       1 mV without any shorting.
+     - high
+     - The residual bench runs three channels from 0 V and +/-3.75 mV (the charge a
+       part at the 5 % limit leaves).
+     - Row ``residual``. The planted fault ``tests/faults/short_never_on.patch`` fails
+       ``spec:residual``.
