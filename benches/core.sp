@@ -1,14 +1,15 @@
-LOGAB core: one cathodic-first pulse through the output core alone, ideal inputs
+LOGAB core: one cathodic-first pulse through the output core alone
 * The harness supplies the models, .temp, .param vdd vlogic and logab_core (the drawn,
 * extracted core under signoff/logab_core.toml). The bias block is not a listed cell
 * of that configuration, so the deck includes it: it gives the core's cascode gates
 * pcas, ncas and fcas from the 5 uA reference, as in the channel.
-* Inputs: ideal 7.5 uA sinks at fin (cathodic, DAC_C) and pin (anodic, DAC_A), each on
+* Inputs: 7.5 uA sinks at fin (cathodic, DAC_C) and pin (anodic, DAC_A), each on
 * from one tick (10 us) before its phase to the phase's end, as the sequencer runs the
 * DACs (design review R10). Switches: onc, ona_b and shortg are pulse sources against
-* vss swinging vss..vdd, as the level shifters drive them; the dumps' gates ona and
-* onc_b are the complements of ona_b and onc (the level shifters' other outputs), so
-* each x10 output runs into its dump whenever its phase is off.
+* vss swinging vss..vdd through a series resistance, as the level shifters drive them;
+* the dumps' gates ona and onc_b are the complements of ona_b and onc (the level
+* shifters' other outputs), so each x10 output runs into its dump whenever its phase
+* is off.
 *   0..10 us     shortg low: the electrode shorted to the return
 *   10 us        short off; fin on
 *   20..120 us   onc high: cathodic phase (fin off at 120 us)
@@ -31,15 +32,26 @@ iref vdd irefp 5u
 rrefp irefp iref 10k
 XBIAS vdd vss vddl iref ndac ndcas nhv pcas ncas fcas logab_bias
 
-* ideal DAC currents, sunk from the mirror inputs
+* DAC currents, sunk from the mirror inputs; each DAC's HV cascode output is about
+* 1 GOhm, and its drain and route about 0.1 pF
 ifin fin vss PULSE(0 7.5u 10u 100n 100n 110u 1)
+rfin fin vss 1g
+cfin fin vss 0.1p
 ipin pin vss PULSE(0 7.5u 130u 100n 100n 110u 1)
-* switch drives against vss
-vonc  onc  vss PULSE(0 {2*vdd} 20u 10n 10n 100u 1)
-voncb onc_b vss PULSE({2*vdd} 0 20u 10n 10n 100u 1)
-vona  ona_b vss PULSE({2*vdd} 0 140u 10n 10n 100u 1)
-vonat ona vss PULSE(0 {2*vdd} 140u 10n 10n 100u 1)
-vshg  shortg vss PWL(0 0 10u 0 10.01u {2*vdd} 250u {2*vdd} 250.01u 0)
+rpin pin vss 1g
+cpin pin vss 0.1p
+* switch drives against vss, through the on-resistance of a level shifter's output
+* inverter (about 2 kOhm at 3 V)
+vonc  oncs  vss PULSE(0 {2*vdd} 20u 10n 10n 100u 1)
+voncb oncbs vss PULSE({2*vdd} 0 20u 10n 10n 100u 1)
+vona  onabs vss PULSE({2*vdd} 0 140u 10n 10n 100u 1)
+vonat onas  vss PULSE(0 {2*vdd} 140u 10n 10n 100u 1)
+vshg  shorts vss PWL(0 0 10u 0 10.01u {2*vdd} 250u {2*vdd} 250.01u 0)
+ronc  oncs   onc    2k
+roncb oncbs  onc_b  2k
+rona  onabs  ona_b  2k
+ronat onas   ona    2k
+rshg  shorts shortg 2k
 
 * electrode: vsense reads the current into it (cathodic negative)
 vsense elec ea 0
