@@ -42,7 +42,8 @@ typ: $(SIMULATE)
 	  --out build/typ | tee reports/typ.txt
 	@echo "make typ: 2/2 plotting the pulse and the shorting window into reports/"
 	$(PYTHON) -m meas.plot_typ "$$(ls -d build/typ/spec/typ/tt* | head -n 1)" reports
-	@echo "make typ: figures in reports/typ.txt, plots reports/typ_pulse.png reports/typ_shorting.png"
+	cp reports/typ_pulse.png reports/typ_shorting.png doc/
+	@echo "make typ: figures in reports/typ.txt, plots reports/typ_pulse.png reports/typ_shorting.png (copied to doc/ for the README)"
 
 # Every corner bench at every corner of the locked limits, the link-sag bench, the design-review benches
 # (power-up, per-term, mismatch terms at samples 0) and the block benches too.
