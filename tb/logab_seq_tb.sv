@@ -12,7 +12,9 @@
 // the latched t_phase ticks; never both enables; never an enable with
 // short_en; one tick with nothing on between a phase and short_en and between
 // the two phases; ca/cc nonzero only in their own DAC window (the state before
-// the phase and the phase), at the latched code, and never both.
+// the phase and the phase), at the latched code, and never both. Outputs are
+// compared in four states: every output of both devices must be 0 or 1, never
+// x or z, in reset and on every tick after it.
 // Directed parts come first (reset word, start right after reset, zero and
 // largest times, refused words, start while busy); then a fixed count of
 // random ticks from a fixed seed, with every input changed at random while
@@ -31,9 +33,9 @@ module logab_seq_tb;
   integer checks   = 0;
   integer seed     = SEED;
 
-  task automatic check(input bit ok, input string what);
+  task automatic check(input logic ok, input string what);
     checks++;
-    if (!ok) begin
+    if (ok !== 1'b1) begin
       failures++;
       if (failures <= MAX_REPORTS)
         $display("FAIL t=%0t us: %s", $time, what);
@@ -111,8 +113,8 @@ module logab_seq_tb;
   } model_t;
 
   typedef struct packed {
-    bit       cath, anod, short_, busy;
-    bit [3:0] ca, cc;
+    logic       cath, anod, short_, busy;
+    logic [3:0] ca, cc;
   } outs_t;
 
   function automatic integer atleast1(input integer v);
@@ -211,13 +213,36 @@ module logab_seq_tb;
     got_S.busy = s_busy; got_S.ca = s_ca; got_S.cc = s_cc;
   endfunction
 
+  task automatic known(input string who, input logic [4:0] value, input string name);
+    check(!$isunknown(value), {who, " ", name, " unknown"});
+  endtask
+
+  // every output of both devices
+  task automatic outputs_known(input string when);
+    known(when, l_cath, "logic cath_en");
+    known(when, l_anod, "logic anod_en");
+    known(when, l_short, "logic short_en");
+    known(when, l_ca, "logic ca");
+    known(when, l_cc, "logic cc");
+    known(when, l_busy, "logic busy");
+    known(when, l_armed, "logic armed");
+    known(when, l_refused, "logic refused");
+    known(when, l_err, "logic err");
+    known(when, s_cath, "seq cath_en");
+    known(when, s_anod, "seq anod_en");
+    known(when, s_short, "seq short_en");
+    known(when, s_ca, "seq ca");
+    known(when, s_cc, "seq cc");
+    known(when, s_busy, "seq busy");
+  endtask
+
   task automatic compare(input string who, input outs_t got, input outs_t exp);
-    check(got.cath   == exp.cath,   $sformatf("%s cath_en %0b, expected %0b", who, got.cath, exp.cath));
-    check(got.anod   == exp.anod,   $sformatf("%s anod_en %0b, expected %0b", who, got.anod, exp.anod));
-    check(got.short_ == exp.short_, $sformatf("%s short_en %0b, expected %0b", who, got.short_, exp.short_));
-    check(got.busy   == exp.busy,   $sformatf("%s busy %0b, expected %0b", who, got.busy, exp.busy));
-    check(got.ca     == exp.ca,     $sformatf("%s ca %0d, expected %0d", who, got.ca, exp.ca));
-    check(got.cc     == exp.cc,     $sformatf("%s cc %0d, expected %0d", who, got.cc, exp.cc));
+    check(got.cath   === exp.cath,   $sformatf("%s cath_en %0b, expected %0b", who, got.cath, exp.cath));
+    check(got.anod   === exp.anod,   $sformatf("%s anod_en %0b, expected %0b", who, got.anod, exp.anod));
+    check(got.short_ === exp.short_, $sformatf("%s short_en %0b, expected %0b", who, got.short_, exp.short_));
+    check(got.busy   === exp.busy,   $sformatf("%s busy %0b, expected %0b", who, got.busy, exp.busy));
+    check(got.ca     === exp.ca,     $sformatf("%s ca %0d, expected %0d", who, got.ca, exp.ca));
+    check(got.cc     === exp.cc,     $sformatf("%s cc %0d, expected %0d", who, got.cc, exp.cc));
   endtask
 
   // Invariants that do not use the reference model's timing.
@@ -265,6 +290,7 @@ module logab_seq_tb;
     if (s_start && !mS.start_q && mS.busy) n_busy_starts_S++;
     @(posedge clk);
     #1;
+    outputs_known(rst_n ? "running:" : "in reset:");
     if (!rst_n) return;
     model_edge(mL, takeL, cL.first, cL.code, cL.tph, cL.tgap, cL.tsh);
     model_edge(mS, takeS, s_first, s_code, s_tph, s_tgap, s_tsh);
@@ -285,12 +311,12 @@ module logab_seq_tb;
     oL = got_L(); oS = got_S();
     compare("logic", oL, expect_outs(mL));
     compare("seq", oS, expect_outs(mS));
-    check(l_armed == cL.armed && l_refused == cL.refused && l_err == cL.err,
+    check(l_armed === cL.armed && l_refused === cL.refused && l_err === cL.err,
           $sformatf("cfg flags armed %0b refused %0b err %b, expected %0b %0b %b",
                     l_armed, l_refused, l_err, cL.armed, cL.refused, cL.err));
-    check(u_logic.code == cL.code && u_logic.t_phase == cL.tph &&
-          u_logic.t_gap == cL.tgap && u_logic.t_short == cL.tsh &&
-          u_logic.cath_first == cL.first, "cfg held word differs from the last good word");
+    check(u_logic.code === cL.code[3:0] && u_logic.t_phase === cL.tph[7:0] &&
+          u_logic.t_gap === cL.tgap[7:0] && u_logic.t_short === cL.tsh[9:0] &&
+          u_logic.cath_first === cL.first, "cfg held word differs from the last good word");
     invariants("logic", oL, prevL, runL_c, runL_a, mL.tph);
     invariants("seq",   oS, prevS, runS_c, runS_a, mS.tph);
     prevL = oL; prevS = oS; have_prev = 1;
@@ -331,11 +357,12 @@ module logab_seq_tb;
     have_prev = 0; runL_c = 0; runL_a = 0; runS_c = 0; runS_a = 0;
     @(posedge clk); #2;
     // In reset: idle outputs and the legal reset word.
+    outputs_known("in reset:");
     compare("logic in reset", got_L(), expect_outs(mL));
     compare("seq in reset", got_S(), expect_outs(mS));
-    check(!l_armed && !l_refused && l_err == 0, "cfg flags not clear in reset");
-    check(u_logic.code == 0 && u_logic.t_phase == 10 && u_logic.t_gap == 2 &&
-          u_logic.t_short == 500 && u_logic.cath_first == 1, "reset word is not 0/10/2/500");
+    check(l_armed === 1'b0 && l_refused === 1'b0 && l_err === 5'd0, "cfg flags not clear in reset");
+    check(u_logic.code === 4'd0 && u_logic.t_phase === 8'd10 && u_logic.t_gap === 8'd2 &&
+          u_logic.t_short === 10'd500 && u_logic.cath_first === 1'b1, "reset word is not 0/10/2/500");
     check(reasons(sym(u_logic.code, u_logic.t_phase, u_logic.t_gap,
                       {6'd0, u_logic.t_short}, u_logic.cath_first)) == 0,
           "reset word is not legal");
