@@ -42,3 +42,11 @@ set_output_delay -min 0.0 -clock clk [all_outputs]
 # a DAC bit line drives its NOR4 gate and pass switch (under 10 fF); the wire
 # across the channel adds some 20 fF. 50 fF bounds every output.
 set_load 0.05 [all_outputs]
+
+# On-chip variation: every cell and net delay 5 % faster on early paths and 5 %
+# slower on late ones, at both corners. It is set here rather than in the
+# sign-off STA alone so that the flow repairs setup and hold with it as well.
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -late -net_delay 1.05

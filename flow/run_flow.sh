@@ -44,7 +44,7 @@ results=$run/orfs/results/ihp-sg13g2/logab_logic/base
 fail() { echo "run_flow.sh: $*" >&2; exit 1; }
 step() { echo "run_flow.sh: $*" >&2; }
 
-rm -rf "$run/orfs" "$run/drc" "$run"/sta_*.log "$run"/sta_*_paths.rpt \
+rm -rf "$run/orfs" "$run/drc" "$run"/sta_*.log "$run"/sta_*_paths.rpt "$run"/sta_*_paths.sdc \
        "$run/gate.log" "$run/logab_frame.vcd" "$run/drc.rc" "$run/gds_layers.txt"
 
 # 1. the flow

@@ -35,6 +35,16 @@ puts "corner $::env(LOGAB_CORNER)"
 puts "liberty [file tail $::env(LOGAB_LIB)]"
 
 # Unclocked registers, unconstrained endpoints, loops: none may be left.
+# The derate as OpenSTA holds it after reading the SDC, written back by the tool.
+puts "#### derate"
+set held_sdc [file rootname $::env(LOGAB_PATHS)].sdc
+write_sdc $held_sdc
+set held [open $held_sdc]
+foreach line [split [read $held] "\n"] {
+  if { [string match "set_timing_derate *" $line] } { puts $line }
+}
+close $held
+
 puts "#### checks"
 check_setup -verbose
 

@@ -19,7 +19,9 @@ without fill), ``logic_cells``, ``block_area_um2`` (the die with its power
 ring), ``logic_power_uw`` (typical Liberty, 1.2 V 25 C, the frame's activity)
 and ``gate_failures``. A missing file or section, a line that no rule reads, an
 infinite slack, a power without the frame's activity, or a DRC report that is
-missing, unreadable or at odds with run_drc.py's status raises ``MeasError``,
+missing, unreadable or at odds with run_drc.py's status, or a corner timed
+without the 5 % derate (early 0.95, late 1.05 on cell and net delays) raises
+``MeasError``,
 and then nothing is printed.
 """
 
@@ -37,7 +39,11 @@ _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Sections that flow/sta.tcl prints at every corner, and the power section
 # that it prints only with the frame's dump.
-STA_SECTIONS = ("corner", "checks", "setup", "hold", "drv", "area", "end")
+STA_SECTIONS = ("corner", "derate", "checks", "setup", "hold", "drv", "area", "end")
+
+# On-chip variation that every corner's STA must carry, on cell and net delays.
+DERATE_EARLY = 0.95
+DERATE_LATE = 1.05
 
 # Pins on the kit's pin datatype; datatypes the DRC deck does not read as pins.
 PIN_DATATYPE = 2
@@ -96,6 +102,33 @@ def _drv_count(lines: list[str], source: str) -> int:
             raise MeasError(f"{source}: unparsed line in drv: {line!r}")
         count += match.group(1) == "VIOLATED"
     return count
+
+
+def _derate(lines: list[str], source: str) -> None:
+    """Checks the set_timing_derate lines that OpenSTA writes back: early at
+    most 0.95 and late at least 1.05 on both cell and net delays. A line with
+    neither -cell_delay nor -net_delay holds for both."""
+    known = {"-early", "-late", "-cell_delay", "-net_delay"}
+    held: dict[tuple[str, str], float] = {}
+    for line in lines:
+        words = line.split()
+        flags = set(words[1:-1])
+        sides = flags & {"-early", "-late"}
+        if len(words) < 3 or words[0] != "set_timing_derate" or len(sides) != 1 \
+                or not flags <= known:
+            raise MeasError(f"{source}: unparsed line in derate: {line!r}")
+        factor = finite_number(words[-1], f"{source}: derate")
+        side = sides.pop()[1:]
+        for kind in (flags & {"-cell_delay", "-net_delay"}) or {"-cell_delay", "-net_delay"}:
+            held[side, kind[1:]] = factor
+    for side, bound in (("early", DERATE_EARLY), ("late", DERATE_LATE)):
+        for kind in ("cell_delay", "net_delay"):
+            if (side, kind) not in held:
+                raise MeasError(f"{source}: no {side} derate on {kind}")
+            factor = held[side, kind]
+            if (factor > bound) if side == "early" else (factor < bound):
+                raise MeasError(f"{source}: {side} derate on {kind} is {factor}, "
+                                f"short of {bound}")
 
 
 def _area(lines: list[str], source: str) -> dict[str, float]:
@@ -190,6 +223,7 @@ def parse_sta(text: str, source: str = "sta", power: bool = False) -> dict[str, 
         named.append(match.group(1))
     if sorted(named) != ["corner", "liberty"]:
         raise MeasError(f"{source}: corner section names {named}, not one corner and one liberty")
+    _derate(_body(sections, "derate", source), source)
     checks = _body(sections, "checks", source)
     if checks:
         raise MeasError(f"{source}: check_setup found: " + "; ".join(checks[:5]))

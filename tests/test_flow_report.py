@@ -18,6 +18,9 @@ Features included (+) or not (-): +GPU +GUI +Python
 STA_SLOW = BANNER + """#### corner
 corner slow
 liberty sg13g2_stdcell_slow_1p08V_125C.lib
+#### derate
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
 #### checks
 #### setup
 worst slack max 7994.5850
@@ -123,7 +126,7 @@ def test_sta_power():
     assert out["leakage_w"] == pytest.approx(2.685168e-07)
 
 
-@pytest.mark.parametrize("section", ["corner", "checks", "setup", "hold", "drv", "area", "end"])
+@pytest.mark.parametrize("section", ["corner", "derate", "checks", "setup", "hold", "drv", "area", "end"])
 def test_sta_missing_section(section):
     lines = STA_SLOW.splitlines()
     start = lines.index(f"#### {section}")
@@ -145,6 +148,8 @@ def test_sta_missing_power_section():
     ("area", "utilization 54 %"),
     ("drv", "max slew is fine today"),
     ("corner", "something else"),
+    ("derate", "set_timing_derate -early -clock 0.9"),
+    ("derate", "set_timing_derate 0.9"),
 ])
 def test_sta_unparsed_line(section, line):
     text = STA_SLOW.replace(f"#### {section}\n", f"#### {section}\n{line}\n")
@@ -161,6 +166,48 @@ def test_sta_unparsed_line_in_power():
 def test_sta_unparsed_line_after_end():
     with pytest.raises(MeasError, match="after the end"):
         parse_sta(STA_SLOW + "late text\n", "slow")
+
+
+PER_KIND = """#### derate
+set_timing_derate -cell_delay -early 0.9500
+set_timing_derate -net_delay -early 0.9500
+set_timing_derate -cell_delay -late 1.0500
+set_timing_derate -net_delay -late 1.0500
+"""
+
+
+def _derate(lines):
+    start = STA_SLOW.index("#### derate")
+    stop = STA_SLOW.index("#### checks")
+    return STA_SLOW[:start] + lines + STA_SLOW[stop:]
+
+
+def test_sta_derate_per_kind():
+    assert parse_sta(_derate(PER_KIND), "slow")["hold_ns"] == pytest.approx(0.3779)
+
+
+@pytest.mark.parametrize("drop", [1, 2, 3, 4])
+def test_sta_derate_one_kind_missing(drop):
+    lines = PER_KIND.splitlines(keepends=True)
+    with pytest.raises(MeasError, match="no (early|late) derate"):
+        parse_sta(_derate("".join(lines[:drop] + lines[drop + 1:])), "slow")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("-early 0.9500", "-early 0.9600"),
+    ("-late 1.0500", "-late 1.0400"),
+    ("-early 0.9500", "-early 1.0500"),
+    ("-late 1.0500", "-late 0.9500"),
+])
+def test_sta_derate_short(old, new):
+    with pytest.raises(MeasError, match="short of"):
+        parse_sta(STA_SLOW.replace(old, new), "slow")
+
+
+def test_sta_derate_short_on_nets_only():
+    text = _derate(PER_KIND.replace("-net_delay -late 1.0500", "-net_delay -late 1.0"))
+    with pytest.raises(MeasError, match="late derate on net_delay"):
+        parse_sta(text, "slow")
 
 
 def test_sta_no_path_timed():

@@ -83,11 +83,11 @@ b8cd442) took 27 min and 188 CPU-minutes (user + sys); the budget is 200.
 | full scale cathodic / anodic | 75 uA +/- 10 % | 75.63 / 75.62 uA | 75.52 / 75.53 uA | 75.51 / 75.52 uA | 75.40 / 75.38 uA | met (schematic equal to 0.01 uA) |
 | full-scale change over 1.35..1.65 V | <= 2 % | 0.41 / 0.41 % | 0.42 / 0.42 % | 0.39 / 0.39 % | 0.39 / 0.39 % | met |
 | residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.030 / 0.030 mV | 0.036 / 0.036 mV | 0.036 / 0.036 mV | 0.028 / 0.028 mV | met |
-| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.0 / 77.0 uW | (69.2) | (69.2) | (85.0) | met (plan budget 100 uW); the logic adds 1.22 uW at 100 kHz (flow bench, typical cells): 78.2 uW |
+| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.0 / 77.0 uW | (69.2) | (69.2) | (85.0) | met (plan budget 100 uW); the logic adds 1.24 uW at 100 kHz (`make seq`, typical cells): 78.2 uW |
 | model charge error, model against transistors, worse phase | <= 2 % | 0.013 % | 0.013 % | 0.020 % | 0.015 % | met (model bench, extracted core) |
 | model drift, largest \|V(0.1 uF)\| at frame ends, 600 frames at 60 Hz | <= 1 mV | 5.5e-7 mV | 1.1e-6 mV | 9.8e-7 mV | 4.4e-7 mV | met (worse of the fitted part and the part at the 5 % mismatch limit) |
 | sequencer RTL bench failures | 0 | 0 | | | | met |
-| flow setup / hold slack (worse of the slow and fast cell corners) | >= 0 ns | 7,995 ns / 0.098 ns | | | | met (flow bench, run once) |
+| flow setup / hold slack (worse of the slow and fast cell corners, 5 % derate) | >= 0 ns | 7,994 ns / 0.097 ns | | | | met (`make seq`, run once) |
 | flow DRC violations (the kit's KLayout deck, routed logic) | 0 | 0 | | | | met |
 
 Project rows (`signoff/logab.toml`, the specification's limits carried to cases it does
@@ -119,9 +119,13 @@ predict sigma 1.59 % under mismatch (|mean| + 3 sigma about 5.0 %, slow_cold): e
 is one LSB unit there and the mirrors run nearer weak inversion. The specification's
 mismatch row binds code 15; no Monte Carlo pulse is run at code 1.
 
-The logic (`rtl/logab_logic.sv`) as a hard macro (`make seq`, flow bench): 1,586 cells,
-19,619 um2 of cells in a 55,406 um2 block at 45 % utilisation, 1.22 uW at 100 kHz over one
-60 Hz frame (typical cells, 0.27 uW of it leakage).
+The logic (`rtl/logab_logic.sv`) as a hard macro (`make seq FLOW_CORES=2`, the flow
+bench's script): 1,636 cells, 20,427 um2 of cells in a 55,406 um2 block (core sized for
+45 % utilisation), 1.24 uW at 100 kHz over one 60 Hz frame (typical cells, 0.29 uW of it
+leakage). Every cell and net delay is derated by 5 % (early 0.95, late 1.05) at the slow
+and fast cell corners, in the flow's repair and in the sign-off STA alike (design review
+R21). Setup slack is 7,994 ns (slow corner) and hold slack 0.097 ns (fast corner; the
+flow repairs hold to 0.1 ns), with no DRC violation.
 
 The core (`make layout`, `layout/logab_core.py`): 306.5 x 67.9 um = 20,796 um2; each x10
 mirror one row of 1 + 10 unit instances interdigitated with a dummy at each end (input
@@ -184,8 +188,9 @@ mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL b
 - `make seq`: the sequencer's RTL bench, then the logic through the OpenROAD flow
   (`flow/config.mk`, ORFS on ihp-sg13g2 at 100 kHz with the slow and fast cell corners),
   the routed netlist through one 60 Hz frame (Icarus, the kit's cell models), OpenSTA
-  per corner and the kit's KLayout DRC, one thread (`flow/run_flow.sh`; about 7 minutes);
-  figures in reports/seq.txt and reports/flow.txt, work in build/flow.
+  per corner with the 5 % derate of `flow/logab_logic.sdc` and the kit's KLayout DRC,
+  one thread (`flow/run_flow.sh`; about 8 minutes and 8 CPU-minutes with
+  FLOW_CORES=2); figures in reports/seq.txt and reports/flow.txt, work in build/flow.
 - `make datasheet`: doc/datasheet.md and doc/ds_*.png from the last sign-off run
   (build/signoff/logab; `signoff run signoff/logab.toml` is run first when there is
   none, about 25 minutes on 8 cores) and the per-term and mismatch-term benches at every
