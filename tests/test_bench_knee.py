@@ -55,6 +55,13 @@ def test_knee_is_taken_against_the_current_at_zero():
     assert I0 * (1.0 - 0.01 * vk) * ((vk + VRAIL - 0.1) / 0.2) == pytest.approx(0.99 * I0, rel=1e-4)
 
 
+@pytest.mark.parametrize("kn, kp, worse", [(0.30, 0.25, "nmos"), (0.25, 0.30, "pmos")])
+def test_margin_is_the_worse_polarity(kn, kp, worse):
+    f = knee_figures(sweep(kn_above_vss=kn, kp_below_vdd=kp))
+    assert f["knee_margin_nmos_mv"] != pytest.approx(f["knee_margin_pmos_mv"])
+    assert f["knee_margin_min_mv"] == pytest.approx(f[f"knee_margin_{worse}_mv"])
+
+
 def test_negative_margin_is_printed_as_negative():
     f = knee_figures(sweep(kn_above_vss=0.70))
     assert f["knee_margin_nmos_mv"] < 0

@@ -59,6 +59,16 @@ def test_sag_known_charges_and_gap():
         assert f[f"rail_{case}_anod_v"] == pytest.approx(RAILS[case][1], abs=0.01)
 
 
+@pytest.mark.parametrize("worst", range(4))
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_sag_worst_case_is_any_channel(worst, sign):
+    gains = [1.0 + sign * 0.01, 1.0 - sign * 0.005, 1.0 + sign * 0.02, 1.0 - sign * 0.015]
+    gains[worst] = 1.0 - sign * 0.03
+    f = figures(channels(anod_gain=gains))
+    assert f[f"net_{CASES[worst]}_pct"] == pytest.approx(3.0, rel=1e-2)
+    assert f["imbalance_pct"] == pytest.approx(3.0, rel=1e-2)
+
+
 def test_sag_rail_not_where_the_deck_puts_it_fails():
     d = channels()
     d["r1"] = 2 * rail(d["time"], "up")

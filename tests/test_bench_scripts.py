@@ -7,7 +7,7 @@ import pytest
 from meas import MeasError
 from meas.bench_linearity import figures as linearity_figures
 from meas.bench_powerup import figures as powerup_figures
-from meas.bench_pulse import pulse_figures, supply_figures
+from meas.bench_pulse import LOGIC, pulse_figures, supply_figures
 from meas.bench_rails import figures as rails_figures
 from meas.bench_residual import residual_figures
 
@@ -95,6 +95,35 @@ def test_residual_largest_of_three():
     assert f["residual_neg_mv"] == pytest.approx(-3.75 * np.exp(-t_end_window / 1e-3), rel=1e-3)
 
 
+@pytest.mark.parametrize("x1, pos, neg", [
+    (0.30, 0.20, -0.10),
+    (0.10, 0.30, -0.20),
+    (0.20, 0.10, -0.30),
+    (-0.30, 0.20, 0.10),
+])
+def test_residual_largest_magnitude_of_any_channel(x1, pos, neg):
+    d = biphasic_columns(t_end=6e-3)
+    for key, mv in (("vcap", x1), ("vcap2", pos), ("vcap3", neg)):
+        d[key] = np.full_like(d["time"], mv * 1e-3)
+    f = residual_figures(d)
+    assert f["residual_mv"] == pytest.approx(0.3)
+    assert (f["residual_x1_mv"], f["residual_pos_mv"], f["residual_neg_mv"]) == \
+        pytest.approx((x1, pos, neg))
+
+
+@pytest.mark.parametrize("worst, other", [(0, -1), (-1, 0)])
+def test_supply_logic_levels_from_every_line(worst, other):
+    d = biphasic_columns()
+    add_supply_columns(d)
+    # one line undershoots below vss and overshoots, another sits high at both levels
+    d[LOGIC[worst]] = np.where(d[LOGIC[worst]] < 0.6, -0.04, 1.25)
+    d[LOGIC[other]] = np.where(d[LOGIC[other]] < 0.6, 0.02, 1.15)
+    f = supply_figures(d)
+    assert f["logic_low_max_v"] == pytest.approx(0.04)
+    assert f["logic_high_min_v"] == pytest.approx(1.15)
+    assert f["logic_high_max_v"] == pytest.approx(1.25)
+
+
 def test_rails_change():
     d = biphasic_columns()
     for r, scale in (("135", 0.99), ("150", 1.0), ("165", 1.01), ("corner", 1.0)):
@@ -137,9 +166,12 @@ def test_linearity_checks_the_code_sequence():
         linearity_figures(d)
 
 
-def _code_sweep(extra_q=0.0, i0=0.0):
+def _code_sweep(extra_q=0.0, i0=0.0, i0_anodic=None):
     """16 cathodic-first pulses, code k at 5 uA x k; each anodic phase carries
-    extra_q more charge (a 1 us block at its start) and code 0 carries i0."""
+    extra_q more charge (a 1 us block at its start; one value, or one a code) and
+    code 0 carries i0 (i0_anodic in its anodic phase, when given)."""
+    extra = np.broadcast_to(np.asarray(extra_q, dtype=float), (16,))
+    i0_anodic = i0 if i0_anodic is None else i0_anodic
     period = 400e-6
     windows_c = [(k * period + 10e-6, k * period + 110e-6) for k in range(16)]
     windows_a = [(k * period + 130e-6, k * period + 230e-6) for k in range(16)]
@@ -148,7 +180,8 @@ def _code_sweep(extra_q=0.0, i0=0.0):
         amp = 5e-6 * k if k else i0
         bp_t += [wc[0], wc[0] + EDGE, wc[1], wc[1] + EDGE]
         bp_i += [0.0, -amp, -amp, 0.0]
-        blip = extra_q / 1e-6
+        amp = 5e-6 * k if k else i0_anodic
+        blip = extra[k] / 1e-6
         bp_t += [wa[0], wa[0] + EDGE, wa[0] + 1e-6, wa[0] + 1e-6 + EDGE, wa[1], wa[1] + EDGE]
         bp_i += [0.0, amp + blip, amp + blip, amp, amp, 0.0]
     bp_t.append(16 * period)
@@ -180,3 +213,24 @@ def test_linearity_balanced_sweep_and_code0_current():
     assert f["i0_anodic_na"] == pytest.approx(500.0, rel=1e-3)
     # LSB = (75 - 0.5) / 15 uA
     assert f["i0_max_lsb"] == pytest.approx(0.5 / (74.5 / 15), rel=1e-3)
+
+
+@pytest.mark.parametrize("i0c, i0a", [(0.5e-6, 0.2e-6), (0.2e-6, 0.5e-6)])
+def test_linearity_code0_current_of_the_larger_polarity(i0c, i0a):
+    f = linearity_figures(_code_sweep(i0=i0c, i0_anodic=i0a))
+    assert f["i0_cathodic_na"] == pytest.approx(i0c * 1e9, rel=1e-3)
+    assert f["i0_anodic_na"] == pytest.approx(i0a * 1e9, rel=1e-3)
+    assert f["i0_max_lsb"] == pytest.approx(0.5 / ((75 - 0.5) / 15), rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_linearity_worst_code_by_magnitude_either_sign(sign):
+    # 10 pC of one sign in every anodic phase (2 % at code 1), 60 pC of the other
+    # sign at code 5 (2.4 %): the worst is code 5 whichever sign it has
+    extra = np.full(16, sign * 10e-12)
+    extra[5] = -sign * 60e-12
+    f = linearity_figures(_code_sweep(extra_q=extra))
+    assert f["imbalance_code_max_pct"] == pytest.approx(2.4, rel=1e-2)
+    assert f["imbalance_code_max_at"] == 5
+    assert f["imbalance_code1_pct"] == pytest.approx(sign * 2.0, rel=1e-2)
+    assert f["dq_code_max_pc"] == pytest.approx(60.0, rel=1e-2)

@@ -94,6 +94,8 @@ def test_limits_margins_and_format():
     assert ds.limit_text({"min": 50, "unit": "mV"}) == ">= 50 mV"
     assert ds.margin({"max": 3}, 0.5) == 2.5
     assert ds.margin({"min": -1, "max": 1}, -1.5) == -0.5
+    assert ds.margin({"min": -1, "max": 1}, 1.5) == -0.5
+    assert ds.margin({"min": -1, "max": 1}, 0.25) == 0.75
     assert ds.fmt(0.0277927) == "0.02779"
     assert ds.pct(0.000546) == "+0.0005"
     assert ds.fmt(20796) == "20,796"
@@ -116,6 +118,16 @@ def test_electrical_rows_min_typ_max_and_unknown_row():
     assert "|" in line[1]
     with pytest.raises(MeasError):
         ds.electrical([dict(values[0], row="other")], rows)
+
+
+def test_electrical_margin_of_the_worst_corner_for_a_lower_limit():
+    rows = {"knee_margin": {"name": "knee_margin", "min": 50, "unit": "mV",
+                            "about": "knee", "source": "project"}}
+    values = [{"row": "knee_margin", "where": k, "value": v, "unit": "mV",
+               "netlist": "schematic"}
+              for k, v in (("tt", "392"), ("fast_hot", "526"), ("slow_hot", "217"))]
+    (line,) = ds.electrical(values, rows)
+    assert line[7] == "167" and line[8] == "met"
 
 
 def test_read_values_needs_its_columns(tmp_path):

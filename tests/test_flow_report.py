@@ -335,6 +335,17 @@ def test_figures(tmp_path):
     assert out["block_area_um2"] == pytest.approx(235.385 ** 2)
 
 
+def test_figures_take_the_worse_corner_either_way(tmp_path):
+    folder = rundir(tmp_path)
+    slow = STA_SLOW.replace("7994.5850", "7997.9000").replace("0.3779", "0.0512")
+    fast = STA_FAST.replace("7997.4440", "7993.1000").replace("0.0975", "0.2100")
+    (folder / "sta_slow.log").write_text(slow)
+    (folder / "sta_fast.log").write_text(fast)
+    out = figures(folder)
+    assert out["setup_slack_ns"] == pytest.approx(7993.1)     # fast is worse
+    assert out["hold_slack_ns"] == pytest.approx(0.0512)      # slow is worse
+
+
 def test_figures_with_violations(tmp_path):
     assert figures(rundir(tmp_path, drc_items=(2,), rc=1))["drc_violations"] == 2
 

@@ -49,6 +49,22 @@ def test_planted_dnl_step_cathodic():
     assert ifs == pytest.approx(75.002)
 
 
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_largest_inl_and_dnl_of_either_sign(sign):
+    # code 7 off by 0.3 LSB, code 8 by 0.1 LSB the same way, code 3 by 0.1 LSB
+    # the other way: INL +/-0.3, DNL steps of 0.3, -0.2, -0.1 (times sign)
+    i = ideal()
+    i[7] += sign * 0.3 * LSB
+    i[8] += sign * 0.1 * LSB
+    i[3] -= sign * 0.1 * LSB
+    inl, dnl = inl_dnl(i)
+    assert dnl[6] == pytest.approx(sign * 0.3)
+    assert dnl[7] == pytest.approx(-sign * 0.2)
+    max_inl, max_dnl, _ = linearity(i)
+    assert max_inl == pytest.approx(0.3)
+    assert max_dnl == pytest.approx(0.3)
+
+
 def test_endpoint_definition_with_offset_and_bow():
     # I_k = k + b*k*(15-k): end points fixed, LSB = 1, INL_k = b*k*(15-k)
     b = 0.004

@@ -12,8 +12,8 @@ from conftest import ROOT, SEED
 from meas import MeasError
 from meas.netlist import Mos, flatten, parse, parse_files, read_mos
 from meas.report import run
-from meas.stress import (LIMITS, SettleWindow, check, device_stress, figures,
-                         main, node_voltage, nodes_to_save, settled_max,
+from meas.stress import (LIMITS, DeviceStress, SettleWindow, check, device_stress,
+                         figures, main, node_voltage, nodes_to_save, settled_max,
                          stress_figures)
 
 # Two levels below the top: X1 (cell chan) > XCORE (cell core) > devices.
@@ -318,6 +318,21 @@ def test_settled_figure_drops_the_spike():
     # a longer hold can only lower the settled figure
     assert stress_figures(mos, w, hold_s=1e-9)["hv_vmax_settled_v"] == \
         pytest.approx(3.36)
+
+
+def _device(name, vgs, vds, vgd, kind="hv"):
+    raw = {"vgs": vgs, "vds": vds, "vgd": vgd}
+    return DeviceStress(name, "sg13_hv_nmos", kind, raw, dict.fromkeys(raw, 0.0), raw)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_device_in_either_order(order):
+    devs = [_device("xa", 3.1, 3.32, 0.5), _device("xb", 0.2, 3.35, 3.4)][::order]
+    fig = figures(devs)
+    assert fig["hv_vmax_v"] == pytest.approx(3.4)
+    assert (fig["hv_vmax_device"], fig["hv_vmax_quantity"]) == ("xb", "vgd")
+    worst_first = [(v.name, v.quantity) for v in check(devs)]
+    assert worst_first == [("xb", "vgd"), ("xb", "vds"), ("xa", "vds")]
 
 
 def test_missing_nodes_are_named():
