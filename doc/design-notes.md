@@ -366,3 +366,15 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   first), and the pending rows of each closed part go in the commit that closes it.
   `signoff run signoff/logab.toml` then meets model_charge, model_drift and the three
   flow rows (section 9 of doc/datasheet.md, run named there).
+
+## 24. The RTL bench read an unknown output as 0
+- Failed: with the sequencer's cc register left out of the reset
+  (`tests/faults/seq_cc_no_reset.patch`), `sh tb/run_seq.sh` found cc unknown from
+  power-up to the first clock after reset, yet the first check in reset passed. The run
+  failed only 3 checks, all at resets in the random part where cc held a code.
+- Cause: the bench's output structure had `bit` fields and compared with `==`, so x and
+  z were read as 0 (LOGAB design review R21).
+- Fix: `logic` fields compared with `===`, every check counts anything but a known 1 as a
+  failure, and every output of both devices is checked for x and z in reset and on every
+  tick after it. Same command with the patch applied: failures = 7, the first two
+  "in reset: logic cc unknown" and "in reset: seq cc unknown"; without it, failures = 0.
