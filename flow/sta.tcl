@@ -34,7 +34,6 @@ puts "#### corner"
 puts "corner $::env(LOGAB_CORNER)"
 puts "liberty [file tail $::env(LOGAB_LIB)]"
 
-# Unclocked registers, unconstrained endpoints, loops: none may be left.
 # The derate as OpenSTA holds it after reading the SDC, written back by the tool.
 puts "#### derate"
 set held_sdc [file rootname $::env(LOGAB_PATHS)].sdc
@@ -45,6 +44,7 @@ foreach line [split [read $held] "\n"] {
 }
 close $held
 
+# Unclocked registers, unconstrained endpoints, loops: none may be left.
 puts "#### checks"
 check_setup -verbose
 
