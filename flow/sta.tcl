@@ -34,6 +34,16 @@ puts "#### corner"
 puts "corner $::env(LOGAB_CORNER)"
 puts "liberty [file tail $::env(LOGAB_LIB)]"
 
+# The derate as OpenSTA holds it after reading the SDC, written back by the tool.
+puts "#### derate"
+set held_sdc [file rootname $::env(LOGAB_PATHS)].sdc
+write_sdc $held_sdc
+set held [open $held_sdc]
+foreach line [split [read $held] "\n"] {
+  if { [string match "set_timing_derate *" $line] } { puts $line }
+}
+close $held
+
 # Unclocked registers, unconstrained endpoints, loops: none may be left.
 puts "#### checks"
 check_setup -verbose

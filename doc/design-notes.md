@@ -385,3 +385,15 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - A block with an amplifier in a loop (the comparator of active balancing, a regulated
   cascode) or a self-biased reference would need its own stability or start-up bench
   at the corners.
+
+## 25. The RTL bench read an unknown output as 0
+- Failed: with the sequencer's cc register left out of the reset
+  (`tests/faults/seq_cc_no_reset.patch`), `sh tb/run_seq.sh` found cc unknown from
+  power-up to the first clock after reset, yet the first check in reset passed. The run
+  failed only 3 checks, all at resets in the random part where cc held a code.
+- Cause: the bench's output structure had `bit` fields and compared with `==`, so x and
+  z were read as 0 (LOGAB design review R21).
+- Fix: `logic` fields compared with `===`, every check counts anything but a known 1 as a
+  failure, and every output of both devices is checked for x and z in reset and on every
+  tick after it. Same command with the patch applied: failures = 7, the first two
+  "in reset: logic cc unknown" and "in reset: seq cc unknown"; without it, failures = 0.
