@@ -91,7 +91,7 @@ that list.
      - Reset holds a legal word, ``start`` is ignored until a good word is held, and
        counters never wrap.
      - RTL bench: start right after reset, zero and largest fields, start while busy.
-       The planted fault ``tests/faults/seq_counter_wraps.patch`` fails
+       The planted fault ``tests/faults/seq_count_wraps.patch`` fails
        ``spec:seq_failures``.
    * - R10
      - Every phase recharged its mirrors' gate lines from the rail, so the imbalance
@@ -187,7 +187,7 @@ that list.
      - medium
      - Four-state compares and an unknown-value check on every output in reset and
        after. STA with early 0.95 and late 1.05 at both corners.
-     - The planted fault ``tests/faults/seq_reset_missing.patch`` (an output X in
+     - The planted fault ``tests/faults/seq_cc_no_reset.patch`` (an output X in
        reset) fails ``spec:seq_failures``. The flow bench's STA logs show the derate.
    * - R22
      - Seven pick-the-worst figures were tested in one order only.
