@@ -1,15 +1,21 @@
-"""The model bench: the Verilog-A model as committed against transistors run afresh.
+"""The model bench: the channel's Verilog-A model fitted from block runs at its corner,
+then against the transistor channel and over 600 frames.
 
-A command bench (signoff/logab.toml, bench ``model``): signoff runs it once a corner,
+A command bench (signoff/logab.toml, bench ``model``): signoff runs it once a corner
 from the project's root, with SIGNOFF_CORNER, SIGNOFF_DIR (the run folder),
 SIGNOFF_HEADER (the kit's models, options, .temp, vdd and vlogic) and SIGNOFF_NETLIST
 (the cells, the core extracted) set, and the compiled model loaded into every ngspice
-run ([spice] osdi). It does not refit: the model takes the corner's card from the
-committed model/logab_channel_params.inc (written by `make model`); a corner missing
-there fails the bench.
+run ([spice] osdi). Nothing is read from the committed model/logab_channel_params.inc.
 
 Runs (decks from benches/model/, written into the run folder):
 
+  core         DC sweeps of the bias block and the core: each path's ratio and knee,
+               the short switch's resistance
+  dac          DC operating points of the bias block and both DACs, codes 0..15, each
+               output held at its mirror input's voltage from the core run
+  edges        one code-15 pulse of the channel with two-tick phases, logic lines from
+               sources: the edges and the supply currents
+  (fit)        model.fit.fit_corner, the card written to logab_channel_params.inc here
   compare      the sequencer (d_cosim) runs one cathodic-first pulse at code 15 (100 us
                phases, 20 us gap) and drives the transistor channel and the model side
                by side, each on its own electrode (10 kOhm + 0.1 uF from 0 V)
@@ -25,7 +31,8 @@ meas.charge.phase_charges; frame ends as in meas.drift):
   charge_error_pct               the worse phase's |Q_model - Q_transistors| / Q_transistors
   charge_error_cath_pct, charge_error_anod_pct   each phase, signed
   qc_tr_nc, qa_tr_nc, qc_model_nc, qa_model_nc   the charges
-  imbalance_tr_pct, imbalance_model_pct          (Qa - Qc) / Qc of each
+  imbalance_tr_pct, imbalance_model_pct          |Qa - Qc| / Qc of each
+  imbalance_tr_signed_pct, imbalance_model_signed_pct   (Qa - Qc) / Qc
   overhead_tr_uw, overhead_model_uw              supplies less |vss| x load, mid-cathodic
   drift_mv                       the worse of drift_fit_mv and drift_gain5_mv: the largest
                                  |V(0.1 uF)| at the 600 frame ends
@@ -53,24 +60,36 @@ from pathlib import Path
 import numpy as np
 
 from .bench_pulse import GUARD, middle_half
-from .charge import imbalance_signed_pct, phase_charges
+from .charge import imbalance_pct, imbalance_signed_pct, phase_charges
 from .drift import collapse_equal_times, drift, frame_ends, growth, sample, sim_error
 from .edges import high_windows
 from .errors import MeasError
 from .modelcard import PREFIX, card, format_card
+from model import fit
 from .power import overhead_power_uw
 from .report import emit, run
 from .wave import column, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
-PARAMS = ROOT / "model" / "logab_channel_params.inc"
 DECKS = ROOT / "benches" / "model"
 VVP = ROOT / "build" / "rtl" / "logab_cosim_top.vvp"
 
 TICK = 10e-6          # s, one sequencer tick
-# Offsets in ticks from the start of BBM0 (short_en falls) of the sequencer's lines for
-# t_phase = 10, t_gap = 2 (rtl/logab_seq.sv): (rise, fall) of each, short_en low.
-TICKS = {"short_low": (0, 24), "cc": (0, 11), "cath": (1, 11), "ca": (11, 23), "anod": (13, 23)}
+
+
+def ticks(phase: int, gap: int) -> dict:
+    """(rise, fall) of the sequencer's lines in ticks from the start of BBM0 (short_en
+    falls) for t_phase and t_gap (rtl/logab_seq.sv), short_en low."""
+    second = 1 + phase + gap
+    return {"short_low": (0, second + phase + 1), "cc": (0, 1 + phase), "cath": (1, 1 + phase),
+            "ca": (1 + phase, second + phase), "anod": (second, second + phase)}
+
+
+TICKS = ticks(10, 2)
+EDGE_TICKS = ticks(2, 2)
+EDGE_T0 = 40e-6       # s: the edge run's lines move from here, after its idle window
+EDGE_TAIL = 20e-6     # s run on after the edge run's BBM1
+CORE_OUTPUTS = ["ratio_cath.dat", "knee_cath.dat", "ratio_anod.dat", "knee_anod.dat", "short.dat"]
 TIMING_TOL = 2e-9     # s: the co-simulated lines must sit at these offsets within this
 FRAMES = 600
 FRAME = 1.0 / 60.0    # s
@@ -85,7 +104,7 @@ ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep 
                     r"could not find a valid modelname|transient op|singular matrix")
 
 
-# ---- running ngspice ---------------------------------------------------------------
+# running ngspice
 
 def fill(template: Path, fields: dict) -> str:
     text = template.read_text()
@@ -122,7 +141,7 @@ def check_log(text: str, returncode: int, log) -> None:
         raise MeasError(f"ngspice: {bad[0][:160]} (see {log})")
 
 
-# ---- the pulse against the transistors ---------------------------------------------
+# the pulse against the transistors
 
 def line_windows(t, v, name: str) -> tuple[float, float]:
     wins = high_windows(t, v)
@@ -169,8 +188,10 @@ def compare_figures(d: dict) -> dict:
         "charge_error_cath_pct": ec, "charge_error_anod_pct": ea,
         "qc_tr_nc": qc_t * 1e9, "qa_tr_nc": qa_t * 1e9,
         "qc_model_nc": qc_m * 1e9, "qa_model_nc": qa_m * 1e9,
-        "imbalance_tr_pct": imbalance_signed_pct(qc_t, qa_t),
-        "imbalance_model_pct": imbalance_signed_pct(qc_m, qa_m),
+        "imbalance_tr_pct": imbalance_pct(qc_t, qa_t),
+        "imbalance_model_pct": imbalance_pct(qc_m, qa_m),
+        "imbalance_tr_signed_pct": imbalance_signed_pct(qc_t, qa_t),
+        "imbalance_model_signed_pct": imbalance_signed_pct(qc_m, qa_m),
     }
     for tag, sfx, load in (("tr", "", "itr"), ("model", "m", "imod")):
         supplies = [(vdd, column(d, f"ivdd{sfx}")), (-vdd, column(d, f"ivss{sfx}")),
@@ -180,7 +201,7 @@ def compare_figures(d: dict) -> dict:
     return out
 
 
-# ---- the drift -----------------------------------------------------------------------
+# the drift
 
 def gain5_card(params: dict) -> dict:
     """The fitted card with the anodic path's gain 5 % higher."""
@@ -189,17 +210,21 @@ def gain5_card(params: dict) -> dict:
     return p
 
 
-def drift_fields(corner: str, params: dict, out: str, options: str) -> dict:
-    fields = {"HEADER": os.environ["SIGNOFF_HEADER"], "PARAMS": PARAMS,
-              "CARD": PREFIX + corner, "CARD5": "logab_channel_gain5",
-              "CARD5_TEXT": format_card("logab_channel_gain5", gain5_card(params)),
-              "OPTIONS": options, "T0": f"{T0:.12g}",
-              "TSTOP": f"{T0 + FRAMES * FRAME + TICK:.12g}", "OUT": out}
-    for name, (a, b) in TICKS.items():
+def tick_fields(timing: dict) -> dict:
+    fields = {}
+    for name, (a, b) in timing.items():
         key = "SHORT" if name == "short_low" else name.upper()
         fields[f"{key}_A"] = a
         fields[f"{key}_B"] = b
     return fields
+
+
+def drift_fields(corner: str, params: dict, params_file: Path, out: str, options: str) -> dict:
+    return {"HEADER": os.environ["SIGNOFF_HEADER"], "PARAMS": params_file,
+            "CARD": PREFIX + corner, "CARD5": "logab_channel_gain5",
+            "CARD5_TEXT": format_card("logab_channel_gain5", gain5_card(params)),
+            "OPTIONS": options, "T0": f"{T0:.12g}",
+            "TSTOP": f"{T0 + FRAMES * FRAME + TICK:.12g}", "OUT": out} | tick_fields(TICKS)
 
 
 def frame_samples(t, v) -> dict:
@@ -212,9 +237,11 @@ def frame_samples(t, v) -> dict:
             "end": sample(t, v, frame_ends(T0, FRAME, FRAMES))}
 
 
-def drift_run(folder: Path, name: str, corner: str, params: dict, options: str) -> tuple:
+def drift_run(folder: Path, name: str, corner: str, params_file: Path, options: str) -> tuple:
     out = f"{name}.dat"
-    ngspice(folder, name, fill(DECKS / "drift.sp", drift_fields(corner, params, out, options)), [out])
+    params = card(params_file, corner)
+    fields = drift_fields(corner, params, params_file, out, options)
+    ngspice(folder, name, fill(DECKS / "drift.sp", fields), [out])
     raw = read_wrdata(folder / out, check_scale=False)
     t, v1, v2 = collapse_equal_times(column(raw, "time"), column(raw, "vc1"), column(raw, "vc2"))
     if t[-1] < T0 + FRAMES * FRAME:
@@ -254,22 +281,59 @@ def write_summary(folder: Path, runs: dict, t, d: dict) -> None:
                fmt="%.12g", header="t_s vcap_fit_mv vcap_gain5_mv", comments="")
 
 
-# ---- main ----------------------------------------------------------------------------
+# block runs and fit
+
+def dac_points(ratios: dict) -> str:
+    """Control lines of the DAC run: each code's bits and held voltages, an operating
+    point, one row of dac.dat."""
+    held = {p: fit.held_voltages(ratios[p]) for p in ("a", "c")}
+    lines = []
+    for code in range(fit.CODES):
+        lines += [f"alter vs{k} dc={(code >> k) & 1}" for k in range(4)]
+        lines += [f"alter vha dc={held['a'][code]:.9g}", f"alter vhc dc={held['c'][code]:.9g}",
+                  "op", f"let code = {code}", "let ia = -i(vha)", "let ic = -i(vhc)",
+                  "let va = v(outa) - v(vss)", "let vc = v(outc) - v(vss)"]
+        if code == 0:
+            lines += ["set wr_vecnames", "wrdata dac.dat code ia ic va vc",
+                      "unset wr_vecnames", "set appendwrite"]
+        else:
+            lines.append("wrdata dac.dat code ia ic va vc")
+    return "\n".join(lines)
+
+
+def edge_fields() -> dict:
+    stop = EDGE_T0 + EDGE_TICKS["short_low"][1] * TICK + EDGE_TAIL
+    return {"T0": f"{EDGE_T0:.12g}", "TSTOP": f"{stop:.12g}", "OUT": "edges.dat"} | tick_fields(EDGE_TICKS)
+
+
+def block_runs(folder: Path, fields: dict) -> None:
+    ngspice(folder, "core", fill(DECKS / "core.sp", fields), CORE_OUTPUTS)
+    ratios = {p: fit.ratio_run(folder, p) for p in ("a", "c")}
+    idle = {f"IDLE_{p.upper()}": f"{fit.held_voltages(ratios[p])[0]:.9g}" for p in ("a", "c")}
+    ngspice(folder, "dac", fill(DECKS / "dac.sp", fields | idle | {"POINTS": dac_points(ratios)}),
+            ["dac.dat"])
+    ngspice(folder, "edges", fill(DECKS / "edges.sp", fields | edge_fields()), ["edges.dat"])
+
+
+# main
 
 def figures(folder: Path, corner: str) -> dict:
-    params = card(PARAMS, corner)
     if not VVP.is_file():
         raise MeasError(f"{VVP}: not built (make cosim-vvp)")
     link = folder / "logab_cosim_top.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(VVP)
     fields = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"],
-              "ROOT": ROOT, "PARAMS": PARAMS, "CARD": PREFIX + corner}
+              "ROOT": ROOT}
+    block_runs(folder, fields)
+    params_file = fit.write_card(folder, fit.fit_corner(folder, corner))
+
+    fields |= {"PARAMS": params_file, "CARD": PREFIX + corner}
     ngspice(folder, "compare", fill(DECKS / "compare.sp", fields), ["compare.dat"])
     figs = compare_figures(read_wrdata(folder / "compare.dat"))
 
-    t, runs, d = drift_run(folder, "drift", corner, params, "")
-    _, tight, dt = drift_run(folder, "drift_tight", corner, params, TIGHT)
+    t, runs, d = drift_run(folder, "drift", corner, params_file, "")
+    _, tight, dt = drift_run(folder, "drift_tight", corner, params_file, TIGHT)
     if column(dt, "time").size <= t.size:
         raise MeasError("drift_tight: no more points than the normal run: the tighter "
                         "options did not act")

@@ -1,54 +1,45 @@
-"""Fit of the channel's Verilog-A model (model/logab_channel.va) to transistor runs.
+"""Fit of the channel's Verilog-A model (model/logab_channel.va) to block runs.
 
-    python3 -m model.fit SPEC OUT [--corners tt,slow_cold,slow_hot,fast_hot]
+    python3 -m model.fit RUNS OUT [--corners tt,slow_cold,slow_hot,fast_hot]
 
-SPEC is the spec/ folder of
+The model bench (meas/bench_model.py) runs the blocks at its corner and fits them with
+``fit_corner``; RUNS holds its run folders, one a corner (RUNS/CORNER, the spec/model
+folder of ``signoff sim signoff/logab.toml model``). The command fits each corner again
+from the same runs, checks the result against the card the bench wrote, and writes OUT
+(model/logab_channel_params.inc), one .model card a corner.
 
-    signoff sim signoff/logab.toml linearity pulse knee short --corner C,.. --samples 0 --out DIR
+Sources of the parameters (path p: c cathodic, a anodic; currents positive):
 
-(DIR/spec), with one run folder SPEC/BENCH/CORNER a bench and corner. OUT is the
-generated parameter file (model/logab_channel_params.inc): one .model card a corner,
-with the fit's quality in comments. Every corner named must have all four runs, or
-the fit stops and writes nothing.
+  core.sp, DC sweeps of the bias block and the extracted core, elec held by a source
+    ratio_p.dat   the path's ratio I_out / I_in at elec = 0, input swept 0.25..7.75 uA
+    knee_p.dat    lambda_p, vk_p, nk_p: elec swept from the rail at 7.5 uA input;
+                  lambda from the slope of I / I(elec = 0) against the headroom h over
+                  [max(h0 - 0.9 V, 2 h_1%), h0 + 0.1 V], then the knee by least squares
+                  of I0 (1 + lambda (h - h0)) tanh((h/vk)^nk)^(1/nk) on the points at or
+                  above KNEE_FIT x I0
+    short.dat     ron = 0.1 V / (I(+50 mV) - I(-50 mV)) of the short switch
+  dac.sp, DC operating points of the bias block and both DACs, codes 0..15, each output
+  held at its mirror input's voltage
+    gain_p        LSB_p / lsb - 1, LSB_p the slope through the origin of
+                  I_dac(code) x ratio_p(I_dac(code)) over codes 1..15
+  edges.sp, one pulse of the whole channel at code 15 with two-tick phases
+    tau_p         (t90 - t10) / ln 9 of the turn-on
+    ton_p         the current's 50 % point after the enable's, less tau ln 2
+    toff_p        ton - E_p / I_p, E_p the path's edge charge (ideal less delivered),
+                  since the model's edges lose I (ton - toff); both kept >= T_MIN
+    iq, iql       vdd and vddl current in idle (the 5 uA reference taken out of vdd's)
+    kin_c         extra vdd current per output ampere mid-cathodic (DAC_C and the fold)
+    kin_a         extra vdd current per output ampere mid-anodic, load excluded (DAC_A)
+    r_iref        (V(iref) - V(vss)) / 5 uA in idle
 
-What each parameter is fitted from (path p = c cathodic, a anodic; I_p > 0):
-
-  knee bench (knee.dat; code 15, DC sweep of elec)        h = headroom to the rail
-    lambda_p   slope of I / I(elec = 0) against h over the operating range
-               [max(h0 - 0.9 V, 2 h_1%), h0 + 0.1 V], h0 = the rail (elec at the return)
-    vk_p, nk_p the knee: least squares of I0 (1 + lambda (h - h0)) tanh((h/vk)^nk)^(1/nk)
-               on the points at or above KNEE_FIT x I0, so the onset (the 1 % knee)
-               is matched; the 50 % and 1 % knees of model and transistors are printed
-  linearity bench (linearity.dat; codes 0..15, 100 us phases, the sequencer in the loop)
-    gain_p     LSB_p / lsb - 1, LSB_p the least-squares slope through the origin of the
-               phase-mean currents of codes 1..15 (meas.linearity.phase_mean_current),
-               each first taken back to elec = 0 by the output conductance and knee at
-               the phase's mean electrode voltage:
-                 cathodic  V = -(I R + I tm / C)
-                 anodic    V = I R - Qc / C + I tm / C,  Qc = the pulse's cathodic charge
-               tm = mean time into the phase over the averaging window
-  pulse bench (pulse.dat; code 15, cathodic first, the sequencer in the loop)
-    tau_p      output edge time constant: (t90 - t10) / ln 9 of the turn-on
-    ton_p      turn-on delay: the current's 50 % point after the enable's, less tau ln 2
-    toff_p     turn-off delay that carries the path's edge charge E_p (ideal less
-               delivered, meas.charge.edge_charge): toff = ton - E_p / I_p, since the
-               model's edges lose I (ton - toff); both kept >= T_MIN
-    iq, iql    vdd and vddl current in idle (the 5 uA reference taken out of vdd's)
-    kin_c      extra vdd current per output ampere mid-cathodic (DAC_C and the fold)
-    kin_a      extra vdd current per output ampere mid-anodic, load excluded (DAC_A)
-    r_iref     (V(iref) - V(vss)) / 5 uA in idle: the reference pin as a resistance
-  short bench (run.log)
-    ron        short_ron_ohm, the switch's resistance for elec = +/-50 mV
-
-Not fitted: lsb (the design's 5 uA), iref_nom (the bench's 5 uA), tg (1 us: the gate
-line's lag, short against the one-tick lead and long against the edges), wlogic.
+Not fitted: lsb (the design's 5 uA), iref_nom (the benches' 5 uA), tg (1 us, the gate
+line's lag: short against the one-tick lead, long against the edges), wlogic.
 """
 
 from __future__ import annotations
 
 import argparse
 import math
-import re
 import subprocess
 import sys
 import tomllib
@@ -60,25 +51,26 @@ from scipy.optimize import least_squares
 
 from meas.bench_pulse import GUARD, middle_half
 from meas.charge import edge_charge, flat_top, window_mean
-from meas.edges import high_windows, phase_windows
+from meas.edges import phase_windows
 from meas.errors import MeasError
-from meas.linearity import SETTLE, phase_mean_current
-from meas.modelcard import PREFIX, format_card
-from meas.wave import column, read_wrdata
+from meas.modelcard import PREFIX, format_card, read_cards
+from meas.wave import column, read_wrdata, scale
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
-BENCHES = ("linearity", "pulse", "knee", "short")
+PATHS = {"c": "cath", "a": "anod"}
+CARD_FILE = "logab_channel_params.inc"
 
 LSB = 5e-6          # A: the design's LSB at the output (0.5 uA DAC unit x 10)
+DAC_UNIT = 0.5e-6   # A: the design's DAC LSB
 I_REF = 5e-6        # A: the benches' reference (benches/common/supplies.inc)
-R_TISSUE = 10e3     # Ohm
-C_DL = 0.1e-6       # F
 CODES = 16
 KNEE_FIT = 0.8      # fit the knee on the points at or above this share of I0
+SHORT_STEP = 0.05   # V each side of the return for ron
 T_MIN = 0.1e-9      # s: least delay the model takes
 TG = 1e-6           # s: gate line lag (not fitted)
-IDLE = (25e-6, 40e-6)   # s: idle window of the pulse bench (reset ends at 12 us, start at 42 us)
+IDLE = (10e-6, 35e-6)   # s: idle window of the edge run, before its first line moves
+REL_CHECK = 1e-6    # the refit must give the bench's card to this
 
 
 @dataclass
@@ -88,7 +80,7 @@ class CornerFit:
     quality: dict = field(default_factory=dict)
 
 
-# ---- model functions (the same equations as model/logab_channel.va) ----------------
+# model functions (the same equations as model/logab_channel.va)
 
 def knee(h, vk: float, nk: float):
     """tanh((h / vk)^nk)^(1 / nk) on the smooth positive part of h (1 mV)."""
@@ -102,7 +94,7 @@ def shape(h, h0: float, lam: float, vk: float, nk: float):
     return (1.0 + lam * (np.asarray(h, dtype=float) - h0)) * knee(h, vk, nk)
 
 
-# ---- knee bench --------------------------------------------------------------------
+# knee
 
 def first_above(h: np.ndarray, i: np.ndarray, level) -> float:
     """Least headroom from which i stays at or above level (h rising); interpolated."""
@@ -157,73 +149,104 @@ def fit_knee(h, i, h0: float) -> dict:
     }
 
 
-def knee_run(folder: Path) -> dict:
-    d = read_wrdata(folder / "knee.dat", check_scale=False)
+def sweep(folder: Path, name: str) -> dict:
+    return read_wrdata(folder / name, check_scale=False)
+
+
+def path_current(iout, path: str) -> np.ndarray:
+    """The path's output current, positive: the cathodic path sinks from elec."""
+    iout = np.asarray(iout, dtype=float)
+    return -iout if path == "c" else iout
+
+
+# core runs
+
+def ratio_run(folder: Path, path: str) -> dict:
+    """Input current, output current and input voltage of one path's ratio sweep."""
+    name = f"ratio_{PATHS[path]}.dat"
+    d = sweep(folder, name)
+    i_in = scale(d)
+    i_out = path_current(column(d, "iout"), path)
+    if i_in.size < 4 or np.any(np.diff(i_in) <= 0) or i_in[0] <= 0:
+        raise MeasError(f"fit: {name}: the input sweep does not rise from above 0")
+    if np.any(i_out <= 0):
+        raise MeasError(f"fit: {name}: the output current has the wrong sign")
+    return {"i_in": i_in, "i_out": i_out, "v_in": column(d, "vin")}
+
+
+def ratio_at(ratio: dict, i_in) -> np.ndarray:
+    i_in = np.asarray(i_in, dtype=float)
+    lo, hi = ratio["i_in"][0], ratio["i_in"][-1]
+    if np.any(i_in < lo) or np.any(i_in > hi):
+        raise MeasError(f"fit: input current outside the ratio sweep ({lo:g}..{hi:g} A)")
+    return np.interp(i_in, ratio["i_in"], ratio["i_out"] / ratio["i_in"])
+
+
+def knee_run(folder: Path, path: str) -> dict:
+    name = f"knee_{PATHS[path]}.dat"
+    d = sweep(folder, name)
     v = column(d, "velec")
     vr = column(d, "vrail")
     if np.ptp(vr) > 1e-9:
-        raise MeasError("fit: the rail moved during the knee sweep")
+        raise MeasError(f"fit: {name}: the rail moved during the sweep")
     vrail = float(vr[0])
-    return {"c": fit_knee(v + vrail, column(d, "icath"), vrail),
-            "a": fit_knee(vrail - v, column(d, "ianod"), vrail),
-            "vrail": vrail}
-
-
-# ---- linearity bench ---------------------------------------------------------------
-
-def conductance_factor(kn: dict, vrail: float, dv_headroom: float) -> float:
-    """Model current at headroom h0 + dv relative to that at h0."""
-    h0 = vrail
-    return float(shape(h0 + dv_headroom, h0, kn["lambda"], kn["vk"], kn["nk"])
-                 / shape(h0, h0, kn["lambda"], kn["vk"], kn["nk"]))
-
-
-def fit_lsb(t, i, cath_wins, anod_wins, knees: dict, vrail: float) -> dict:
-    """LSB of each path from the phase-mean currents of codes 1..15 (see the module)."""
-    if len(cath_wins) != CODES or len(anod_wins) != CODES:
-        raise MeasError(f"fit: {len(cath_wins)} cathodic and {len(anod_wins)} anodic "
-                        f"windows, expected {CODES} each")
-    out = {}
-    k = np.arange(1, CODES)
-    corrected = {"c": [], "a": []}
-    for code in k:
-        wc, wa = cath_wins[code], anod_wins[code]
-        ic = -phase_mean_current(t, i, wc)
-        ia = phase_mean_current(t, i, wa)
-        if ic <= 0 or ia <= 0:
-            raise MeasError(f"fit: code {code}: phase currents {ic:g}, {ia:g} A have the "
-                            "wrong sign")
-        tm_c = (SETTLE + (wc[1] - wc[0])) / 2
-        tm_a = (SETTLE + (wa[1] - wa[0])) / 2
-        v_c = -(ic * R_TISSUE + ic * tm_c / C_DL)
-        qc = ic * (wc[1] - wc[0])
-        v_a = ia * R_TISSUE - qc / C_DL + ia * tm_a / C_DL
-        # headroom change: cathodic h = V(elec) - V(vss), anodic h = V(vdd) - V(elec)
-        corrected["c"].append(ic / conductance_factor(knees["c"], vrail, v_c))
-        corrected["a"].append(ia / conductance_factor(knees["a"], vrail, -v_a))
-    for p in ("c", "a"):
-        y = np.asarray(corrected[p])
-        slope = float(np.sum(k * y) / np.sum(k * k))
-        out[p] = {"lsb": slope, "gain": slope / LSB - 1.0,
-                  "code_err_pct": float(np.max(np.abs(y - slope * k)) / (15 * slope) * 100)}
+    h = v + vrail if path == "c" else vrail - v
+    out = fit_knee(h, path_current(column(d, "iout"), path), vrail)
+    out["vrail"] = vrail
     return out
 
 
-def linearity_run(folder: Path, knees: dict, vrail: float) -> dict:
-    d = read_wrdata(folder / "linearity.dat")
-    t = column(d, "time")
-    i = column(d, "iload")
+def short_run(folder: Path) -> float:
+    d = sweep(folder, "short.dat")
+    v = column(d, "velec")
+    i = -column(d, "iout")
+    points = []
+    for target in (SHORT_STEP, -SHORT_STEP):
+        k = np.flatnonzero(np.abs(v - target) < 1e-6)
+        if k.size != 1:
+            raise MeasError(f"fit: short.dat has {k.size} points at elec = {target:+g} V")
+        points.append(float(i[k[0]]))
+    ron = 2 * SHORT_STEP / (points[0] - points[1])
+    if not (math.isfinite(ron) and ron > 0):
+        raise MeasError(f"fit: short switch resistance {ron!r} Ohm")
+    return ron
+
+
+# DAC run
+
+def dac_run(folder: Path) -> dict:
+    d = sweep(folder, "dac.dat")
     code = column(d, "code")
-    wc = high_windows(t, column(d, "cath"))
-    wa = high_windows(t, column(d, "anod"))
-    for n, w in enumerate(wc):
-        got = float(np.interp((w[0] + w[1]) / 2, t, code))
-        if abs(got - n) > 0.01:
-            raise MeasError(f"fit: linearity pulse {n} ran code {got:g}")
-    return fit_lsb(t, i, wc, wa, knees, vrail)
+    if code.size != CODES or np.any(np.abs(code - np.arange(CODES)) > 1e-9):
+        raise MeasError(f"fit: dac.dat holds codes {list(code)}, expected 0..{CODES - 1}")
+    return {"a": column(d, "ia"), "c": column(d, "ic")}
 
 
-# ---- pulse bench -------------------------------------------------------------------
+def held_voltages(ratio: dict) -> np.ndarray:
+    """The input voltage of a mirror at each code's design current (code 0 at the
+    sweep's lowest point), where the DAC run holds that DAC's output."""
+    i = np.maximum(np.arange(CODES) * DAC_UNIT, ratio["i_in"][0])
+    return np.interp(i, ratio["i_in"], ratio["v_in"])
+
+
+def fit_gain(i_dac, ratio: dict) -> dict:
+    """LSB of one path: the DAC's code currents through the mirror's ratio."""
+    i_dac = np.asarray(i_dac, dtype=float)
+    if i_dac.shape != (CODES,):
+        raise MeasError(f"fit: {i_dac.size} DAC currents, expected {CODES}")
+    k = np.arange(1, CODES)
+    if np.any(i_dac[1:] <= 0):
+        raise MeasError("fit: a DAC sinks no current at a code above 0")
+    i_out = i_dac[1:] * ratio_at(ratio, i_dac[1:])
+    slope = float(np.sum(k * i_out) / np.sum(k * k))
+    dac_lsb = float(np.sum(k * i_dac[1:]) / np.sum(k * k))
+    return {"lsb": slope, "gain": slope / LSB - 1.0, "dac_lsb": dac_lsb,
+            "ratio_fs": float(ratio_at(ratio, i_dac[-1])), "full_scale": float(i_out[-1]),
+            "i0": float(i_dac[0] * ratio["i_out"][0] / ratio["i_in"][0]),
+            "code_err_pct": float(np.max(np.abs(i_out - slope * k)) / (15 * slope) * 100)}
+
+
+# edge run
 
 def crossing_after(t, x, t_start: float, level: float, rising: bool) -> float:
     """First time after t_start where x crosses level (upwards if rising); interpolated."""
@@ -263,87 +286,76 @@ def fit_edge(t, x, window) -> dict:
             "t50_off": t50_off, "edge_pc": e * 1e12, "i_flat": i_flat}
 
 
-def pulse_run(folder: Path) -> dict:
-    d = read_wrdata(folder / "pulse.dat")
+def edges_run(folder: Path) -> dict:
+    d = sweep(folder, "edges.dat")
     t = column(d, "time")
+    if np.any(np.diff(t) <= 0):
+        raise MeasError("fit: edges.dat: time does not rise")
     i = column(d, "iload")
-    wc, wa = phase_windows(t, d, "fit: pulse run")
+    wc, wa = phase_windows(t, d, "fit: edge run")
     edge_c = fit_edge(t, -i, wc)
     edge_a = fit_edge(t, i, wa)
-    if not (t[0] <= IDLE[0] and wc[0] > IDLE[1] + 5e-6):
-        raise MeasError("fit: the pulse run has no idle window at 25..40 us")
+    if not (t[0] <= IDLE[0] and wc[0] > IDLE[1] + 4e-6):
+        raise MeasError(f"fit: the edge run has no idle window at "
+                        f"{IDLE[0] * 1e6:g}..{IDLE[1] * 1e6:g} us")
     ivdd = -column(d, "ivdd")
     idle_vdd = window_mean(t, ivdd, *IDLE)
-    idle_vl = window_mean(t, -column(d, "ivl"), *IDLE)
-    vref = window_mean(t, column(d, "viref") + column(d, "vvdd"), *IDLE)
     mid_c = window_mean(t, ivdd, *middle_half(wc))
     mid_a = window_mean(t, ivdd, *middle_half(wa))
-    ia = edge_a["i_flat"]
-    ic = edge_c["i_flat"]
     return {
         "edge": {"c": edge_c, "a": edge_a},
         "iq": idle_vdd - I_REF,
-        "iql": idle_vl,
-        "kin_c": (mid_c - idle_vdd) / ic,
-        "kin_a": (mid_a - idle_vdd - ia) / ia,
-        "r_iref": vref / I_REF,
+        "iql": window_mean(t, -column(d, "ivl"), *IDLE),
+        "kin_c": (mid_c - idle_vdd) / edge_c["i_flat"],
+        "kin_a": (mid_a - idle_vdd - edge_a["i_flat"]) / edge_a["i_flat"],
+        "r_iref": window_mean(t, column(d, "viref"), *IDLE) / I_REF,
     }
 
 
-# ---- short bench -------------------------------------------------------------------
+# one corner
 
-def short_run(folder: Path) -> float:
-    log = folder / "run.log"
-    if not log.is_file():
-        raise MeasError(f"{log}: not found")
-    found = re.findall(r"(?m)^short_ron_ohm = (\S+)\s*$", log.read_text())
-    if len(found) != 1:
-        raise MeasError(f"{log}: {len(found)} lines 'short_ron_ohm = ...', expected 1")
-    ron = float(found[0])
-    if not (math.isfinite(ron) and ron > 0):
-        raise MeasError(f"{log}: short_ron_ohm = {found[0]}")
-    return ron
-
-
-# ---- one corner --------------------------------------------------------------------
-
-def fit_corner(spec: Path, corner: str) -> CornerFit:
-    folders = {b: spec / b / corner for b in BENCHES}
-    for b, f in folders.items():
-        if not f.is_dir():
-            raise MeasError(f"fit: no run folder {f} (bench {b} at corner {corner})")
-    kn = knee_run(folders["knee"])
-    lin = linearity_run(folders["linearity"], kn, kn["vrail"])
-    pul = pulse_run(folders["pulse"])
-    ron = short_run(folders["short"])
-    ec, ea = pul["edge"]["c"], pul["edge"]["a"]
+def fit_corner(folder: Path, corner: str) -> CornerFit:
+    if not folder.is_dir():
+        raise MeasError(f"fit: no run folder {folder} (corner {corner})")
+    ratios = {p: ratio_run(folder, p) for p in PATHS}
+    knees = {p: knee_run(folder, p) for p in PATHS}
+    dac = dac_run(folder)
+    gains = {p: fit_gain(dac[p], ratios[p]) for p in PATHS}
+    ron = short_run(folder)
+    run = edges_run(folder)
+    ec, ea = run["edge"]["c"], run["edge"]["a"]
+    kc, ka = knees["c"], knees["a"]
     params = {
-        "lsb": LSB, "gain_c": lin["c"]["gain"], "gain_a": lin["a"]["gain"],
-        "iref_nom": I_REF, "r_iref": pul["r_iref"],
-        "vk_c": kn["c"]["vk"], "nk_c": kn["c"]["nk"], "lambda_c": kn["c"]["lambda"],
-        "vk_a": kn["a"]["vk"], "nk_a": kn["a"]["nk"], "lambda_a": kn["a"]["lambda"],
+        "lsb": LSB, "gain_c": gains["c"]["gain"], "gain_a": gains["a"]["gain"],
+        "iref_nom": I_REF, "r_iref": run["r_iref"],
+        "vk_c": kc["vk"], "nk_c": kc["nk"], "lambda_c": kc["lambda"],
+        "vk_a": ka["vk"], "nk_a": ka["nk"], "lambda_a": ka["lambda"],
         "ton_c": ec["ton"], "toff_c": ec["toff"], "tau_c": ec["tau"],
         "ton_a": ea["ton"], "toff_a": ea["toff"], "tau_a": ea["tau"],
         "tg": TG, "ron": ron,
-        "iq": pul["iq"], "iql": pul["iql"], "kin_c": pul["kin_c"], "kin_a": pul["kin_a"],
+        "iq": run["iq"], "iql": run["iql"], "kin_c": run["kin_c"], "kin_a": run["kin_a"],
     }
     for key in ("iq", "iql", "kin_c", "kin_a"):
         if params[key] < 0:
             raise MeasError(f"fit: {corner}: {key} = {params[key]:g} is negative")
+    gc, ga = gains["c"], gains["a"]
     quality = {
         "full scale at elec = 0, cathodic / anodic (uA)":
-            f"{15 * lin['c']['lsb'] * 1e6:.3f} / {15 * lin['a']['lsb'] * 1e6:.3f}",
+            f"{gc['full_scale'] * 1e6:.3f} / {ga['full_scale'] * 1e6:.3f}",
+        "DAC_C / DAC_A LSB (nA)": f"{gc['dac_lsb'] * 1e9:.3f} / {ga['dac_lsb'] * 1e9:.3f}",
+        "ratio at full scale, fold and NMOS x10 / PMOS x10":
+            f"{gc['ratio_fs']:.5f} / {ga['ratio_fs']:.5f}",
         "largest code error of the linear fit, codes 1..15 (% of full scale), c / a":
-            f"{lin['c']['code_err_pct']:.4f} / {lin['a']['code_err_pct']:.4f}",
+            f"{gc['code_err_pct']:.4f} / {ga['code_err_pct']:.4f}",
         "1 % knee NMOS x10 / PMOS x10, transistors (V)":
-            f"{kn['c']['knee1_v']:.3f} / {kn['a']['knee1_v']:.3f}",
+            f"{kc['knee1_v']:.3f} / {ka['knee1_v']:.3f}",
         "1 % knee NMOS x10 / PMOS x10, model (V)":
-            f"{kn['c']['knee1_model_v']:.3f} / {kn['a']['knee1_model_v']:.3f}",
+            f"{kc['knee1_model_v']:.3f} / {ka['knee1_model_v']:.3f}",
         "50 % knee, transistors / model (V), c; a":
-            f"{kn['c']['knee50_v']:.3f} / {kn['c']['knee50_model_v']:.3f}; "
-            f"{kn['a']['knee50_v']:.3f} / {kn['a']['knee50_model_v']:.3f}",
+            f"{kc['knee50_v']:.3f} / {kc['knee50_model_v']:.3f}; "
+            f"{ka['knee50_v']:.3f} / {ka['knee50_model_v']:.3f}",
         "largest DC error over the operating headroom (% of I0), c / a":
-            f"{kn['c']['op_err_pct']:.4f} / {kn['a']['op_err_pct']:.4f}",
+            f"{kc['op_err_pct']:.4f} / {ka['op_err_pct']:.4f}",
         "edge charge at code 15, c / a (pC, positive: lost)":
             f"{ec['edge_pc']:.3f} / {ea['edge_pc']:.3f}",
         "50 % delays on / off, transistors (ns), c; a":
@@ -353,7 +365,7 @@ def fit_corner(spec: Path, corner: str) -> CornerFit:
     return CornerFit(corner, params, quality)
 
 
-# ---- the generated file ------------------------------------------------------------
+# the generated file
 
 def corner_table() -> dict:
     limits = tomllib.loads((ROOT / "signoff/logab.limits.toml").read_text())
@@ -371,12 +383,11 @@ def source_state() -> str:
 
 def render(fits: list[CornerFit], command: str, corners: dict) -> str:
     lines = [
-        f"* GENERATED by `make model` ({command}); do not edit.",
+        f"* GENERATED by {command}; do not edit.",
         "* Parameters of the channel's Verilog-A model (model/logab_channel.va, module",
-        "* logab_channel), one .model card per corner of signoff/logab.limits.toml, fitted",
-        "* by model/fit.py to transistor runs of the channel (the core extracted) at",
-        f"* source {source_state()}:",
-        "*   signoff sim signoff/logab.toml linearity pulse knee short --corner C --samples 0",
+        "* logab_channel), one .model card a corner of signoff/logab.limits.toml, fitted",
+        "* by model/fit.py to the model bench's block runs (bias, DACs and the extracted",
+        f"* core; meas/bench_model.py) at source {source_state()}.",
         "* Use: load the compiled model (osdi build/model/logab_channel.osdi, `make osdi`),",
         "* .include this file and instantiate",
         "*   N1 vdd vss ret vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0",
@@ -392,9 +403,30 @@ def render(fits: list[CornerFit], command: str, corners: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def write_card(folder: Path, fit: CornerFit) -> Path:
+    """The corner's card in its run folder, which the bench's model runs include."""
+    path = folder / CARD_FILE
+    path.write_text(render([fit], "the model bench (meas/bench_model.py)", corner_table()))
+    return path
+
+
+def check_bench_card(folder: Path, fit: CornerFit) -> None:
+    name = (PREFIX + fit.corner).lower()
+    cards = read_cards(folder / CARD_FILE)
+    if name not in cards:
+        raise MeasError(f"fit: {folder / CARD_FILE} has no card {name}")
+    bench = cards[name]
+    if set(bench) != set(fit.params):
+        raise MeasError(f"fit: {folder / CARD_FILE}: other parameters than the refit")
+    for key, value in fit.params.items():
+        if not math.isclose(bench[key], value, rel_tol=REL_CHECK, abs_tol=1e-30):
+            raise MeasError(f"fit: {fit.corner}: {key} refits to {value:.10g}, the bench "
+                            f"ran {bench[key]:.10g}")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("spec", type=Path, help="the spec/ folder of the transistor runs")
+    ap.add_argument("runs", type=Path, help="the model bench's run folders, one a corner")
     ap.add_argument("out", type=Path, help="the parameter file to write")
     ap.add_argument("--corners", default=",".join(CORNERS))
     args = ap.parse_args(argv)
@@ -404,14 +436,18 @@ def main(argv=None) -> int:
     try:
         if unknown:
             raise MeasError(f"fit: corners {unknown} are not in signoff/logab.limits.toml")
-        fits = [fit_corner(args.spec, c) for c in corners]
+        fits = []
+        for corner in corners:
+            fit = fit_corner(args.runs / corner, corner)
+            check_bench_card(args.runs / corner, fit)
+            fits.append(fit)
     except MeasError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
-    command = f"python3 -m model.fit {args.spec} {args.out}"
+    command = f"`make model` (python3 -m model.fit {args.runs} {args.out}"
     if args.corners != ",".join(CORNERS):
         command += f" --corners {args.corners}"
-    args.out.write_text(render(fits, command, table))
+    args.out.write_text(render(fits, command + ")", table))
     for fit in fits:
         print(f"{fit.corner}: " + " ".join(f"{k}={v:.6g}" for k, v in fit.params.items()))
     print(f"wrote {args.out}")

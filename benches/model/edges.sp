@@ -1,0 +1,35 @@
+LOGAB model bench: one short pulse of the transistor channel for the fit's edges and supplies
+* A template: meas/bench_model.py fills in the fields between at signs and runs it in the run folder.
+* The logic lines are pulse sources against vss with 1 ns edges at the sequencer's offsets
+* for two-tick phases and a two-tick gap (in ticks from @T0@ s): short_en low
+* @SHORT_A@..@SHORT_B@, cc @CC_A@..@CC_B@, cath_en @CATH_A@..@CATH_B@, ca @CA_A@..@CA_B@,
+* anod_en @ANOD_A@..@ANOD_B@, code 15. The channel idles with the electrode shorted before.
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/ip/logab_channel.sp
+.include @ROOT@/benches/common/supplies.inc
+.param tck=10u tr=1n t0=@T0@
+vshort short_en vss pwl(0 {vlogic} {t0+@SHORT_A@*tck} {vlogic} {t0+@SHORT_A@*tck+tr} 0 {t0+@SHORT_B@*tck} 0 {t0+@SHORT_B@*tck+tr} {vlogic})
+vcc    cc       vss pwl(0 0 {t0+@CC_A@*tck} 0 {t0+@CC_A@*tck+tr} {vlogic} {t0+@CC_B@*tck} {vlogic} {t0+@CC_B@*tck+tr} 0)
+vcath  cath_en  vss pwl(0 0 {t0+@CATH_A@*tck} 0 {t0+@CATH_A@*tck+tr} {vlogic} {t0+@CATH_B@*tck} {vlogic} {t0+@CATH_B@*tck+tr} 0)
+vca    ca       vss pwl(0 0 {t0+@CA_A@*tck} 0 {t0+@CA_A@*tck+tr} {vlogic} {t0+@CA_B@*tck} {vlogic} {t0+@CA_B@*tck+tr} 0)
+vanod  anod_en  vss pwl(0 0 {t0+@ANOD_A@*tck} 0 {t0+@ANOD_A@*tck+tr} {vlogic} {t0+@ANOD_B@*tck} {vlogic} {t0+@ANOD_B@*tck+tr} 0)
+vret ret 0 0
+X1 vdd vss ret vddl iref elec cath_en anod_en short_en ca ca ca ca cc cc cc cc logab_channel
+.ic v(elec)=0 v(ea)=0 v(ecap)=0
+.save i(vsense) i(vdd) i(vl) v(iref) v(vss) v(vdd) v(cath_en) v(anod_en)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 0.1u @TSTOP@ 0 0.5u
+let iload = i(vsense)
+let ivdd = i(vdd)
+let ivl = i(vl)
+let viref = v(iref) - v(vss)
+let cath = v(cath_en) - v(vss)
+let anod = v(anod_en) - v(vss)
+wrdata @OUT@ iload ivdd ivl viref cath anod
+.endc
+.end
