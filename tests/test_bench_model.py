@@ -79,20 +79,53 @@ def test_frame_samples_of_a_known_train():
     assert np.max(np.abs(f["end"])) < 1e-12
 
 
-def test_drift_figures_pick_the_worse():
+def _drift_parts(end_fit, end_g5):
     n = bm.FRAMES
-    fit = {"pulse": np.full(n, 1e-5), "short5ms": np.full(n, 1e-7), "end": np.full(n, 1e-12)}
-    g5 = {"pulse": np.full(n, 3.7e-3), "short5ms": np.full(n, 3e-5), "end": np.full(n, 5e-10)}
-    g5["end"][-1] = 6e-10
-    tight = {"fit": dict(fit, end=fit["end"] + 1e-13), "gain5": dict(g5, end=g5["end"] - 2e-13)}
+    fit = {"pulse": np.full(n, 1e-5), "short5ms": np.full(n, 1e-7), "end": np.asarray(end_fit)}
+    g5 = {"pulse": np.full(n, 3.7e-3), "short5ms": np.full(n, 3e-5), "end": np.asarray(end_g5)}
+    return fit, g5
+
+
+def _ends(level, last):
+    v = np.full(bm.FRAMES, level)
+    v[-1] = last
+    return v
+
+
+@pytest.mark.parametrize("worse", ["fit", "gain5"])
+def test_drift_figures_pick_the_worse(worse):
+    # the worse part in each place in turn: drift, growth and simulator error
+    big, small = _ends(5e-10, 6e-10), _ends(1e-12, 1e-12)
+    ends = {"fit": big, "gain5": small} if worse == "fit" else {"fit": small, "gain5": big}
+    fit, g5 = _drift_parts(ends["fit"], ends["gain5"])
+    err = {"fit": 1e-13, "gain5": 1e-13}
+    err[worse] = 2e-13
+    tight = {"fit": dict(fit, end=fit["end"] + err["fit"]),
+             "gain5": dict(g5, end=g5["end"] - err["gain5"])}
     f = bm.drift_figures({"fit": fit, "gain5": g5}, tight)
     assert f["drift_mv"] == pytest.approx(6e-7)
     assert f["drift_growth_mv"] == pytest.approx(1e-7)
     assert f["drift_sim_error_mv"] == pytest.approx(2e-10)
+    assert f[f"drift_{worse}_mv"] == pytest.approx(6e-7)
     assert f["vpulse_gain5_mv"] == pytest.approx(3.7)
+
+
+@pytest.mark.parametrize("worse", ["fit", "gain5"])
+def test_drift_growth_picks_the_worse_alone(worse):
+    # equal drift, unequal growth: growth must come from the part that grows
+    grows, settles = _ends(4e-10, 5e-10), _ends(5e-10, 5e-10)
+    ends = {"fit": grows, "gain5": settles} if worse == "fit" else {"fit": settles, "gain5": grows}
+    fit, g5 = _drift_parts(ends["fit"], ends["gain5"])
+    f = bm.drift_figures({"fit": fit, "gain5": g5}, {"fit": fit, "gain5": g5})
+    assert f["drift_growth_mv"] == pytest.approx(1e-7)
+    assert f[f"growth_{worse}_mv"] == pytest.approx(1e-7)
+
+
+def test_drift_figures_need_the_gain():
+    fit, g5 = _drift_parts(_ends(1e-12, 1e-12), _ends(5e-10, 5e-10))
     g5["pulse"][-1] = -1e-3
     with pytest.raises(MeasError, match="anodic gain"):
-        bm.drift_figures({"fit": fit, "gain5": g5}, tight)
+        bm.drift_figures({"fit": fit, "gain5": g5}, {"fit": fit, "gain5": g5})
 
 
 def test_gain5_card():
@@ -138,8 +171,28 @@ def test_compare_known_errors():
     assert f["charge_error_anod_pct"] == pytest.approx(-0.5, abs=1e-6)
     assert f["charge_error_pct"] == pytest.approx(1.0, abs=1e-6)
     assert f["qc_tr_nc"] == pytest.approx(7.5, rel=1e-6)
-    assert f["imbalance_model_pct"] == pytest.approx((0.995 - 1.01) / 1.01 * 100, rel=1e-6)
+    signed = (0.995 - 1.01) / 1.01 * 100
+    assert f["imbalance_model_signed_pct"] == pytest.approx(signed, rel=1e-6)
+    assert f["imbalance_model_pct"] == pytest.approx(-signed, rel=1e-6)
+    assert f["imbalance_tr_pct"] == pytest.approx(0.0, abs=1e-9)
     assert f["overhead_tr_uw"] == pytest.approx(30.0, rel=1e-6)      # 10 uA x 3 V
+
+
+@pytest.mark.parametrize("gain_c, gain_a, worse", [(1.004, 0.985, -1.5), (0.985, 1.004, -1.5),
+                                                    (1.015, 0.996, 1.5), (0.996, 1.015, 1.5)])
+def test_compare_picks_the_worse_phase(gain_c, gain_a, worse):
+    # the larger error in each phase in turn, of either sign
+    f = bm.compare_figures(_compare(model_gain_c=gain_c, model_gain_a=gain_a))
+    assert f["charge_error_pct"] == pytest.approx(abs(worse), abs=1e-6)
+    errors = (f["charge_error_cath_pct"], f["charge_error_anod_pct"])
+    assert worse == pytest.approx(max(errors, key=abs), abs=1e-6)
+
+
+@pytest.mark.parametrize("gain_a", [0.96, 1.04])
+def test_compare_imbalance_is_a_magnitude(gain_a):
+    f = bm.compare_figures(_compare(model_gain_a=gain_a))
+    assert f["imbalance_model_pct"] == pytest.approx(4.0, rel=1e-6)
+    assert f["imbalance_model_signed_pct"] == pytest.approx((gain_a - 1) * 100, rel=1e-6)
 
 
 def test_compare_refuses_other_timing():
@@ -216,9 +269,32 @@ def test_main_needs_signoff(monkeypatch):
         bm.main()
 
 
-def test_corner_missing_from_the_params_fails(tmp_path, monkeypatch):
-    params = tmp_path / "p.inc"
-    params.write_text(".model logab_channel_tt logab_channel (lsb=5e-06)\n")
-    monkeypatch.setattr(bm, "PARAMS", params)
-    with pytest.raises(MeasError, match="not fitted at corner 'slow_hot'"):
-        bm.figures(tmp_path, "slow_hot")
+def test_sequencer_timing():
+    assert bm.TICKS == {"short_low": (0, 24), "cc": (0, 11), "cath": (1, 11),
+                        "ca": (11, 23), "anod": (13, 23)}
+    assert bm.EDGE_TICKS == {"short_low": (0, 8), "cc": (0, 3), "cath": (1, 3),
+                             "ca": (3, 7), "anod": (5, 7)}
+
+
+def test_dac_points_set_each_code():
+    ratio = {"i_in": np.array([0.25e-6, 7.75e-6]), "i_out": np.array([2.5e-6, 77.5e-6]),
+             "v_in": np.array([2.3, 2.0])}
+    lines = bm.dac_points({"a": ratio, "c": ratio}).splitlines()
+    assert lines.count("op") == 16
+    block = lines[lines.index("let code = 5") - 7:lines.index("let code = 5")]
+    assert block[:4] == ["alter vs0 dc=1", "alter vs1 dc=0", "alter vs2 dc=1", "alter vs3 dc=0"]
+    assert sum(1 for x in lines if x.startswith("wrdata dac.dat")) == 16
+    assert lines.count("set wr_vecnames") == 1
+
+
+def test_a_block_run_that_leaves_nothing_fails(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
+    vvp = tmp_path / "top.vvp"
+    vvp.write_text("")
+    monkeypatch.setattr(bm, "VVP", vvp)
+    for key, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "c.spice")):
+        monkeypatch.setenv(key, value)
+    run = tmp_path / "run"
+    run.mkdir()
+    with pytest.raises(MeasError, match="left no ratio_cath.dat"):
+        bm.figures(run, "tt")
