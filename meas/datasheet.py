@@ -726,13 +726,14 @@ def _model_section(spec: Path) -> str:
     rows = []
     for k in CORNERS:
         f = figures(spec, "model", k)
-        rows.append([k, f"{f['charge_error_pct']:.4f}", pct(f["imbalance_tr_pct"]),
-                     pct(f["imbalance_model_pct"]), f"{f['drift_mv']:.2e}",
+        rows.append([k, f"{f['charge_error_pct']:.4f}", pct(f["imbalance_tr_signed_pct"]),
+                     pct(f["imbalance_model_signed_pct"]), f"{f['drift_mv']:.2e}",
                      f"{f['drift_growth_mv']:.2e}"])
     return ("## 10. The Verilog-A model\n\n"
-            "`model/logab_channel.va` (OpenVAF) with its cards per corner in "
-            "`model/logab_channel_params.inc` (written by `make model`). The model bench "
-            "holds it against the transistor channel run afresh (one pulse at code 15) "
+            "`model/logab_channel.va` (OpenVAF). The model bench fits it at its own corner "
+            "from DC sweeps of the core and the DAC pair and one short channel pulse "
+            "(the same fit writes `model/logab_channel_params.inc`, `make model`), then "
+            "holds it against the transistor channel (one pulse at code 15) "
             "and runs 600 frames at 60 Hz of the model alone, fitted and with its anodic "
             f"gain at the 5 % mismatch limit. Run: `{RUN_CMD}` (model bench). The drift "
             "is nanovolts: each frame's 16 ms of shorting (the 5 ms window, then idle "

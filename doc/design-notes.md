@@ -366,3 +366,29 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   first), and the pending rows of each closed part go in the commit that closes it.
   `signoff run signoff/logab.toml` then meets model_charge, model_drift and the three
   flow rows (section 9 of doc/datasheet.md, run named there).
+
+## 24. Model bench: the DAC pair swept on one bias block read 0.1 % high (R18)
+- Failed: the first cut of the model bench's DAC run set DAC_A and DAC_C to each code
+  together on one bias block. The fitted full scale came out 75.737 / 75.700 uA
+  (cathodic / anodic) and the model's charge error rose from 0.013 % to 0.108 %
+  (`signoff sim signoff/logab.toml model --corner tt --samples 0`, extracted core).
+- Cause: while the other DAC runs, the shared ndac line sits 0.1 mV higher at DC and
+  each DAC sinks 0.1 % more (7.5697 against 7.5625 uA at code 15). The sequencer never
+  runs both DACs at once, so the channel's pulse does not see that.
+- Fix: benches/model/dac.sp sweeps each DAC in a half of its own: a bias block with its
+  own reference, the DAC at the code and the other DAC idle beside it, as in the phase.
+  Same command: full scale 75.665 / 75.628 uA, charge error 0.013 %.
+
+## 25. Model bench: a code sweep into the mirrors cost seconds a code
+- Failed: sweeping the DAC codes with the core as their load (a DC sweep of a code level,
+  or an operating point a code) started ngspice's gmin stepping at every code, about
+  1500 Newton iterations and 4 to 6 s of CPU each, two minutes a corner. A transient
+  staircase instead still moved by 1e-4 after 10 us a code, as ndac recovered from each
+  code edge.
+- Cause: at each code the DAC's bit switches and its enable logic swing from rail to
+  rail and the current moves between the dump and the output, and Newton from the last
+  code's solution did not converge with the mirror input node in the loop.
+- Fix: each DAC output is held by a source at the voltage its mirror input takes at that
+  code's current, read from the core run's ratio sweep. The mirror ratio comes from that
+  DC sweep of the core. An operating point then takes 200 to 500 iterations, and the
+  DAC run costs about 13 s at tt.
