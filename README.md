@@ -172,15 +172,27 @@ pulse bench at every corner on the extracted core), `make corners` (the corner, 
 sag and block benches at every corner), `make mc VRAIL=1.35` (the pulse bench under
 mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL bench).
 
-- `make model`: the transistor runs the fit needs at every corner (linearity, pulse,
-  knee, short; about an hour of CPU), the fit (`model/fit.py`, scipy) into the
-  generated, committed `model/logab_channel_params.inc`, then the model bench at every
-  corner and the plots doc/model_pulse.png and doc/model_drift.png. `make osdi` alone
-  compiles `model/logab_channel.va` with OpenVAF; every target that runs signoff builds
-  it first. To use the model: load build/model/logab_channel.osdi (`osdi` in
-  .spiceinit or a control block), include model/logab_channel_params.inc and
-  instantiate an N device with the channel's pins and the card of the corner
-  (benches/model/drift.sp runs a session of 600 frames that way).
+- `make model`: the model bench at every corner (`signoff sim signoff/logab.toml model
+  --corner tt,slow_cold,slow_hot,fast_hot --samples 0 -j 2`), then the same fit from the
+  same runs into the generated, committed `model/logab_channel_params.inc`, and the plots
+  doc/model_pulse.png and doc/model_drift.png from the tt run. At each corner the bench
+  simulates the blocks itself: DC sweeps of the bias block and the extracted core (each
+  path's ratio, output conductance and knee with the electrode held by a source, the
+  short switch's resistance), an operating point of each DAC at every code with its
+  output held at its mirror input's voltage, and one short channel pulse for the edges
+  and supply currents. It fits the model there (`model/fit.py`, scipy), writes the card
+  into its run folder, and then holds that model against the transistor channel on one
+  pulse and runs its 600 frames. The bench reads nothing from the committed card, so a
+  slip in a circuit moves the model's own figures (its imbalance, row imbalance_model).
+  The four corners took 6.5 CPU-minutes (372 s user, 16 s sys, -j 2). Model figures of
+  that run (model, extracted core, tt / slow_cold / slow_hot / fast_hot): charge error
+  0.013 / 0.013 / 0.014 / 0.017 %, the model's own imbalance 0.008 / 0.011 / 0.000 /
+  0.026 %, drift 5.5e-7 / 1.1e-6 / 9.9e-7 / 4.4e-7 mV. `make osdi` alone compiles
+  `model/logab_channel.va` with OpenVAF; every target that runs signoff builds it first.
+  To use the model: load build/model/logab_channel.osdi (`osdi` in .spiceinit or a
+  control block), include model/logab_channel_params.inc and instantiate an N device
+  with the channel's pins and the card of the corner (benches/model/drift.sp runs a
+  session of 600 frames that way).
 - `make seq`: the sequencer's RTL bench, then the logic through the OpenROAD flow
   (`flow/config.mk`, ORFS on ihp-sg13g2 at 100 kHz with the slow and fast cell corners),
   the routed netlist through one 60 Hz frame (Icarus, the kit's cell models), OpenSTA
