@@ -17,14 +17,14 @@ space    := $(empty) $(empty)
 
 include rtl/rtl.mk
 
-.PHONY: all typ corners mc layout pex model osdi seq datasheet test signoff clean
+.PHONY: all typ corners mc layout core-netlist pex model osdi seq datasheet test signoff clean
 
 all: typ
 
 # The whole channel at transistor level at typical: the typ bench (one channel, a
 # cathodic-first pulse at code 15, 100 us phases, 20 us gap, 5 ms of shorting, at tt,
 # 1.5 V, 27 C), then its plots and figures.
-typ: osdi cosim-vvp
+typ: osdi cosim-vvp core-netlist
 	@echo "make typ: 1/2 simulating the channel at tt (1.5 V, 27 C): a cathodic-first pulse at code 15,"
 	@echo "          100 us phases, 20 us gap, 5 ms of shorting (benches/typ.sp; under a minute)"
 	@mkdir -p reports
@@ -36,7 +36,7 @@ typ: osdi cosim-vvp
 
 # Every corner bench at every corner of the locked limits, the link-sag bench, the design-review benches
 # (power-up, per-term, mismatch terms at samples 0) and the block benches too.
-corners: osdi cosim-vvp
+corners: osdi cosim-vvp core-netlist
 	mkdir -p reports
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse tick residual linearity rails sag knee raildrop powerup terms mcterms lvshift short \
 	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/corners \
@@ -44,7 +44,7 @@ corners: osdi cosim-vvp
 
 # Mismatch: the pulse bench with fixed seeds at the lowest rail (slow_cold is the
 # locked corner at 1.35 V and 0 C).
-mc: osdi cosim-vvp
+mc: osdi cosim-vvp core-netlist
 	@test "$(VRAIL)" = "1.35" || { echo "make mc: only VRAIL=1.35 (corner slow_cold) is defined"; exit 2; }
 	mkdir -p reports
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse --corner slow_cold --samples $(SAMPLES) \
@@ -68,10 +68,19 @@ layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/logab_core.py
 
+# The core's netlist that both configurations simulate (extracted = ...): Magic's
+# extraction of the drawn core (taken with the merged netlist unset, -D merged=), its
+# parallel fingers merged into the schematic's devices by layout/merge_fingers.py.
+CORE_NETLIST := build/layout/logab_core_merged.spice
+
+core-netlist: layout
+	$(SIGNOFF) extract -D merged= signoff/logab_core.toml logab_core
+	$(PYTHON) -m layout.merge_fingers build/extracted/logab_core.spice ip $(CORE_NETLIST)
+
 # DRC, LVS and extraction of the drawn core with its own row (signoff/logab_core.toml),
 # then the channel's pulse bench at every corner on the extracted core
 # (logab_core has its layout in signoff/logab.toml).
-pex: osdi layout cosim-vvp
+pex: osdi core-netlist cosim-vvp
 	mkdir -p reports
 	set -o pipefail; $(SIGNOFF) run signoff/logab_core.toml | tee reports/pex.txt
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse \
@@ -96,7 +105,7 @@ osdi: $(MODEL_OSDI)
 MODEL_FIT := build/model/fit
 MODEL_SIM := build/model/sim
 
-model: osdi cosim-vvp layout
+model: osdi cosim-vvp core-netlist
 	@echo "make model: 1/4 transistor runs for the fit at $(CORNERS) (linearity pulse knee short)"
 	mkdir -p reports
 	rm -rf $(MODEL_FIT)
@@ -122,7 +131,7 @@ model: osdi cosim-vvp layout
 SIGNOFF_RUN := build/signoff/logab
 DS_EXTRA    := build/datasheet
 
-datasheet: osdi cosim-vvp layout
+datasheet: osdi cosim-vvp core-netlist
 	@mkdir -p reports
 	@if [ ! -f $(SIGNOFF_RUN)/spec/values.csv ]; then \
 	  echo "make datasheet: no sign-off run in $(SIGNOFF_RUN): $(SIGNOFF) run $(CONFIG)"; \
@@ -138,7 +147,7 @@ datasheet: osdi cosim-vvp layout
 
 # The README's test command: the core drawn (no GDS is committed), unit tests, then the
 # core's own sign-off (DRC, LVS, extraction, its row) and the channel's.
-test: osdi cosim-vvp layout
+test: osdi cosim-vvp core-netlist
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/logab_core.toml
 	$(SIGNOFF) run $(CONFIG)
