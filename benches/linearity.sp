@@ -1,12 +1,15 @@
 LOGAB linearity: codes 0..15 of both polarities, phase-mean current into the electrode
-* The sequencer runs 16 cathodic-first pulses, one every 400 us, with 100 us phases and a
+* The sequencer runs 16 cathodic-first pulses, one every 320 us, with 100 us phases and a
 * 20 us gap; its bench top steps the code 0, 1, .. 15 between pulses (+code_step=1)
 * and shorts the electrode for 50 us after each (+t_short=5). Electrode 10 kOhm +
 * 0.1 uF from 0 V. meas/bench_linearity.py turns the waveform into the figures.
+* A pulse keeps the sequencer busy for 293 us after its start and the next code is
+* written two ticks later, 313 us after the start; a start before that runs the old code,
+* which the script refuses.
 .include ../ip/logab_channel.sp
 .include common/supplies.inc
 .ic v(elec)=0 v(ea)=0 v(ecap)=0
-.param tstart=42u tper=400u
+.param tstart=42u tper=320u
 .include common/sequencer.inc
 vstart start_a vss pulse(0 {vlogic} {tstart} 10n 10n 20u {tper})
 .model seq d_cosim simulation="ivlng" delay={tcq}
@@ -20,7 +23,7 @@ shell ln -sf "$ROOT/build/rtl/logab_cosim_top.vvp" logab_cosim_top.vvp
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.1u 6.42m 0 0.5u
+tran 0.1u 5.15m 0 0.5u
 let vcap0 = v(ecap)[0] * 1e6
 echo "vcap_t0_uv = $&vcap0"
 let cath = v(cath_en) - v(vss)

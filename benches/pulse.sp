@@ -1,15 +1,17 @@
 LOGAB pulse: one cathodic-first biphasic pulse at code 15, sequencer in the loop
 * 100 us phases, 20 us gap (10/2 ticks), electrode 10 kOhm + 0.1 uF starting at 0 V.
 * The sequencer drops short_en one tick after start, runs the two phases and raises
-* short_en one tick after the anodic phase; the run stops 40 us later.
+* short_en one tick after the anodic phase; the run stops 15 us later, after the
+* electrode's shorting transient.
 * meas/bench_pulse.py turns pulse.dat and stress.dat into the figures: charges,
 * imbalance, overhead power, edge charge of each path, logic levels against vss,
 * short switch current during the phases and the largest device voltages (R1, R2, R6).
+* A mismatch sample writes no stress.dat: its rows take the charges only.
 .include ../ip/logab_channel.sp
 .include common/supplies.inc
 .ic v(elec)=0 v(ea)=0 v(ecap)=0
-.include common/save_x1.inc
-.save i(vsense) i(vret) i(vdd) i(vss) i(vl) v(ecap)
+.save i(vsense) i(vret) i(vdd) i(vss) i(vl) v(ecap) v(vdd) v(vss) v(vddl) v(iref)
+.save v(cath_en) v(anod_en) v(short_en) v(ca3) v(ca2) v(ca1) v(ca0) v(cc3) v(cc2) v(cc1) v(cc0)
 .param tstart=42u
 .include common/sequencer.inc
 vstart start_a vss pwl(0 0 {tstart} 0 {tstart+0.01u} {vlogic} {tstart+20u} {vlogic} {tstart+20.01u} 0)
@@ -24,8 +26,14 @@ shell ln -sf "$ROOT/build/rtl/logab_cosim_top.vvp" logab_cosim_top.vvp
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* every MOS terminal for the stress figures, except in a mismatch sample: the kit draws
+* each device's delvto there and sets it to 0 in every other run
+let stress = @n.x1.xbias.xn0a.nsg13_hv_nmos[delvto] eq 0
+if stress
+.include common/save_x1.inc
+end
 
-tran 0.1u 330u 0 0.5u
+tran 0.1u 300u 0 0.5u
 let vcap0 = v(ecap)[0] * 1e6
 echo "vcap_t0_uv = $&vcap0"
 let iload = i(vsense)
@@ -49,7 +57,9 @@ let vcap = v(ecap)
 let vvdd = v(vdd)
 let vvl = v(vddl) - v(vss)
 wrdata pulse.dat iload iret ivdd ivss ivl vvdd vvl viref vcap cath anod short lca3 lca2 lca1 lca0 lcc3 lcc2 lcc1 lcc0
-unset wr_singlescale
-wrdata stress.dat all
+if stress
+  unset wr_singlescale
+  wrdata stress.dat all
+end
 .endc
 .end

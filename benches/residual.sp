@@ -14,7 +14,6 @@ LOGAB residual: the pulse of the pulse bench, then the 5 ms shorting window
 * (doc/design-notes.md).
 .include ../ip/logab_channel.sp
 .include common/supplies.inc
-.include common/save_x1.inc
 .param tstart=42u v0p=3.75m v0n=-3.75m
 .include common/sequencer.inc
 vstart start_a vss pwl(0 0 {tstart} 0 {tstart+0.01u} {vlogic} {tstart+20u} {vlogic} {tstart+20.01u} 0)
@@ -46,6 +45,7 @@ shell ln -sf "$ROOT/build/rtl/logab_cosim_top.vvp" logab_cosim_top.vvp
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+.include common/save_x1.inc
 * the clock (common/sequencer.inc) runs 32 periods, then holds high; every other
 * coefficient of its pulse is kept
 let clk = @vclk[pulse]

@@ -3,13 +3,14 @@ LOGAB tick: one-tick (10 us) phases at code 15 and code 1, sequencer in the loop
 * fixed edge charge weighs most (design review R10). The sequencer runs three
 * cathodic-first pulses, 20 us gap, 50 us of shorting after each; its bench top steps
 * the code after each pulse (+code_step=1): 15, then 0 (wraps), then 1. Starts at
-* 42, 242 and 442 us. Electrode 10 kOhm + 0.1 uF from 0 V.
+* 42, 192 and 342 us; each pulse's next code is written 133 us after its start.
+* Electrode 10 kOhm + 0.1 uF from 0 V.
 * meas/bench_tick.py integrates each phase over its enable window widened by the pulse
 * bench's guard and prints the imbalance at code 15 (the row) and at code 1.
 .include ../ip/logab_channel.sp
 .include common/supplies.inc
 .ic v(elec)=0 v(ea)=0 v(ecap)=0
-.param tstart=42u tper=200u
+.param tstart=42u tper=150u
 .include common/sequencer.inc
 vstart start_a vss pulse(0 {vlogic} {tstart} 10n 10n 20u {tper})
 .model seq d_cosim simulation="ivlng" delay={tcq}
@@ -23,7 +24,7 @@ shell ln -sf "$ROOT/build/rtl/logab_cosim_top.vvp" logab_cosim_top.vvp
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.1u 560u 0 0.5u
+tran 0.1u 460u 0 0.5u
 let vcap0 = v(ecap)[0] * 1e6
 echo "vcap_t0_uv = $&vcap0"
 let cath = v(cath_en) - v(vss)

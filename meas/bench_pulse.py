@@ -4,6 +4,8 @@ Reads, from the run folder ($SIGNOFF_DIR or the first argument):
   pulse.dat   load current, return current, supply currents and voltages, the
               electrode capacitor's voltage and every logic line against vss;
   stress.dat  every saved vector (ngspice ``wrdata all``), for device voltages;
+              a mismatch sample ($SIGNOFF_SEED set) writes none and has no
+              stress figures, every other run must have it;
   run.sp, cells.spice  the netlist of the run, for the device list.
 
 Figures:
@@ -100,12 +102,17 @@ def stress(folder: Path) -> dict:
             if k in ("lv_vmax_v", "lv_vmax_settled_v", "hv_vmax_v", "hv_vmax_settled_v")}
 
 
+def mismatch_sample() -> bool:
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
 def main() -> None:
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
     d = read_wrdata(folder / "pulse.dat")
     figs = pulse_figures(d)
     figs.update(supply_figures(d))
-    figs.update(stress(folder))
+    if not mismatch_sample():
+        figs.update(stress(folder))
     emit(figs)
 
 

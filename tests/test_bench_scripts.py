@@ -180,3 +180,28 @@ def test_linearity_balanced_sweep_and_code0_current():
     assert f["i0_anodic_na"] == pytest.approx(500.0, rel=1e-3)
     # LSB = (75 - 0.5) / 15 uA
     assert f["i0_max_lsb"] == pytest.approx(0.5 / (74.5 / 15), rel=1e-3)
+
+
+def write_pulse_run(folder):
+    d = biphasic_columns(t_end=330e-6, short_rise=285e-6)
+    add_supply_columns(d)
+    d["vcap"] = np.zeros_like(d["time"])
+    d["viref"] = np.full_like(d["time"], 0.5)
+    names = ["time", "iload", "iret", "ivdd", "ivss", "ivl", "vvdd", "vvl", "viref", "vcap",
+             "cath", "anod", "short", "lca3", "lca2", "lca1", "lca0",
+             "lcc3", "lcc2", "lcc1", "lcc0"]
+    rows = np.column_stack([d[n] for n in names])
+    np.savetxt(folder / "pulse.dat", rows, header=" ".join(names), comments="")
+
+
+def test_pulse_stress_needed_outside_mismatch_samples(tmp_path, monkeypatch, capsys):
+    from meas import bench_pulse
+    write_pulse_run(tmp_path)
+    monkeypatch.setattr("sys.argv", ["bench_pulse", str(tmp_path)])
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert bench_pulse.run(bench_pulse.main) == 1
+    assert "imbalance_pct" not in capsys.readouterr().out
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert bench_pulse.run(bench_pulse.main) == 0
+    out = capsys.readouterr().out
+    assert "imbalance_pct = " in out and "vmax" not in out
