@@ -57,6 +57,15 @@ after the slash, the schematic one. "pending" rows are in `signoff/pending` with
 reason; the design-review findings are closed or kept in [doc/review.md](doc/review.md),
 the design failures met on the way are in [doc/design-notes.md](doc/design-notes.md).
 
+The extracted core is now Magic's netlist with its fingers merged into the schematic's
+devices (`make core-netlist`), which simulates about twice as fast as Magic's 294 single
+fingers. The tables below were made on Magic's own netlist. With the merged one, and with
+the linearity and tick benches' shorter idle time between pulses, every corner bench at
+slow_cold (`signoff sim signoff/logab.toml pulse residual linearity rails tick sag
+raildrop powerup mcterms --corner slow_cold --samples 0`, extracted) moves its figures
+by at most 0.0013 % of imbalance (tick, 0.1279 to 0.1291 %), 0.0003 % of sag imbalance,
+2e-5 LSB of INL and DNL, 0.001 uA of full scale and 0.005 pC of edge charge.
+
 Runs: extracted, `signoff sim signoff/logab.toml pulse tick linearity rails residual knee
 raildrop short lvshift sag model --corner tt,slow_cold,slow_hot,fast_hot --samples 0`; schematic,
 the same with `--schematic`; mismatch, `signoff sim signoff/logab.toml pulse --corner
@@ -167,7 +176,11 @@ The test command (what CI runs):
 
 Other targets: `make layout` (the core drawn with KLayout from the kit's PCells:
 build/layout/logab_core.gds, never committed, with benches/common/core_rails.inc and
-doc/layout_core.png), `make pex` (DRC, LVS, extraction and the core's own row, then the
+doc/layout_core.png), `make core-netlist` (the core's netlist that both configurations
+simulate, build/layout/logab_core_merged.spice: Magic's extraction, whose 294 fingers
+`layout/merge_fingers.py` deals back into the schematic's 57 multi-finger devices with
+their junction areas, every wiring capacitor kept; every target that simulates builds it
+first), `make pex` (DRC, LVS, extraction and the core's own row, then the
 pulse bench at every corner on the extracted core), `make corners` (the corner, review,
 sag and block benches at every corner), `make mc VRAIL=1.35` (the pulse bench under
 mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL bench).
