@@ -23,9 +23,10 @@ need_kit = @test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "make $@: no ihp-sg13g2 kit
 
 LAYOUT_GDS := build/layout/logab_core.gds
 LAYOUT_SRC := layout/logab_core.py layout/core_plan.py $(wildcard ip/*.sp)
-SIMULATE   := osdi cosim-vvp $(LAYOUT_GDS)
+CORE_NETLIST := build/layout/logab_core_merged.spice
+SIMULATE   := osdi cosim-vvp $(CORE_NETLIST)
 
-.PHONY: all typ corners mc layout pex model osdi seq datasheet test signoff clean
+.PHONY: all typ corners mc layout core-netlist pex model osdi seq datasheet test signoff clean
 
 all: typ
 
@@ -94,10 +95,23 @@ layout:
 $(LAYOUT_GDS): $(LAYOUT_SRC)
 	@$(MAKE) --no-print-directory layout
 
+# The core's netlist that both configurations simulate (extracted = ...): Magic's
+# extraction of the drawn core (taken with the merged netlist unset, -D merged=), its
+# parallel fingers merged into the schematic's devices by layout/merge_fingers.py.
+# `make core-netlist` always extracts; the other targets only when the GDS is newer.
+core-netlist:
+	$(call need,$(SIGNOFF),the sign-off harness)
+	@test -f $(LAYOUT_GDS) || $(MAKE) --no-print-directory layout
+	$(SIGNOFF) extract -D merged= signoff/logab_core.toml logab_core
+	$(PYTHON) -m layout.merge_fingers build/extracted/logab_core.spice ip $(CORE_NETLIST)
+
+$(CORE_NETLIST): $(LAYOUT_GDS) layout/merge_fingers.py
+	@$(MAKE) --no-print-directory core-netlist
+
 # DRC, LVS and extraction of the drawn core with its own row (signoff/logab_core.toml),
 # then the channel's pulse bench at every corner on the extracted core
 # (logab_core has its layout in signoff/logab.toml).
-pex: osdi layout cosim-vvp
+pex: osdi layout core-netlist cosim-vvp
 	$(call need,$(SIGNOFF),the sign-off harness)
 	mkdir -p reports
 	set -o pipefail; $(SIGNOFF) run signoff/logab_core.toml | tee reports/pex.txt
@@ -164,7 +178,7 @@ datasheet: $(SIMULATE)
 
 # The README's test command: the core drawn (no GDS is committed), unit tests, then the
 # core's own sign-off (DRC, LVS, extraction, its row) and the channel's.
-test: osdi cosim-vvp layout
+test: osdi cosim-vvp layout core-netlist
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/logab_core.toml
 	$(SIGNOFF) run $(CONFIG)
