@@ -54,7 +54,7 @@ The output core is drawn (`make layout`) and passes DRC, LVS and extraction
 (`signoff run signoff/logab_core.toml`); every row below runs on its extracted netlist
 (capacitance only) unless it says schematic. Each cell gives the extracted figure and,
 after the slash, the schematic one. "pending" rows are in `signoff/pending` with their
-reason; the design-review findings are closed or kept in [doc/review.md](doc/review.md),
+reason; the design-review findings are closed or kept in [doc/design_review.rst](doc/design_review.rst),
 the design failures met on the way are in [doc/design-notes.md](doc/design-notes.md).
 
 The extracted core is now Magic's netlist with its fingers merged into the schematic's
