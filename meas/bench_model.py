@@ -101,7 +101,11 @@ VCAP_T0_MAX = 1e-6    # V: every electrode must start at 0 V
 TIGHT = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|unknown model|"
-                    r"could not find a valid modelname|transient op|singular matrix")
+                    r"could not find a valid modelname|transient op|singular matrix|"
+                    r"stepping failed|no convergence|dc solution failed")
+# In a DC sweep ngspice may meet a singular matrix at one point, then solve it by gmin
+# stepping and go on; the sweep's data are then whole and the fit checks their span.
+RECOVERED = re.compile(r"(?i)^\s*warning: singular matrix:")
 
 
 # running ngspice
@@ -116,9 +120,11 @@ def fill(template: Path, fields: dict) -> str:
     return text
 
 
-def ngspice(folder: Path, name: str, text: str, outputs: list[str]) -> None:
+def ngspice(folder: Path, name: str, text: str, outputs: list[str],
+            dc_sweep: bool = False) -> None:
     """Run deck NAME.sp in folder; its log is NAME.log. A non-zero exit, an error line
-    in the log or a missing output raises."""
+    in the log or a missing output raises; a DC sweep may carry recovered singular
+    matrices."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     for out in outputs:
@@ -127,16 +133,17 @@ def ngspice(folder: Path, name: str, text: str, outputs: list[str]) -> None:
     with log.open("w") as fh:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
                               stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    check_log(log.read_text(), done.returncode, log)
+    check_log(log.read_text(), done.returncode, log, dc_sweep)
     for out in outputs:
         if not (folder / out).is_file():
             raise MeasError(f"{name}: ngspice left no {out} (see {log})")
 
 
-def check_log(text: str, returncode: int, log) -> None:
+def check_log(text: str, returncode: int, log, dc_sweep: bool = False) -> None:
     if returncode != 0:
         raise MeasError(f"ngspice exited with {returncode} (see {log})")
-    bad = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
+    bad = [line.strip() for line in text.splitlines()
+           if ERRORS.search(line) and not (dc_sweep and RECOVERED.search(line))]
     if bad:
         raise MeasError(f"ngspice: {bad[0][:160]} (see {log})")
 
@@ -307,7 +314,7 @@ def edge_fields() -> dict:
 
 
 def block_runs(folder: Path, fields: dict) -> None:
-    ngspice(folder, "core", fill(DECKS / "core.sp", fields), CORE_OUTPUTS)
+    ngspice(folder, "core", fill(DECKS / "core.sp", fields), CORE_OUTPUTS, dc_sweep=True)
     ratios = {p: fit.ratio_run(folder, p) for p in ("a", "c")}
     idle = {f"IDLE_{p.upper()}": f"{fit.held_voltages(ratios[p])[0]:.9g}" for p in ("a", "c")}
     ngspice(folder, "dac", fill(DECKS / "dac.sp", fields | idle | {"POINTS": dac_points(ratios)}),

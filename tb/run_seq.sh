@@ -1,13 +1,13 @@
 #!/bin/sh
 # Command bench: build and run the RTL bench of the LOGAB logic from the
-# repository root. Prints the bench's lines, ending in "failures = N"; exits
-# non-zero when N > 0 or when the bench cannot be built or run.
+# repository root. Prints the bench's lines, ending in "failures = N", and exits 0
+# whenever the bench ran to that line, so that the seq_failures row judges N; exits
+# non-zero when the bench cannot be built or run or stops before its count.
 set -u
-cd "$(dirname "$0")/.." || { echo "failures = 1"; exit 2; }
+cd "$(dirname "$0")/.." || exit 2
 make -s -f rtl/rtl.mk build/rtl/logab_seq_tb.vvp >&2 || { echo "cannot build the RTL bench" >&2; exit 2; }
 out=$(vvp -n build/rtl/logab_seq_tb.vvp 2>&1)
-rc=$?
 printf '%s\n' "$out" | grep -v '^FATAL\|^ *Time:'
-printf '%s\n' "$out" | grep -q '^failures = 0$' && [ $rc -eq 0 ] && exit 0
-printf '%s\n' "$out" | grep -q '^failures = ' || echo "bench did not finish" >&2
+printf '%s\n' "$out" | grep -q '^failures = [0-9][0-9]*$' && exit 0
+echo "bench did not finish" >&2
 exit 1

@@ -219,6 +219,19 @@ def test_check_log():
         bm.check_log("", 1, "x.log")
 
 
+def test_check_log_recovered_singular_matrix_only_in_a_dc_sweep():
+    text = ("Note: Starting dynamic gmin stepping\n"
+            "Warning: singular matrix:  check nodes ndac and xbias.pref\n"
+            "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 31\n")
+    bm.check_log(text, 0, "x.log", dc_sweep=True)
+    with pytest.raises(MeasError, match="singular matrix"):
+        bm.check_log(text, 0, "x.log")
+    for bad in ("Warning: gmin stepping failed", "Warning: source stepping failed",
+                "DC solution failed", "Error: no convergence in dc sweep"):
+        with pytest.raises(MeasError):
+            bm.check_log(text + bad + "\n", 0, "x.log", dc_sweep=True)
+
+
 def _fake_ngspice(tmp_path, monkeypatch, script):
     bindir = tmp_path / "bin"
     bindir.mkdir()

@@ -5,16 +5,15 @@ IHP SG13G2 (`ihp-sg13g2`). It delivers charge-balanced cathodic and anodic curre
 pulses of up to 75 uA (4-bit code, 5 uA steps) into a 10 kOhm + 0.1 uF electrode from
 rails of +/-1.35..1.65 V around the return, and shorts the electrode to the return after
 each pulse. Two 4-bit NMOS current DACs (sg13_lv, 0..7.5 uA) work from a 1.2 V logic
-rail that floats on vss; sg13_hv wide-swing cascode mirrors scale them x10 into the
+rail that floats on vss. sg13_hv wide-swing cascode mirrors scale them x10 into the
 push-pull output, the cathodic path through a 1:1 PMOS fold. The balance holds at every
-code and phase width: the mirrors' gate lines stay at their operating point and each
-phase is switched at the mirror's output. A SystemVerilog sequencer
-times the phases in 10 us ticks. No trim: every figure is untrimmed. This is the third
-stage: every block simulated at transistor level at the four locked corners, the output
-core drawn from the kit's PCells and simulated extracted, the balance shown with the
-link sagging; a Verilog-A model of the whole channel for system simulation (`make
-model`), the logic placed and routed on the kit's standard cells (`make seq`), and the
-datasheet with its error budget ([doc/datasheet.md](doc/datasheet.md), `make
+code and phase width, because the mirrors' gate lines stay at their operating point and
+each phase is switched at the mirror's output. A SystemVerilog sequencer times the
+phases in 10 us ticks. There is no trim, so every figure is untrimmed. The output core is
+drawn from the kit's PCells and simulated extracted. A Verilog-A model of the whole
+channel, fitted from block simulations at each corner, serves system simulation (`make
+model`), the logic is placed and routed on the kit's standard cells (`make seq`), and
+the datasheet carries the error budget ([doc/datasheet.md](doc/datasheet.md), `make
 datasheet`).
 
 ## Block diagram
@@ -50,74 +49,66 @@ block: both mirrors, fold, switch), `logab_lvshift` (x3), `logab_channel`. Logic
 
 ## Results
 
-The output core is drawn (`make layout`) and passes DRC, LVS and extraction
-(`signoff run signoff/logab_core.toml`); every row below runs on its extracted netlist
-(capacitance only) unless it says schematic. Each cell gives the extracted figure and,
-after the slash, the schematic one. "pending" rows are in `signoff/pending` with their
-reason; the design-review findings are closed or kept in [doc/design_review.rst](doc/design_review.rst),
-the design failures met on the way are in [doc/design-notes.md](doc/design-notes.md).
-
-The extracted core is now Magic's netlist with its fingers merged into the schematic's
-devices (`make core-netlist`), which simulates about twice as fast as Magic's 294 single
-fingers. The tables below were made on Magic's own netlist. With the merged one, and with
-the linearity and tick benches' shorter idle time between pulses, every corner bench at
-slow_cold (`signoff sim signoff/logab.toml pulse residual linearity rails tick sag
-raildrop powerup mcterms --corner slow_cold --samples 0`, extracted) moves its figures
-by at most 0.0013 % of imbalance (tick, 0.1279 to 0.1291 %), 0.0003 % of sag imbalance,
-2e-5 LSB of INL and DNL, 0.001 uA of full scale and 0.005 pC of edge charge.
-
-Runs: extracted, `signoff sim signoff/logab.toml pulse tick linearity rails residual knee
-raildrop short lvshift sag model --corner tt,slow_cold,slow_hot,fast_hot --samples 0`; schematic,
-the same with `--schematic`; mismatch, `signoff sim signoff/logab.toml pulse --corner
-slow_cold --samples 100` (`make mc`). Corners: tt 1.5 V 27 C, slow_cold ss 1.35 V 0 C,
-slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C; the residual row at 70 C at each.
-The sag, model and flow rows were run extracted only. `signoff run signoff/logab.toml`
-(the README's test command, also in CI) judges the same rows and ends SIGNOFF PASS (33 of
-33 rows, 4 of 4 planted faults caught; run 2026-12-22 on 8 cores, 25 min); the stretch
-row that it prints as missed (mismatch, 1 %) and the open review item stay listed in
-`signoff/pending`. Its table labels the rows "on the schematic" because the bias, the
-DACs and the level shifters are not drawn, while the core in that run is its extracted
-netlist (its figures equal the extracted runs above).
-A clean-clone CI run (`bash .ci/run` with an empty HOME, 8 cores, 2026-12-22, commit
-b8cd442) took 27 min and 188 CPU-minutes (user + sys); the budget is 200.
+Every row below comes from one sign-off run, `signoff run signoff/logab.toml` on a clean
+clone (CI's `make test`, 2026-12-22, commit @COMMIT@), and ends SIGNOFF PASS. The output core
+is drawn (`make layout`) and passes DRC, LVS and extraction (`signoff run
+signoff/logab_core.toml`). Every transistor row simulates the core as extracted, with
+capacitance only, in the netlist that `make core-netlist` makes from Magic's extraction
+by merging its parallel fingers into the schematic's devices. The bias, the DACs and the
+level shifters are not drawn, so they are simulated as schematics with estimated wire
+loads, and signoff's own table labels these rows "on the schematic". The logic lines
+reach the channel through the kit's `sg13g2_buf_1` after each co-simulation bridge. The
+model rows compare the Verilog-A model, fitted in the same run from block simulations at
+the same corner, with the transistor channel. Corners: tt 1.5 V 27 C, slow_cold ss
+1.35 V 0 C, slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C, with the residual row at
+70 C at each. Rows still open are listed in `signoff/pending` (CI prints it), the
+design-review findings in [doc/design_review.rst](doc/design_review.rst), and the
+design failures met on the way in [doc/design-notes.md](doc/design-notes.md).
 
 | row (specification) | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
-| charge imbalance \|Qa-Qc\|/Qc, code 15 | <= 3 % (extracted) | 0.028 / 0.029 % | 0.001 / 0.000 % | 0.021 / 0.022 % | 0.058 / 0.059 % | met |
-| mismatch imbalance \|mean\| + 3 sigma, 1.35 V, ss, 0 C | <= 5 % | | 1.70 % (mean +0.020 %, sigma 0.559 %) | | | met (stage target 2.5 %) |
-| stretch: mismatch imbalance | <= 1 % | | 1.70 % (mean +0.020 %, sigma 0.559 %) | | | unmet (stretch; pending, design note 19) |
-| INL cathodic / anodic | <= 0.5 LSB | 0.003 / 0.002 | 0.004 / 0.002 | 0.004 / 0.003 | 0.002 / 0.003 | met (schematic within 0.0002) |
+| charge imbalance \|Qa-Qc\|/Qc, code 15 (extracted core) | <= 3 % | 0.028 % | 0.001 % | 0.021 % | 0.057 % | met |
+| mismatch imbalance \|mean\| + 3 sigma, 100 samples | <= 5 % | | 1.79 % (mean +0.093 %, sigma 0.567 %) | | | met |
+| stretch: mismatch imbalance | <= 1 % | | 1.79 % | | | unmet (pending, design note 19) |
+| INL cathodic / anodic | <= 0.5 LSB | 0.003 / 0.002 | 0.004 / 0.002 | 0.004 / 0.002 | 0.002 / 0.003 | met |
 | stretch: INL | <= 0.25 LSB | | | | | met at every corner |
 | DNL cathodic / anodic | <= 0.5 LSB | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | met |
-| full scale cathodic / anodic | 75 uA +/- 10 % | 75.63 / 75.62 uA | 75.52 / 75.53 uA | 75.51 / 75.52 uA | 75.40 / 75.38 uA | met (schematic equal to 0.01 uA) |
-| full-scale change over 1.35..1.65 V | <= 2 % | 0.41 / 0.41 % | 0.42 / 0.42 % | 0.39 / 0.39 % | 0.39 / 0.39 % | met |
-| residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.030 / 0.030 mV | 0.036 / 0.036 mV | 0.036 / 0.036 mV | 0.028 / 0.028 mV | met |
-| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.0 / 77.0 uW | (69.2) | (69.2) | (85.0) | met (plan budget 100 uW); the logic adds 1.24 uW at 100 kHz (`make seq`, typical cells): 78.2 uW |
-| model charge error, model against transistors, worse phase | <= 2 % | 0.013 % | 0.013 % | 0.020 % | 0.015 % | met (model bench, extracted core) |
-| model drift, largest \|V(0.1 uF)\| at frame ends, 600 frames at 60 Hz | <= 1 mV | 5.5e-7 mV | 1.1e-6 mV | 9.8e-7 mV | 4.4e-7 mV | met (worse of the fitted part and the part at the 5 % mismatch limit) |
+| full scale cathodic / anodic | 75 uA +/- 10 % | 75.63 / 75.62 uA | 75.52 / 75.53 uA | 75.51 / 75.52 uA | 75.40 / 75.38 uA | met |
+| full-scale change over 1.35..1.65 V | <= 2 % | 0.41 % | 0.42 % | 0.39 % | 0.39 % | met |
+| residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.030 mV | 0.036 mV | 0.036 mV | 0.028 mV | met |
+| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.0 uW | | | | met; the logic adds 1.24 uW at 100 kHz (`make seq`, typical cells) |
+| model charge error against the transistors, worse phase | <= 2 % | 0.013 % | 0.013 % | 0.014 % | 0.017 % | met (model bench) |
+| model drift, largest \|V(0.1 uF)\| at frame ends, 600 frames at 60 Hz | <= 1 mV | 5.5e-7 mV | 1.1e-6 mV | 9.9e-7 mV | 4.4e-7 mV | met (model) |
 | sequencer RTL bench failures | 0 | 0 | | | | met |
-| flow setup / hold slack (worse of the slow and fast cell corners, 5 % derate) | >= 0 ns | 7,994 ns / 0.097 ns | | | | met (`make seq`, run once) |
+| flow setup / hold slack, worse cell corner, 5 % derate | >= 0 ns | 7,994 ns / 0.097 ns | | | | met (flow bench) |
 | flow DRC violations (the kit's KLayout deck, routed logic) | 0 | 0 | | | | met |
 
-Project rows (`signoff/logab.toml`, the specification's limits carried to cases it does
-not name, and the plan's and the design review's targets), same runs:
+Project rows (`signoff/logab.toml`: the specification's limits carried to cases it does
+not name, and the plan's and the design review's targets), same run:
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| imbalance with the link sagging: rails stepping 1.65 <-> 1.35 V in the gap, drooping or recovering across the pulse, worst case | <= 3 % | 0.422 % | 0.421 % | 0.405 % | 0.423 % |
-| model drift growth over the last 100 frames | <= 1e-8 mV | 3.6e-12 mV | -1.0e-11 mV | 1.4e-11 mV | 5.6e-12 mV |
-| largest imbalance over codes 1..15, 100 us phases (R10) | <= 3 % | 0.052 / 0.056 % | 0.038 / 0.041 % | 0.064 / 0.066 % | 0.087 / 0.093 % |
-| imbalance, code 15, one-tick (10 us) phases (R10) | <= 3 % | 0.22 / 0.23 % | 0.13 / 0.13 % | 0.33 / 0.34 % | 0.37 / 0.38 % |
-| imbalance, code 1, one-tick phases | <= 3 % | 0.26 / 0.29 % | 0.17 / 0.20 % | 0.44 / 0.45 % | 0.45 / 0.49 % |
-| current at code 0, larger polarity (R13) | <= 0.1 LSB | 0.023 nA | 0.019 nA | 0.057 nA | 0.065 nA |
+| imbalance with the link sagging: rails stepping 1.65 <-> 1.35 V in the gap, drooping or recovering across the pulse, worst case | <= 3 % | 0.422 % | 0.421 % | 0.404 % | 0.423 % |
+| the model's own imbalance at code 15 (model fitted at the corner) | <= 3 % | 0.008 % | 0.011 % | 0.000 % | 0.026 % |
+| model drift growth over the last 100 frames | <= 1e-8 mV | 1.0e-11 mV | 6.3e-12 mV | 1.3e-11 mV | 5.6e-12 mV |
+| largest imbalance over codes 1..15, 100 us phases (R10) | <= 3 % | 0.052 % | 0.038 % | 0.064 % | 0.088 % |
+| imbalance, code 15, one-tick (10 us) phases (R10) | <= 3 % | 0.22 % | 0.13 % | 0.33 % | 0.37 % |
+| imbalance, code 1, one-tick phases | <= 3 % | 0.27 % | 0.17 % | 0.44 % | 0.45 % |
+| current at code 0, larger polarity (R13) | <= 0.1 LSB | 0.012 nA | 0.010 nA | 0.047 nA | 0.059 nA |
 | knee margin to the full-scale swing, worse polarity (R5, R12) | >= 50 mV | 392 mV | 253 mV | 217 mV | 526 mV |
 | source-rail drop, largest ratio change (R8) | <= 0.1 % | 0.008 % | 0.008 % | 0.007 % | 0.007 % |
 | short switch on-resistance, elec +/-0.1 V | <= 2 kOhm | 548 Ohm | 1472 Ohm | 1193 Ohm | 332 Ohm |
 | short switch off leakage | <= 1 nA | 0.001 nA | 0.001 nA | 0.004 nA | 0.076 nA |
 | level-shifter static current | <= 10 nA | 0.038 nA | 0.032 nA | 0.035 nA | 0.154 nA |
 | power-up drain, capacitor at the first phase from +0.5 V (R6) | +/-1 mV | | 0.324 mV | | |
-| mismatch terms' sigma: DAC pair, fold, PMOS x10, NMOS x10 (R4) | 0.66, 0.35, 0.45, 0.55 % | | 0.229, 0.177, 0.285, 0.378 % (root-sum-square 0.555 %, the pulse bench's sigma 0.559 %) | | |
-| the core alone, ideal 7.5 uA inputs (`signoff/logab_core.toml`) | <= 3 % | 0.006 % | 0.015 % | | 0.023 % |
+| mismatch terms' sigma: DAC pair, fold, PMOS x10, NMOS x10, 100 samples (R4) | 0.66, 0.35, 0.45, 0.55 % | | 0.229, 0.177, 0.285, 0.378 % | | |
+| the core alone, 7.5 uA inputs (`signoff/logab_core.toml`) | <= 3 % | 0.004 % | 0.016 % | | 0.021 % |
+
+The pulse bench also prints the charge that its phase windows miss: the electrode
+capacitor's charge when shorting starts less the windowed Qa - Qc (`cv_diff_pc`) is
+0.024 / 0.023 / 0.009 / 0.020 pC at tt / slow_cold / slow_hot / fast_hot, under 0.0004 %
+of Qc. The largest sg13_hv voltage over the pulse is 3.30 V settled and 3.53 V raw at
+fast_hot (`hv_vmax_v`), which stays open in `signoff/pending` (design review R1, R14).
 
 The error budget of the imbalance at codes 15 and 1 ([doc/datasheet.md](doc/datasheet.md)
 section 1, `make datasheet`) closes: at code 15 the terms (DAC pair, fold, both x10
@@ -162,7 +153,7 @@ level shifter delay 3.1..6.9 ns; short switch on-resistance 292 Ohm (fast_hot) .
 (slow_cold) at elec = 0 +/- 50 mV; electrode drain time constant 1.03..1.09 ms (the
 10 kOhm tissue dominates).
 
-The pulse at typical (`make typ`: the typ bench, one channel at tt, 27 C; about 20 s):
+The pulse at typical (`make typ`: the typ bench, one channel at tt, 27 C; on a fresh clone about 80 s and 1 CPU-minute, drawing and extracting the core first):
 the elec pin with the load current and the logic lines, and |V(0.1 uF)| on a log axis
 with the 1 mV line over the 5 ms shorting window.
 
@@ -174,9 +165,12 @@ with the 1 mV line over the 5 ms shorting window.
     python3 -m pip install -r requirements.txt    # numpy, scipy, matplotlib, pytest
     make typ                                       # the whole channel at typical: reports/typ.txt, reports/*.png
 
-The test command (what CI runs):
+The test command:
 
     make test                                      # draws the core, pytest, signoff run signoff/logab_core.toml, then signoff/logab.toml
+
+CI (`.ci/run`) installs what is missing, runs `make typ` on the clean clone, then `make
+test`, and prints `signoff/pending`.
 
 Other targets: `make layout` (the core drawn with KLayout from the kit's PCells:
 build/layout/logab_core.gds, never committed, with benches/common/core_rails.inc and
@@ -245,5 +239,5 @@ bench's decks), `model/` the Verilog-A model, its fit and its generated cards, `
 logic's OpenROAD flow (configuration, constraints, STA and the gate-level frame bench),
 `meas/` the measurement code (numpy, scipy; also the datasheet's generator) with its
 tests in `tests/`, `signoff/` the sign-off configuration, the locked limits and the
-pending list, `doc/` the datasheet, design notes, the review table and plots,
-`doc/design_review.rst` the second review's cases.
+pending list, `doc/` the datasheet, the design notes, the review table
+(`doc/design_review.rst`) and the plots.
