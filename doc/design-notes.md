@@ -423,3 +423,19 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   code's current, read from the core run's ratio sweep. The mirror ratio comes from that
   DC sweep of the core. An operating point then takes 200 to 500 iterations, and the
   DAC run costs about 13 s at tt.
+
+## 28. Three planted faults ended as errors, not catches
+- Failed: the clean-clone CI run (`bash .ci/run`, 2026-12-22) ended SIGNOFF FAIL in
+  the faults check, 4 of 7 caught. The two logic faults gave "no value" for
+  seq_failures, and the model fault gave "no value" for imbalance_model at fast_hot.
+- Cause: `tb/run_seq.sh` exited 1 whenever the bench counted failures, so signoff read
+  a crash instead of a count. The model bench treated ngspice's "Warning: singular
+  matrix" as fatal, and with the faulted NMOS x10 one point of the core's DC sweep at
+  fast_hot met a singular matrix that gmin stepping then solved.
+- Fix: the script exits 0 once the bench has printed its count, and non-zero only
+  when the bench cannot be built or stops early. In the DC sweeps of the model bench a
+  recovered singular matrix is accepted, while a failed gmin or source stepping, a DC
+  solution that fails and every other error still stop the bench. Checked on copies
+  with each patch applied: `signoff sim signoff/logab.toml seq` gives 7 and 514,262
+  failures, and `signoff sim signoff/logab.toml model --corner fast_hot,tt` gives the
+  model's own imbalance 121.99 % and 121.97 %, each a missed row.
