@@ -172,7 +172,7 @@ datasheet: $(SIMULATE)
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) terms mcterms \
 	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out $(DS_EXTRA) \
 	  | tee reports/datasheet_terms.txt
-	$(PYTHON) -m meas.datasheet $(SIGNOFF_RUN)/spec $(DS_EXTRA)/spec doc/datasheet.md docs
+	$(PYTHON) -m meas.datasheet $(SIGNOFF_RUN)/spec $(DS_EXTRA)/spec doc/datasheet.md doc
 	$(PYTHON) -m model.plots $(SIGNOFF_RUN)/spec/model/tt doc
 	@echo "make datasheet: doc/datasheet.md, doc/ds_*.png"
 

@@ -50,7 +50,8 @@ block: both mirrors, fold, switch), `logab_lvshift` (x3), `logab_channel`. Logic
 ## Results
 
 Every row below comes from one sign-off run, `signoff run signoff/logab.toml` on a clean
-clone (CI's `make test`, 2026-12-22, commit @COMMIT@), and ends SIGNOFF PASS. The output core
+clone (CI's `make test`, 2026-12-22, commit 97c1857), and ends SIGNOFF PASS with 35 of
+35 rows met and 7 of 7 planted faults caught. The output core
 is drawn (`make layout`) and passes DRC, LVS and extraction (`signoff run
 signoff/logab_core.toml`). Every transistor row simulates the core as extracted, with
 capacitance only, in the netlist that `make core-netlist` makes from Magic's extraction
@@ -64,6 +65,9 @@ the same corner, with the transistor channel. Corners: tt 1.5 V 27 C, slow_cold 
 70 C at each. Rows still open are listed in `signoff/pending` (CI prints it), the
 design-review findings in [doc/design_review.rst](doc/design_review.rst), and the
 design failures met on the way in [doc/design-notes.md](doc/design-notes.md).
+That CI run (`env HOME= CI=true bash .ci/run` under `/usr/bin/time -v` in a clean clone,
+8 cores, shared with other jobs) took 21.4 minutes and 114.9 CPU-minutes (6,783 s user,
+109 s sys), `make typ` included.
 
 | row (specification) | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
@@ -114,7 +118,8 @@ The error budget of the imbalance at codes 15 and 1 ([doc/datasheet.md](doc/data
 section 1, `make datasheet`) closes: at code 15 the terms (DAC pair, fold, both x10
 ratios, output conductance at compliance, each path's edge charge) add to within
 0.001 % of the measured pulse at every corner, and their sigmas' root-sum-square
-(0.555 %) to within 1 % of the Monte Carlo pulse's (0.559 %). At code 1 the same terms
+(0.555 %) lies within 2.2 % of the Monte Carlo pulse's sigma (0.567 %, same sign-off
+run). At code 1 the same terms
 predict sigma 1.59 % under mismatch (|mean| + 3 sigma about 5.0 %, slow_cold): each DAC
 is one LSB unit there and the mirrors run nearer weak inversion. The specification's
 mismatch row binds code 15; no Monte Carlo pulse is run at code 1.
