@@ -164,16 +164,20 @@ that list.
        short transient, the short switch), fits, then compares and runs 600 frames.
        ``make model`` runs the same code and writes the committed card.
      - Model bench in the sign-off run (rows ``model_charge``, ``model_drift``,
-       ``model_drift_growth``, ``imbalance_model``). A planted circuit fault fails
-       ``spec:imbalance_model``.
+       ``model_drift_growth``, ``imbalance_model``): charge error at most 0.017 %
+       and the model's own imbalance at most 0.026 % over the four corners. The
+       planted fault ``tests/faults/nmirror_unit_on_input.patch`` (an NMOS x10 unit
+       wired to the input) fails ``spec:imbalance_model`` (121.99 % at tt).
    * - R19
      - Three of the four kinds of planted fault were missing, and ``signoff/pending``
        listed none.
      - medium
      - Faults in the layout, in the logic and in a circuit that moves a model figure,
        beside the four circuit faults. Pending lists every part not built.
-     - The sign-off run's faults check, on ``signoff/logab.toml`` and
-       ``signoff/logab_core.toml``.
+     - The sign-off run's faults check: 7 of 7 caught in ``signoff/logab.toml`` (four
+       circuit faults, ``nmirror_unit_on_input``, ``seq_cc_no_reset``,
+       ``seq_count_wraps``) and 1 of 1 in ``signoff/logab_core.toml``
+       (``core_dummy_on_output``, a dummy wired as a unit, fails ``lvs``).
    * - R20
      - ``make typ``, ``make corners`` and ``make mc`` stopped on a fresh clone with no
        drawn core.
@@ -188,7 +192,9 @@ that list.
      - Four-state compares and an unknown-value check on every output in reset and
        after. STA with early 0.95 and late 1.05 at both corners.
      - The planted fault ``tests/faults/seq_cc_no_reset.patch`` (an output X in
-       reset) fails ``spec:seq_failures``. The flow bench's STA logs show the derate.
+       reset) fails ``spec:seq_failures``. The flow bench's STA log prints the derate
+       and the bench fails without it. Hold slack 0.097 ns, setup slack 7,994 ns
+       (``make seq``).
    * - R22
      - Seven pick-the-worst figures were tested in one order only.
      - low
@@ -201,15 +207,22 @@ that list.
      - Estimated wire capacitances in ``ip/logab_channel.sp``, each with its route
        length. Every logic line reaches the channel through the kit's
        ``sg13g2_buf_1`` after its bridge (``benches/common/drivers.inc``).
-     - Pulse, tick and rails benches with the buffers, rows unchanged. The pulse bench
-       prints ``cv_diff_pc``, the capacitor's charge when shorting starts less the
-       windowed Qa - Qc.
+     - Every co-simulated bench and the rails bench run with the buffers, and every
+       row stays met. The pulse bench prints ``cv_diff_pc``, the capacitor's charge
+       when shorting starts less the windowed Qa - Qc (at most 0.024 pC). The core
+       bench feeds its inputs through a cascode's output resistance and its switch
+       lines through a level shifter's. The rails and the 5 uA reference are still
+       ideal sources (the reference has its 10 kOhm pad resistor).
    * - R24
      - CI cost 188 to 248 CPU-min on 8 cores before any mode.
      - medium
-     - Cost cut at its causes (merged-finger extraction, saved nodes, steps in flat
-       phases), no row, corner or sample count cut.
-     - Clean-clone CI measured with ``/usr/bin/time -v`` (figure in the README).
+     - Cost cut at its causes: the extracted core's fingers merged into the
+       schematic's devices (``make core-netlist``), no stress data saved in a mismatch
+       sample, shorter idle spans in the pulse, linearity and tick benches. No row,
+       corner or sample count is cut.
+     - Clean-clone CI (``bash .ci/run``, commit 97c1857) under ``/usr/bin/time -v``:
+       114.9 CPU-min, 21.4 min on 8 cores. Pulse Monte Carlo about 30 CPU-min,
+       linearity about 17.
    * - R25
      - Sampling the balancing comparator during back-to-back corrections reads I x R,
        so corrections alternate.
