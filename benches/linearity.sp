@@ -15,7 +15,8 @@ vstart start_a vss pulse(0 {vlogic} {tstart} 10n 10n 20u {tper})
 .model seq d_cosim simulation="ivlng" delay={tcq}
 +     sim_args=["logab_cosim_top.vvp" "+code=0" "+code_step=1" "+t_phase=10" "+t_gap=2" "+t_short=5" "+cath_first=1"]
 vret ret 0 0
-X1 vdd vss ret vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_channel
+vretd retd 0 0
+X1 vdd vss ret retd vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 logab_channel
 .save i(vsense) v(cath_en) v(anod_en) v(vss) v(ecap) v(cc3) v(cc2) v(cc1) v(cc0)
 .control
 set num_threads=1

@@ -12,9 +12,9 @@ LOGAB raildrop: source-rail drops of the x10 mirrors and the fold (R8), vss shar
 *
 * (b) R11. The bias block, DAC_A, DAC_C and the core on their own vss leads, joined to
 * the channel's vss pin through resistors; two channels, one held in its cathodic state
-* (cc = 15, onc on, elec at -0.80 V) and one in its anodic state (ca = 15, ona_b on, elec
-* at +0.72 V): imbalance_dc = (I_anodic / I_cathodic - 1) * 100. Each resistor in turn
-* takes 1 and 2 Ohm (the others 1 uOhm):
+* (cc = 15, NMOS groups on, elec at -0.80 V) and one in its anodic state (ca = 15, PMOS
+* groups on, elec at +0.72 V): imbalance_dc = (I_anodic / I_cathodic - 1) * 100. Each
+* resistor in turn takes 1 and 2 Ohm (the others 1 uOhm):
 *     rs  shared: between the vss pin (where the bias replica and DAC_A join) and the node
 *         where DAC_C and the NMOS x10 source join: it carries the NMOS x10 return and
 *         lies on the replica-to-DAC_C path (the case of design review R11)
@@ -29,33 +29,39 @@ vl   vddl vss {vlogic}
 
 * ---- (a) mirrors with their source rails ---------------------------------------------
 * logab_pmirror with a source resistor at each bottom unit
-.subckt rd_pmirror vdd vss pin elec pcas onb on k=1
-R0    vdd sp0  {k*rs_p0 + rz}                            ; rail to the input unit's source
-R1    vdd sp1  {k*rs_p1 + rz}                            ; rail to output unit 1
-R2    vdd sp2  {k*rs_p2 + rz}
-R3    vdd sp3  {k*rs_p3 + rz}
-R4    vdd sp4  {k*rs_p4 + rz}
-R5    vdd sp5  {k*rs_p5 + rz}
-R6    vdd sp6  {k*rs_p6 + rz}
-R7    vdd sp7  {k*rs_p7 + rz}
-R8    vdd sp8  {k*rs_p8 + rz}
-R9    vdd sp9  {k*rs_p9 + rz}
-R10   vdd sp10 {k*rs_p10 + rz}
-XMB0  xin pin  sp0 vdd sg13_hv_pmos w=30u l=4.5u ng=3
-XSI   xin vss  xmi vdd sg13_hv_pmos w=12u l=0.45u ng=2
+.subckt rd_pmirror vdd vss ret pin elec pcas out_b1 out_b2 out_b3 out_b4 dump_b1 dump_b2 dump_b3 dump_b4 k=1
+R0    vdd sp0   {k*rs_p0 + rz}
+R1    vdd sp1   {k*rs_p1 + rz}
+R2    vdd sp2   {k*rs_p2 + rz}
+R3    vdd sp3   {k*rs_p3 + rz}
+R4    vdd sp4   {k*rs_p4 + rz}
+R5    vdd sp5   {k*rs_p5 + rz}
+R6    vdd sp6   {k*rs_p6 + rz}
+R7    vdd sp7   {k*rs_p7 + rz}
+R8    vdd sp8   {k*rs_p8 + rz}
+R9    vdd sp9   {k*rs_p9 + rz}
+R10   vdd sp10  {k*rs_p10 + rz}
+XMB0  xin pin sp0 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XSI   xin ret xmi vdd sg13_hv_pmos w=40u l=0.45u ng=4
 XMC0  pin pcas xmi vdd sg13_hv_pmos w=40u l=0.5u ng=4
-XMB1  xo pin sp1 vdd sg13_hv_pmos w=30u l=4.5u ng=3
-XMB2  xo pin sp2 vdd sg13_hv_pmos w=30u l=4.5u ng=3
-XMB3  xo pin sp3 vdd sg13_hv_pmos w=30u l=4.5u ng=3
-XMB4  xo pin sp4 vdd sg13_hv_pmos w=30u l=4.5u ng=3
-XMB5  xo pin sp5 vdd sg13_hv_pmos w=30u l=4.5u ng=3
-XMB6  xo pin sp6 vdd sg13_hv_pmos w=30u l=4.5u ng=3
-XMB7  xo pin sp7 vdd sg13_hv_pmos w=30u l=4.5u ng=3
-XMB8  xo pin sp8 vdd sg13_hv_pmos w=30u l=4.5u ng=3
-XMB9  xo pin sp9 vdd sg13_hv_pmos w=30u l=4.5u ng=3
-XMB10 xo pin sp10 vdd sg13_hv_pmos w=30u l=4.5u ng=3
-XSO   xo onb xm vdd sg13_hv_pmos w=120u l=0.45u ng=12
-XSD   xo on xd vdd sg13_hv_pmos w=120u l=0.45u ng=12
+XMB1  xo1 pin sp1 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB2  xo2 pin sp2 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB3  xo3 pin sp3 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB4  xo3 pin sp4 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB5  xo3 pin sp5 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB6  xo4 pin sp6 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB7  xo4 pin sp7 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB8  xo4 pin sp8 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB9  xo4 pin sp9 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XMB10 xo4 pin sp10 vdd sg13_hv_pmos w=30u l=4.5u ng=3
+XSO1  xo1 out_b1 xm vdd sg13_hv_pmos w=40u l=0.45u ng=4
+XSD1  xo1 dump_b1 xd vdd sg13_hv_pmos w=40u l=0.45u ng=4
+XSO2  xo2 out_b2 xm vdd sg13_hv_pmos w=40u l=0.45u ng=4
+XSD2  xo2 dump_b2 xd vdd sg13_hv_pmos w=40u l=0.45u ng=4
+XSO3  xo3 out_b3 xm vdd sg13_hv_pmos w=120u l=0.45u ng=12
+XSD3  xo3 dump_b3 xd vdd sg13_hv_pmos w=120u l=0.45u ng=12
+XSO4  xo4 out_b4 xm vdd sg13_hv_pmos w=200u l=0.45u ng=20
+XSD4  xo4 dump_b4 xd vdd sg13_hv_pmos w=200u l=0.45u ng=20
 XMD   vss pcas xd vdd sg13_hv_pmos w=400u l=0.5u ng=40
 XMC1  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4
 XMC2  elec pcas xm vdd sg13_hv_pmos w=40u l=0.5u ng=4
@@ -80,33 +86,39 @@ XMC1 fout fcas xo vdd sg13_hv_pmos w=40u l=2u ng=4
 .ends rd_fold
 
 * logab_nmirror with a source resistor at each bottom unit
-.subckt rd_nmirror vdd vss nin elec ncas on onb k=1
-R0    vss sn0  {k*rs_n0 + rz}                            ; rail to the input unit's source
-R1    vss sn1  {k*rs_n1 + rz}                            ; rail to output unit 1
-R2    vss sn2  {k*rs_n2 + rz}
-R3    vss sn3  {k*rs_n3 + rz}
-R4    vss sn4  {k*rs_n4 + rz}
-R5    vss sn5  {k*rs_n5 + rz}
-R6    vss sn6  {k*rs_n6 + rz}
-R7    vss sn7  {k*rs_n7 + rz}
-R8    vss sn8  {k*rs_n8 + rz}
-R9    vss sn9  {k*rs_n9 + rz}
-R10   vss sn10 {k*rs_n10 + rz}
+.subckt rd_nmirror vdd vss ret nin elec ncas out1 out2 out3 out4 dump1 dump2 dump3 dump4 k=1
+R0    vss sn0   {k*rs_n0 + rz}
+R1    vss sn1   {k*rs_n1 + rz}
+R2    vss sn2   {k*rs_n2 + rz}
+R3    vss sn3   {k*rs_n3 + rz}
+R4    vss sn4   {k*rs_n4 + rz}
+R5    vss sn5   {k*rs_n5 + rz}
+R6    vss sn6   {k*rs_n6 + rz}
+R7    vss sn7   {k*rs_n7 + rz}
+R8    vss sn8   {k*rs_n8 + rz}
+R9    vss sn9   {k*rs_n9 + rz}
+R10   vss sn10  {k*rs_n10 + rz}
 XMB0  xin nin sn0 vss sg13_hv_nmos w=20u l=10u ng=2
-XSI   xin vdd xmi vss sg13_hv_nmos w=6u l=0.45u ng=1
+XSI   xin ret xmi vss sg13_hv_nmos w=10u l=0.45u ng=1
 XMC0  nin ncas xmi vss sg13_hv_nmos w=40u l=0.5u ng=4
-XMB1  xo nin sn1 vss sg13_hv_nmos w=20u l=10u ng=2
-XMB2  xo nin sn2 vss sg13_hv_nmos w=20u l=10u ng=2
-XMB3  xo nin sn3 vss sg13_hv_nmos w=20u l=10u ng=2
-XMB4  xo nin sn4 vss sg13_hv_nmos w=20u l=10u ng=2
-XMB5  xo nin sn5 vss sg13_hv_nmos w=20u l=10u ng=2
-XMB6  xo nin sn6 vss sg13_hv_nmos w=20u l=10u ng=2
-XMB7  xo nin sn7 vss sg13_hv_nmos w=20u l=10u ng=2
-XMB8  xo nin sn8 vss sg13_hv_nmos w=20u l=10u ng=2
-XMB9  xo nin sn9 vss sg13_hv_nmos w=20u l=10u ng=2
-XMB10 xo nin sn10 vss sg13_hv_nmos w=20u l=10u ng=2
-XSO   xo on xm vss sg13_hv_nmos w=60u l=0.45u ng=6
-XSD   xo onb xd vss sg13_hv_nmos w=60u l=0.45u ng=6
+XMB1  xo1 nin sn1 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB2  xo2 nin sn2 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB3  xo3 nin sn3 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB4  xo3 nin sn4 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB5  xo3 nin sn5 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB6  xo4 nin sn6 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB7  xo4 nin sn7 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB8  xo4 nin sn8 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB9  xo4 nin sn9 vss sg13_hv_nmos w=20u l=10u ng=2
+XMB10 xo4 nin sn10 vss sg13_hv_nmos w=20u l=10u ng=2
+XSO1  xo1 out1 xm vss sg13_hv_nmos w=10u l=0.45u ng=1
+XSD1  xo1 dump1 xd vss sg13_hv_nmos w=10u l=0.45u ng=1
+XSO2  xo2 out2 xm vss sg13_hv_nmos w=10u l=0.45u ng=1
+XSD2  xo2 dump2 xd vss sg13_hv_nmos w=10u l=0.45u ng=1
+XSO3  xo3 out3 xm vss sg13_hv_nmos w=30u l=0.45u ng=3
+XSD3  xo3 dump3 xd vss sg13_hv_nmos w=30u l=0.45u ng=3
+XSO4  xo4 out4 xm vss sg13_hv_nmos w=50u l=0.45u ng=5
+XSD4  xo4 dump4 xd vss sg13_hv_nmos w=50u l=0.45u ng=5
 XMD   vdd ncas xd vss sg13_hv_nmos w=400u l=0.5u ng=40
 XMC1  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4
 XMC2  elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4
@@ -123,13 +135,14 @@ XMC10 elec ncas xm vss sg13_hv_nmos w=40u l=0.5u ng=4
 * the cascode gates from one bias block (5 uA reference through the pad's 10 kOhm)
 iref vdd irefp 5u
 rrefp irefp iref 10k
-XB vdd vss vddl iref ndac ndcas nhv pcas ncas fcas logab_bias
-* PMOS x10, rails (1) and none (0): 7.5 uA sunk from pin, elec held at vea
+XB vdd vss vddl 0 iref ndac ndcas nhv pcas ncas fcas vpb logab_bias
+* PMOS x10, rails (1) and none (0): 7.5 uA sunk from pin, elec held at vea, every group
+* switched to elec (gates at the return) and none to the dump (gates at vdd)
 ip1 pin1 vss {iin}
-XP1 vdd vss pin1 ep1 pcas vss vdd rd_pmirror k=1
+XP1 vdd vss 0 pin1 ep1 pcas 0 0 0 0 vdd vdd vdd vdd rd_pmirror k=1
 vp1 ep1 0 {vea}
 ip0 pin0 vss {iin}
-XP0 vdd vss pin0 ep0 pcas vss vdd rd_pmirror k=0
+XP0 vdd vss 0 pin0 ep0 pcas 0 0 0 0 vdd vdd vdd vdd rd_pmirror k=0
 vp0 ep0 0 {vea}
 * fold: 7.5 uA sunk from fin, fout held where the NMOS x10 input sits (vnin above vss)
 if1 fin1 vss {iin}
@@ -138,39 +151,41 @@ vf1 fo1 vss {vnin}
 if0 fin0 vss {iin}
 XF0 vdd fin0 fo0 fcas rd_fold k=0
 vf0 fo0 vss {vnin}
-* NMOS x10: 7.5 uA sourced into nin, elec held at vec
+* NMOS x10: 7.5 uA sourced into nin, elec held at vec, every group switched to elec
+* (gates at the return) and none to the dump (gates at vss)
 in1 vdd nin1 {iin}
-XN1 vdd vss nin1 en1 ncas vdd vss rd_nmirror k=1
+XN1 vdd vss 0 nin1 en1 ncas 0 0 0 0 vss vss vss vss rd_nmirror k=1
 vn1 0 en1 {-vec}
 in0 vdd nin0 {iin}
-XN0 vdd vss nin0 en0 ncas vdd vss rd_nmirror k=0
+XN0 vdd vss 0 nin0 en0 ncas 0 0 0 0 vss vss vss vss rd_nmirror k=0
 vn0 0 en0 {-vec}
 
 * ---- (b) the channel on split vss leads ----------------------------------------------
 * bias, both DACs and the core, each block's vss on its own node (ports b a c n); the
-* control lines of the core come from sources (no level shifters: a DC operating point
-* would leave their latches undefined)
-.subckt rd_chan vdd vss vddl iref elec ca cc ona_b ona onc onc_b b a c n
-XBIAS vdd b vddl iref ndac ndcas nhv pcas ncas fcas logab_bias
+* core's switch lines are DC levels, one line a kind for all four range groups (no
+* level shifters: a DC operating point would leave their latches undefined)
+.subckt rd_chan vdd vss vddl iref elec ca cc pout pdump nout ndump b a c n
+XBIAS vdd b vddl ret iref ndac ndcas nhv pcas ncas fcas vpb logab_bias
 XDACA pin a vddl ndac ndcas nhv ca ca ca ca logab_dac
 XDACC fin c vddl ndac ndcas nhv cc cc cc cc logab_dac
-XCORE vdd n ret elec pin fin pcas ncas fcas ona_b ona onc onc_b vdd logab_core
+XCORE vdd n ret elec pin fin pcas ncas fcas pout pout pout pout pdump pdump pdump pdump
++ nout nout nout nout ndump ndump ndump ndump vdd logab_core
 vret ret 0 0
 .ends rd_chan
-* cathodic state: DAC_C at code 15, NMOS x10 on, PMOS x10 off, elec held at vec
+* cathodic state: DAC_C at code 15, NMOS x10 on, PMOS x10 in its dump, elec held at vec
 irc vdd ircp 5u
 rrc ircp irc 10k
-XC vdd vss vddl irc ec vss vddl vdd vss vdd vss bc ac cc nc rd_chan
+XC vdd vss vddl irc ec vss vddl vdd 0 0 vss bc ac cc nc rd_chan
 vmc ec 0 {vec}
 rbc bc vss {rz}
 rac ac vss {rz}
 rsc jc vss {rz}
 rcc cc jc {rz}
 rnc nc jc {rz}
-* anodic state: DAC_A at code 15, PMOS x10 on, NMOS x10 off, elec held at vea
+* anodic state: DAC_A at code 15, PMOS x10 on, NMOS x10 in its dump, elec held at vea
 ira vdd irap 5u
 rra irap ira 10k
-XA vdd vss vddl ira ea vddl vss vss vdd vss vdd ba aa ca na rd_chan
+XA vdd vss vddl ira ea vddl vss 0 vdd vss 0 ba aa ca na rd_chan
 vma ea 0 {vea}
 rba ba vss {rz}
 raa aa vss {rz}

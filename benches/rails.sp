@@ -26,7 +26,7 @@ XBCATH  cath_en  bcath  vddl vss sg13g2_buf_1
 XBANOD  anod_en  banod  vddl vss sg13g2_buf_1
 XBSHORT short_en bshort vddl vss sg13g2_buf_1
 vb    b vss {vlogic}
-X1 vdd vss 0 vddl iref elec cath_en anod_en short_en b b b b b b b b logab_channel
+X1 vdd vss 0 0 vddl iref elec cath_en anod_en short_en b b b b b b b b b b b logab_channel
 .ends rails_fixture
 XR1 vdd1 vss1 vddl1 iref1 elec1 cath1 anod1 short1 b1 ecap1 rails_fixture vrail=1.35
 XR2 vdd2 vss2 vddl2 iref2 elec2 cath2 anod2 short2 b2 ecap2 rails_fixture vrail=1.5

@@ -74,14 +74,14 @@ XL1 vdd  iref  elec  ecap  sag_load
 XL2 vdd2 iref2 elec2 ecap2 sag_load
 XL3 vdd3 iref3 elec3 ecap3 sag_load
 XL4 vdd4 iref4 elec4 ecap4 sag_load
-X1 vdd  vss  0 vddl  iref  elec  cath_en  anod_en  short_en
-+  ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_channel
-X2 vdd2 vss2 0 vddl2 iref2 elec2 cath_en2 anod_en2 short_en2
-+  ca3_2 ca2_2 ca1_2 ca0_2 cc3_2 cc2_2 cc1_2 cc0_2 logab_channel
-X3 vdd3 vss3 0 vddl3 iref3 elec3 cath_en3 anod_en3 short_en3
-+  ca3_3 ca2_3 ca1_3 ca0_3 cc3_3 cc2_3 cc1_3 cc0_3 logab_channel
-X4 vdd4 vss4 0 vddl4 iref4 elec4 cath_en4 anod_en4 short_en4
-+  ca3_4 ca2_4 ca1_4 ca0_4 cc3_4 cc2_4 cc1_4 cc0_4 logab_channel
+X1 vdd  vss  0 0 vddl  iref  elec  cath_en  anod_en  short_en
++  ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 logab_channel
+X2 vdd2 vss2 0 0 vddl2 iref2 elec2 cath_en2 anod_en2 short_en2
++  ca3_2 ca2_2 ca1_2 ca0_2 cc3_2 cc2_2 cc1_2 cc0_2 vddl2 vddl2 vddl2 logab_channel
+X3 vdd3 vss3 0 0 vddl3 iref3 elec3 cath_en3 anod_en3 short_en3
++  ca3_3 ca2_3 ca1_3 ca0_3 cc3_3 cc2_3 cc1_3 cc0_3 vddl3 vddl3 vddl3 logab_channel
+X4 vdd4 vss4 0 0 vddl4 iref4 elec4 cath_en4 anod_en4 short_en4
++  ca3_4 ca2_4 ca1_4 ca0_4 cc3_4 cc2_4 cc1_4 cc0_4 vddl4 vddl4 vddl4 logab_channel
 .ic v(elec)=0 v(ecap)=0 v(elec2)=0 v(ecap2)=0 v(elec3)=0 v(ecap3)=0 v(elec4)=0 v(ecap4)=0
 .save i(v.xl1.vsense) i(v.xl2.vsense) i(v.xl3.vsense) i(v.xl4.vsense)
 .save v(ecap) v(ecap2) v(ecap3) v(ecap4) v(vdd) v(vss) v(vdd2) v(vss2) v(vdd3) v(vss3) v(vdd4) v(vss4)

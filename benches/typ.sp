@@ -16,7 +16,8 @@ vstart start_a vss pwl(0 0 {tstart} 0 {tstart+0.01u} {vlogic} {tstart+20u} {vlog
 .model seq d_cosim simulation="ivlng" delay={tcq}
 +     sim_args=["logab_cosim_top.vvp" "+code=15" "+t_phase=10" "+t_gap=2" "+t_short=500" "+cath_first=1"]
 vret ret 0 0
-X1 vdd vss ret vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_channel
+vretd retd 0 0
+X1 vdd vss ret retd vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 logab_channel
 * step pacer: a corner every 0.25 us from 0 to 320 us holds the pulse's steps short
 vpace pace 0 pulse(0 1 0 0.25u 0.25u 0 0.5u 640)
 rpace pace 0 1meg

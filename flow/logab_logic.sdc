@@ -29,8 +29,9 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X $ctrl_inputs
 
 # Outputs go to the analog channel, which has no clock: cath_en, anod_en and
 # short_en into the level shifters (3.1..6.9 ns), ca and cc into the DACs' bit
-# switches, busy, armed, refused and err back to the controller. A fifth of the
-# period (2 us) is kept for the level shifters, the DAC and mirror settling, and
+# switches, grp2..grp4 to the mirrors' output groups, busy, armed, refused and err
+# back to the controller. A fifth of the period (2 us) is kept for the level
+# shifters, the DAC and mirror settling, and
 # the controller's own input delay; the sequencer's break-before-make is one
 # whole tick, so an edge that settles within 2 us keeps every phase apart.
 set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [all_outputs]

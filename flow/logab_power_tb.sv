@@ -28,6 +28,7 @@ module logab_power_tb;
   reg  [63:0] wr_word = 64'd0;
   reg         start = 1'b0;
   wire        cath_en, anod_en, short_en, busy, armed, refused;
+  wire        grp2, grp3, grp4;
   wire [3:0]  ca, cc;
   wire [4:0]  err;
 
@@ -36,11 +37,13 @@ module logab_power_tb;
   logab_logic dut (
     .clk(clk), .rst_n(rst_n), .wr_en(wr_en), .wr_word(wr_word), .start(start),
     .cath_en(cath_en), .anod_en(anod_en), .short_en(short_en), .ca(ca), .cc(cc),
-    .busy(busy), .armed(armed), .refused(refused), .err(err)
+    .busy(busy), .grp2(grp2), .grp3(grp3), .grp4(grp4),
+    .armed(armed), .refused(refused), .err(err)
   );
 
   integer failures = 0;
   integer n_cath = 0, n_anod = 0, n_busy = 0, n_cc = 0, n_ca = 0, n_overlap = 0;
+  integer n_groups = 0;
 
   // Inputs change half a tick after the rising edge, as a controller's flops
   // on the same clock would give them (hold is checked by the STA, not here).
@@ -64,6 +67,7 @@ module logab_power_tb;
       n_cc      += (cc == 4'd15);
       n_ca      += (ca == 4'd15);
       n_overlap += (cath_en && anod_en) || ((cath_en || anod_en) && short_en);
+      n_groups  += ({grp2, grp3, grp4} === 3'b111);
     end
     $dumpflush;
     if (!armed || refused || err != 5'd0) begin
@@ -75,6 +79,9 @@ module logab_power_tb;
     if (n_ca != 12)   begin failures++; $display("FAIL: ca = 15 for %0d ticks, not 12", n_ca); end
     if (n_busy != 524) begin failures++; $display("FAIL: busy %0d ticks, not 524", n_busy); end
     if (n_overlap != 0) begin failures++; $display("FAIL: %0d ticks with overlapping enables", n_overlap); end
+    if (n_groups != FRAME_TICKS - 2) begin
+      failures++; $display("FAIL: group lines at x10 for %0d ticks, not %0d", n_groups, FRAME_TICKS - 2);
+    end
     if (busy || !short_en) begin failures++; $display("FAIL: not back in idle at the frame's end"); end
     $display("frame_ticks = %0d", FRAME_TICKS);
     $display("gate_failures = %0d", failures);

@@ -1,16 +1,7 @@
-* logab_bias: bias generator, fed by the 5 uA bench reference at iref (sunk from vdd).
-* Makes, each from a diode (values at tt, DC operating point of the channel):
-*   ndac   gate of the DAC units (0.5 uA a unit), from a unit + LV cascode replica: vss + 0.37 V
-*   ndcas  gate of the DAC units' LV cascodes: vss + 0.53 V (unit Vds ~0.26 V)
-*   nhv    gate of the DACs' HV cascodes: vss + 1.44 V (nsum ~0.58 V above vss)
-*   pcas   PMOS x10 cascodes: vdd - 1.16 V (bottom units at Vds ~0.36 V)
-*   ncas   NMOS x10 cascodes: vss + 1.08 V (bottom units at Vds ~0.31 V)
-*   fcas   fold cascodes: vdd - 1.18 V (bottom units at Vds ~0.28 V)
-* The cascode diodes are sized by simulation, not derived from the units' W/L: their
-* tracking over corners is checked by the corner benches, not by construction.
-* Overhead: 5 uA reference plus 5.5 uA of branches across the 3 V rails, ~32 uW at typical.
-* Ports: vdd vss vddl iref ndac ndcas nhv pcas ncas fcas
-.subckt logab_bias vdd vss vddl iref ndac ndcas nhv pcas ncas fcas
+* logab_bias: bias generator fed by the 5 uA bench reference at iref (sunk from vdd).
+* Each gate comes from a replica of the device it biases, except the core's cascode
+* diodes, which were sized by simulation and are checked over the corners by the benches.
+.subckt logab_bias vdd vss vddl ret iref ndac ndcas nhv pcas ncas fcas vpb
 * reference input: 5 uA into five equal NMOS units
 XN0a iref iref vss vss sg13_hv_nmos w=2u l=10u          ; 1 uA unit of the reference diode (5 in parallel); L 10 um for a mirror ratio that holds across the rails
 XN0b iref iref vss vss sg13_hv_nmos w=2u l=10u          ; reference unit
@@ -57,4 +48,8 @@ XKI iref vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=8     ; MOS capacitor, 800 
 XKA ndac vddl vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1  ; MOS capacitor, 100 um2 thin oxide (~1.2 pF), inverted (Vgs -0.8 V); the 30 unit gates add ~10 pF
 XKC ndcas vddl vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1 ; MOS capacitor, ~1.2 pF, inverted (Vgs -0.8 V)
 XKH nhv vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=2      ; MOS capacitor, 0.8 pF (nhv is ~1.15 V above vss, above vddl)
+* vpb: gate of the upper level shifters' PMOS cascodes, a subthreshold diode below ret
+XN4 vpb iref vss vss sg13_hv_nmos w=1u l=20u            ; 0.25 uA, a quarter of a reference unit
+XDB vpb vpb ret ret sg13_hv_pmos w=100u l=0.5u ng=10    ; W/L 200 against the cascodes' 1: deep subthreshold, so they leak about 1 nA at ret
+XKB vpb vss vss vss sg13_hv_nmos w=10u l=10u ng=1       ; MOS capacitor, 0.46 pF: holds vpb against the cascodes' edges
 .ends logab_bias

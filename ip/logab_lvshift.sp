@@ -1,40 +1,46 @@
-* logab_lvshift: level shifter, vss..vddl (vddl = vss + 1.2 V) to vss..vdd (2.7..3.3 V).
-* out follows in (out = vdd when in = vddl); outb is its complement. Both outputs
-* drive about 0.5 pF of sg13_hv gate lines. No static current: every path from
-* a supply to vss holds an off device in either state.
-*
-* in --+--------------------------------- MN1 (pulls xb low)
-*      '-- inverter on vddl/vss -- inb -- MN2 (pulls x low)
-* MP1/MP2 cross-coupled on vdd: x high when in high; xb its complement.
-* MK1/MK2 cross-coupled keepers hold whichever node is low.
-* out = inverter(xb), outb = inverter(x): the 0.5 pF loads never slow the latch,
-* so the input pair only has to beat two small PMOS.
-*
-* Ratio: at the flip, MN (Vgs = 1.2 V) fights MP with |Vgs| = 2*vdd, 2.7 V at
-* ss/1.35 V and 3.3 V at ff/1.65 V. Per um, sg13_hv nmos L=0.45u at Vgs 1.2 V
-* gives 44 uA (ss, 0 C) .. 63 uA (ff, 70 C); sg13_hv pmos L=1u at full drive 54 .. 86 uA.
-* MN 4u/0.45u against MP 0.5u/1u is a ratio of 5.9 (ff, 70 C) .. 6.5 (ss, 0 C).
+* logab_lvshift: the core's switch lines from the logic (vss..vddl).
+* PMOS x10 lines swing ret..vdd and NMOS x10 lines vss..ret, so no switch or driver
+* sees more than one rail across its gate; only shortg swings vss..vdd, from a stack.
+.include logab_lvshift_hi.sp
+.include logab_lvshift_lo.sp
+.include logab_drv_p.sp
+.include logab_drv_n.sp
+.include logab_drv_short.sp
+.subckt logab_lvshift vdd vss vddl ret vpb cath_en anod_en short_en grp2 grp3 grp4
++ pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4
++ nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg
+* phase enables
+XHA vdd vss vddl ret vpb anod_en a ab logab_lvshift_hi
+XLC vss vddl ret cath_en c cb logab_lvshift_lo
+* c and cb each rise fast and fall late; inverted, the edge that closes a switch comes
+* first, so every change of path closes the new switch before it opens the old one
+XIC1P cf cb ret ret sg13_hv_pmos w=4u l=0.45u ; drives ten units of NOR input
+XIC1N cf cb vss vss sg13_hv_nmos w=2u l=0.45u ; drives ten units of NOR input
+XIC2P cbf c ret ret sg13_hv_pmos w=4u l=0.45u ; equal to XIC1P
+XIC2N cbf c vss vss sg13_hv_nmos w=2u l=0.45u ; equal to XIC1N
 
-.subckt logab_lvshift vdd vss vddl in out outb
-* input inverter on vddl/vss, hv devices: thin-oxide LV devices leak 3 nA (gate
-* tunnelling, ff/70 C) here, hv ones 0.1 nA; both are strong enough at 1.2 V
-XMIP inb in vddl vddl sg13_hv_pmos w=2u l=0.4u ng=1 m=1   ; min hv L; 2 um so MN2 turns on fast: out's fall lags its rise by 1.8 ns at most
-XMIN inb in vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1  ; min hv L; only discharges MN2's gate (about 8 fF)
-* input pair, gates at most 1.2 V above vss, drains up to 2*vdd (hv)
-XMN1 xb in vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1     ; minimum hv L for drive; W gives 6x the current of MP2 at slow_cold and fast_hot
-XMN2 x inb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1     ; same as MN1: equal pull-down on both sides
-* cross-coupled loads, gates see up to 2*vdd = 3.3 V (hv limit)
-XMP1 x xb vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1       ; weak on purpose (near min W, long L): MN2 wins by 6x; still charges x (about 10 fF) in ns
-XMP2 xb x vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 m=1       ; same as MP1
-* keepers: hold the low node while the input pair hands over. Without them xb
-* floats between MN1 turning off and MP2 turning on, and MN1's gate edge kicks it
-* 90 mV below vss (3.39 V across MP2 and XMOP at fast_hot). Each is on only while
-* the opposite node is high, so it never fights the pull-down that flips the latch.
-XMK1 xb x vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1      ; Vgs = 2*vdd holds xb within 15 mV of vss; off (x < Vth) before MP2 has to lift xb
-XMK2 x xb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1      ; same as MK1
-* output inverters on vdd/vss into 0.5 pF each
-XMOP out xb vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 m=1     ; min hv pmos L; 3x the NMOS width to match its pull-up to the pull-down
-XMON out xb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1    ; about 0.45 mA at ss: 0.5 pF falls in ns
-XMBP outb x vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 m=1     ; same as XMOP
-XMBN outb x vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1    ; same as XMON
+* range groups 2..4, static while a pulse runs
+XHG2 vdd vss vddl ret vpb grp2 gu2 gu2b logab_lvshift_hi
+XHG3 vdd vss vddl ret vpb grp3 gu3 gu3b logab_lvshift_hi
+XHG4 vdd vss vddl ret vpb grp4 gu4 gu4b logab_lvshift_hi
+XLG2 vss vddl ret grp2 gl2 gl2b logab_lvshift_lo
+XLG3 vss vddl ret grp3 gl3 gl3b logab_lvshift_lo
+XLG4 vss vddl ret grp4 gl4 gl4b logab_lvshift_lo
+
+* PMOS x10 group drivers, group 1 always enabled
+XDP1 vdd ret a ab vdd pout_b1 pdump_b1 logab_drv_p k=1
+XDP2 vdd ret a ab gu2 pout_b2 pdump_b2 logab_drv_p k=1
+XDP3 vdd ret a ab gu3 pout_b3 pdump_b3 logab_drv_p k=3
+XDP4 vdd ret a ab gu4 pout_b4 pdump_b4 logab_drv_p k=5
+
+* NMOS x10 group drivers
+XDN1 vss ret cbf cf vss nout1 ndump1 logab_drv_n k=1
+XDN2 vss ret cbf cf gl2b nout2 ndump2 logab_drv_n k=1
+XDN3 vss ret cbf cf gl3b nout3 ndump3 logab_drv_n k=3
+XDN4 vss ret cbf cf gl4b nout4 ndump4 logab_drv_n k=5
+
+* short switch
+XHS vdd vss vddl ret vpb short_en su sub logab_lvshift_hi
+XLS vss vddl ret short_en sl slb logab_lvshift_lo
+XDS vdd vss ret su sl shortg logab_drv_short
 .ends logab_lvshift

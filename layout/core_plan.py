@@ -104,19 +104,31 @@ def read_core(ip: Path = ROOT / "ip") -> dict[str, dict[str, Mos]]:
 
 
 # net of the core for each subcircuit's local net (logab_core.sp's X lines)
+GROUPS = (1, 2, 3, 4)
+
+
+def _mirror_nets(pre: str, switch: dict[str, str]) -> dict[str, str]:
+    nets = {n: f"{pre}_{n}" for n in ("xin", "xmi", "xm", "xd")}
+    nets.update({f"xo{k}": f"{pre}_xo{k}" for k in GROUPS})
+    for local, core in switch.items():
+        nets.update({f"{local}{k}": f"{core}{k}" for k in GROUPS})
+    return nets
+
+
 NETMAP = {
-    "pmirror": {"vdd": "vdd", "vss": "vss", "pin": "pin", "elec": "elec", "pcas": "pcas",
-                "onb": "ona_b", "on": "ona", "xin": "p_xin", "xmi": "p_xmi", "xo": "p_xo",
-                "xm": "p_xm", "xd": "p_xd"},
+    "pmirror": {"vdd": "vdd", "vss": "vss", "ret": "ret", "pin": "pin", "elec": "elec",
+                "pcas": "pcas",
+                **_mirror_nets("p", {"out_b": "pout_b", "dump_b": "pdump_b"})},
     "fold": {"vdd": "vdd", "fin": "fin", "fout": "fout", "fcas": "fcas",
              "xin": "f_xin", "xo": "f_xo"},
-    "nmirror": {"vdd": "vdd", "vss": "vss", "nin": "fout", "elec": "elec", "ncas": "ncas",
-                "on": "onc", "onb": "onc_b", "xin": "n_xin", "xmi": "n_xmi", "xo": "n_xo",
-                "xm": "n_xm", "xd": "n_xd"},
+    "nmirror": {"vdd": "vdd", "vss": "vss", "ret": "ret", "nin": "fout", "elec": "elec",
+                "ncas": "ncas",
+                **_mirror_nets("n", {"out": "nout", "dump": "ndump"})},
     "short": {"elec": "elec", "ret": "ret", "vdd": "vdd", "g": "shortg"},
 }
-PORTS = ["vdd", "vss", "ret", "elec", "pin", "fin", "pcas", "ncas", "fcas", "ona_b", "ona",
-         "onc", "onc_b", "shortg"]
+PORTS = ["vdd", "vss", "ret", "elec", "pin", "fin", "pcas", "ncas", "fcas"] + \
+        [f"pout_b{k}" for k in GROUPS] + [f"pdump_b{k}" for k in GROUPS] + \
+        [f"nout{k}" for k in GROUPS] + [f"ndump{k}" for k in GROUPS] + ["shortg"]
 
 
 # ---- placed devices -------------------------------------------------------------
@@ -198,23 +210,23 @@ class Plan:
 
 # ---- body levels of each row (y from the row's Activ bottom; one net a level,
 # several nets on a level only where their x ranges are apart) ------------------
+# six levels in a 10 um cascode row
+L1, L2, L3, L4, L5, L6 = (0.3, 1.5), (1.9, 3.1), (3.5, 4.7), (5.1, 6.3), (6.7, 7.9), (8.3, 9.7)
 LEVELS = {
     # PMOS x10 units and fold bottoms; gates below; the source rail on top, tapped upward
-    "P1": {"p_xo": (0.3, 2.3), "f_xo": (0.3, 2.3), "p_xin": (2.8, 4.4), "f_xin": (2.8, 4.4),
-           "vdd": (4.9, 9.7)},
-    # PMOS cascodes, switches, dump, short switch, fold cascodes; gates below (the
-    # switches' above). The elec band of the cascodes runs on over the switches and the
-    # dump to the short switch, so the dump's drain (vss) and source (p_xd) sit below it.
-    "P2": {"p_xm": (0.3, 1.5), "ret": (0.3, 1.5), "f_xin": (0.3, 1.5), "p_xd": (0.3, 3.1),
-           "p_xmi": (1.9, 3.1), "f_xo": (1.9, 3.1),
-           "p_xin": (3.5, 4.7), "p_xo": (3.5, 4.7),
-           "pin": (5.1, 7.1), "fin": (5.1, 7.1), "vss": (5.1, 7.1),
-           "elec": (7.5, 9.7), "fout": (7.5, 9.7)},
-    # NMOS cascodes, switches and dump; gates above (the switches' below)
-    "N2": {"n_xo": (0.3, 1.5), "n_xin": (0.3, 1.5), "n_xmi": (1.9, 3.1), "n_xm": (3.5, 4.7),
-           "n_xd": (1.9, 4.7), "fout": (5.1, 7.1), "vdd": (5.1, 7.1), "elec": (7.5, 9.7)},
+    "P1": {**{f"p_xo{k}": (0.3, 2.3) for k in GROUPS}, "f_xo": (0.3, 2.3),
+           "p_xin": (2.8, 4.4), "f_xin": (2.8, 4.4), "vdd": (4.9, 9.7)},
+    # PMOS switches, cascodes, dump, short switch and fold cascodes. The switch nodes
+    # xm and xd run the whole row, because the range groups' switches sit under their
+    # groups on both sides of the cascodes.
+    "P2": {"p_xm": L1, "ret": L1, "f_xin": L1, "p_xmi": L2, "f_xo": L2,
+           "p_xin": L3, **{f"p_xo{k}": L3 for k in GROUPS}, "p_xd": L4,
+           "pin": L5, "fin": L5, "vss": L5, "elec": L6, "fout": L6},
+    # NMOS switches, cascodes and dump; gates above (the switches' and XSI's below)
+    "N2": {**{f"n_xo{k}": L1 for k in GROUPS}, "n_xin": L1, "n_xmi": L2, "n_xm": L3,
+           "n_xd": L4, "fout": L5, "vdd": L5, "elec": L6},
     # NMOS x10 units; gates above; the source rail at the bottom, tapped downward
-    "N1": {"vss": (0.3, 5.1), "n_xin": (5.6, 7.2), "n_xo": (7.7, 9.7)},
+    "N1": {"vss": (0.3, 5.1), "n_xin": (5.6, 7.2), **{f"n_xo{k}": (7.7, 9.7) for k in GROUPS}},
 }
 GATE_SIDE = {"P1": "bot", "P2": "bot", "N2": "top", "N1": "top"}
 
@@ -242,16 +254,18 @@ def _by(devs, name):
     return next(d for d in devs if d.name == name)
 
 
-# The switches of each mirror's cascode row take their gates on the far side of the
-# row from the cascode gate line, so that line runs on under (or over) them to the
-# dump cascode XMD at the row's end.
-SWITCHES = ("XSO", "XSD")
+@dataclass
+class MirrorRows:
+    bottom: list[Placed]
+    cascodes: list[Placed]                  # XMC1..5, XSI, XMC0, XMC6..10
+    pairs: dict[int, list[Placed]]          # range group k: XSOk, XSDk
+    dump: Placed                            # XMD
+    units: dict[int, list[str]]             # range group k: its bottom units
 
 
-def mirror_rows(blk: dict[str, Mos], nm: dict, pre: str, rail: str):
-    """Bottom row (dummy, units 1..5, input, units 6..10, dummy) and cascode row
-    (cascodes 1..5, XSI, cascode 0, cascodes 6..10, XSO, then the dump: XSD beside
-    XSO on their common node xo, XMD beside XSD on node xd)."""
+def mirror_rows(blk: dict[str, Mos], nm: dict, pre: str, rail: str) -> MirrorRows:
+    """Bottom row (dummy, units 1..5, input, units 6..10, dummy), the cascode block
+    centred on the input, each range group's switch pair and the dump cascode."""
     n_out = sum(1 for k in blk if re.fullmatch(r"XMB\d+", k)) - 1
     if n_out != 10:
         raise ValueError(f"{pre}: expected 1 + 10 bottom units, found 1 + {n_out}")
@@ -269,14 +283,70 @@ def mirror_rows(blk: dict[str, Mos], nm: dict, pre: str, rail: str):
     kind = "pmosHV" if unit.model.endswith("pmos") else "nmosHV"
     for d in bottom:
         d.kind = kind
+
+    # range groups: the output units on each xo node, in the row's order
+    units: dict[int, list[str]] = {}
+    for name in order:
+        if name == "XMB0":
+            continue
+        m = re.fullmatch(r"xo(\d+)", blk[name].d)
+        if not m:
+            raise ValueError(f"{pre}.{name}: drain {blk[name].d} is not a group node xoK")
+        units.setdefault(int(m.group(1)), []).append(name)
+    for k, names in units.items():
+        ks = [order.index(n) for n in names]
+        if max(ks) - min(ks) != len(ks) - 1:
+            raise ValueError(f"{pre}: group {k} ({' '.join(names)}) is not one run of the row")
+        for sw in ("XSO", "XSD"):
+            m = blk.get(f"{sw}{k}")
+            if m is None or m.d != f"xo{k}":
+                raise ValueError(f"{pre}: group {k} has no {sw}{k} with its drain on xo{k}")
+
     corder = [f"XMC{k}" for k in range(1, half + 1)] + ["XSI", "XMC0"] + \
-             [f"XMC{k}" for k in range(half + 1, n_out + 1)] + ["XSO", "XSD", "XMD"]
-    missing = [k for k in corder if k not in blk]
-    extra = sorted(set(blk) - set(corder) - {f"XMB{k}" for k in range(n_out + 1)})
+             [f"XMC{k}" for k in range(half + 1, n_out + 1)]
+    pnames = [f"{sw}{k}" for k in units for sw in ("XSO", "XSD")]
+    missing = [k for k in corder + ["XMD"] if k not in blk]
+    extra = sorted(set(blk) - set(corder) - set(pnames) - {"XMD"} -
+                   {f"XMB{k}" for k in range(n_out + 1)})
     if missing or extra:
-        raise ValueError(f"{pre}: cascode row expects {corder}; missing {missing}, not drawn {extra}")
-    casc = [_unit(blk[k], nm, f"{pre}.{k}") for k in corder]
-    return bottom, casc
+        raise ValueError(f"{pre}: cascode row expects {corder + pnames + ['XMD']}; "
+                         f"missing {missing}, not drawn {extra}")
+    cascodes = [_unit(blk[k], nm, f"{pre}.{k}") for k in corder]
+    pairs = {k: [_unit(blk[f"{sw}{k}"], nm, f"{pre}.{sw}{k}") for sw in ("XSO", "XSD")]
+             for k in sorted(units)}
+    return MirrorRows(bottom, cascodes, pairs, _unit(blk["XMD"], nm, f"{pre}.XMD"), units)
+
+
+def place_switch_row(mr: MirrorRows, pre: str) -> list[Placed]:
+    """Cascode block centred on the input unit, each group's switch pair centred under
+    its units where the neighbours leave room, the dump cascode after the last pair on
+    the right. Returns the row left to right."""
+    xc = _by(mr.bottom, f"{pre}.XMB0").cx
+    _row(mr.cascodes, 0.0)
+    _shift(mr.cascodes, xc - _by(mr.cascodes, f"{pre}.XMC0").cx)
+
+    def centre(k):
+        ds = [_by(mr.bottom, f"{pre}.{n}") for n in mr.units[k]]
+        return (min(d.x for d in ds) + max(d.x + d.width for d in ds)) / 2
+
+    left = sorted((k for k in mr.pairs if centre(k) < xc), key=centre, reverse=True)
+    right = sorted((k for k in mr.pairs if centre(k) > xc), key=centre)
+    edge = mr.cascodes[0].x - DEV_GAP
+    for k in left:
+        pair = mr.pairs[k]
+        w = _row(pair, 0.0)
+        _shift(pair, min(edge - w, centre(k) - w / 2))
+        edge = pair[0].x - DEV_GAP
+    edge = mr.cascodes[-1].x + mr.cascodes[-1].width + DEV_GAP
+    for k in right:
+        pair = mr.pairs[k]
+        w = _row(pair, 0.0)
+        _shift(pair, max(edge, centre(k) - w / 2))
+        edge = pair[-1].x + pair[-1].width + DEV_GAP
+    _row([mr.dump], edge)
+    row = [d for k in left[::-1] for d in mr.pairs[k]] + mr.cascodes + \
+          [d for k in right for d in mr.pairs[k]] + [mr.dump]
+    return row
 
 
 def fold_rows(blk: dict[str, Mos], nm: dict):
@@ -298,33 +368,34 @@ def fold_rows(blk: dict[str, Mos], nm: dict):
 def plan(ip: Path = ROOT / "ip") -> Plan:
     c = read_core(ip)
     P = Plan()
-    pb, pc = mirror_rows(c["pmirror"], NETMAP["pmirror"], "XP", "vdd")
-    nb, nc = mirror_rows(c["nmirror"], NETMAP["nmirror"], "XN", "vss")
+    pm = mirror_rows(c["pmirror"], NETMAP["pmirror"], "XP", "vdd")
+    nm = mirror_rows(c["nmirror"], NETMAP["nmirror"], "XN", "vss")
     fb, fc = fold_rows(c["fold"], NETMAP["fold"])
     sw = _unit(c["short"]["XMS"], NETMAP["short"], "XS.XMS")
+    pb, nb = pm.bottom, nm.bottom
+
     # rows in x: each device's source on its even stripes, drain on its odd ones
     x_end = _row(pb, 0.0)
     _row(fb, x_end + GROUP_GAP)
     xc_p = _by(pb, "XP.XMB0").cx
     xc_f = (fb[1].x + fb[1].width + fb[2].x) / 2
-    _row(pc, 0.0)
-    _shift(pc, xc_p - _by(pc, "XP.XMC0").cx)
-    sw_x = pc[-1].x + pc[-1].width + 3.0
-    _row([sw], sw_x)
+    pc = place_switch_row(pm, "XP")
+    _row([sw], pc[-1].x + pc[-1].width + 3.0)
     _row(fc, 0.0)
     _shift(fc, xc_f - (fc[1].x + fc[1].width + fc[2].x) / 2)
     if fc[0].x < sw.x + sw.width + 3.0:
         raise ValueError("fold cascodes run into the short switch")
     x_end_n = _row(nb, 0.0)
-    xc_n = _by(nb, "XN.XMB0").cx
-    _row(nc, 0.0)
-    _shift(nc, xc_n - _by(nc, "XN.XMC0").cx)
-    # centre the NMOS region under the PMOS region
+    nc = place_switch_row(nm, "XN")
+
+    # NMOS region centred under the PMOS region
     p_x0 = min(d.x for d in pb + pc + fb + fc + [sw])
     p_x1 = max(d.x + d.width for d in pb + pc + fb + fc + [sw])
-    dxn = (p_x0 + p_x1) / 2 - x_end_n / 2
-    _shift(nb + nc, dxn)
+    _shift(nb + nc, (p_x0 + p_x1) / 2 - x_end_n / 2)
     xc_n = _by(nb, "XN.XMB0").cx
+    for d in pc + nc:
+        if d.x < min(b.x for b in (pb if d in pc else nb)):
+            raise ValueError(f"{d.name} lies outside its bottom row")
 
     # rows in y (top to bottom); Activ bottoms
     wf = max(d.wf for d in pb + fb)
@@ -345,7 +416,10 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
             d.gate_side = GATE_SIDE[r]
             if d.wf < max(x.wf for x in devs) and d.gate_side == "bot":
                 d.gate_side = "top"         # a shorter device's gate above it, out of the run below
-            if d.name.split(".")[-1] in SWITCHES and d.name.split(".")[0] in ("XP", "XN"):
+            # switches and replicas take their gates on the far side of the row, so the
+            # cascode gate line runs on past them to the dump cascode XMD
+            if d.name.split(".")[0] in ("XP", "XN") and \
+                    re.fullmatch(r"XS(I|[OD]\d+)", d.name.split(".")[-1]):
                 d.gate_side = "top" if GATE_SIDE[r] == "bot" else "bot"
         P.devices += devs
 
@@ -456,45 +530,7 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
         P.verticals.append(v)
         return v
 
-    XSIp, XSOp, MC0p = _by(pc, "XP.XSI"), _by(pc, "XP.XSO"), _by(pc, "XP.XMC0")
-    XSIn, XSOn, MC0n = _by(nc, "XN.XSI"), _by(nc, "XN.XSO"), _by(nc, "XN.XMC0")
-    # supply taps: input unit's source at the centroid of its output group (Kelvin)
-    tp = vert("vdd", xc_p, [band_of("vdd", "P1", xc_p)], M3_RAIL_W, y_extra=(vdd_sp.y1,))
-    tf = vert("vdd", xc_f, [band_of("vdd", "P1", xc_f)], M3_RAIL_W, y_extra=(vdd_sp.y1,))
-    tn = vert("vss", xc_n, [band_of("vss", "N1", xc_n)], M3_RAIL_W, y_extra=(vss_sp.y0,))
-    for v, sp in ((tp, vdd_sp), (tf, vdd_sp), (tn, vss_sp)):
-        v.spine = sp
-    # PMOS x10
-    vert("p_xin", XSIp.cx - 0.9, [band_of("p_xin", "P1", XSIp.cx), band_of("p_xin", "P2", XSIp.cx)])
-    vert("p_xo", XSOp.cx, [band_of("p_xo", "P1", XSOp.cx), band_of("p_xo", "P2", XSOp.cx)])
-    vert("pin", MC0p.cx, [gseg("pin", "P1", MC0p.cx), band_of("pin", "P2", MC0p.cx)])
-    for d in (pb[0], pb[-1]):
-        vert("vdd", d.cx, [gseg("vdd", "P1", d.cx), band_of("vdd", "P1", d.cx)])
-    # fold
-    vert("f_xin", xc_f - 6.0, [band_of("f_xin", "P1", xc_f), band_of("f_xin", "P2", xc_f)])
-    vert("f_xo", xc_f - 3.0, [band_of("f_xo", "P1", xc_f), band_of("f_xo", "P2", xc_f)])
-    vert("fin", xc_f + 6.0, [gseg("fin", "P1", xc_f), band_of("fin", "P2", xc_f)])
-    # fout: fold output down to a band between the regions, across to the NMOS input
-    y_mid = (y_ring_pb + y_ring_nt + RING_W) / 2
-    fout_h = Band("fout", snap(min(xc_n, xc_f) - 0.5), snap(y_mid - 0.5),
-                  snap(max(xc_n, xc_f + 3.0) + 0.5), snap(y_mid + 0.5))
-    P.bands.append(fout_h)
-    vert("fout", xc_f + 3.0, [band_of("fout", "P2", xc_f), fout_h])
-    vert("fout", xc_n, [fout_h, band_of("fout", "N2", xc_n), gseg("fout", "N1", xc_n)])
-    # NMOS x10
-    vert("n_xin", XSIn.cx, [band_of("n_xin", "N2", XSIn.cx), band_of("n_xin", "N1", XSIn.cx)])
-    vert("n_xo", XSOn.cx, [band_of("n_xo", "N2", XSOn.cx), band_of("n_xo", "N1", XSOn.cx)])
-    for d in (nb[0], nb[-1]):
-        vert("vss", d.cx, [gseg("vss", "N1", d.cx), band_of("vss", "N1", d.cx)])
-    # the always-on replicas' gates: PMOS XSI to vss (ptap ring), NMOS XSI to vdd (ntap ring)
-    g = gseg("vss", "P2", XSIp.cx)
-    vert("vss", XSIp.cx + 0.9, [g], y_extra=(y_ring_nt, y_ring_nt + RING_W))
-    P.ring_vias.append(("vss", snap(XSIp.cx + 0.9), snap(y_ring_nt + RING_W / 2), "Metal3"))
-    g = gseg("vdd", "N2", XSIn.cx)
-    vert("vdd", XSIn.cx - 0.9, [g], y_extra=(y_ring_pb, y_ring_pb + RING_W))
-    P.ring_vias.append(("vdd", snap(XSIn.cx - 0.9), snap(y_ring_pb + RING_W / 2), "Metal3"))
-
-    def free_x(lo, hi, y0, y1, w=M3_W, step=0.5):
+    def free_x(lo, hi, y0, y1, w=M3_W, step=0.25):
         """An x in lo..hi, nearest its middle, where a Metal3 wire of width w from y0
         to y1 keeps 1.3 um from every other vertical it would run beside."""
         n = int((hi - lo) / step) + 1
@@ -503,6 +539,63 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
                        for v in P.verticals):
                 return snap(x)
         raise ValueError(f"no room for a Metal3 wire in x {lo:.2f}..{hi:.2f}, y {y0:.2f}..{y1:.2f}")
+
+    XSIp, MC0p = _by(pc, "XP.XSI"), _by(pc, "XP.XMC0")
+    XSIn, MC0n = _by(nc, "XN.XSI"), _by(nc, "XN.XMC0")
+
+    # supply taps: input unit's source at the centroid of its output group (Kelvin)
+    tp = vert("vdd", xc_p, [band_of("vdd", "P1", xc_p)], M3_RAIL_W, y_extra=(vdd_sp.y1,))
+    tf = vert("vdd", xc_f, [band_of("vdd", "P1", xc_f)], M3_RAIL_W, y_extra=(vdd_sp.y1,))
+    tn = vert("vss", xc_n, [band_of("vss", "N1", xc_n)], M3_RAIL_W, y_extra=(vss_sp.y0,))
+    for v, sp in ((tp, vdd_sp), (tf, vdd_sp), (tn, vss_sp)):
+        v.spine = sp
+
+    # PMOS x10
+    vert("p_xin", XSIp.cx - 0.9, [band_of("p_xin", "P1", XSIp.cx), band_of("p_xin", "P2", XSIp.cx)])
+    vert("pin", MC0p.cx, [gseg("pin", "P1", MC0p.cx), band_of("pin", "P2", MC0p.cx)])
+    for d in (pb[0], pb[-1]):
+        vert("vdd", d.cx, [gseg("vdd", "P1", d.cx), band_of("vdd", "P1", d.cx)])
+
+    # fold
+    vert("f_xin", xc_f - 6.0, [band_of("f_xin", "P1", xc_f), band_of("f_xin", "P2", xc_f)])
+    vert("f_xo", xc_f - 3.0, [band_of("f_xo", "P1", xc_f), band_of("f_xo", "P2", xc_f)])
+    vert("fin", xc_f + 6.0, [gseg("fin", "P1", xc_f), band_of("fin", "P2", xc_f)])
+
+    # fout and ret between the regions: fout from the fold across to the NMOS input,
+    # ret from the short switch to both replicas' gates
+    y_mid = (y_ring_pb + y_ring_nt + RING_W) / 2
+    fout_h = Band("fout", snap(min(xc_n, xc_f) - 0.5), snap(y_mid + 0.3),
+                  snap(max(xc_n, xc_f + 3.0) + 0.5), snap(y_mid + 1.3))
+    ret_h = Band("ret", snap(min(XSIp.cx, XSIn.cx)), snap(y_mid - 1.3), snap(sw.cx), snap(y_mid - 0.3))
+    P.bands += [fout_h, ret_h]
+    vert("fout", xc_f + 3.0, [band_of("fout", "P2", xc_f), fout_h])
+    vert("fout", xc_n, [fout_h, band_of("fout", "N2", xc_n), gseg("fout", "N1", xc_n)])
+
+    # NMOS x10
+    vert("n_xin", XSIn.cx + 0.9, [band_of("n_xin", "N2", XSIn.cx), band_of("n_xin", "N1", XSIn.cx)])
+    for d in (nb[0], nb[-1]):
+        vert("vss", d.cx, [gseg("vss", "N1", d.cx), band_of("vss", "N1", d.cx)])
+
+    # always-on replicas' gates and the short switch's source on ret
+    vert("ret", XSIp.cx + 0.9, [gseg("ret", "P2", XSIp.cx), ret_h])
+    vert("ret", XSIn.cx - 0.9, [gseg("ret", "N2", XSIn.cx), ret_h])
+    rs = band_of("ret", "P2", sw.cx)
+    vert("ret", free_x(sw.x + 0.5, sw.x + sw.width - 0.5, ret_h.y0, rs.y1), [rs, ret_h])
+
+    # each range group's node from its units down (or up) to its switch pair
+    for pre, mr, top, bot in (("p", pm, "P1", "P2"), ("n", nm, "N1", "N2")):
+        for k, pair in mr.pairs.items():
+            net = f"{pre}_xo{k}"
+            b1 = band_of(net, top, pair[0].cx)
+            b2 = band_of(net, bot, pair[0].cx)
+            lo, hi = max(b1.x0, b2.x0), min(b1.x1, b2.x1)
+            if lo > hi:
+                raise ValueError(f"{net}: switch pair {pair[0].name} lies beside its units")
+            if hi - lo > M3_W:
+                lo, hi = lo + M3_W / 2, hi - M3_W / 2
+            else:
+                lo = hi = (lo + hi) / 2         # a one-stripe band is widened under the wire
+            vert(net, free_x(lo, hi, min(b1.y0, b2.y0), max(b1.y1, b2.y1)), [b1, b2])
 
     # the dumps' drains to the opposite rail's guard ring, a Metal3 wire across the gap
     # between the regions: the PMOS XMD to the ptap ring (vss), the NMOS XMD to the
@@ -516,19 +609,13 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
     x = free_x(MDn.x + 1.0, MDn.x + MDn.width - 1.0, bn.y0, y_ring_pb + RING_W)
     vert("vdd", x, [bn], y_extra=(y_ring_pb, y_ring_pb + RING_W))
     P.ring_vias.append(("vdd", x, snap(y_ring_pb + RING_W / 2), "Metal3"))
-    pending_verts = []
+
     # elec: the PMOS cascodes, the NMOS cascodes and the short switch
     pe, ne = band_of("elec", "P2", sw.x), band_of("elec", "N2", xc_n)
-    lo, hi = max(pe.x0, min(d.x for d in nc)) + 1.0, min(pe.x1, ne.x1) - 1.0
+    lo, hi = max(pe.x0, ne.x0) + 1.0, min(pe.x1, ne.x1) - 1.0
     if lo > hi:
         raise ValueError("the elec bands of P2 and N2 do not overlap in x")
-    ye0, ye1 = ne.y0, pe.y1
-    cands = sorted((lo + i * 0.5 for i in range(int((hi - lo) / 0.5) + 1)),
-                   key=lambda x: abs(x - (lo + hi) / 2))
-    xe = next(x for x in cands if not any(
-        v.net != "elec" and v.x0 - 1.3 < x + 1.0 and x - 1.0 < v.x1 + 1.3 and v.y0 < ye1 and ye0 < v.y1
-        for v in P.verticals + pending_verts))
-    ve = vert("elec", xe, [pe, ne], 2.0)
+    ve = vert("elec", free_x(lo, hi, ne.y0, pe.y1, w=2.0), [pe, ne], 2.0)
 
     # ring to spine via stacks (Metal1 to Metal4) every ~20 um, away from the taps
     for net, sp, yr in (("vdd", vdd_sp, y_ring_pt), ("vss", vss_sp, y_ring_nb)):
@@ -547,17 +634,17 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
     lab("vdd", "Metal4", vdd_sp)
     lab("vss", "Metal4", vss_sp)
     lab("elec", "Metal3", ve)
-    lab("ret", "Metal2", band_of("ret", "P2", sw.cx))
+    lab("ret", "Metal2", ret_h)
     lab("pin", "Metal2", gseg("pin", "P1", xc_p))
     lab("fin", "Metal2", gseg("fin", "P1", xc_f))
     lab("pcas", "Metal2", gseg("pcas", "P2", xc_p))
-    lab("ona_b", "Metal2", gseg("ona_b", "P2", XSOp.cx))
     lab("fcas", "Metal2", gseg("fcas", "P2", xc_f))
     lab("shortg", "Metal2", gseg("shortg", "P2", sw.cx))
     lab("ncas", "Metal2", gseg("ncas", "N2", xc_n))
-    lab("onc", "Metal2", gseg("onc", "N2", XSOn.cx))
-    lab("ona", "Metal2", gseg("ona", "P2", _by(pc, "XP.XSD").cx))
-    lab("onc_b", "Metal2", gseg("onc_b", "N2", _by(nc, "XN.XSD").cx))
+    for devs, row in ((pc, "P2"), (nc, "N2")):
+        for d in devs:
+            if re.fullmatch(r"XS[OD]\d+", d.name.split(".")[-1]):
+                lab(d.gate, "Metal2", gseg(d.gate, row, d.cx))
 
     # ---- rails: resistance from each mirror's supply tap to each unit's source ----
     P.rails = {"P": (tp, band_of("vdd", "P1", xc_p), pb, "XP"),

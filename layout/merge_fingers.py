@@ -1,8 +1,8 @@
 """The drawn core's extracted netlist with its parallel fingers merged.
 
-Magic writes every finger of the core as its own instance (294 of them); the
-schematic has about 60 multi-finger devices, and a transient runs about twice
-as fast on those. Fingers in parallel (same gate, bulk, model and L, drain
+Magic writes every finger of the core as its own instance (362 of them); the
+schematic has 69 multi-finger devices, and a transient runs about twice as
+fast on those. Fingers in parallel (same gate, bulk, model and L, drain
 and source in either order) are collected and dealt back into the schematic's
 own devices of that group, with the schematic's w and ng, so that each device
 draws its mismatch as in the schematic and in the schematic's order. The

@@ -23,6 +23,10 @@ Figures:
   logic_low_max_v, logic_high_min_v, logic_high_max_v   levels of the logic
                          lines against vss (0 and vlogic expected)
   lv_vmax_v, hv_vmax_v (+ _settled_v)   largest |Vgs|, |Vds|, |Vgd| per class
+  lv_vgs_max_v, hv_vgs_max_v   largest raw |Vgs| or |Vgd| per class (gate oxide)
+  line_overshoot_mv      largest excursion of any core switch line past its rails
+                         (PMOS x10 lines ret..vdd, NMOS x10 lines vss..ret,
+                         shortg vss..vdd)
 """
 
 from __future__ import annotations
@@ -40,13 +44,21 @@ from .edges import high_windows, phase_windows
 from .errors import MeasError
 from .power import overhead_power_uw
 from .report import emit, run
-from .stress import run_records, stress_figures
+from .netlist import KIT_PASSIVES
+from .stress import rail_excursion, run_records, stress_figures
 from .wave import column, read_wrdata
 
 GUARD = 8e-6      # s each side of an enable window: the tails belong to their phase
 C_DL = 0.1e-6     # F, the electrode's double layer in every bench
 LOGIC = ("cath", "anod", "short", "lca3", "lca2", "lca1", "lca0",
          "lcc3", "lcc2", "lcc1", "lcc0")
+
+
+SWITCH_LINES = {**{f"pout_b{k}": "p" for k in range(1, 5)},
+                **{f"pdump_b{k}": "p" for k in range(1, 5)},
+                **{f"nout{k}": "n" for k in range(1, 5)},
+                **{f"ndump{k}": "n" for k in range(1, 5)},
+                "shortg": "s"}
 
 
 def middle_half(w: tuple[float, float]) -> tuple[float, float]:
@@ -103,15 +115,28 @@ def supply_figures(d: dict) -> dict:
     return out
 
 
+def line_figures(d: dict) -> dict:
+    """Largest excursion of a switch line past its rails, in mV (ret is 0 V)."""
+    vdd, vss = column(d, "vvdd"), column(d, "vvss")
+    zero = np.zeros_like(vdd)
+    rails = {"p": (zero, vdd), "n": (vss, zero), "s": (vss, vdd)}
+    lines = {name: (column(d, name), *rails[kind])
+             for name, kind in SWITCH_LINES.items()}
+    name, x = rail_excursion(lines)
+    print(f"pulse: largest switch-line excursion on {name}", file=sys.stderr)
+    return {"line_overshoot_mv": x * 1e3}
+
+
 def stress(folder: Path) -> dict:
     """Device voltages of the channel X1; the bench's own fixtures (the logic's
     buffers) are not judged."""
-    records = [m for m in run_records(folder) if m.name.startswith("x1.")]
+    records = [m for m in run_records(folder, KIT_PASSIVES) if m.name.startswith("x1.")]
     if not records:
         raise MeasError("stress: no device of the channel X1 in the run's netlist")
     figs = stress_figures(records, read_all(folder / "stress.dat"))
     return {k: v for k, v in figs.items()
-            if k in ("lv_vmax_v", "lv_vmax_settled_v", "hv_vmax_v", "hv_vmax_settled_v")}
+            if k in ("lv_vmax_v", "lv_vmax_settled_v", "hv_vmax_v", "hv_vmax_settled_v",
+                     "lv_vgs_max_v", "hv_vgs_max_v")}
 
 
 def mismatch_sample() -> bool:
@@ -124,6 +149,7 @@ def main() -> None:
     figs = pulse_figures(d)
     figs.update(supply_figures(d))
     if not mismatch_sample():
+        figs.update(line_figures(d))
         figs.update(stress(folder))
     emit(figs)
 

@@ -24,6 +24,7 @@ from .bench_pulse import pulse_figures, supply_figures
 from .edges import high_windows
 from .errors import MeasError
 from .report import emit, run
+from .netlist import KIT_PASSIVES
 from .stress import run_records, stress_figures
 from .wave import column, read_wrdata
 
@@ -66,7 +67,7 @@ def main() -> None:
     sup = supply_figures(d)
     sup.pop("overhead_uw")
     figs.update(sup)
-    records = [m for m in run_records(folder) if m.name.startswith("x1.")]
+    records = [m for m in run_records(folder, KIT_PASSIVES) if m.name.startswith("x1.")]
     s = stress_figures(records, read_all(folder / "stress.dat"))
     figs.update({k: s[k] for k in ("lv_vmax_v", "lv_vmax_settled_v",
                                    "hv_vmax_v", "hv_vmax_settled_v")})

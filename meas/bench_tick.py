@@ -23,7 +23,7 @@ import numpy as np
 
 from .bench_pulse import GUARD
 from .charge import imbalance_pct, imbalance_signed_pct, phase_charges
-from .edges import high_windows
+from .edges import pulse_windows
 from .errors import MeasError
 from .report import emit, run
 from .wave import column, read_wrdata
@@ -35,11 +35,7 @@ def figures(data: dict) -> dict:
     t = column(data, "time")
     i = column(data, "iload")
     code = column(data, "code")
-    wc = high_windows(t, column(data, "cath"))
-    wa = high_windows(t, column(data, "anod"))
-    if len(wc) != len(CODES) or len(wa) != len(CODES):
-        raise MeasError(f"tick: {len(wc)} cathodic and {len(wa)} anodic windows, "
-                        f"expected {len(CODES)} each")
+    wc, wa = pulse_windows(t, data, "tick", len(CODES))
     for k, (w, want) in enumerate(zip(wc, CODES)):
         got = float(np.interp((w[0] + w[1]) / 2, t, code))
         if abs(got - want) > 0.01:

@@ -73,13 +73,20 @@ def levels(v) -> tuple[float, float]:
     return float(v.min()), float(v.max())
 
 
-def phase_windows(t, data, who: str) -> tuple[tuple[float, float], tuple[float, float]]:
-    """The one cathodic and the one anodic enable window of a single-pulse run, from
-    its "cath" and "anod" columns; ``who`` names the bench in the error when either
-    line does not pulse exactly once."""
+def pulse_windows(t, data, who: str, count: int
+                  ) -> tuple[list[tuple[float, float]], list[tuple[float, float]]]:
+    """The cathodic and anodic enable windows of a run of ``count`` pulses, from its
+    "cath" and "anod" columns; ``who`` names the bench in the error when either line
+    does not pulse exactly ``count`` times."""
     wc = high_windows(t, column(data, "cath"))
     wa = high_windows(t, column(data, "anod"))
-    if len(wc) != 1 or len(wa) != 1:
+    if len(wc) != count or len(wa) != count:
         raise MeasError(f"{who}: {len(wc)} cathodic and {len(wa)} anodic windows, "
-                        "expected 1 each")
+                        f"expected {count} each")
+    return wc, wa
+
+
+def phase_windows(t, data, who: str) -> tuple[tuple[float, float], tuple[float, float]]:
+    """The one cathodic and the one anodic enable window of a single-pulse run."""
+    wc, wa = pulse_windows(t, data, who, 1)
     return wc[0], wa[0]

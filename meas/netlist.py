@@ -55,6 +55,7 @@ from typing import Iterable, Sequence
 from .errors import MeasError
 
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+KIT_PASSIVES = ("cap_cmim",)   # kit cells in the channel with no MOS
 GROUND = "0"
 
 _EQ = re.compile(r"\s*=\s*")

@@ -17,19 +17,19 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .netlist import flatten, parse
+from .netlist import KIT_PASSIVES, flatten, parse
 from .report import run
 from .stress import nodes_to_save
 
 ROOT = Path(__file__).resolve().parent.parent
-PORTS = ("vdd vss ret vddl iref elec cath_en anod_en short_en "
-         "ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0")
+PORTS = ("vdd vss ret retd vddl iref elec cath_en anod_en short_en "
+         "ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4")
 
 
 def text() -> str:
     sources = [(str(p), p.read_text()) for p in sorted((ROOT / "ip").glob("*.sp"))]
     sources.append(("<top>", f"X1 {PORTS} logab_channel\n"))
-    nodes = nodes_to_save(flatten(parse(sources)))
+    nodes = nodes_to_save(flatten(parse(sources), KIT_PASSIVES))
     # the drawn core is simulated extracted (parasitics = "c"): its flat netlist names
     # x1.xcore's inner net xp.xo as xp_xo; save both spellings
     nodes += sorted({"x1.xcore." + n[len("x1.xcore."):].replace(".", "_")

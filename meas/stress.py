@@ -24,7 +24,9 @@ two maxima over the whole transient:
 A device's figure is the largest of its three magnitudes; a class's (``lv``
 for ``sg13_lv_*``, limit 1.32 V; ``hv`` for ``sg13_hv_*``, limit 3.3 V) is
 the largest over its devices, with the device and quantity that set it.
-The bulk is not judged here.
+The bulk is not judged here.  The gate figure (``{lv,hv}_vgs_max_v``) is the
+largest raw |Vgs| or |Vgd| of the class: a MOS is symmetric, so whichever of drain
+and source sits farther from the gate is the one the oxide rating applies to.
 
 Node voltages are looked up in the waveform dict as ``name`` or ``v(name)``
 (ngspice's flattened names, lower case, e.g. ``v(x1.xcore.xp.n1)``); node
@@ -315,12 +317,34 @@ def worst(devices: Sequence[DeviceStress], kind: str,
     return best
 
 
+def gate_worst(devices: Sequence[DeviceStress],
+               kind: str) -> tuple[DeviceStress, str, float] | None:
+    """(device, quantity, value) of the largest raw |Vgs| or |Vgd| of the
+    class, or None when the class has no device."""
+    best = None
+    for dev in devices:
+        if dev.kind != kind:
+            continue
+        for q in ("vgs", "vgd"):
+            if best is None or dev.raw[q] > best[2]:
+                best = (dev, q, dev.raw[q])
+    return best
+
+
 def figures(devices: Sequence[DeviceStress]) -> dict:
-    """``{lv,hv}_vmax_v``, ``{lv,hv}_vmax_settled_v`` and, for the report,
-    ``*_device``, ``*_quantity`` (and ``*_t_s`` of the raw maximum) of the
-    device that sets each.  A class with no device has no keys."""
+    """``{lv,hv}_vmax_v``, ``{lv,hv}_vmax_settled_v``, ``{lv,hv}_vgs_max_v``
+    and, for the report, ``*_device``, ``*_quantity`` (and ``*_t_s`` of the
+    raw maxima) of the device that sets each.  A class with no device has no
+    keys."""
     out: dict = {}
     for kind in CLASSES:
+        g = gate_worst(devices, kind)
+        if g is not None:
+            dev, q, v = g
+            out[f"{kind}_vgs_max_v"] = v
+            out[f"{kind}_vgs_max_device"] = dev.name
+            out[f"{kind}_vgs_max_quantity"] = q
+            out[f"{kind}_vgs_max_t_s"] = dev.t_raw[q]
         for settled, tag in ((False, "vmax"), (True, "vmax_settled")):
             w = worst(devices, kind, settled)
             if w is None:
@@ -358,6 +382,30 @@ def check(devices: Sequence[DeviceStress], limits: Mapping[str, float] = LIMITS,
     return out
 
 
+# ---------------------------------------------------------------- switch lines
+
+def rail_excursion(lines: Mapping[str, tuple[np.ndarray, np.ndarray, np.ndarray]]
+                   ) -> tuple[str, float]:
+    """(line, V) of the largest excursion of any line past its rails: for
+    each line (v, low rail, high rail), all sampled alike, the largest of
+    v - high and low - v over the run; negative when every line stays inside
+    its rails."""
+    if not lines:
+        raise MeasError("rail_excursion: no lines given")
+    best = None
+    for name, (v, lo, hi) in lines.items():
+        v, lo, hi = (np.asarray(x, dtype=float) for x in (v, lo, hi))
+        if not (v.shape == lo.shape == hi.shape) or v.size == 0:
+            raise MeasError(f"rail_excursion: {name}: line and rails differ "
+                            f"in length")
+        if not np.all(np.isfinite(v)):
+            raise MeasError(f"rail_excursion: {name}: non-finite values")
+        x = float(np.max(np.maximum(v - hi, lo - v)))
+        if best is None or x > best[1]:
+            best = (name, x)
+    return best
+
+
 # ---------------------------------------------------------------- command line
 
 def run_records(run_dir: str | Path, leaves: Iterable[str] = ()) -> list[Mos]:
@@ -381,6 +429,10 @@ def _report(devices: Sequence[DeviceStress], figs: dict, hold_s: float,
               f"{raw[2]:.4f} V at t = {raw[3]:.6g} s", file=stream)
         print(f"stress: {kind} worst settled {held[0]} |{held[1]}| = "
               f"{held[2]:.4f} V (held {hold_s * 1e9:g} ns)", file=stream)
+        print(f"stress: {kind} worst gate    {figs[f'{kind}_vgs_max_device']} "
+              f"|{figs[f'{kind}_vgs_max_quantity']}| = "
+              f"{figs[f'{kind}_vgs_max_v']:.4f} V at t = "
+              f"{figs[f'{kind}_vgs_max_t_s']:.6g} s", file=stream)
     for settled, tag in ((False, "raw"), (True, "settled")):
         bad = check(devices, LIMITS, settled)
         for v in bad[:10]:

@@ -11,7 +11,8 @@
 //   [39:32] t_gap       ticks         1..255  interphase gap
 //   [55:40] t_short     ticks         1..1023 shorting window (fits the sequencer's 10-bit count)
 //   [56]    cath_first  -             0/1     1: cathodic phase first
-//   [63:57] reserved    -             0
+//   [58:57] range       -             0..3    full scale 0: x10, 1: x5, 2: x2, 3: x1
+//   [63:59] reserved    -             0
 //
 // A word is refused, and the last good word kept, when any of these holds
 // (each one is a bit of err, registered from the last write):
@@ -26,7 +27,7 @@
 //          is kept as written if the sequencer gains separate phase fields;
 //   err[4] reserved bits not zero.
 //
-// Reset holds a legal word (code 0, 10/2/500 ticks, cathodic first) but not
+// Reset holds a legal word (code 0, 10/2/500 ticks, cathodic first, x10) but not
 // armed: armed rises on the first good write and falls only in reset. The
 // logic top ignores start until armed.
 
@@ -43,6 +44,7 @@ module logab_cfg (
   output reg  [7:0]  t_gap,
   output reg  [9:0]  t_short,
   output reg         cath_first,
+  output reg  [1:0]  range,
   output reg         armed,       // a good word has been written since reset
   output reg         refused,     // the last write was refused
   output reg  [4:0]  err          // reasons of the last write, 0 when accepted
@@ -55,7 +57,8 @@ module logab_cfg (
   wire [7:0]  w_t_gap   = wr_word[39:32];
   wire [15:0] w_t_short = wr_word[55:40];
   wire        w_first   = wr_word[56];
-  wire [6:0]  w_rsvd    = wr_word[63:57];
+  wire [1:0]  w_range   = wr_word[58:57];
+  wire [4:0]  w_rsvd    = wr_word[63:59];
 
   wire [15:0] q_c = w_code_c * w_t_c;   // phase charges in code-ticks
   wire [15:0] q_a = w_code_a * w_t_a;
@@ -66,7 +69,7 @@ module logab_cfg (
                 (w_t_short == 16'd0) || (w_t_short > 16'd1023);
   assign e[2] = (q_c != q_a);
   assign e[3] = (w_code_c != w_code_a) || (w_t_c != w_t_a);
-  assign e[4] = (w_rsvd != 7'd0);
+  assign e[4] = (w_rsvd != 5'd0);
 
   wire good = (e == 5'd0);
 
@@ -77,6 +80,7 @@ module logab_cfg (
       t_gap      <= 8'd2;
       t_short    <= 10'd500;
       cath_first <= 1'b1;
+      range      <= 2'd0;
       armed      <= 1'b0;
       refused    <= 1'b0;
       err        <= 5'd0;
@@ -89,6 +93,7 @@ module logab_cfg (
         t_gap      <= w_t_gap;
         t_short    <= w_t_short[9:0];
         cath_first <= w_first;
+        range      <= w_range;
         armed      <= 1'b1;
       end
     end

@@ -17,6 +17,9 @@ module logab_logic (
   output wire [3:0]  ca,
   output wire [3:0]  cc,
   output wire        busy,
+  output wire        grp2,
+  output wire        grp3,
+  output wire        grp4,
   output wire        armed,
   output wire        refused,
   output wire [4:0]  err
@@ -26,10 +29,11 @@ module logab_logic (
   wire [7:0] t_phase, t_gap;
   wire [9:0] t_short;
   wire       cath_first;
+  wire [1:0] range;
 
   logab_cfg u_cfg (
     .clk, .rst_n, .wr_en, .wr_word,
-    .code, .t_phase, .t_gap, .t_short, .cath_first,
+    .code, .t_phase, .t_gap, .t_short, .cath_first, .range,
     .armed, .refused, .err
   );
 
@@ -41,8 +45,8 @@ module logab_logic (
   wire go = start && !start_q && armed;   // one-clock request
 
   logab_seq u_seq (
-    .clk, .rst_n, .start(go), .cath_first, .code, .t_phase, .t_gap, .t_short,
-    .cath_en, .anod_en, .short_en, .ca, .cc, .busy
+    .clk, .rst_n, .start(go), .cath_first, .code, .range, .t_phase, .t_gap, .t_short,
+    .cath_en, .anod_en, .short_en, .ca, .cc, .busy, .grp2, .grp3, .grp4
   );
 
 endmodule

@@ -13,12 +13,15 @@
 // phases; a zero t_phase gives no phase at all. Each state counts up from 1 to
 // its length in a counter as wide as the widest field, and leaves at
 // cnt >= length, so no count can wrap and no phase outlasts t_phase ticks.
-// code, cath_first and the three times are latched at start and held while
-// busy. ca/cc carry the latched code in their DAC's window, 0 otherwise: the
+// code, range, cath_first and the three times are latched at start and held
+// while busy. ca/cc carry the latched code in their DAC's window, 0 otherwise: the
 // window opens one state before its phase (BBM0 before the first phase, the
 // whole GAP before the second) and closes with the phase, so each DAC's current
 // settles in its mirror's input before the phase switches the output on (design
-// review R10); the other DAC stays off through a phase. Every output is a flop.
+// review R10); the other DAC stays off through a phase. grp2..grp4 enable the
+// mirrors' output groups of the latched range and change only on the tick that
+// takes start, so a range written later waits for the next pulse. Every output
+// is a flop.
 
 `timescale 1ns/1ns
 `default_nettype none
@@ -29,6 +32,7 @@ module logab_seq (
   input  wire       start,       // a rising edge in idle starts one pulse
   input  wire       cath_first,  // 1: cathodic phase first
   input  wire [3:0] code,        // amplitude code for both phases
+  input  wire [1:0] range,       // full scale 0: x10, 1: x5, 2: x2, 3: x1
   input  wire [7:0] t_phase,     // width of each phase, ticks
   input  wire [7:0] t_gap,       // interphase gap, ticks
   input  wire [9:0] t_short,     // shorting window inside busy, ticks
@@ -37,7 +41,10 @@ module logab_seq (
   output reg        short_en,
   output reg  [3:0] ca,          // anodic DAC code: code in the anodic window, else 0
   output reg  [3:0] cc,          // cathodic DAC code: code in the cathodic window, else 0
-  output reg        busy
+  output reg        busy,
+  output reg        grp2,        // groups 2..4 of each mirror's output units on
+  output reg        grp3,
+  output reg        grp4
 );
 
   typedef enum logic [2:0] {
@@ -55,6 +62,7 @@ module logab_seq (
   logic       start_q;          // start one clock ago, for the edge
   logic       first_l;          // latched cath_first
   logic [3:0] code_l;
+  logic [1:0] range_l;
   logic [7:0] tph_l, tgap_l;
   logic [9:0] tsh_l;
 
@@ -96,6 +104,7 @@ module logab_seq (
   wire       first_n = take ? cath_first : first_l;
   wire [3:0] code_n  = take ? code       : code_l;
   wire [7:0] tph_n   = take ? t_phase    : tph_l;
+  wire [1:0] range_n = take ? range      : range_l;
 
   // Next value of each output, from the next state and the next latched word.
   wire ph_on_n   = (tph_n != 8'd0);
@@ -118,6 +127,7 @@ module logab_seq (
       start_q  <= 1'b0;    // a start held high through reset counts as an edge
       first_l  <= 1'b1;
       code_l   <= 4'd0;
+      range_l  <= 2'd0;
       tph_l    <= 8'd10;
       tgap_l   <= 8'd2;
       tsh_l    <= 10'd500;
@@ -127,12 +137,16 @@ module logab_seq (
       ca       <= 4'd0;
       cc       <= 4'd0;
       busy     <= 1'b0;
+      grp2     <= 1'b1;
+      grp3     <= 1'b1;
+      grp4     <= 1'b1;
     end else begin
       state    <= state_n;
       cnt      <= cnt_n;
       start_q  <= start;
       first_l  <= first_n;
       code_l   <= code_n;
+      range_l  <= range_n;
       tph_l    <= tph_n;
       if (take) begin
         tgap_l <= t_gap;
@@ -144,6 +158,9 @@ module logab_seq (
       ca       <= awin_n ? code_n : 4'd0;
       cc       <= cwin_n ? code_n : 4'd0;
       busy     <= busy_n;
+      grp2     <= (range_n != 2'd3);
+      grp3     <= (range_n <= 2'd1);
+      grp4     <= (range_n == 2'd0);
     end
   end
 

@@ -12,11 +12,14 @@
 // the latched t_phase ticks; never both enables; never an enable with
 // short_en; one tick with nothing on between a phase and short_en and between
 // the two phases; ca/cc nonzero only in their own DAC window (the state before
-// the phase and the phase), at the latched code, and never both. Outputs are
+// the phase and the phase), at the latched code, and never both; grp2..grp4
+// change only on the tick that takes start, and only to the latched range's
+// groups (1, 1, 3 and 5 units: x1 group 1 alone up to x10 all four). Outputs are
 // compared in four states: every output of both devices must be 0 or 1, never
 // x or z, in reset and on every tick after it.
 // Directed parts come first (reset word, start right after reset, zero and
-// largest times, refused words, start while busy); then a fixed count of
+// largest times, refused words, start while busy, every range, a range written
+// while busy, reserved bits set); then a fixed count of
 // random ticks from a fixed seed, with every input changed at random while
 // busy. The last line is "failures = N"; the run exits non-zero when N > 0.
 
@@ -52,27 +55,31 @@ module logab_seq_tb;
   reg  [63:0] l_wr_word = 64'd0;
   reg         l_start = 1'b0;
   wire        l_cath, l_anod, l_short, l_busy, l_armed, l_refused;
+  wire        l_grp2, l_grp3, l_grp4;
   wire [3:0]  l_ca, l_cc;
   wire [4:0]  l_err;
 
   logab_logic u_logic (
     .clk, .rst_n, .wr_en(l_wr_en), .wr_word(l_wr_word), .start(l_start),
     .cath_en(l_cath), .anod_en(l_anod), .short_en(l_short), .ca(l_ca), .cc(l_cc),
-    .busy(l_busy), .armed(l_armed), .refused(l_refused), .err(l_err)
+    .busy(l_busy), .grp2(l_grp2), .grp3(l_grp3), .grp4(l_grp4),
+    .armed(l_armed), .refused(l_refused), .err(l_err)
   );
 
   reg         s_start = 1'b0, s_first = 1'b1;
   reg  [3:0]  s_code = 4'd0;
+  reg  [1:0]  s_range = 2'd0;
   reg  [7:0]  s_tph = 8'd10, s_tgap = 8'd2;
   reg  [9:0]  s_tsh = 10'd500;
   wire        s_cath, s_anod, s_short, s_busy;
+  wire        s_grp2, s_grp3, s_grp4;
   wire [3:0]  s_ca, s_cc;
 
   logab_seq u_seq (
     .clk, .rst_n, .start(s_start), .cath_first(s_first), .code(s_code),
-    .t_phase(s_tph), .t_gap(s_tgap), .t_short(s_tsh),
+    .range(s_range), .t_phase(s_tph), .t_gap(s_tgap), .t_short(s_tsh),
     .cath_en(s_cath), .anod_en(s_anod), .short_en(s_short), .ca(s_ca), .cc(s_cc),
-    .busy(s_busy)
+    .busy(s_busy), .grp2(s_grp2), .grp3(s_grp3), .grp4(s_grp4)
   );
 
   // ------------------------------------------- configuration word helpers
@@ -88,6 +95,15 @@ module logab_seq_tb;
     sym = mkword(code, code, t, t, gap, tsh, first, 7'd0);
   endfunction
 
+  function automatic [63:0] ranged(input [1:0] range, input [7:0] code, input [7:0] t);
+    ranged = mkword(code, code, t, t, 8'd2, 16'd20, 1'b1, {5'd0, range});
+  endfunction
+
+  // group lines {grp2, grp3, grp4} of a range
+  function automatic [2:0] groups(input [1:0] range);
+    groups = {range != 2'd3, range <= 2'd1, range == 2'd0};
+  endfunction
+
   // Expected refusal reasons of a word, from the register's documented rules.
   function automatic [4:0] reasons(input [63:0] w);
     integer cc_, ca_, tc_, ta_, tg_, ts_;
@@ -97,7 +113,7 @@ module logab_seq_tb;
     reasons[1] = (tc_ == 0) || (ta_ == 0) || (tg_ == 0) || (ts_ == 0) || (ts_ > 1023);
     reasons[2] = (cc_ * tc_) != (ca_ * ta_);
     reasons[3] = (cc_ != ca_) || (tc_ != ta_);
-    reasons[4] = (w[63:57] != 0);
+    reasons[4] = (w[63:59] != 0);
   endfunction
 
   // ------------------------------------------------------ reference model
@@ -109,12 +125,14 @@ module logab_seq_tb;
     integer   rel;
     bit       first;
     integer   code, tph, tgap, tsh;
+    bit [1:0] range;
     bit       start_q;
   } model_t;
 
   typedef struct packed {
     logic       cath, anod, short_, busy;
     logic [3:0] ca, cc;
+    logic [2:0] grp;
   } outs_t;
 
   function automatic integer atleast1(input integer v);
@@ -130,6 +148,7 @@ module logab_seq_tb;
     bit ph1, ph2, w1, w2;
     expect_outs = '0;
     expect_outs.short_ = 1;
+    expect_outs.grp = groups(m.range);
     if (m.busy) begin
       p = atleast1(m.tph); g = atleast1(m.tgap); r = m.rel;
       ph1 = (r >= 1) && (r < 1 + p);
@@ -151,10 +170,11 @@ module logab_seq_tb;
 
   // Advance a model by one clock edge; take = a start is taken at this edge.
   task automatic model_edge(inout model_t m, input bit take, input bit first,
-                            input integer code, tph, tgap, tsh);
+                            input integer code, tph, tgap, tsh, input bit [1:0] range);
     if (!m.busy && take) begin
       m.busy = 1; m.rel = 0;
       m.first = first; m.code = code; m.tph = tph; m.tgap = tgap; m.tsh = tsh;
+      m.range = range;
     end else if (m.busy) begin
       m.rel++;
       if (m.rel >= total_ticks(m)) m.busy = 0;
@@ -169,6 +189,7 @@ module logab_seq_tb;
   // Configuration register model.
   typedef struct packed {
     integer code, tph, tgap, tsh;
+    bit [1:0] range;
     bit     first, armed, refused;
     bit [4:0] err;
   } cfgm_t;
@@ -185,7 +206,7 @@ module logab_seq_tb;
       c.err = e; c.refused = (e != 0);
       if (e == 0) begin
         c.code = w[7:0]; c.tph = w[23:16]; c.tgap = w[39:32]; c.tsh = w[55:40];
-        c.first = w[56]; c.armed = 1;
+        c.first = w[56]; c.range = w[58:57]; c.armed = 1;
       end
     end
   endtask
@@ -203,14 +224,19 @@ module logab_seq_tb;
   integer n_pulses_L = 0, n_pulses_S = 0, n_busy_starts_L = 0, n_busy_starts_S = 0;
   integer n_good_wr = 0, n_bad_wr = 0, n_zero_tph_S = 0, n_zero_gap_S = 0;
   integer n_zero_tsh_S = 0, n_code_chg_busy_S = 0, n_max_tph_S = 0;
+  integer n_range_L [4] = '{0, 0, 0, 0};
+  integer n_range_S [4] = '{0, 0, 0, 0};
+  integer n_range_wr_busy_L = 0, n_range_chg_busy_S = 0;
 
   function automatic outs_t got_L();
     got_L.cath = l_cath; got_L.anod = l_anod; got_L.short_ = l_short;
     got_L.busy = l_busy; got_L.ca = l_ca; got_L.cc = l_cc;
+    got_L.grp = {l_grp2, l_grp3, l_grp4};
   endfunction
   function automatic outs_t got_S();
     got_S.cath = s_cath; got_S.anod = s_anod; got_S.short_ = s_short;
     got_S.busy = s_busy; got_S.ca = s_ca; got_S.cc = s_cc;
+    got_S.grp = {s_grp2, s_grp3, s_grp4};
   endfunction
 
   task automatic known(input string who, input logic [4:0] value, input string name);
@@ -225,6 +251,9 @@ module logab_seq_tb;
     known(when, l_ca, "logic ca");
     known(when, l_cc, "logic cc");
     known(when, l_busy, "logic busy");
+    known(when, l_grp2, "logic grp2");
+    known(when, l_grp3, "logic grp3");
+    known(when, l_grp4, "logic grp4");
     known(when, l_armed, "logic armed");
     known(when, l_refused, "logic refused");
     known(when, l_err, "logic err");
@@ -234,6 +263,9 @@ module logab_seq_tb;
     known(when, s_ca, "seq ca");
     known(when, s_cc, "seq cc");
     known(when, s_busy, "seq busy");
+    known(when, s_grp2, "seq grp2");
+    known(when, s_grp3, "seq grp3");
+    known(when, s_grp4, "seq grp4");
   endtask
 
   task automatic compare(input string who, input outs_t got, input outs_t exp);
@@ -243,6 +275,7 @@ module logab_seq_tb;
     check(got.busy   === exp.busy,   $sformatf("%s busy %0b, expected %0b", who, got.busy, exp.busy));
     check(got.ca     === exp.ca,     $sformatf("%s ca %0d, expected %0d", who, got.ca, exp.ca));
     check(got.cc     === exp.cc,     $sformatf("%s cc %0d, expected %0d", who, got.cc, exp.cc));
+    check(got.grp    === exp.grp,    $sformatf("%s grp2..4 %b, expected %b", who, got.grp, exp.grp));
   endtask
 
   // Invariants that do not use the reference model's timing.
@@ -263,6 +296,8 @@ module logab_seq_tb;
     check(!o.cath || o.ca == 0, {who, " anodic DAC on in the cathodic phase"});
     check(!o.anod || o.cc == 0, {who, " cathodic DAC on in the anodic phase"});
     check(o.busy || (o.short_ && !o.cath && !o.anod), {who, " idle without short_en"});
+    check(o.grp == 3'b111 || o.grp == 3'b110 || o.grp == 3'b100 || o.grp == 3'b000,
+          {who, " group lines not a range"});
     if (have_prev) begin
       check(!(o.short_ && (p.cath || p.anod)), {who, " short_en right after a phase"});
       check(!((o.cath || o.anod) && p.short_), {who, " phase right after short_en"});
@@ -273,6 +308,7 @@ module logab_seq_tb;
       check(!(o.cath && p.cath) || o.cc == p.cc, {who, " cc changed inside a phase"});
       check(!(o.anod && !p.anod) || (p.ca == o.ca), {who, " anodic phase without a lead tick of ca"});
       check(!(o.cath && !p.cath) || (p.cc == o.cc), {who, " cathodic phase without a lead tick of cc"});
+      check(o.grp == p.grp || (o.busy && !p.busy), {who, " group lines changed without a start"});
     end
   endtask
 
@@ -292,14 +328,21 @@ module logab_seq_tb;
     #1;
     outputs_known(rst_n ? "running:" : "in reset:");
     if (!rst_n) return;
-    model_edge(mL, takeL, cL.first, cL.code, cL.tph, cL.tgap, cL.tsh);
-    model_edge(mS, takeS, s_first, s_code, s_tph, s_tgap, s_tsh);
+    model_edge(mL, takeL, cL.first, cL.code, cL.tph, cL.tgap, cL.tsh, cL.range);
+    model_edge(mS, takeS, s_first, s_code, s_tph, s_tgap, s_tsh, s_range);
     mL.start_q = l_start;
     mS.start_q = s_start;
+    if (l_wr_en && mL.busy && !takeL && reasons(l_wr_word) == 0 &&
+        l_wr_word[58:57] != mL.range)
+      n_range_wr_busy_L++;
     cfg_edge(cL, l_wr_en, l_wr_word);
-    if (takeL) n_pulses_L++;
+    if (takeL) begin
+      n_pulses_L++;
+      n_range_L[mL.range]++;
+    end
     if (takeS) begin
       n_pulses_S++;
+      n_range_S[mS.range]++;
       if (s_tph == 0) n_zero_tph_S++;
       if (s_tph == 255) n_max_tph_S++;
       if (s_tgap == 0) n_zero_gap_S++;
@@ -316,7 +359,8 @@ module logab_seq_tb;
                     l_armed, l_refused, l_err, cL.armed, cL.refused, cL.err));
     check(u_logic.code === cL.code[3:0] && u_logic.t_phase === cL.tph[7:0] &&
           u_logic.t_gap === cL.tgap[7:0] && u_logic.t_short === cL.tsh[9:0] &&
-          u_logic.cath_first === cL.first, "cfg held word differs from the last good word");
+          u_logic.cath_first === cL.first && u_logic.range === cL.range,
+          "cfg held word differs from the last good word");
     invariants("logic", oL, prevL, runL_c, runL_a, mL.tph);
     invariants("seq",   oS, prevS, runS_c, runS_a, mS.tph);
     prevL = oL; prevS = oS; have_prev = 1;
@@ -362,7 +406,10 @@ module logab_seq_tb;
     compare("seq in reset", got_S(), expect_outs(mS));
     check(l_armed === 1'b0 && l_refused === 1'b0 && l_err === 5'd0, "cfg flags not clear in reset");
     check(u_logic.code === 4'd0 && u_logic.t_phase === 8'd10 && u_logic.t_gap === 8'd2 &&
-          u_logic.t_short === 10'd500 && u_logic.cath_first === 1'b1, "reset word is not 0/10/2/500");
+          u_logic.t_short === 10'd500 && u_logic.cath_first === 1'b1 && u_logic.range === 2'd0,
+          "reset word is not 0/10/2/500 at x10");
+    check({l_grp2, l_grp3, l_grp4} === 3'b111 && {s_grp2, s_grp3, s_grp4} === 3'b111,
+          "group lines not all high in reset");
     check(reasons(sym(u_logic.code, u_logic.t_phase, u_logic.t_gap,
                       {6'd0, u_logic.t_short}, u_logic.cath_first)) == 0,
           "reset word is not legal");
@@ -401,6 +448,7 @@ module logab_seq_tb;
     c = urand(16); t = 1 + urand(30); g = 1 + urand(5); s = 1 + urand(40); f = urand(2);
     if (urand(50) == 0) begin t = 255; g = 255; s = 1023; c = 15; end
     rand_word = sym(c, t, g, s, f);
+    rand_word[58:57] = urand(4);
     k = urand(12);
     case (k)
       0: rand_word[7:0]   = 16 + urand(240);                       // code out of range
@@ -409,7 +457,7 @@ module logab_seq_tb;
       3: rand_word[39:32] = 0;                                     // zero gap
       4: rand_word[55:40] = urand(2) ? 16'd0 : 16'd1024 + urand(64512); // zero or wrapping t_short
       5: rand_word[15:8]  = (c == 15) ? 8'd14 : c + 8'd1;          // charges differ
-      6: rand_word[63:57] = 1 + urand(127);                        // reserved bits
+      6: rand_word[63:59] = 1 + urand(31);                         // reserved bits
       default: ;                                                   // good
     endcase
   endfunction
@@ -462,6 +510,13 @@ module logab_seq_tb;
     check(l_refused && !l_err[2] && l_err[3], "15x4 against 10x6 not refused as shape");
     write(mkword(15, 15, 10, 10, 2, 500, 1, 7'h40));
     check(l_refused && l_err[4], "reserved bit accepted");
+    for (k0 = 59; k0 < 64; k0++) begin
+      w = ranged(2, 15, 10);
+      w[k0] = 1'b1;
+      write(w);
+      check(l_refused && l_err == 5'b10000 && u_logic.range == 0,
+            $sformatf("reserved bit %0d accepted", k0));
+    end
     check(!l_armed && u_logic.t_phase == 10 && u_logic.code == 0,
           "refused words changed the held word");
     pulse_L();
@@ -497,7 +552,48 @@ module logab_seq_tb;
     check(!l_refused, "code 0 refused");
     pulse_L(); settle();
 
-    // The sequencer alone: zero and largest raw times.
+    // Every range, from x1 up: the group lines keep the last pulse's range
+    // through the write and change on the tick that takes start.
+    for (k0 = 3; k0 >= 0; k0--) begin
+      write(ranged(k0, 15, 4));
+      check(!l_refused && u_logic.range == k0, $sformatf("range %0d refused", k0));
+      check({l_grp2, l_grp3, l_grp4} === groups(mL.range),
+            $sformatf("range %0d reached the group lines before start", k0));
+      pulse_L();
+      check(l_busy && {l_grp2, l_grp3, l_grp4} === groups(k0),
+            $sformatf("range %0d: group lines %b", k0, {l_grp2, l_grp3, l_grp4}));
+      settle();
+      ticks(2);
+      check({l_grp2, l_grp3, l_grp4} === groups(k0),
+            $sformatf("range %0d: group lines changed after the pulse", k0));
+    end
+
+    // A range written while busy waits for the next start.
+    pulse_L();
+    ticks(5);
+    write(ranged(3, 15, 4));
+    check(!l_refused && u_logic.range == 3, "range written while busy refused");
+    check(l_busy && {l_grp2, l_grp3, l_grp4} === 3'b111, "range written while busy reached the lines");
+    w = ranged(1, 15, 4);
+    w[61] = 1'b1;
+    write(w);
+    check(l_refused && u_logic.range == 3, "refused word changed the held range");
+    settle();
+    ticks(3);
+    check({l_grp2, l_grp3, l_grp4} === 3'b111, "range written while busy reached the lines in idle");
+    pulse_L();
+    check({l_grp2, l_grp3, l_grp4} === 3'b000, "range written while busy not taken at the next start");
+    settle();
+
+    // The sequencer alone: every range, then zero and largest raw times.
+    s_code = 9; s_tph = 3; s_tgap = 1; s_tsh = 2;
+    for (k0 = 0; k0 < 4; k0++) begin
+      s_range = k0;
+      pulse_S();
+      check({s_grp2, s_grp3, s_grp4} === groups(k0), $sformatf("seq range %0d: group lines", k0));
+      settle();
+    end
+    s_range = 0;
     s_code = 9; s_first = 1; s_tph = 0; s_tgap = 2; s_tsh = 5;
     pulse_S(); settle();                               // no phase at all
     s_tph = 4; s_tgap = 0; s_tsh = 0;
@@ -512,8 +608,11 @@ module logab_seq_tb;
     pulse_S();
     for (i = 0; i < 60; i++) begin
       s_code = urand(16); s_tph = urand(256); s_tgap = urand(256);
-      s_tsh = urand(1024); s_first = urand(2);
-      if (s_busy) n_code_chg_busy_S++;
+      s_tsh = urand(1024); s_first = urand(2); s_range = urand(4);
+      if (s_busy) begin
+        n_code_chg_busy_S++;
+        n_range_chg_busy_S++;
+      end
       step();
     end
     s_tph = 10; s_tgap = 2; s_tsh = 20;
@@ -528,6 +627,10 @@ module logab_seq_tb;
         s_code = urand(16);
       end
       if (urand(8) == 0) s_first = urand(2);
+      if (urand(8) == 0) begin
+        if (s_busy) n_range_chg_busy_S++;
+        s_range = urand(4);
+      end
       if (urand(8) == 0) s_tph   = rand_tph();
       if (urand(8) == 0) s_tgap  = rand_gap();
       if (urand(8) == 0) s_tsh   = rand_tsh();
@@ -554,11 +657,19 @@ module logab_seq_tb;
     check(n_zero_tph_S > 0 && n_zero_gap_S > 0 && n_zero_tsh_S > 0 && n_max_tph_S > 0,
           "zero or largest times not reached");
     check(n_code_chg_busy_S > 100, "few code changes while busy");
+    for (k0 = 0; k0 < 4; k0++)
+      check(n_range_L[k0] > 10 && n_range_S[k0] > 10, $sformatf("few pulses at range %0d", k0));
+    check(n_range_wr_busy_L > 10 && n_range_chg_busy_S > 10, "few range changes while busy");
 
     $display("pulses: logic %0d, sequencer %0d; starts while busy: %0d, %0d",
              n_pulses_L, n_pulses_S, n_busy_starts_L, n_busy_starts_S);
     $display("writes: good %0d, refused %0d; code changes while busy %0d",
              n_good_wr, n_bad_wr, n_code_chg_busy_S);
+    $display("pulses per range x10 x5 x2 x1: logic %0d %0d %0d %0d, sequencer %0d %0d %0d %0d",
+             n_range_L[0], n_range_L[1], n_range_L[2], n_range_L[3],
+             n_range_S[0], n_range_S[1], n_range_S[2], n_range_S[3]);
+    $display("range changes while busy: logic %0d, sequencer %0d",
+             n_range_wr_busy_L, n_range_chg_busy_S);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "sequencer bench failed");

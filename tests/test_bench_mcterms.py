@@ -74,8 +74,16 @@ ROW0V = "1.5 7.5e-06 7.5e-06 7.5e-06 7.49e-05 7.51e-05 0 0"
 ROW1 = "1.5 5e-07 5e-07 5e-07 5.01e-06 5e-06 0.0475 -0.0525"
 
 
-def _write(folder, row, row0v=ROW0V, row1=ROW1):
-    for name, r in (("mcterms.dat", row), ("mcterms0v.dat", row0v), ("mcterms1.dat", row1)):
+ROWS_RANGE = {5: "1.5 7.5e-06 7.5e-06 7.5e-06 3.75e-05 3.7875e-05 0.39375 -0.39375",
+              2: "1.5 7.5e-06 7.5e-06 7.5e-06 1.485e-05 1.5e-05 0.1575 -0.1575",
+              1: "1.5 7.5e-06 7.5e-06 7.5e-06 7.5e-06 7.5e-06 0.07875 -0.07875"}
+
+
+def _write(folder, row, row0v=ROW0V, row1=ROW1, ranges=None):
+    ranges = ROWS_RANGE if ranges is None else ranges
+    files = [("mcterms.dat", row), ("mcterms0v.dat", row0v), ("mcterms1.dat", row1)]
+    files += [(f"mcterms_x{gain}.dat", r) for gain, r in ranges.items()]
+    for name, r in files:
         if r is not None:
             (folder / name).write_text(f" {HEADER}\n {r}\n")
 
@@ -105,6 +113,34 @@ def test_script_prints_figures(tmp_path):
     assert float(lines["gout_pct"]) == pytest.approx(-0.990099 - want0, abs=1e-4)
     assert float(lines["pmirror_err_code1_pct"]) == pytest.approx(0.2, abs=1e-4)
     assert float(lines["imbalance_pred_code1_pct"]) == pytest.approx(0.2, abs=1e-4)
+    # x5: NMOS 1 % high; x2: PMOS 1 % low; x1 ideal
+    assert float(lines["nmirror_err_x5_pct"]) == pytest.approx(1.0, abs=1e-4)
+    assert float(lines["pmirror_err_x5_pct"]) == pytest.approx(0.0, abs=1e-4)
+    assert float(lines["pmirror_err_x2_pct"]) == pytest.approx(-1.0, abs=1e-4)
+    assert float(lines["imbalance_pred_x2_pct"]) == pytest.approx(-1.0, abs=1e-4)
+    assert float(lines["imbalance_pred_x1_pct"]) == pytest.approx(0.0, abs=1e-9)
+    assert "pmirror_err_x10_pct" not in lines
+
+
+def test_range_gain_sets_the_ratio():
+    d = point(rp=5.0, rn=5.0)
+    d["ipout"], d["inout"] = d["ipout"] * 1.002, d["inout"] * 0.997
+    f = term_figures(currents(d, gain=5), gain=5)
+    assert f["pmirror_err_pct"] == pytest.approx(0.2, abs=1e-9)
+    assert f["nmirror_err_pct"] == pytest.approx(-0.3, abs=1e-9)
+    # an x10 point read as x1 is refused
+    with pytest.raises(MeasError):
+        currents(point(), gain=1)
+
+
+@pytest.mark.parametrize("gain", [5, 2, 1])
+def test_script_without_a_range_fails(tmp_path, gain):
+    ranges = dict(ROWS_RANGE)
+    del ranges[gain]
+    _write(tmp_path, ROW15, ranges=ranges)
+    r = _script(tmp_path)
+    assert r.returncode != 0
+    assert r.stdout == ""
 
 
 @pytest.mark.parametrize("which", ["row0v", "row1"])

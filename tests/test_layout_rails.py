@@ -87,15 +87,19 @@ def test_plan_follows_the_netlists(plan):
 
 
 def test_ports_are_the_schematics(plan):
-    text = (ROOT / "ip" / "logab_core.sp").read_text()
+    text = re.sub(r"\n\+", " ", (ROOT / "ip" / "logab_core.sp").read_text())
     m = re.search(r"^\.subckt\s+logab_core\s+(.*)$", text, re.M)
     assert m and m.group(1).split() == cp.PORTS
 
 
 def test_dumps_wired_as_the_netlists(plan):
     drawn = {d.name: d for d in plan.devices}
-    want = {"XP.XSD": ("p_xd", "p_xo", "ona"), "XP.XMD": ("p_xd", "vss", "pcas"),
-            "XN.XSD": ("n_xd", "n_xo", "onc_b"), "XN.XMD": ("n_xd", "vdd", "ncas")}
+    want = {"XP.XMD": ("p_xd", "vss", "pcas"), "XN.XMD": ("n_xd", "vdd", "ncas")}
+    for k in cp.GROUPS:
+        want[f"XP.XSO{k}"] = ("p_xm", f"p_xo{k}", f"pout_b{k}")
+        want[f"XP.XSD{k}"] = ("p_xd", f"p_xo{k}", f"pdump_b{k}")
+        want[f"XN.XSO{k}"] = ("n_xm", f"n_xo{k}", f"nout{k}")
+        want[f"XN.XSD{k}"] = ("n_xd", f"n_xo{k}", f"ndump{k}")
     for name, (src, drn, gate) in want.items():
         d = drawn[name]
         assert (d.even, d.odd, d.gate) == (src, drn, gate), name
@@ -104,6 +108,31 @@ def test_dumps_wired_as_the_netlists(plan):
         segs = [b for b in plan.bands if b.net == net and getattr(b, "row", None) == row]
         assert len(segs) == 1
         assert segs[0].x1 >= drawn[dump].bar()[2] - 1e-6
+
+
+def test_range_groups_reach_their_switches(plan):
+    drawn = {d.name: d for d in plan.devices}
+    for pre, blk in (("p", "XP"), ("n", "XN")):
+        in_row = []
+        for k in cp.GROUPS:
+            (wire,) = [v for v in plan.verticals if v.net == f"{pre}_xo{k}"]
+            units, switches = wire.targets
+            pair = [drawn[f"{blk}.XSO{k}"], drawn[f"{blk}.XSD{k}"]]
+            assert pair[0].x <= (wire.x0 + wire.x1) / 2 <= pair[1].x + pair[1].width
+            in_row.append(switches)
+        # the groups' bands in the switch row share one level, apart in x
+        assert len({(b.y0, b.y1) for b in in_row}) == 1
+        in_row.sort(key=lambda b: b.x0)
+        assert all(a.x1 < b.x0 for a, b in zip(in_row, in_row[1:]))
+
+
+def test_replica_gates_on_the_return(plan):
+    drawn = {d.name: d for d in plan.devices}
+    assert drawn["XP.XSI"].gate == "ret" and drawn["XN.XSI"].gate == "ret"
+    ret = [v for v in plan.verticals if v.net == "ret"]
+    assert len(ret) == 3
+    (gap,) = [b for b in plan.bands if b.net == "ret" and all(b in v.targets for v in ret)]
+    assert any(n == "ret" and box == gap.box() for n, _, box in plan.labels)
 
 
 def test_every_port_labelled_and_no_conflicts(plan):

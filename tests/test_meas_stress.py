@@ -13,7 +13,7 @@ from meas import MeasError
 from meas.netlist import Mos, flatten, parse, parse_files, read_mos
 from meas.report import run
 from meas.stress import (LIMITS, DeviceStress, SettleWindow, check, device_stress,
-                         figures, main, node_voltage, nodes_to_save, settled_max,
+                         figures, main, node_voltage, nodes_to_save, rail_excursion, settled_max,
                          stress_figures)
 
 # Two levels below the top: X1 (cell chan) > XCORE (cell core) > devices.
@@ -289,6 +289,12 @@ def test_stress_figures():
     assert fig["hv_vmax_v"] == pytest.approx(3.3)
     assert fig["hv_vmax_device"] == "x1.xcore.xh"
     assert fig["hv_vmax_settled_v"] <= fig["hv_vmax_v"]
+    # gate: xn1's |vgd| 3.0 V beats its |vgs| and xn2's; xh's |vgs| 3.3 V
+    assert fig["lv_vgs_max_v"] == pytest.approx(3.0)
+    assert (fig["lv_vgs_max_device"], fig["lv_vgs_max_quantity"]) == \
+        ("x1.xcore.xn1", "vgd")
+    assert fig["hv_vgs_max_v"] == pytest.approx(3.3)
+    assert fig["hv_vgs_max_quantity"] == "vgs"
     assert fig == figures(list(devs.values()))
 
 
@@ -331,6 +337,9 @@ def test_worst_device_in_either_order(order):
     fig = figures(devs)
     assert fig["hv_vmax_v"] == pytest.approx(3.4)
     assert (fig["hv_vmax_device"], fig["hv_vmax_quantity"]) == ("xb", "vgd")
+    # the gate figure ignores vds, whichever device holds it
+    assert fig["hv_vgs_max_v"] == pytest.approx(3.4)
+    assert (fig["hv_vgs_max_device"], fig["hv_vgs_max_quantity"]) == ("xb", "vgd")
     worst_first = [(v.name, v.quantity) for v in check(devs)]
     assert worst_first == [("xb", "vgd"), ("xb", "vds"), ("xa", "vds")]
 
@@ -381,8 +390,8 @@ def test_cli_figures(run_dir, capsys):
     assert run(main, [str(run_dir), "stress.dat"]) == 0
     out, err = capsys.readouterr()
     lines = dict(line.split(" = ") for line in out.splitlines())
-    assert list(lines) == ["lv_vmax_v", "lv_vmax_settled_v", "hv_vmax_v",
-                           "hv_vmax_settled_v"]
+    assert list(lines) == ["lv_vgs_max_v", "lv_vmax_v", "lv_vmax_settled_v",
+                           "hv_vgs_max_v", "hv_vmax_v", "hv_vmax_settled_v"]
     assert float(lines["lv_vmax_v"]) == pytest.approx(3.0)
     assert float(lines["hv_vmax_v"]) == pytest.approx(3.3)
     assert "x1.xcore.xn1 |vgd|" in err
@@ -414,3 +423,40 @@ def test_module_entry(run_dir):
     assert proc.returncode == 1
     assert proc.stdout == ""
     assert "not in the waveforms" in proc.stderr
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_figure_ignores_vds(order):
+    # xa holds the largest vds, xb the largest gate voltage, as vgs
+    devs = [_device("xa", 1.0, 3.2, 1.1), _device("xb", 1.7, 1.0, 0.3)][::order]
+    fig = figures(devs)
+    assert fig["hv_vmax_v"] == pytest.approx(3.2)
+    assert fig["hv_vgs_max_v"] == pytest.approx(1.7)
+    assert (fig["hv_vgs_max_device"], fig["hv_vgs_max_quantity"]) == ("xb", "vgs")
+    assert "lv_vgs_max_v" not in fig
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rail_excursion(order):
+    n = 5
+    zero, vdd, vss = np.zeros(n), np.full(n, 1.5), np.full(n, -1.5)
+    high = np.array([0.0, 1.5, 1.53, 1.5, 0.0])      # 30 mV over vdd
+    low = np.array([-1.5, -1.51, 0.0, 0.0, -1.5])    # 10 mV under vss
+    items = [("pout_b1", (high, zero, vdd)), ("nout1", (low, vss, zero))][::order]
+    name, x = rail_excursion(dict(items))
+    assert name == "pout_b1"
+    assert x == pytest.approx(0.03)
+    # the same line against the other domain's rails is far outside them
+    assert rail_excursion({"a": (high, vss, zero)})[1] == pytest.approx(1.53)
+    # inside the rails: negative
+    assert rail_excursion({"b": (np.full(n, 0.7), zero, vdd)})[1] == \
+        pytest.approx(-0.7)
+
+
+def test_rail_excursion_errors():
+    with pytest.raises(MeasError, match="no lines"):
+        rail_excursion({})
+    with pytest.raises(MeasError, match="differ"):
+        rail_excursion({"a": (np.zeros(3), np.zeros(2), np.zeros(3))})
+    with pytest.raises(MeasError, match="non-finite"):
+        rail_excursion({"a": (np.array([0.0, np.nan]), np.zeros(2), np.ones(2))})

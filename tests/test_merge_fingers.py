@@ -95,3 +95,23 @@ def test_other_length_fails(tmp_path):
 def test_garbled_number_fails(tmp_path):
     with pytest.raises(MeasError, match="not a number"):
         run(tmp_path, FINGERS.replace("w=10u l=4.5u pre_layout=0\nX2", "w=ten l=4.5u pre_layout=0\nX2"))
+
+
+def test_group_of_three_units_on_one_node(tmp_path):
+    schematic = """\
+.subckt logab_core vdd xo in
+XB3 xo in vdd vdd sg13_hv_pmos w=20u l=4.5u ng=2
+XB4 xo in vdd vdd sg13_hv_pmos w=20u l=4.5u ng=2
+XB5 xo in vdd vdd sg13_hv_pmos w=20u l=4.5u ng=2
+.ends logab_core
+"""
+    fingers = ["* logab_core, extracted by Magic", ".subckt logab_core vdd xo in"]
+    for k in range(6):
+        ends = "xo in vdd" if k % 2 else "vdd in xo"
+        fingers.append(f"X{k} {ends} vdd sg13_hv_pmos ad=1p pd=4u as=2p ps=6u w=10u l=4.5u")
+    fingers.append(".ends logab_core")
+    lines = run(tmp_path, "\n".join(fingers) + "\n", schematic)
+    units = [device(lines, name) for name in ("Xxb3", "Xxb4", "Xxb5")]
+    assert all((u["w"], u["ng"]) == ("20u", "2") for u in units)
+    # 3 fingers with xo as drain (1p) and 3 with xo as source (2p), a third each
+    assert all(value(u["ad"], "") == pytest.approx(3e-12) for u in units)

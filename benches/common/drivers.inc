@@ -16,3 +16,11 @@ XBCC2 cc2 bcc2 vddl vss sg13g2_buf_1
 XBCC1 cc1 bcc1 vddl vss sg13g2_buf_1
 XBCC0 cc0 bcc0 vddl vss sg13g2_buf_1
 .ends logab_line_drivers
+
+* The range's group lines are buffered in a subcircuit of their own, so decks that drive
+* extra channels with logab_line_drivers (sag.sp) keep their instances.
+.subckt logab_group_drivers vddl vss grp2 grp3 grp4 bgrp2 bgrp3 bgrp4
+XBGRP2 grp2 bgrp2 vddl vss sg13g2_buf_1
+XBGRP3 grp3 bgrp3 vddl vss sg13g2_buf_1
+XBGRP4 grp4 bgrp4 vddl vss sg13g2_buf_1
+.ends logab_group_drivers

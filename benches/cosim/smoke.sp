@@ -24,6 +24,8 @@ Vvddl vddl vss {vlogic}
 * wr_en at the 15 us edge and the register takes the word at 25 us, so start
 * may rise after 25 us.
 * The start at 1 ms falls inside busy and must be ignored.
+* The word asks for range x1, so grp2..grp4 stay high (reset) until the start
+* is taken at 45 us and are low from then on.
 Vclk   clk_a   vss PULSE({vlogic} 0 0 10n 10n {tck/2-10n} {tck})
 Vrst   rst_a   vss PWL(0 0 12u 0 12.01u {vlogic})
 Vstart start_a vss PWL(0 0 42u 0 42.01u {vlogic} 62u {vlogic} 62.01u 0
@@ -33,19 +35,20 @@ ain [%vd(clk_a vss) %vd(rst_a vss) %vd(start_a vss)] [d_clk d_rst_n d_start] abr
 .model abr adc_bridge in_low={vlogic/2} in_high={vlogic/2}
 +                     rise_delay={tbr} fall_delay={tbr}
 
-* Sequencer: configuration from plusargs (these are the defaults).
+* Sequencer: configuration from plusargs (the defaults but for the range).
 aseq [d_clk d_rst_n d_start]
 +    [d_cath_en d_anod_en d_short_en d_busy d_ca3 d_ca2 d_ca1 d_ca0
-+     d_cc3 d_cc2 d_cc1 d_cc0 d_armed] seq
++     d_cc3 d_cc2 d_cc1 d_cc0 d_armed d_grp2 d_grp3 d_grp4] seq
 .model seq d_cosim simulation="ivlng" delay={tcq}
 +     sim_args=["logab_cosim_top.vvp" "+code=15" "+t_phase=10" "+t_gap=2"
-+               "+t_short=500" "+cath_first=1"]
++               "+t_short=500" "+cath_first=1" "+range=3"]
 
 aout [d_cath_en d_anod_en d_short_en d_busy d_ca3 d_ca2 d_ca1 d_ca0
-+     d_cc3 d_cc2 d_cc1 d_cc0 d_armed]
++     d_cc3 d_cc2 d_cc1 d_cc0 d_armed d_grp2 d_grp3 d_grp4]
 +    [%vd(cath_en vss) %vd(anod_en vss) %vd(short_en vss) %vd(busy vss)
 +     %vd(ca3 vss) %vd(ca2 vss) %vd(ca1 vss) %vd(ca0 vss)
-+     %vd(cc3 vss) %vd(cc2 vss) %vd(cc1 vss) %vd(cc0 vss) %vd(armed vss)] dbr
++     %vd(cc3 vss) %vd(cc2 vss) %vd(cc1 vss) %vd(cc0 vss) %vd(armed vss)
++     %vd(grp2 vss) %vd(grp3 vss) %vd(grp4 vss)] dbr
 .model dbr dac_bridge out_low=0 out_high={vlogic} out_undef=0
 +                     t_rise={tbr} t_fall={tbr}
 
@@ -63,18 +66,21 @@ Rcc2   cc2      vss 100k
 Rcc1   cc1      vss 100k
 Rcc0   cc0      vss 100k
 Rarmed armed    vss 100k
+Rgrp2  grp2     vss 100k
+Rgrp3  grp3     vss 100k
+Rgrp4  grp4     vss 100k
 
 .control
 set num_threads=1
 shell ln -sf "$ROOT/build/rtl/logab_cosim_top.vvp" logab_cosim_top.vvp
-save cath_en anod_en short_en busy ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 armed vss
+save cath_en anod_en short_en busy ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 armed grp2 grp3 grp4 vss
 tran 0.1u 5.35m 0 1u
 
 let vl = 1.2
 let fails = 0
 
 * Levels of every logic line against vss.
-foreach n cath_en anod_en short_en busy ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 armed
+foreach n cath_en anod_en short_en busy ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 armed grp2 grp3 grp4
   let x = v($n) - v(vss)
   let lmin = -99
   let lmax = -99
@@ -96,6 +102,7 @@ let s  = v(short_en) - v(vss)
 let b  = v(busy)     - v(vss)
 let cc = (8*(v(cc3)-v(vss)) + 4*(v(cc2)-v(vss)) + 2*(v(cc1)-v(vss)) + (v(cc0)-v(vss)))/vl
 let ca = (8*(v(ca3)-v(vss)) + 4*(v(ca2)-v(vss)) + 2*(v(ca1)-v(vss)) + (v(ca0)-v(vss)))/vl
+let g = ((v(grp2)-v(vss)) + (v(grp3)-v(vss)) + (v(grp4)-v(vss)))/vl
 let h = vl/2
 
 * Sequence timing (TD skips the outputs' start-up at t = 0).
@@ -112,6 +119,9 @@ let cc_in_cath = -1
 let ca_in_cath = -1
 let cc_in_anod = -1
 let ca_in_anod = -1
+let grp_before = -1
+let grp_after = -1
+let grp_end = -1
 meas tran cath_w   TRIG c VAL=0.6 RISE=1 TD=30u TARG c VAL=0.6 FALL=1 TD=30u
 meas tran gap_w    TRIG c VAL=0.6 FALL=1 TD=30u TARG a VAL=0.6 RISE=1 TD=30u
 meas tran anod_w   TRIG a VAL=0.6 RISE=1 TD=30u TARG a VAL=0.6 FALL=1 TD=30u
@@ -125,6 +135,9 @@ meas tran cc_in_cath FIND cc AT=105u
 meas tran ca_in_cath FIND ca AT=105u
 meas tran cc_in_anod FIND cc AT=225u
 meas tran ca_in_anod FIND ca AT=225u
+meas tran grp_before FIND g AT=40u
+meas tran grp_after FIND g AT=55u
+meas tran grp_end FIND g AT=5.3m
 let cath_on = cath_on/vl
 let anod_on = anod_on/vl
 
@@ -170,6 +183,15 @@ end
 if abs(ca_in_anod - 15) > 1e-6
   let fails = fails + 1
 end
+if abs(grp_before - 3) > 1e-6
+  let fails = fails + 1
+end
+if abs(grp_after) > 1e-6
+  let fails = fails + 1
+end
+if abs(grp_end) > 1e-6
+  let fails = fails + 1
+end
 
 let cath_width_us = cath_w*1e6
 let gap_us = gap_w*1e6
@@ -193,6 +215,9 @@ echo cc_in_cath = $&cc_in_cath
 echo ca_in_cath = $&ca_in_cath
 echo cc_in_anod = $&cc_in_anod
 echo ca_in_anod = $&ca_in_anod
+echo groups_on_before_start = $&grp_before
+echo groups_on_in_pulse = $&grp_after
+echo groups_on_at_end = $&grp_end
 echo smoke_failures = $&fails
 if fails > 0
   quit 1

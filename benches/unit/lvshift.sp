@@ -1,112 +1,128 @@
-* logab_lvshift unit bench: switching, levels and static current at one corner
-* The harness supplies the models, .temp, .param vdd vlogic and the cell logab_lvshift
-* (ip/logab_lvshift.sp). Rails: vdd = +{vdd}, vss = -{vdd}, vddl = vss + {vlogic}.
-* in: low 0..2 us, high 2..6 us, low 6..10 us (10 ns edges); 0.5 pF on each output.
-* Delays from in at half its swing to the output at half its swing (0 V), against vss.
-* Levels: worst of out and outb, averaged over the last 0.5 us of each state.
-* Static current: |I(vdd)| + |I(vddl)| averaged over 1.4..1.9, 5.4..5.9 and 9.4..9.9 us; the largest.
-* A figure that fails to measure is not printed and the deck exits with code 1.
+LOGAB switch drive: delays, dead times and static current of logab_lvshift at one corner
+.include ../../ip/logab_bias.sp
 
-Vvdd vdd 0 {vdd}
-Vvss vss 0 {-vdd}
-Vvddl vddl vss {vlogic}
-Vin in vss PULSE(0 {vlogic} 2u 10n 10n 3.99u 20u)
-Xdut vdd vss vddl in out outb logab_lvshift
-Cout out vss 0.5p
-Coutb outb vss 0.5p
+vdd   vdd 0 {vdd}
+vss   vss 0 {-vdd}
+vl    vddl vss {vlogic}
+iref  vdd irefp 5u
+rrefp irefp iref 10k
+XBIAS vdd vss vddl 0 iref ndac ndcas nhv pcas ncas fcas vpb logab_bias
+
+* the drive block on its own supplies, so its static current is read alone
+vddd  vddd 0 {vdd}
+vld   vddld vss {vlogic}
+vretd retd 0 0
+
+* logic lines through the kit's buffers
+vcath bcath vss pwl(0 0 4u 0 4.01u {vlogic} 8u {vlogic} 8.01u 0)
+vanod banod vss pwl(0 0 10u 0 10.01u {vlogic} 14u {vlogic} 14.01u 0)
+vshrt bshort vss pwl(0 {vlogic} 2u {vlogic} 2.01u 0 16u 0 16.01u {vlogic})
+vgrp  bgrp vss pwl(0 {vlogic} 18u {vlogic} 18.01u 0)
+XBC cath_en bcath vddl vss sg13g2_buf_1
+XBA anod_en banod vddl vss sg13g2_buf_1
+XBS short_en bshort vddl vss sg13g2_buf_1
+XBG grp bgrp vddl vss sg13g2_buf_1
+
+XDUT vddd vss vddld retd vpb cath_en anod_en short_en grp grp grp
++ pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4
++ nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg logab_lvshift
+
+* switch gate loads: 0.11 pF a PMOS unit, 0.03 pF an NMOS unit, 0.25 pF the short switch
+CP1 pout_b1 0 0.12p
+CP2 pout_b2 0 0.12p
+CP3 pout_b3 0 0.34p
+CP4 pout_b4 0 0.56p
+CD1 pdump_b1 0 0.12p
+CD2 pdump_b2 0 0.12p
+CD3 pdump_b3 0 0.34p
+CD4 pdump_b4 0 0.56p
+CN1 nout1 0 0.04p
+CN2 nout2 0 0.04p
+CN3 nout3 0 0.1p
+CN4 nout4 0 0.16p
+CE1 ndump1 0 0.04p
+CE2 ndump2 0 0.04p
+CE3 ndump3 0 0.1p
+CE4 ndump4 0 0.16p
+CS  shortg 0 0.26p
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(in) v(out) v(outb) v(vss) v(vdd) v(vddl) i(vvdd) i(vvddl)
-tran 1n 10u
-let vin = v(in) - v(vss)
-let vo = v(out) - v(vss)
-let vob = v(outb) - v(vss)
-let isup = abs(i(vvdd)) + abs(i(vvddl))
-* edges at half swing: in, out and outb as shares of their own rails
-let inn = vin / (v(vddl) - v(vss))
-let von = vo / (v(vdd) - v(vss))
-let vobn = vob / (v(vdd) - v(vss))
+save v(cath_en) v(anod_en) v(short_en) v(vss) v(vdd) v(vddl) v(pout_b4) v(pdump_b4) v(nout4) v(ndump4) v(shortg) v(pout_b1) v(nout1)
+save i(vddd) i(vld) i(vretd)
+tran 2n 22u
+* each line as a share of its own swing
+let span = v(vddl) - v(vss)
+let la = (v(anod_en) - v(vss)) / span
+let lc = (v(cath_en) - v(vss)) / span
+let ls = (v(short_en) - v(vss)) / span
+let po = v(pout_b4) / v(vdd)
+let pd = v(pdump_b4) / v(vdd)
+let no = (v(nout4) - v(vss)) / (0 - v(vss))
+let nd = (v(ndump4) - v(vss)) / (0 - v(vss))
+let sg = (v(shortg) - v(vss)) / (v(vdd) - v(vss))
+let isup = abs(i(vddd)) + abs(i(vld)) + abs(i(vretd))
 let nbad = 0
 
-let tplh = -1e30
-meas tran tplh TRIG inn VAL=0.5 RISE=1 TARG von VAL=0.5 RISE=1
-let tphl = -1e30
-meas tran tphl TRIG inn VAL=0.5 FALL=1 TARG von VAL=0.5 FALL=1
-let btphl = -1e30
-meas tran btphl TRIG inn VAL=0.5 RISE=1 TARG vobn VAL=0.5 FALL=1
-let btplh = -1e30
-meas tran btplh TRIG inn VAL=0.5 FALL=1 TARG vobn VAL=0.5 RISE=1
-let ohi = -1e30
-meas tran ohi AVG vo FROM=5.4u TO=5.9u
-let bhi = -1e30
-meas tran bhi AVG vob FROM=9.4u TO=9.9u
-let bhi0 = -1e30
-meas tran bhi0 AVG vob FROM=1.4u TO=1.9u
-let olo = -1e30
-meas tran olo AVG vo FROM=9.4u TO=9.9u
-let olo0 = -1e30
-meas tran olo0 AVG vo FROM=1.4u TO=1.9u
-let blo = -1e30
-meas tran blo AVG vob FROM=5.4u TO=5.9u
+* delays from each logic edge to the group-4 lines
+let ta_on = -1e30
+meas tran ta_on TRIG la VAL=0.5 RISE=1 TARG po VAL=0.5 FALL=1
+let ta_off = -1e30
+meas tran ta_off TRIG la VAL=0.5 FALL=1 TARG po VAL=0.5 RISE=1
+let tc_on = -1e30
+meas tran tc_on TRIG lc VAL=0.5 RISE=1 TARG no VAL=0.5 RISE=1
+let tc_off = -1e30
+meas tran tc_off TRIG lc VAL=0.5 FALL=1 TARG no VAL=0.5 FALL=1
+let ts_off = -1e30
+meas tran ts_off TRIG ls VAL=0.5 FALL=1 TARG sg VAL=0.5 RISE=1
+
+* dead time at half swing: dump open before the output closes
+let tpd = -1e30
+meas tran tpd WHEN pd=0.5 RISE=1
+let tpo = -1e30
+meas tran tpo WHEN po=0.5 FALL=1
+let tnd = -1e30
+meas tran tnd WHEN nd=0.5 FALL=1
+let tno = -1e30
+meas tran tno WHEN no=0.5 RISE=1
+
+* static current of the block in five held states
 let is1 = -1e30
 meas tran is1 AVG isup FROM=1.4u TO=1.9u
 let is2 = -1e30
-meas tran is2 AVG isup FROM=5.4u TO=5.9u
+meas tran is2 AVG isup FROM=3.4u TO=3.9u
 let is3 = -1e30
-meas tran is3 AVG isup FROM=9.4u TO=9.9u
+meas tran is3 AVG isup FROM=7.4u TO=7.9u
+let is4 = -1e30
+meas tran is4 AVG isup FROM=13.4u TO=13.9u
+let is5 = -1e30
+meas tran is5 AVG isup FROM=21.4u TO=21.9u
 
-if tplh > 0
-  let lvs_tplh_ns = tplh * 1e9
-  echo "lvs_tplh_ns = $&lvs_tplh_ns"
+if ta_on > 0 & ta_off > 0 & tc_on > 0 & tc_off > 0 & ts_off > 0
+  let lvs_anod_on_ns = ta_on * 1e9
+  let lvs_anod_off_ns = ta_off * 1e9
+  let lvs_cath_on_ns = tc_on * 1e9
+  let lvs_cath_off_ns = tc_off * 1e9
+  let lvs_short_off_ns = ts_off * 1e9
+  echo "lvs_anod_on_ns = $&lvs_anod_on_ns"
+  echo "lvs_anod_off_ns = $&lvs_anod_off_ns"
+  echo "lvs_cath_on_ns = $&lvs_cath_on_ns"
+  echo "lvs_cath_off_ns = $&lvs_cath_off_ns"
+  echo "lvs_short_off_ns = $&lvs_short_off_ns"
 else
   let nbad = nbad + 1
 end
-if tphl > 0
-  let lvs_tphl_ns = tphl * 1e9
-  echo "lvs_tphl_ns = $&lvs_tphl_ns"
+if tpd > 0 & tpo > 0 & tnd > 0 & tno > 0
+  let lvs_p_dead_ns = (tpo - tpd) * 1e9
+  let lvs_n_dead_ns = (tno - tnd) * 1e9
+  echo "lvs_p_dead_ns = $&lvs_p_dead_ns"
+  echo "lvs_n_dead_ns = $&lvs_n_dead_ns"
 else
   let nbad = nbad + 1
 end
-if btplh > 0
-  let lvs_outb_tplh_ns = btplh * 1e9
-  echo "lvs_outb_tplh_ns = $&lvs_outb_tplh_ns"
-else
-  let nbad = nbad + 1
-end
-if btphl > 0
-  let lvs_outb_tphl_ns = btphl * 1e9
-  echo "lvs_outb_tphl_ns = $&lvs_outb_tphl_ns"
-else
-  let nbad = nbad + 1
-end
-if ohi > -1e29 & bhi > -1e29 & bhi0 > -1e29
-  let lvs_out_high_v = ohi
-  if bhi < lvs_out_high_v
-    let lvs_out_high_v = bhi
-  end
-  if bhi0 < lvs_out_high_v
-    let lvs_out_high_v = bhi0
-  end
-  echo "lvs_out_high_v = $&lvs_out_high_v"
-else
-  let nbad = nbad + 1
-end
-if olo > -1e29 & olo0 > -1e29 & blo > -1e29
-  let lvs_out_low_v = olo
-  if olo0 > lvs_out_low_v
-    let lvs_out_low_v = olo0
-  end
-  if blo > lvs_out_low_v
-    let lvs_out_low_v = blo
-  end
-  echo "lvs_out_low_v = $&lvs_out_low_v"
-else
-  let nbad = nbad + 1
-end
-if is1 > -1e29 & is2 > -1e29 & is3 > -1e29
+if is1 > -1e29 & is2 > -1e29 & is3 > -1e29 & is4 > -1e29 & is5 > -1e29
   let lvs_static_na = is1
   if is2 > lvs_static_na
     let lvs_static_na = is2
@@ -114,13 +130,19 @@ if is1 > -1e29 & is2 > -1e29 & is3 > -1e29
   if is3 > lvs_static_na
     let lvs_static_na = is3
   end
+  if is4 > lvs_static_na
+    let lvs_static_na = is4
+  end
+  if is5 > lvs_static_na
+    let lvs_static_na = is5
+  end
   let lvs_static_na = lvs_static_na * 1e9
   echo "lvs_static_na = $&lvs_static_na"
 else
   let nbad = nbad + 1
 end
 if nbad > 0
-  echo "lvs: $&nbad measure(s) failed"
+  echo "lvs: $&nbad measure group(s) failed"
   quit 1
 end
 quit 0
