@@ -439,3 +439,52 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   with each patch applied: `signoff sim signoff/logab.toml seq` gives 7 and 514,262
   failures, and `signoff sim signoff/logab.toml model --corner fast_hot,tt` gives the
   model's own imbalance 121.99 % and 121.97 %, each a missed row.
+
+## 29. Upper level shifter: a cascode gate at the return cannot flip at slow_cold
+- Failed: the first cut of `logab_lvshift_hi` took its PMOS cascodes' gate at ret. A
+  hand-run ngspice deck of the shifter alone (0.5 pF load, four corners, not committed)
+  never flipped at slow_cold and drew 3.5 uA in the fight. With the gate at vddl it
+  flipped at slow_cold in 184 ns but leaked 230 nA from ret at fast_hot.
+- Cause: the cascode stops the pulled-down node at ret + |Vtp|, and the latch flips only
+  below vdd - |Vtp|. At 1.35 V and |Vtp| 0.69 V (ss, 0 C) that window is empty. vddl sits
+  0.15 V below ret at 1.35 V but 0.45 V below it at 1.65 V, where the cascode conducts
+  at the return.
+- Fix: the gate vpb comes from a PMOS diode below ret at 200 times the cascodes' W/L and
+  0.25 uA (logab_bias), so it tracks |Vtp| and sits in deep subthreshold. The same deck
+  with vpb at ret - 0.3 V flipped in 58 / 79 ns at slow_cold with 50 pA static. The whole
+  drive block's static current is 4.1 to 4.6 nA (lvshift bench, tt, slow_cold, fast_hot).
+
+## 30. The short switch's phase current read the drive's return current
+- Failed: the first pulse run of the new channel printed short_i_cath_na = 235.8 at tt
+  (pulse bench, schematic core), against 0.0006 before.
+- Cause: the bench reads the short switch through the return's source, and the vpb
+  diode's 0.25 uA and the drivers' edge currents now flow into the same return.
+- Fix: the channel has a second return pin retd for the switch drive and the bias,
+  joined to ret at the pad, so the drivers' edge currents stay out of the electrode's
+  return. Same bench: 0.004 nA at tt.
+
+## 31. Switch lines kicked past their rails by the switch edges
+- Failed: the PMOS x10 lines went 75.6 mV below the return at fast_hot (pulse bench,
+  schematic core) with 1 um a unit in the NAND pull-down. With the drawn core the NMOS x10
+  lines then went 60.8 mV below vss at slow_cold from a two-stage driver, and 71.4 mV
+  above the return at fast_hot from a one-stage NOR.
+- Cause: when a group's switch or dump closes, xo and xm step and couple through the
+  other switch's channel into its gate line. In the two-stage driver the large output
+  inverter also coupled its own input edge into the line (Miller), worst for the one-unit
+  groups.
+- Fix: the NAND pull-down is 3 um a unit, the NOR driver's devices 4 and 1.5 um a unit,
+  and every NMOS x10 line carries a MIM capacitor of 30 fF a unit to vss. Largest
+  excursion 18.2 to 33.6 mV over the four corners (pulse bench, extracted core).
+
+## 32. A digital clock did not shorten the co-simulated benches
+- Failed: the ranges bench (nine pulses, 2.74 ms) took 9 min 56 s of CPU at tt, 28,841
+  time points of which 19,366 were shorter than 10 ns, about 35 around each clock edge.
+  Driving the sequencer's clock from an XSPICE d_osc instead of the analog source stopped
+  the transient with "timestep too small" at the first phase edge (55 us). A clock ramp
+  of 1 us instead of 10 ns took the tick bench from 7,795 to 7,368 points (3 min 21 s to
+  3 min 10 s at tt).
+- Cause: each clock edge is a breakpoint of the analog solver, which restarts from a short
+  step there. At a phase edge the kit's transistor buffers switch within that short step,
+  which the digital clock no longer gave.
+- Fix: none kept; the analog clock source stays. The bench's cost is recorded against the
+  CI budget.
