@@ -51,14 +51,14 @@ typ: $(SIMULATE)
 corners: $(SIMULATE)
 	$(call need,$(SIGNOFF),the sign-off harness)
 	mkdir -p reports
-	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse tick residual linearity rails sag knee raildrop powerup terms mcterms lvshift short \
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse tick residual linearity rails sag knee raildrop powerup terms mcterms lvshift short ranges \
 	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/corners \
 	  | tee reports/corners.txt
 
 # Mismatch: the pulse bench with fixed seeds at the lowest rail (slow_cold is the
 # locked corner at 1.35 V and 0 C).
 mc:
-	@test "$(VRAIL)" = "1.35" || { echo "make mc: VRAIL=$(VRAIL) is not a corner: only VRAIL=1.35 (corner slow_cold, ss, 0 C) is defined"; exit 2; }
+	@awk 'BEGIN { exit !("$(VRAIL)" ~ /^[0-9.]+$$/ && "$(VRAIL)" + 0 == 1.35) }' || { echo "make mc: VRAIL=$(VRAIL) is not a corner: only VRAIL=1.35 (corner slow_cold, ss, 0 C) is defined"; exit 2; }
 	@$(MAKE) --no-print-directory $(SIMULATE)
 	$(call need,$(SIGNOFF),the sign-off harness)
 	mkdir -p reports
@@ -177,11 +177,14 @@ datasheet: $(SIMULATE)
 	@echo "make datasheet: doc/datasheet.md, doc/ds_*.png"
 
 # The README's test command: the core drawn (no GDS is committed), unit tests, then the
-# core's own sign-off (DRC, LVS, extraction, its row) and the channel's.
+# core's own sign-off (DRC, LVS, extraction, its row) and the channel's. Each of the three
+# runs whole and the target fails at the end if any failed.
 test: osdi cosim-vvp layout core-netlist
-	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run signoff/logab_core.toml
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	$(SIGNOFF) run signoff/logab_core.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 clean: rtl-clean
 	rm -rf build reports/*.txt

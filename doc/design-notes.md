@@ -452,7 +452,8 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Fix: the gate vpb comes from a PMOS diode below ret at 200 times the cascodes' W/L and
   0.25 uA (logab_bias), so it tracks |Vtp| and sits in deep subthreshold. The same deck
   with vpb at ret - 0.3 V flipped in 58 / 79 ns at slow_cold with 50 pA static. The whole
-  drive block's static current is 4.1 to 4.6 nA (lvshift bench, tt, slow_cold, fast_hot).
+  drive block's static current is 4.2 to 5.6 nA (`signoff sim signoff/logab.toml lvshift
+  --corner C`, all four corners).
 
 ## 30. The short switch's phase current read the drive's return current
 - Failed: the first pulse run of the new channel printed short_i_cath_na = 235.8 at tt
@@ -488,3 +489,18 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   which the digital clock no longer gave.
 - Fix: none kept; the analog clock source stays. The bench's cost is recorded against the
   CI budget.
+
+## 33. The switch and dump of a range group change make before break
+- Failed: the design review asked for switch and dump drives that never overlap (R15).
+  With a break between them, a group's node xo carries the full current with nowhere to
+  go. At 75 uA and about 0.6 pF on the PMOS x10's xo, a 30 ns break moves xo by more than
+  the bottom units' headroom, so they leave saturation and take channel charge from the
+  gate line at every edge (the case of note 21).
+- Cause: the kick that R15 found comes from weak drivers and the node steps at the
+  edges, not from the two switches conducting together, which only shares the current
+  between two paths for some ns.
+- Fix: each group's new switch closes before its old one opens. The lvshift bench gives
+  the interval at half swing: PMOS x10 lines 20.9 to 46.8 ns, NMOS x10 lines 4.1 to
+  8.8 ns (`signoff sim signoff/logab.toml lvshift --corner C`, all four corners).
+  The kick is held by the drivers and the line capacitors (note 31). The wording of R15
+  stays open in `signoff/pending` (review-R15-nonoverlap).
