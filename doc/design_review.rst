@@ -3,7 +3,8 @@ LOGAB design review
 
 The plan was reviewed before any circuit existed (R1 to R9), the first cut was reviewed
 on its schematic at four corners (R10 to R13), and the drawn channel was reviewed
-together with the plan for the modes (R14 to R29). A second review of the plan found the
+together with the plan for the modes (R14 to R29), and the complete sign-off was reviewed
+(R30 to R36). A second review of the plan found the
 case of the dead shorting switch (C1). Each finding below gives the case that fails, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
@@ -34,9 +35,10 @@ that list.
        and onc_b from LS(cath_en), shortg from LS(short_en).outb.
      - Pulse and residual benches print the short switch's current in each phase
        (under 0.006 nA) and the largest device voltages. The planted fault
-       ``tests/faults/onc_wrong_polarity.patch`` fails ``spec:imbalance``. The HV raw
-       edge peak (3.548 V for under 20 ns at fast_hot) stays open in
-       ``signoff/pending`` (review-R1-hv-edge-spikes) until R14 closes it.
+       ``tests/faults/onc_wrong_polarity.patch`` fails ``spec:imbalance``. With the
+       switch drive of R14 the largest sg13_hv voltage of any kind, raw edges
+       included, is 3.22 V (a bias diode's Vds at fast_hot, ``hv_vmax_v``), so the raw
+       edge peak of 3.548 V is gone.
    * - R2
      - Bridges referenced to ground: every enable read high and LV gates saw 2.5 V.
      - high
@@ -130,18 +132,22 @@ that list.
        process specification rates sg13_hv VGS at 3.3 V for L of at least 0.6 um (NMOS)
        and 0.5 um (PMOS).
      - high
-     - Planned: switch gates driven between their rail and the return, the short
-       switch's driver stacked, rated L where a gate swings more than 2 V.
-     - Not built. Pending as ``review-R14-gate-stress`` with the project row
-       ``hv_vgs_max_v`` (<= 3.3 V at every corner, raw edges included) to come.
+     - The PMOS x10 switch lines swing ret..vdd and the NMOS x10 lines vss..ret
+       (``ip/logab_lvshift.sp``, level shifters ``logab_lvshift_hi`` and
+       ``logab_lvshift_lo``); the short switch (L 0.5 um) is driven vss..vdd by a
+       stacked driver whose devices each see about one rail (design notes 29, 30).
+     - Pulse bench, project row ``hv_vgs_max`` (largest raw \|Vgs\| or \|Vgd\| of
+       any sg13_hv device, <= 3.3 V) at every corner.
    * - R15
      - Complementary switch lines are kicked past vdd at the cathodic edges (onc_b
        +248 mV at fast_hot): small output inverters, overlapping drives.
      - medium
-     - Planned: drivers sized for their gate load, non-overlap between each switch and
-       its dump.
-     - Not built. Pending as ``review-R15-line-overshoot`` with the project row
-       ``line_overshoot_mv`` (<= 50 mV) to come.
+     - Drivers sized for each group's gate load, a MIM capacitor on every NMOS x10
+       line (design note 31). Each group's switch and dump change make before break
+       rather than with non-overlapping drives (design note 33), which stays open in
+       ``signoff/pending`` as review-R15-nonoverlap.
+     - Pulse bench, project row ``line_overshoot`` (<= 50 mV) at every corner; the
+       lvshift bench prints the make-before-break intervals.
    * - R16
      - Each x10 mirror is one row about 290 um long, so a quadratic gradient does not
        cancel.
@@ -232,9 +238,12 @@ that list.
    * - R26
      - Ranges in CI at four ranges would add about 370 CPU-min.
      - medium
-     - Planned: one transient a corner through the ranges, DC code sweeps, mismatch
-       from operating points.
-     - Not built (ranges). Pending as ``mode-ranges``.
+     - The ranges bench is one transient a corner through the four ranges; each
+       range's mismatch comes from the mismatch-terms bench's operating points in one
+       run of 100 samples; the locked pulse Monte Carlo stays at x10.
+     - Rows ``ranges_imbalance_x10`` .. ``ranges_imbalance_x1`` at every corner and
+       ``mcterms_imbalance_x10`` .. ``mcterms_imbalance_x1`` at slow_cold; the CI time
+       in the README. The model's per-range gain is pending (mode-ranges-model).
    * - R27
      - K = 16 corrections could not hold a 5 % part at 250 us phases.
      - medium
@@ -250,8 +259,51 @@ that list.
      - A deselected range group loads the gate line more at x1, so the one-tick preset
        settles slower.
      - medium
-     - Planned: the short-phase row held at x1.
-     - Not built (ranges). Pending as ``mode-ranges``.
+     - The short-phase row held at x1.
+     - Ranges bench, project row ``ranges_tick_x1_code1`` (code 1, one-tick phases at
+       x1, <= 3 %) at every corner.
+   * - R30
+     - The configuration register accepts phases past compliance: +8.8 % at 100 ticks,
+       code 15, slow_hot.
+     - high
+     - Planned: the register refuses a word whose phase charge comes within 50 mV of
+       the knee at slow_hot and the lowest rail, with a new err bit.
+     - Not built. Pending as ``review-R30-config-limits``.
+   * - R31
+     - The specification's corner crossings were never run.
+     - medium
+     - Planned: a make target for each block's shortest bench at the crossings, and a
+       design note with its figures.
+     - Not built. Pending as ``review-R31-crossings``.
+   * - R32
+     - The model's edge run and the level shifter's unit bench drove the IP from ideal
+       sources.
+     - low
+     - The switch drive's unit bench (``benches/unit/lvshift.sp``) drives its inputs
+       through the kit's ``sg13g2_buf_1``; the model's edge run does not yet.
+     - lvshift bench. The model's edge run is pending as ``review-R32-ideal-drivers``.
+   * - R33
+     - Every transistor row is met with only the core extracted, and nothing said so.
+     - medium
+     - A pending row says it until every leaf is drawn.
+     - ``signoff/pending`` (review-R33-views).
+   * - R34
+     - ``make test`` stopped after a failed pytest; ``make mc VRAIL=1.350`` was refused;
+       no row judged the flow's routed violations.
+     - medium
+     - ``make test`` runs pytest and both configurations whole and fails at the end;
+       ``make mc`` reads VRAIL as a number; the flow bench's ``drv_violations`` has a row.
+     - CI log; ``make mc VRAIL=1.350``; row ``flow_drv_violations``.
+   * - R35
+     - Records named a path outside the project and stale figures.
+     - low
+     - Project terms only, each figure from its run.
+     - Open in ``signoff/pending`` (review-R35-records).
+   * - R36
+     - The undrawn blocks' own long nets carry no estimated wire load.
+     - low
+     - Planned: moot once they are drawn; estimates on their long nets meanwhile.
+     - Not built. Pending as ``review-R36-wire-loads``.
    * - C1
      - The residual row passed with a dead shorting switch: a nominal pulse leaves under
        1 mV without any shorting.

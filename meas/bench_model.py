@@ -102,7 +102,7 @@ TIGHT = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|undefined parameter|unknown model|"
                     r"could not find a valid modelname|transient op|singular matrix|"
-                    r"stepping failed|no convergence|dc solution failed")
+                    r"stepping failed|no convergence|dc solution failed|on non-existent node")
 # In a DC sweep ngspice may meet a singular matrix at one point, then solve it by gmin
 # stepping and go on; the sweep's data are then whole and the fit checks their span.
 RECOVERED = re.compile(r"(?i)^\s*warning: singular matrix:")

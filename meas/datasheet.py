@@ -270,7 +270,7 @@ def margin(row: dict, worst: float) -> float:
 
 
 NETLIST = {  # values.csv's netlist label, by row prefix where it depends on the row
-    "schematic": "core extracted (C), bias, DACs, level shifters schematic",
+    "schematic": "core extracted (C), bias, DACs, switch drive schematic",
     "configured:seq": "RTL (Icarus)",
     "configured:flow": "routed netlist, extracted parasitics (OpenROAD)",
     "configured:short": "block schematic (ip/logab_short.sp)",
@@ -333,35 +333,39 @@ def electrical(values: list[dict], rows: dict[str, dict]) -> list[list[str]]:
 DESCRIPTION = """\
 LOGAB is one channel of a biphasic current stimulator for an epiretinal implant, on
 IHP SG13G2 (`ihp-sg13g2`). It drives charge-balanced cathodic and anodic current pulses
-of up to 75 uA (4-bit code, 5 uA a step) into a 10 kOhm + 0.1 uF electrode from rails of
+of up to 75 uA (4-bit code, 5 uA a step, in four full-scale ranges of 75, 37.5, 15 and
+7.5 uA) into a 10 kOhm + 0.1 uF electrode from rails of
 +/-1.35..1.65 V around the return, and shorts the electrode to the return after each
 pulse. Two 4-bit NMOS current DACs (sg13_lv, 0..7.5 uA) work from a 1.2 V logic rail
 that floats on vss; sg13_hv wide-swing cascode mirrors scale them x10 into the
-push-pull output, the cathodic path through a 1:1 PMOS fold. The DACs' gate lines stay
-at their operating point and each phase is switched at the mirror's output, so the
-balance holds at every code and phase width, and when the rails sag between or during
-the phases. A SystemVerilog sequencer times the phases in 10 us ticks of a 100 kHz clock.
+push-pull output, the cathodic path through a 1:1 PMOS fold. Each mirror's ten output
+units form range groups of 1, 1, 3 and 5 units, and a range enables the first groups,
+so every selected unit runs at the full-range current density. The gate lines stay at
+their operating point and each phase is switched at the mirror's output, between every
+group's bottom units and their cascodes. Each switch is driven between its own rail and
+the return, so no sg13_hv gate sees more than about one rail. A SystemVerilog sequencer times the phases in 10 us ticks of a 100 kHz clock.
 There is no trim: every figure is untrimmed."""
 
 BLOCK_DIAGRAM = """\
    vdd --+--------------------------------+------------------------------+
          | PMOS x10 (hv, wide-swing)      | fold 1:1 (hv)                | short switch (hv PMOS)
-         |  input pin <-- DAC_A <- ca     |  fin <-- DAC_C <- cc         |  shortg <- LS(short_en).outb
-         |  output switch <- ona_b        |  fout --> NMOS x10 (hv)      |
-         |        |                       |   output switch <- onc       |
+         |  input pin <-- DAC_A <- ca     |  fin <-- DAC_C <- cc         |  shortg <- stacked driver
+         |  groups 1,1,3,5 <- pout_bk     |  fout --> NMOS x10 (hv)      |
+         |        |                       |   groups 1,1,3,5 <- noutk    |
          |        v                       |            |                 |
          |      elec <--------------------+------------+                 |
          |        |                                                      |
          |     10 kOhm -- 0.1 uF -- ret (return) <-----------------------+
-   vss --+-- vddl = vss + 1.2 V: DACs, level-shifter inputs, sequencer
-   iref 5 uA --> bias --> DAC and core cascode bias lines
-   ona_b = LS(anod_en).outb, onc = LS(cath_en).out"""
+   vss --+-- vddl = vss + 1.2 V: DACs, switch-drive inputs, sequencer
+   iref 5 uA --> bias --> DAC and core cascode bias lines, vpb
+   switch drive: pout_bk, pdump_bk on ret..vdd; noutk, ndumpk on vss..ret; grp2..grp4 select the range"""
 
 PINS = [
     ("vdd", "supply", "vdd", "positive rail, +1.35..+1.65 V against ret"),
     ("vss", "supply", "vss", "negative rail, -1.35..-1.65 V against ret"),
     ("ret", "supply", "ret", "the return electrode, the channel's ground"),
-    ("vddl", "supply", "logic", "logic rail, vss + 1.2 V (DACs, level-shifter inputs, sequencer)"),
+    ("retd", "supply", "ret", "return of the switch drive and bias, joined to ret at the pad"),
+    ("vddl", "supply", "logic", "logic rail, vss + 1.2 V (DACs, switch-drive inputs, sequencer)"),
     ("iref", "analog in", "vdd", "5 uA reference current, sunk from vdd into the pin"),
     ("elec", "analog out", "vss..vdd", "the stimulating electrode (10 kOhm + 0.1 uF to ret)"),
     ("cath_en", "logic in", "logic", "cathodic phase enable, high = on (sequencer)"),
@@ -369,13 +373,14 @@ PINS = [
     ("short_en", "logic in", "logic", "electrode short to ret, high = shorted (sequencer)"),
     ("ca3..ca0", "logic in", "logic", "anodic DAC code; DAC_A runs while any bit is set"),
     ("cc3..cc0", "logic in", "logic", "cathodic DAC code; DAC_C runs while any bit is set"),
+    ("grp2..grp4", "logic in", "logic", "range groups 2..4 enabled (x10: all high, x5: grp2 and grp3, x2: grp2, x1: none)"),
 ]
 LOGIC_PINS = [
     ("clk", "in", "100 kHz tick clock (10 us ticks)"),
     ("rst_n", "in", "asynchronous reset, active low"),
     ("wr_en, wr_word[63:0]", "in", "writes the configuration word on a clock"),
     ("start", "in", "a rising edge in idle starts one pulse (ignored until armed)"),
-    ("cath_en, anod_en, short_en, ca[3:0], cc[3:0]", "out", "to the channel, every one a flop"),
+    ("cath_en, anod_en, short_en, ca[3:0], cc[3:0], grp2..grp4", "out", "to the channel, every one a flop"),
     ("busy", "out", "high from start to the end of the shorting window"),
     ("armed", "out", "a good word has been written since reset"),
     ("refused, err[4:0]", "out", "the last write was refused, and why"),
@@ -388,14 +393,15 @@ CONFIG_WORD = [
     ("[39:32]", "t_gap", "ticks", "1..255", "interphase gap"),
     ("[55:40]", "t_short", "ticks", "1..1023", "shorting window"),
     ("[56]", "cath_first", "-", "0/1", "1: cathodic phase first"),
-    ("[63:57]", "reserved", "-", "0", ""),
+    ("[58:57]", "range", "-", "0..3", "full scale: 0 = x10 (75 uA, reset), 1 = x5 (37.5 uA), 2 = x2 (15 uA), 3 = x1 (7.5 uA)"),
+    ("[63:59]", "reserved", "-", "0", ""),
 ]
 REFUSALS = [
     ("err[0]", "code_c or code_a above 15"),
     ("err[1]", "a zero t_c, t_a, t_gap or t_short, or t_short above 1023"),
     ("err[2]", "code_c x t_c differs from code_a x t_a (the charges differ)"),
     ("err[3]", "code_c != code_a or t_c != t_a (the sequencer runs one code and width)"),
-    ("err[4]", "reserved bits not zero"),
+    ("err[4]", "reserved bits [63:59] not zero"),
 ]
 INTEGRATION = """\
 - **vss (design review R11).** The DAC units set the balance through their vss, and the
@@ -408,8 +414,10 @@ INTEGRATION = """\
   channel's vss at one point away from the NMOS x10 source rail, and keep that shared
   resistance under 1 ohm.
 - **Logic rail.** vddl is 1.2 V above vss and moves with it; the sequencer and the
-  DACs' code lines live in that domain. Level shifters inside the channel take
-  cath_en, anod_en and short_en to the rails; no other crossing is needed.
+  DACs' code lines live in that domain. The switch drive inside the channel takes
+  cath_en, anod_en, short_en and grp2..grp4 to the rails; no other crossing is needed.
+- **Returns.** Join retd to ret at the pad. The switch drive's edge currents and the
+  bias's 0.25 uA then stay out of the electrode's return.
 - **Reference.** iref is 5 uA sunk from vdd; the full scale follows it one to one
   (no trim).
 - **Electrode at power-up.** Hold short_en high from reset (the sequencer does): a
@@ -559,7 +567,7 @@ def write_datasheet(spec: Path, extra: Path, out_md: Path, png_dir: Path) -> Non
         "without mismatch at every corner). Corners: " +
         "; ".join(f"{k} ({CORNER_TEXT[k]})" for k in CORNERS) +
         ". The output core (`logab_core`) is its extracted netlist (capacitance only) "
-        "in every run; the bias, the DACs and the level shifters are not drawn and run "
+        "in every run; the bias, the DACs and the switch drive are not drawn and run "
         "as schematics.\n")
     out.append("## 1. Error budget of the charge imbalance\n")
     out.append(
@@ -622,6 +630,7 @@ def write_datasheet(spec: Path, extra: Path, out_md: Path, png_dir: Path) -> Non
         raise MeasError("datasheet: raildrop or powerup figures are missing")
     out.append("## 12. Integration notes\n")
     out.append(INTEGRATION.format(vss_sens=fmt(vss), powerup=fmt(pwr)) + "\n")
+    out.append(_ranges_section(spec))
     out_md.parent.mkdir(parents=True, exist_ok=True)
     out_md.write_text("\n".join(out))
 
@@ -677,13 +686,15 @@ def _sequencer_section() -> str:
                     [list(r) for r in CONFIG_WORD]) +
             "\n\nA word is refused, and the last good word kept, when:\n\n"
             + table(["bit", "condition"], [list(r) for r in REFUSALS]) +
-            "\n\nReset holds a legal word (code 0, 10/2/500 ticks, cathodic first) but "
+            "\n\nReset holds a legal word (code 0, range x10, 10/2/500 ticks, cathodic first) but "
             "not armed; start is ignored until a good word has been written. A pulse "
             "(cathodic first): the cathodic DAC gets its code one tick before the "
             "cathodic phase (the break tick), cath_en is high for t_c ticks, then the "
             "gap of t_gap ticks, during which the anodic DAC gets its code, anod_en high "
             "for t_a ticks, then short_en high for t_short ticks; busy covers the whole "
-            "and short_en stays high in idle. Every output is a flop on the 100 kHz "
+            "and short_en stays high in idle. The range is latched with the code at start and "
+            "reaches grp2..grp4 there, so a range written while busy waits for the next "
+            "pulse. Every output is a flop on the 100 kHz "
             "clock.\n")
 
 
@@ -744,6 +755,57 @@ def _model_section(spec: Path) -> str:
                      "growth, last 100 frames [mV]"], rows) +
             "\n\n![model against transistors](model_pulse.png)\n\n"
             "![drift over 600 frames](model_drift.png)\n")
+
+
+RANGES = (("x10", 75.0), ("x5", 37.5), ("x2", 15.0), ("x1", 7.5))
+
+
+def _ranges_section(spec: Path) -> str:
+    """A table a range: imbalance at codes 1 and 15 (ranges bench), INL, DNL and full
+    scale (rangelin bench) at every corner, and the mismatch terms' prediction."""
+    ranges = {k: figures(spec, "ranges", k) for k in CORNERS}
+    lin = {k: figures(spec, "rangelin", k) for k in CORNERS}
+    mc = samples(spec, "mcterms", MC_CORNER)
+
+    def need(table: dict, key: str) -> dict[str, float]:
+        missing = [k for k in CORNERS if key not in table[k]]
+        if missing:
+            raise MeasError(f"datasheet: {key} is missing at {', '.join(missing)}")
+        return {k: table[k][key] for k in CORNERS}
+
+    txt = ("## 13. Full-scale ranges\n\n"
+           "Range bits [58:57] of the word enable the first range groups of both x10 "
+           "mirrors together; the DACs and the mirrors' input units are untouched, so the "
+           "LSB at the electrode is the full scale over 15. Imbalance: the ranges bench, "
+           "one transient a corner with the sequencer stepping through the ranges (100 us "
+           "phases, cathodic first). INL, DNL and full scale: the rangelin bench, a DC "
+           "code sweep with the electrode held at each code's mid-phase voltage. "
+           "Mismatch: the mismatch-terms bench's operating points at code 15 of the range, "
+           f"{len(mc)} samples at {MC_CORNER}, an operating-point figure and not a pulse. "
+           f"Run: `{RUN_CMD}`.\n\n")
+    for name, fs in RANGES:
+        mean, sigma, n = sample_stats(mc, "imbalance_pred_pct" if name == "x10"
+                                      else f"imbalance_pred_{name}_pct")
+        body = [
+            _corner_row("imbalance, code 15 [%]",
+                        need(ranges, f"imbalance_{name}_code15_pct"), [], pct),
+            _corner_row("imbalance, code 1 [%]",
+                        need(ranges, f"imbalance_{name}_code1_pct"), [], pct),
+            _corner_row("INL, worse polarity [LSB]",
+                        need(lin, f"inl_{name}_lsb"), [], fmt),
+            _corner_row("DNL, worse polarity [LSB]",
+                        need(lin, f"dnl_{name}_lsb"), [], fmt),
+            _corner_row("full scale, worse polarity's error [%]",
+                        need(lin, f"ifs_err_{name}_pct"), [], pct),
+        ]
+        if name == "x1":
+            body.append(_corner_row("imbalance, code 1, one-tick phases [%]",
+                                    need(ranges, "imbalance_x1_tick_code1_pct"), [], pct))
+        txt += (f"Range {name}: full scale {fs:g} uA, LSB {fs / 15:.3g} uA. Mismatch at "
+                f"code 15: mean {pct(mean)} %, sigma {pct(sigma)} %, |mean| + 3 sigma "
+                f"{pct(abs(mean) + 3 * sigma)} % (limit 5 %).\n\n"
+                + table(["figure"] + list(CORNERS), body) + "\n\n")
+    return txt
 
 
 def _knee_section(kf: dict) -> str:

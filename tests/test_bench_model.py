@@ -212,7 +212,9 @@ def test_compare_refuses_a_lost_start():
 def test_check_log():
     bm.check_log("Note: fine\nNo. of Data Rows : 10\n", 0, "x.log")
     for bad in ("Error: unknown subckt", "doAnalyses: TRAN:  Timestep too small",
-                "tran simulation(s) aborted", "Note: Transient op started"):
+                "tran simulation(s) aborted", "Note: Transient op started",
+                "Warning : Nodeset on non-existent node - x1.xdrv.xha.x, ignored",
+                "Warning : IC on non-existent node - x1.xdrv.xlc.xb, ignored"):
         with pytest.raises(MeasError):
             bm.check_log(bad + "\n", 0, "x.log")
     with pytest.raises(MeasError, match="exited with 1"):

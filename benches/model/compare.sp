@@ -18,7 +18,7 @@ vstart start_a vss pwl(0 0 {tstart} 0 {tstart+0.01u} {vlogic} {tstart+20u} {vlog
 .model seq d_cosim simulation="ivlng" delay={tcq}
 +     sim_args=["logab_cosim_top.vvp" "+code=15" "+t_phase=10" "+t_gap=2" "+t_short=500" "+cath_first=1"]
 vret ret 0 0
-X1 vdd vss ret vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_channel
+X1 vdd vss ret ret vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 logab_channel
 * the model, on rails of its own (same voltages) so that its supply currents are read apart
 vddm vddm 0 {vdd}
 vssm vssm 0 {-vdd}
@@ -29,6 +29,21 @@ vsensem elecm eam 0
 rtism eam ecapm 10k
 cdlm ecapm 0 0.1u
 N1 vddm vssm 0 vddlm irefm elecm cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 @CARD@
+* latches as the sequencer starts, in reset with every line low
+* The latch nodes are held by .ic through the operating point and let go at the first step.
+* As .nodeset they were lost in gmin stepping, whose large gmin leaves the weak latches
+* without gain, and at fast_hot the compare run's operating point then failed every
+* stepping method.
+.ic v(x1.xdrv.xha.x)=0 v(x1.xdrv.xha.xb)={vdd}
+.ic v(x1.xdrv.xlc.x)={-vdd} v(x1.xdrv.xlc.xb)=0
+.ic v(x1.xdrv.xhs.x)=0 v(x1.xdrv.xhs.xb)={vdd}
+.ic v(x1.xdrv.xls.x)={-vdd} v(x1.xdrv.xls.xb)=0
+.ic v(x1.xdrv.xhg2.x)=0 v(x1.xdrv.xhg2.xb)={vdd}
+.ic v(x1.xdrv.xlg2.x)={-vdd} v(x1.xdrv.xlg2.xb)=0
+.ic v(x1.xdrv.xhg3.x)=0 v(x1.xdrv.xhg3.xb)={vdd}
+.ic v(x1.xdrv.xlg3.x)={-vdd} v(x1.xdrv.xlg3.xb)=0
+.ic v(x1.xdrv.xhg4.x)=0 v(x1.xdrv.xhg4.xb)={vdd}
+.ic v(x1.xdrv.xlg4.x)={-vdd} v(x1.xdrv.xlg4.xb)=0
 .ic v(elec)=0 v(ea)=0 v(ecap)=0 v(elecm)=0 v(eam)=0 v(ecapm)=0
 .save i(vsense) i(vsensem) v(ecap) v(ecapm) v(vss) v(vdd) v(vddl) v(cath_en) v(anod_en) v(short_en)
 .save v(cc3) v(ca3) i(vdd) i(vss) i(vl) i(vddm) i(vssm) i(vlm)

@@ -1,15 +1,5 @@
 LOGAB model bench: DC sweeps of the output core for the fit
-* A template: meas/bench_model.py fills in the fields between at signs and runs it in the run folder.
-* The bias block and the extracted core. Each mirror input is fed by a DC sink in the
-* DAC's place, the electrode is held by a source, and the switch gates are driven
-* against vss (vss..vdd, as the level shifters drive them). Sweeps, one file each:
-*   ratio_cath.dat  NMOS x10 (through the fold) on, fin swept 0.25..7.75 uA, elec at the return
-*   knee_cath.dat   fin at 7.5 uA, elec from vss up to 0.1 vdd above the return
-*   ratio_anod.dat  PMOS x10 on, pin swept 0.25..7.75 uA, elec at the return
-*   knee_anod.dat   pin at 7.5 uA, elec from 0.1 vdd below the return up to vdd
-*   short.dat       both outputs off, short switch on, elec at -50, 0 and +50 mV
-* iout is the current from the core into the electrode (anodic positive); vin is the
-* mirror input's voltage above vss.
+* meas/bench_model.py fills in the fields between at signs and runs it in the run folder.
 .include @HEADER@
 .include @NETLIST@
 vdd  vdd 0 {vdd}
@@ -17,19 +7,21 @@ vss  vss 0 {-vdd}
 vl   vddl vss {vlogic}
 iref vdd irefp 5u
 rrefp irefp iref 10k
-XBIAS vdd vss vddl iref ndac ndcas nhv pcas ncas fcas logab_bias
+XBIAS vdd vss vddl 0 iref ndac ndcas nhv pcas ncas fcas vpb logab_bias
 ipin pin vss 0
 ifin fin vss 0
 * switch selects: 1 turns the anodic output, the cathodic output or the short on
 vsela sela 0 0
 vselc selc 0 0
 vsels sels 0 0
-bonab ona_b  vss v={2*vdd}*(1-v(sela))
-bona  ona    vss v={2*vdd}*v(sela)
-bonc  onc    vss v={2*vdd}*v(selc)
-boncb onc_b  vss v={2*vdd}*(1-v(selc))
-bshg  shortg vss v={2*vdd}*(1-v(sels))
-XCORE vdd vss 0 elec pin fin pcas ncas fcas ona_b ona onc onc_b shortg logab_core
+bpout  pout_b  0 v={vdd}*(1-v(sela))
+bpdump pdump_b 0 v={vdd}*v(sela)
+bnout  nout    0 v={-vdd}*(1-v(selc))
+bndump ndump   0 v={-vdd}*v(selc)
+bshg   shortg  0 v={vdd}*(1-2*v(sels))
+XCORE vdd vss 0 elec pin fin pcas ncas fcas
++ pout_b pout_b pout_b pout_b pdump_b pdump_b pdump_b pdump_b
++ nout nout nout nout ndump ndump ndump ndump shortg logab_core
 * electrode at vdd v(vsw) + v(vsh)
 vme elec eh 0
 belec eh 0 v={vdd}*v(vsw)+v(vsh)

@@ -14,8 +14,24 @@ vcc    cc       vss pwl(0 0 {t0+@CC_A@*tck} 0 {t0+@CC_A@*tck+tr} {vlogic} {t0+@C
 vcath  cath_en  vss pwl(0 0 {t0+@CATH_A@*tck} 0 {t0+@CATH_A@*tck+tr} {vlogic} {t0+@CATH_B@*tck} {vlogic} {t0+@CATH_B@*tck+tr} 0)
 vca    ca       vss pwl(0 0 {t0+@CA_A@*tck} 0 {t0+@CA_A@*tck+tr} {vlogic} {t0+@CA_B@*tck} {vlogic} {t0+@CA_B@*tck+tr} 0)
 vanod  anod_en  vss pwl(0 0 {t0+@ANOD_A@*tck} 0 {t0+@ANOD_A@*tck+tr} {vlogic} {t0+@ANOD_B@*tck} {vlogic} {t0+@ANOD_B@*tck+tr} 0)
+vgrp   grp      vss {vlogic}
 vret ret 0 0
-X1 vdd vss ret vddl iref elec cath_en anod_en short_en ca ca ca ca cc cc cc cc logab_channel
+X1 vdd vss ret ret vddl iref elec cath_en anod_en short_en ca ca ca ca cc cc cc cc grp grp grp logab_channel
+* latches as the lines start: short_en and the groups high, both enables low
+* The latch nodes are held by .ic through the operating point and let go at the first step.
+* As .nodeset they were lost in gmin stepping, whose large gmin leaves the weak latches
+* without gain, and at fast_hot the compare run's operating point then failed every
+* stepping method.
+.ic v(x1.xdrv.xha.x)=0 v(x1.xdrv.xha.xb)={vdd}
+.ic v(x1.xdrv.xlc.x)={-vdd} v(x1.xdrv.xlc.xb)=0
+.ic v(x1.xdrv.xhs.x)={vdd} v(x1.xdrv.xhs.xb)=0
+.ic v(x1.xdrv.xls.x)=0 v(x1.xdrv.xls.xb)={-vdd}
+.ic v(x1.xdrv.xhg2.x)={vdd} v(x1.xdrv.xhg2.xb)=0
+.ic v(x1.xdrv.xlg2.x)=0 v(x1.xdrv.xlg2.xb)={-vdd}
+.ic v(x1.xdrv.xhg3.x)={vdd} v(x1.xdrv.xhg3.xb)=0
+.ic v(x1.xdrv.xlg3.x)=0 v(x1.xdrv.xlg3.xb)={-vdd}
+.ic v(x1.xdrv.xhg4.x)={vdd} v(x1.xdrv.xhg4.xb)=0
+.ic v(x1.xdrv.xlg4.x)=0 v(x1.xdrv.xlg4.xb)={-vdd}
 .ic v(elec)=0 v(ea)=0 v(ecap)=0
 .save i(vsense) i(vdd) i(vl) v(iref) v(vss) v(vdd) v(cath_en) v(anod_en)
 .control

@@ -4,11 +4,16 @@ LOGAB is one channel of biphasic current stimulator IP for an epiretinal implant
 IHP SG13G2 (`ihp-sg13g2`). It delivers charge-balanced cathodic and anodic current
 pulses of up to 75 uA (4-bit code, 5 uA steps) into a 10 kOhm + 0.1 uF electrode from
 rails of +/-1.35..1.65 V around the return, and shorts the electrode to the return after
-each pulse. Two 4-bit NMOS current DACs (sg13_lv, 0..7.5 uA) work from a 1.2 V logic
+each pulse. Four full-scale ranges (75, 37.5, 15 and 7.5 uA) give finer steps near
+threshold. Two 4-bit NMOS current DACs (sg13_lv, 0..7.5 uA) work from a 1.2 V logic
 rail that floats on vss. sg13_hv wide-swing cascode mirrors scale them x10 into the
-push-pull output, the cathodic path through a 1:1 PMOS fold. The balance holds at every
-code and phase width, because the mirrors' gate lines stay at their operating point and
-each phase is switched at the mirror's output. A SystemVerilog sequencer times the
+push-pull output, the cathodic path through a 1:1 PMOS fold. Each mirror's ten output
+units form range groups of 1, 1, 3 and 5 units, and a range enables the first groups, so
+every selected unit runs at the full-range current density. The mirrors' gate lines stay
+at their operating point and each phase is switched at the mirror's output, so the
+balance holds at every code and range. Every switch is driven between its own rail and
+the return, so no sg13_hv gate sees more than about one rail (the process
+specification rates them at 3.3 V). A SystemVerilog sequencer times the
 phases in 10 us ticks. There is no trim, so every figure is untrimmed. The output core is
 drawn from the kit's PCells and simulated extracted. A Verilog-A model of the whole
 channel, fitted from block simulations at each corner, serves system simulation (`make
@@ -21,16 +26,17 @@ datasheet`).
 ```
    vdd ──┬────────────────────────────────┬──────────────────────────────┐
          │ PMOS x10 (hv, wide-swing)      │ fold 1:1 (hv, no switch)     │ short switch (hv PMOS)
-         │  gate line pin ◄── DAC_A ◄ ca  │  fin ◄── DAC_C ◄ cc          │  shortg ◄ LS(short_en).outb
-         │  output switch ◄ ona_b         │  fout ──► NMOS x10 (hv)      │
-         │        │                       │   output switch ◄ onc        │
+         │  gate line pin ◄── DAC_A ◄ ca  │  fin ◄── DAC_C ◄ cc          │  shortg ◄ stacked driver
+         │  groups 1,1,3,5 ◄ pout_bk      │  fout ──► NMOS x10 (hv)      │
+         │        │                       │   groups 1,1,3,5 ◄ noutk     │
          │        ▼                       │            │                 │
          │      elec ◄────────────────────┴────────────┘                 │
          │        │                                                      │
          │     10 kOhm ── 0.1 uF ── ret (ground) ◄────────────────────────┘
-   vss ──┴── vddl = vss + 1.2 V: DACs, level-shifter inputs, sequencer (d_cosim in benches)
-   iref 5 uA ──► bias ──► ndac ndcas nhv (DACs), pcas ncas fcas (core cascodes)
-   ona_b = LS(anod_en).outb, onc = LS(cath_en).out
+   vss ──┴── vddl = vss + 1.2 V: DACs, switch-drive inputs, sequencer (d_cosim in benches)
+   iref 5 uA ──► bias ──► ndac ndcas nhv (DACs), pcas ncas fcas (core cascodes), vpb
+   switch drive (logab_lvshift): pout_bk, pdump_bk on ret..vdd from anod_en; noutk,
+   ndumpk on vss..ret from cath_en; grp2..grp4 enable groups 2..4 (the range)
 ```
 
 Each DAC runs while any bit of its code is set; the sequencer gives each DAC its code
@@ -43,7 +49,19 @@ review R10, doc/design-notes.md note 8).
 
 Blocks, one hand-written subcircuit a file in `ip/`: `logab_bias`, `logab_dac` (x2),
 `logab_pmirror`, `logab_fold`, `logab_nmirror`, `logab_short`, `logab_core` (the drawn
-block: both mirrors, fold, switch), `logab_lvshift` (x3), `logab_channel`. Logic in
+block: both mirrors, fold, switch), `logab_lvshift` (the switch drive, with the level
+shifters `logab_lvshift_hi` and `logab_lvshift_lo`, the group drivers `logab_drv_p` and
+`logab_drv_n` and the short switch's `logab_drv_short`), `logab_channel`.
+
+| range (word bits [58:57]) | groups on | full scale | LSB at the electrode |
+|---|---|---|---|
+| 0 = x10 (reset) | 1, 2, 3, 4 (10 units) | 75 uA | 5 uA |
+| 1 = x5 | 1, 2, 3 (5 units) | 37.5 uA | 2.5 uA |
+| 2 = x2 | 1, 2 (2 units) | 15 uA | 1 uA |
+| 3 = x1 | 1 (1 unit) | 7.5 uA | 0.5 uA |
+
+The sequencer latches the range with the code at `start`, so a range written while busy
+takes effect at the next pulse. Logic in
 `rtl/`: `logab_seq.sv` (sequencer), `logab_cfg.sv` (configuration register),
 `logab_logic.sv`.
 

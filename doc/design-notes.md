@@ -504,3 +504,19 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   8.8 ns (`signoff sim signoff/logab.toml lvshift --corner C`, all four corners).
   The kick is held by the drivers and the line capacitors (note 31). The wording of R15
   stays open in `signoff/pending` (review-R15-nonoverlap).
+
+## 34. Operating points of the channel with the new switch drive
+- Failed: the model bench's edge run stopped at tt because its operating point failed
+  dynamic gmin, true gmin and source stepping and fell back to a transient operating
+  point, which the bench refuses. A DC code sweep of the channel (first cut of the
+  rangelin bench) failed at codes 4, 6, 10 and 14 and gave currents a unit short there.
+- Cause: the ten level-shifter latches of the switch drive have weak cross-coupled
+  devices, and with the decks' `.ic` on the electrode the operating point found no
+  state for them. As `.nodeset` the states were lost in gmin stepping, whose large gmin
+  leaves the weak latches without gain.
+- Fix: the model bench's decks hold every latch node at the state its logic line gives
+  at the start with `.ic`, released at the first step. The model bench then met its rows
+  at tt and fast_hot (`signoff sim signoff/logab.toml model --corner tt,fast_hot`). The
+  co-simulated benches reach their operating point by dynamic gmin stepping without it.
+  The DC code sweep of every range is not in the sign-off yet (`signoff/pending`,
+  mode-ranges-dc).
