@@ -761,46 +761,40 @@ RANGES = (("x10", 75.0), ("x5", 37.5), ("x2", 15.0), ("x1", 7.5))
 
 
 def _ranges_section(spec: Path) -> str:
-    """A table a range: imbalance at codes 1 and 15 (ranges bench), INL, DNL and full
-    scale (rangelin bench) at every corner, and the mismatch terms' prediction."""
+    """A table a range: imbalance at codes 1 and 15 and the cathodic full scale (ranges
+    bench) at every corner, and the mismatch terms' prediction at code 15."""
     ranges = {k: figures(spec, "ranges", k) for k in CORNERS}
-    lin = {k: figures(spec, "rangelin", k) for k in CORNERS}
     mc = samples(spec, "mcterms", MC_CORNER)
 
-    def need(table: dict, key: str) -> dict[str, float]:
-        missing = [k for k in CORNERS if key not in table[k]]
+    def need(key: str, scale: float = 1.0) -> dict[str, float]:
+        missing = [k for k in CORNERS if key not in ranges[k]]
         if missing:
             raise MeasError(f"datasheet: {key} is missing at {', '.join(missing)}")
-        return {k: table[k][key] for k in CORNERS}
+        return {k: ranges[k][key] * scale for k in CORNERS}
 
     txt = ("## 13. Full-scale ranges\n\n"
            "Range bits [58:57] of the word enable the first range groups of both x10 "
            "mirrors together; the DACs and the mirrors' input units are untouched, so the "
-           "LSB at the electrode is the full scale over 15. Imbalance: the ranges bench, "
-           "one transient a corner with the sequencer stepping through the ranges (100 us "
-           "phases, cathodic first). INL, DNL and full scale: the rangelin bench, a DC "
-           "code sweep with the electrode held at each code's mid-phase voltage. "
-           "Mismatch: the mismatch-terms bench's operating points at code 15 of the range, "
-           f"{len(mc)} samples at {MC_CORNER}, an operating-point figure and not a pulse. "
-           f"Run: `{RUN_CMD}`.\n\n")
+           "LSB at the electrode is the full scale over 15. Imbalance and full scale: the "
+           "ranges bench, one transient a corner with the sequencer stepping through the "
+           "ranges (100 us phases, cathodic first); the full scale is the cathodic "
+           "phase's charge at code 15 over 100 us. Mismatch: the mismatch-terms bench's "
+           f"operating points at code 15 of the range, {len(mc)} samples at {MC_CORNER}, "
+           "an operating-point figure and not a pulse. INL and DNL of each range are not "
+           "measured yet (`signoff/pending`, mode-ranges-dc); at x10 they are the "
+           f"linearity bench's (section 5). Run: `{RUN_CMD}`.\n\n")
     for name, fs in RANGES:
-        mean, sigma, n = sample_stats(mc, "imbalance_pred_pct" if name == "x10"
+        mean, sigma, _ = sample_stats(mc, "imbalance_pred_pct" if name == "x10"
                                       else f"imbalance_pred_{name}_pct")
         body = [
-            _corner_row("imbalance, code 15 [%]",
-                        need(ranges, f"imbalance_{name}_code15_pct"), [], pct),
-            _corner_row("imbalance, code 1 [%]",
-                        need(ranges, f"imbalance_{name}_code1_pct"), [], pct),
-            _corner_row("INL, worse polarity [LSB]",
-                        need(lin, f"inl_{name}_lsb"), [], fmt),
-            _corner_row("DNL, worse polarity [LSB]",
-                        need(lin, f"dnl_{name}_lsb"), [], fmt),
-            _corner_row("full scale, worse polarity's error [%]",
-                        need(lin, f"ifs_err_{name}_pct"), [], pct),
+            _corner_row("imbalance, code 15 [%]", need(f"imbalance_{name}_code15_pct"), [], pct),
+            _corner_row("imbalance, code 1 [%]", need(f"imbalance_{name}_code1_pct"), [], pct),
+            # nC over 100 us in uA
+            _corner_row("full scale, cathodic [uA]", need(f"qc_{name}_code15_nc", 10.0), [], fmt),
         ]
         if name == "x1":
             body.append(_corner_row("imbalance, code 1, one-tick phases [%]",
-                                    need(ranges, "imbalance_x1_tick_code1_pct"), [], pct))
+                                    need("imbalance_x1_tick_code1_pct"), [], pct))
         txt += (f"Range {name}: full scale {fs:g} uA, LSB {fs / 15:.3g} uA. Mismatch at "
                 f"code 15: mean {pct(mean)} %, sigma {pct(sigma)} %, |mean| + 3 sigma "
                 f"{pct(abs(mean) + 3 * sigma)} % (limit 5 %).\n\n"

@@ -164,13 +164,12 @@ def test_plots_write_pngs(tmp_path):
 def _ranges_run(tmp_path, drop=None):
     for k in ds.CORNERS:
         r = ""
-        for name, _ in ds.RANGES:
+        for name, fs in ds.RANGES:
             r += f"imbalance_{name}_code15_pct = 0.05\nimbalance_{name}_code1_pct = -0.2\n"
+            if name != drop:
+                r += f"qc_{name}_code15_nc = {fs / 10}\n"
         r += "imbalance_x1_tick_code1_pct = 0.4\n"
-        lin = "".join(f"inl_{name}_lsb = 0.01\ndnl_{name}_lsb = 0.02\nifs_err_{name}_pct = 0.5\n"
-                      for name, _ in ds.RANGES if name != drop)
         _folder(tmp_path, "ranges", k, r)
-        _folder(tmp_path, "rangelin", k, lin)
     for n, x in ((1, 1.0), (2, 3.0), (3, 5.0)):
         text = f"imbalance_pred_pct = {x}\n" + "".join(
             f"imbalance_pred_{name}_pct = {2 * x}\n" for name, _ in ds.RANGES[1:])
@@ -187,9 +186,12 @@ def test_ranges_section_has_a_table_a_range_with_its_mismatch(tmp_path):
     assert txt.count("|mean| + 3 sigma +18.0000 %") == 3
     assert txt.count("one-tick phases [%]") == 1
     assert "-0.2000" in txt
+    # 7.5 nC over 100 us is 75 uA, 0.75 nC is 7.5 uA
+    assert "| full scale, cathodic [uA] | 75 |" in txt
+    assert "| full scale, cathodic [uA] | 7.5 |" in txt
 
 
 def test_ranges_section_fails_on_a_missing_figure(tmp_path):
     _ranges_run(tmp_path, drop="x2")
-    with pytest.raises(MeasError, match="inl_x2_lsb"):
+    with pytest.raises(MeasError, match="qc_x2_code15_nc"):
         ds._ranges_section(tmp_path)
