@@ -68,41 +68,37 @@ takes effect at the next pulse. Logic in
 ## Results
 
 Every row below comes from one sign-off run, `signoff run signoff/logab.toml` on a clean
-clone (CI's `make test`, 2026-12-22, commit 97c1857), and ends SIGNOFF PASS with 35 of
-35 rows met and 7 of 7 planted faults caught. The output core
-is drawn (`make layout`) and passes DRC, LVS and extraction (`signoff run
-signoff/logab_core.toml`). Every transistor row simulates the core as extracted, with
-capacitance only, in the netlist that `make core-netlist` makes from Magic's extraction
-by merging its parallel fingers into the schematic's devices. The bias, the DACs and the
-level shifters are not drawn, so they are simulated as schematics with estimated wire
-loads, and signoff's own table labels these rows "on the schematic". The logic lines
-reach the channel through the kit's `sg13g2_buf_1` after each co-simulation bridge. The
-model rows compare the Verilog-A model, fitted in the same run from block simulations at
-the same corner, with the transistor channel. Corners: tt 1.5 V 27 C, slow_cold ss
-1.35 V 0 C, slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C, with the residual row at
-70 C at each. Rows still open are listed in `signoff/pending` (CI prints it), the
-design-review findings in [doc/design_review.rst](doc/design_review.rst), and the
-design failures met on the way in [doc/design-notes.md](doc/design-notes.md).
-That CI run (`env HOME= CI=true bash .ci/run` under `/usr/bin/time -v` in a clean clone,
-8 cores, shared with other jobs) took 21.4 minutes and 114.9 CPU-minutes (6,783 s user,
-109 s sys), `make typ` included.
+clone (CI's `make test`, 2026-12-23, commit 4310ffc). @VERDICT@ The output core is drawn
+(`make layout`) and passes DRC, LVS and extraction (`signoff run signoff/logab_core.toml`,
+SIGNOFF PASS). Every transistor row simulates the core as extracted, with capacitance
+only, in the netlist that `make core-netlist` makes from Magic's extraction by merging its
+parallel fingers into the schematic's devices. The bias, the DACs and the switch drive are
+not drawn, so they are simulated as schematics, and signoff's own table labels these rows
+"on the schematic" (`signoff/pending`, review-R33-views). The logic lines reach the
+channel through the kit's `sg13g2_buf_1` after each co-simulation bridge. The model rows
+compare the Verilog-A model, fitted in the same run from block simulations at the same
+corner, with the transistor channel. Corners: tt 1.5 V 27 C, slow_cold ss 1.35 V 0 C,
+slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C, with the residual row at 70 C at each.
+Rows still open are listed in `signoff/pending` (CI prints it), the design-review
+findings in [doc/design_review.rst](doc/design_review.rst), and the design failures met
+on the way in [doc/design-notes.md](doc/design-notes.md). @COST@
 
 | row (specification) | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
-| charge imbalance \|Qa-Qc\|/Qc, code 15 (extracted core) | <= 3 % | 0.028 % | 0.001 % | 0.021 % | 0.057 % | met |
-| mismatch imbalance \|mean\| + 3 sigma, 100 samples | <= 5 % | | 1.79 % (mean +0.093 %, sigma 0.567 %) | | | met |
-| stretch: mismatch imbalance | <= 1 % | | 1.79 % | | | unmet (pending, design note 19) |
-| INL cathodic / anodic | <= 0.5 LSB | 0.003 / 0.002 | 0.004 / 0.002 | 0.004 / 0.002 | 0.002 / 0.003 | met |
+| charge imbalance \|Qa-Qc\|/Qc, code 15 (extracted core) | <= 3 % | 0.030 % | 0.007 % | 0.029 % | 0.060 % | met |
+| mismatch imbalance \|mean\| + 3 sigma, 100 samples | <= 5 % | | 1.60 % on the 98 samples that ran (mean -0.019 %, sigma 0.526 %) | | | pending: 2 samples lost their operating point (design note 35) |
+| stretch: mismatch imbalance | <= 1 % | | 1.60 % (98 samples) | | | unmet (pending, design note 19) |
+| INL cathodic / anodic | <= 0.5 LSB | 0.003 / 0.002 | 0.004 / 0.002 | 0.004 / 0.002 | 0.002 / 0.002 | met |
 | stretch: INL | <= 0.25 LSB | | | | | met at every corner |
 | DNL cathodic / anodic | <= 0.5 LSB | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | met |
-| full scale cathodic / anodic | 75 uA +/- 10 % | 75.63 / 75.62 uA | 75.52 / 75.53 uA | 75.51 / 75.52 uA | 75.40 / 75.38 uA | met |
-| full-scale change over 1.35..1.65 V | <= 2 % | 0.41 % | 0.42 % | 0.39 % | 0.39 % | met |
-| residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.030 mV | 0.036 mV | 0.036 mV | 0.028 mV | met |
-| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.0 uW | | | | met; the logic adds 1.24 uW at 100 kHz (`make seq`, typical cells) |
-| model charge error against the transistors, worse phase | <= 2 % | 0.013 % | 0.013 % | 0.014 % | 0.017 % | met (model bench) |
-| model drift, largest \|V(0.1 uF)\| at frame ends, 600 frames at 60 Hz | <= 1 mV | 5.5e-7 mV | 1.1e-6 mV | 9.9e-7 mV | 4.4e-7 mV | met (model) |
+| full scale cathodic / anodic | 75 uA +/- 10 % | 75.63 / 75.62 uA | 75.51 / 75.53 uA | 75.51 / 75.52 uA | 75.41 / 75.39 uA | met |
+| full-scale change over 1.35..1.65 V | <= 2 % | 0.41 % | 0.43 % | 0.39 % | 0.39 % | met |
+| residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.031 mV | 0.037 mV | 0.037 mV | 0.003 mV | met |
+| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.4 uW | | | | met; the logic adds 1.30 uW at 100 kHz (flow bench, typical cells) |
+| model charge error against the transistors, worse phase | <= 2 % | 0.014 % | 0.016 % | 0.020 % | 0.016 % | met (model bench) |
+| model drift, largest \|V(0.1 uF)\| at frame ends, 600 frames at 60 Hz | <= 1 mV | 5.9e-7 mV | 1.4e-6 mV | 1.1e-6 mV | 4.5e-7 mV | met (model) |
 | sequencer RTL bench failures | 0 | 0 | | | | met |
-| flow setup / hold slack, worse cell corner, 5 % derate | >= 0 ns | 7,994 ns / 0.097 ns | | | | met (flow bench) |
+| flow setup / hold slack, worse cell corner, 5 % derate | >= 0 ns | 7,993 ns / 0.089 ns | | | | met (flow bench) |
 | flow DRC violations (the kit's KLayout deck, routed logic) | 0 | 0 | | | | met |
 
 Project rows (`signoff/logab.toml`: the specification's limits carried to cases it does
@@ -110,50 +106,57 @@ not name, and the plan's and the design review's targets), same run:
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| imbalance with the link sagging: rails stepping 1.65 <-> 1.35 V in the gap, drooping or recovering across the pulse, worst case | <= 3 % | 0.422 % | 0.421 % | 0.404 % | 0.423 % |
-| the model's own imbalance at code 15 (model fitted at the corner) | <= 3 % | 0.008 % | 0.011 % | 0.000 % | 0.026 % |
-| model drift growth over the last 100 frames | <= 1e-8 mV | 1.0e-11 mV | 6.3e-12 mV | 1.3e-11 mV | 5.6e-12 mV |
-| largest imbalance over codes 1..15, 100 us phases (R10) | <= 3 % | 0.052 % | 0.038 % | 0.064 % | 0.088 % |
-| imbalance, code 15, one-tick (10 us) phases (R10) | <= 3 % | 0.22 % | 0.13 % | 0.33 % | 0.37 % |
-| imbalance, code 1, one-tick phases | <= 3 % | 0.27 % | 0.17 % | 0.44 % | 0.45 % |
-| current at code 0, larger polarity (R13) | <= 0.1 LSB | 0.012 nA | 0.010 nA | 0.047 nA | 0.059 nA |
-| knee margin to the full-scale swing, worse polarity (R5, R12) | >= 50 mV | 392 mV | 253 mV | 217 mV | 526 mV |
+| largest raw \|Vgs\| or \|Vgd\| of any sg13_hv device over the pulse (R14) | <= 3.3 V | 2.33 V | 2.18 V | 2.18 V | 2.48 V |
+| largest excursion of a core switch line past its rails (R15) | <= 50 mV | 22.5 mV | 20.7 mV | 18.2 mV | 33.6 mV |
+| imbalance at x5, larger of codes 1 and 15, 100 us phases | <= 3 % | 0.091 % | 0.077 % | 0.113 % | 0.113 % |
+| imbalance at x2, larger of codes 1 and 15 | <= 3 % | 0.140 % | 0.127 % | 0.171 % | 0.149 % |
+| imbalance at x1, larger of codes 1 and 15 | <= 3 % | 0.167 % | 0.162 % | 0.199 % | 0.257 % |
+| imbalance at x1, code 1, one-tick phases (R29) | <= 3 % | 0.33 % | 0.31 % | 0.43 % | 0.47 % |
+| imbalance at x10, larger of codes 1 and 15 (ranges bench) | <= 3 % | 0.056 % | 0.042 % | 0.066 % | 0.091 % |
+| mismatch terms at code 15 of x10, x5, x2, x1, \|mean\| + 3 sigma, operating points, 100 samples | <= 5 % | | 1.78, 1.90, 2.18, 2.38 % | | |
+| imbalance with the link sagging: rails stepping 1.65 <-> 1.35 V in the gap, drooping or recovering across the pulse, worst case | <= 3 % | no value (pending) | 0.432 % | 0.415 % | 0.431 % |
+| the model's own imbalance at code 15 (model fitted at the corner) | <= 3 % | 0.011 % | 0.003 % | 0.008 % | 0.028 % |
+| model drift growth over the last 100 frames | <= 1e-8 mV | 1.6e-13 mV | 5.5e-11 mV | 1.7e-11 mV | 5.1e-12 mV |
+| largest imbalance over codes 1..15, 100 us phases (R10) | <= 3 % | 0.055 % | 0.040 % | 0.065 % | 0.090 % |
+| imbalance, code 15, one-tick (10 us) phases (R10) | <= 3 % | 0.25 % | 0.21 % | 0.43 % | 0.39 % |
+| imbalance, code 1, one-tick phases | <= 3 % | 0.27 % | 0.18 % | 0.43 % | 0.46 % |
+| current at code 0, larger polarity (R13) | <= 0.1 LSB | 0.10 nA | 0.03 nA | 0.08 nA | 6.5 nA |
+| knee margin to the full-scale swing, worse polarity (R5, R12) | >= 50 mV | 390 mV | 250 mV | 213 mV | 525 mV |
 | source-rail drop, largest ratio change (R8) | <= 0.1 % | 0.008 % | 0.008 % | 0.007 % | 0.007 % |
-| short switch on-resistance, elec +/-0.1 V | <= 2 kOhm | 548 Ohm | 1472 Ohm | 1193 Ohm | 332 Ohm |
-| short switch off leakage | <= 1 nA | 0.001 nA | 0.001 nA | 0.004 nA | 0.076 nA |
-| level-shifter static current | <= 10 nA | 0.038 nA | 0.032 nA | 0.035 nA | 0.154 nA |
-| power-up drain, capacitor at the first phase from +0.5 V (R6) | +/-1 mV | | 0.324 mV | | |
-| mismatch terms' sigma: DAC pair, fold, PMOS x10, NMOS x10, 100 samples (R4) | 0.66, 0.35, 0.45, 0.55 % | | 0.229, 0.177, 0.285, 0.378 % | | |
-| the core alone, 7.5 uA inputs (`signoff/logab_core.toml`) | <= 3 % | 0.004 % | 0.016 % | | 0.021 % |
+| short switch on-resistance, elec +/-0.1 V | <= 2 kOhm | 616 Ohm | 1907 Ohm | 1423 Ohm | 363 Ohm |
+| short switch off leakage | <= 1 nA | 0.002 nA | 0.001 nA | 0.005 nA | 0.101 nA |
+| static current of the whole switch drive | <= 10 nA | 4.2 nA | 4.2 nA | 5.6 nA | 4.9 nA |
+| power-up drain, capacitor at the first phase from +0.5 V (R6) | +/-1 mV | | no value (pending) | | |
+| mismatch terms' sigma: DAC pair, fold, PMOS x10, NMOS x10, 100 samples (R4) | 0.66, 0.35, 0.45, 0.55 % | | 0.232, 0.153, 0.268, 0.349 % | | |
+| routed logic violations (R34) | 0 | 0 | | | |
+| the core alone, 7.5 uA inputs (`signoff/logab_core.toml`) | <= 3 % | 0.004 % | 0.017 % | | 0.021 % |
 
 The pulse bench also prints the charge that its phase windows miss: the electrode
 capacitor's charge when shorting starts less the windowed Qa - Qc (`cv_diff_pc`) is
-0.024 / 0.023 / 0.009 / 0.020 pC at tt / slow_cold / slow_hot / fast_hot, under 0.0004 %
-of Qc. The largest sg13_hv voltage over the pulse is 3.30 V settled and 3.53 V raw at
-fast_hot (`hv_vmax_v`), which stays open in `signoff/pending` (design review R1, R14).
+0.017 / 0.014 / 0.005 / 0.018 pC at tt / slow_cold / slow_hot / fast_hot, under 0.0003 %
+of Qc. The largest sg13_hv voltage of any kind over the pulse is 3.22 V raw at fast_hot
+(`hv_vmax_v`, a bias diode's Vds); every gate stays under 2.5 V. The short switch's
+on-resistance at slow_cold (1907 Ohm) has 5 % of margin to its 2 kOhm target since its
+length went to the rated 0.5 um.
 
-The error budget of the imbalance at codes 15 and 1 ([doc/datasheet.md](doc/datasheet.md)
-section 1, `make datasheet`) closes: at code 15 the terms (DAC pair, fold, both x10
-ratios, output conductance at compliance, each path's edge charge) add to within
-0.001 % of the measured pulse at every corner, and their sigmas' root-sum-square
-(0.555 %) lies within 2.2 % of the Monte Carlo pulse's sigma (0.567 %, same sign-off
-run). At code 1 the same terms
-predict sigma 1.59 % under mismatch (|mean| + 3 sigma about 5.0 %, slow_cold): each DAC
-is one LSB unit there and the mirrors run nearer weak inversion. The specification's
-mismatch row binds code 15; no Monte Carlo pulse is run at code 1.
+The datasheet ([doc/datasheet.md](doc/datasheet.md), `make datasheet`) with the error
+budget of the imbalance is still the stage-4 run's, before the switch drive and the
+ranges: its generator refuses this run, whose two mismatch samples and power-up run have
+no figures (`signoff/pending`).
 
 The logic (`rtl/logab_logic.sv`) as a hard macro (`make seq FLOW_CORES=2`, the flow
-bench's script): 1,636 cells, 20,427 um2 of cells in a 55,406 um2 block (core sized for
-45 % utilisation), 1.24 uW at 100 kHz over one 60 Hz frame (typical cells, 0.29 uW of it
-leakage). Every cell and net delay is derated by 5 % (early 0.95, late 1.05) at the slow
+bench's script, same sign-off run): 1,783 cells, 21,811 um2 of cells in a 58,797 um2
+block (core sized for 45 % utilisation), 1.30 uW at 100 kHz over one 60 Hz frame (typical
+cells, 0.31 uW of it leakage). Every cell and net delay is derated by 5 % (early 0.95, late 1.05) at the slow
 and fast cell corners, in the flow's repair and in the sign-off STA alike (design review
-R21). Setup slack is 7,994 ns (slow corner) and hold slack 0.097 ns (fast corner; the
-flow repairs hold to 0.1 ns), with no DRC violation.
+R21). Setup slack is 7,993 ns (slow corner) and hold slack 0.089 ns (fast corner; the
+flow repairs hold to 0.1 ns), with no DRC violation and no routed violation.
 
 The core (`make layout`, `layout/logab_core.py`): 306.5 x 67.9 um = 20,796 um2; each x10
-mirror one row of 1 + 10 unit instances interdigitated with a dummy at each end (input
-unit in the middle, its source tapped Kelvin-style there), cascodes, output and dump
-switches and the dump cascode in the row beside it; the fold pair common-centroid
+mirror one row of 1 + 10 unit instances with a dummy at each end (input unit in the
+middle, its source tapped Kelvin-style there, the range groups as contiguous runs), the
+cascodes, each group's output and dump switch pair under its units and the dump cascode
+in the row beside it; the fold pair common-centroid
 (A B B A); the short switch beside elec; ntap and ptap guard rings; source rails on
 4.8 um Metal2 (unit source resistance 0.38..1.84 Ohm PMOS x10, 0.38..2.40 Ohm NMOS x10,
 0.29..0.49 Ohm fold, `benches/common/core_rails.inc`, written by `make layout`).
@@ -164,17 +167,19 @@ switches and the dump cascode in the row beside it; the fold pair common-centroi
 through their vss, and the NMOS x10 returns 82.5 uA more into vss in the cathodic phase
 than in the anodic one, so every ohm it shares with the path from the bias replica
 (XRU/XRC in `ip/logab_bias.sp`) to DAC_C's units moves the imbalance by about 0.09 %
-(raildrop bench: vss_sens_shared_pct_per_ohm 0.089 % at tt, 0.077..0.096 % over the
-corners), always with the same sign. Place the replica beside the DAC units in one array;
+(raildrop bench, same sign-off run: vss_sens_shared_pct_per_ohm 0.089 % at tt,
+0.077..0.096 % over the corners), always with the same sign. Place the replica beside the DAC units in one array;
 interleave DAC_A and DAC_C units (A B A B ..., the replica in the middle); put both DACs
 and the replica on a local vss bus of wide metal, joined to the channel's vss at one
 point away from the NMOS x10 source rail (keep that shared resistance under 1 Ohm for the
 plan's 0.1 % share); keep ndac and ndcas short and away from the switched gate lines.
 
-Block figures (`signoff sim signoff/logab.toml lvshift short --corner C --samples 0`):
-level shifter delay 3.1..6.9 ns; short switch on-resistance 292 Ohm (fast_hot) .. 935 Ohm
-(slow_cold) at elec = 0 +/- 50 mV; electrode drain time constant 1.03..1.09 ms (the
-10 kOhm tissue dominates).
+Block figures (lvshift and short benches, same sign-off run): switch drive delay from
+anod_en to the PMOS x10 lines 10.6..28.2 ns (on) and 31.8..75.6 ns (off), from cath_en to
+the NMOS x10 lines 1.9..4.0 ns (on) and 7.0..14.3 ns (off); each group's new switch closes
+4.1..46.8 ns before the old one opens; short switch on-resistance 315 Ohm (fast_hot) ..
+1104 Ohm (slow_cold) at elec = 0 +/- 50 mV; electrode drain time constant 1.03..1.11 ms
+(the 10 kOhm tissue dominates).
 
 The pulse at typical (`make typ`: the typ bench, one channel at tt, 27 C; on a fresh clone about 80 s and 1 CPU-minute, drawing and extracting the core first):
 the elec pin with the load current and the logic lines, and |V(0.1 uF)| on a log axis
@@ -198,12 +203,12 @@ test`, and prints `signoff/pending`.
 Other targets: `make layout` (the core drawn with KLayout from the kit's PCells:
 build/layout/logab_core.gds, never committed, with benches/common/core_rails.inc and
 doc/layout_core.png), `make core-netlist` (the core's netlist that both configurations
-simulate, build/layout/logab_core_merged.spice: Magic's extraction, whose 294 fingers
-`layout/merge_fingers.py` deals back into the schematic's 57 multi-finger devices with
+simulate, build/layout/logab_core_merged.spice: Magic's extraction, whose 362 fingers
+`layout/merge_fingers.py` deals back into the schematic's 69 multi-finger devices with
 their junction areas, every wiring capacitor kept; every target that simulates builds it
 first), `make pex` (DRC, LVS, extraction and the core's own row, then the
 pulse bench at every corner on the extracted core), `make corners` (the corner, review,
-sag and block benches at every corner), `make mc VRAIL=1.35` (the pulse bench under
+sag, ranges and block benches at every corner), `make mc VRAIL=1.35` (the pulse bench under
 mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL bench).
 
 - `make model`: the model bench at every corner (`signoff sim signoff/logab.toml model
@@ -218,10 +223,9 @@ mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL b
   into its run folder, and then holds that model against the transistor channel on one
   pulse and runs its 600 frames. The bench reads nothing from the committed card, so a
   slip in a circuit moves the model's own figures (its imbalance, row imbalance_model).
-  The four corners took 6.5 CPU-minutes (372 s user, 16 s sys, -j 2). Model figures of
-  that run (model, extracted core, tt / slow_cold / slow_hot / fast_hot): charge error
-  0.013 / 0.013 / 0.014 / 0.017 %, the model's own imbalance 0.008 / 0.011 / 0.000 /
-  0.026 %, drift 5.5e-7 / 1.1e-6 / 9.9e-7 / 4.4e-7 mV. `make osdi` alone compiles
+  Its figures in the sign-off run are in the results table above. The model has one
+  gain for both polarities and no range input yet (`signoff/pending`, mode-ranges-model),
+  and the committed card was not refitted after the switch drive changed. `make osdi` alone compiles
   `model/logab_channel.va` with OpenVAF; every target that runs signoff builds it first.
   To use the model: load build/model/logab_channel.osdi (`osdi` in .spiceinit or a
   control block), include model/logab_channel_params.inc and instantiate an N device

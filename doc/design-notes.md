@@ -520,3 +520,17 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   co-simulated benches reach their operating point by dynamic gmin stepping without it.
   The DC code sweep of every range is not in the sign-off yet (`signoff/pending`,
   mode-ranges-dc).
+
+## 35. Two mismatch samples and the sag bench lost their operating point
+- Failed: in the clean-clone sign-off run (`signoff run signoff/logab.toml`, commit
+  4310ffc) the pulse bench's mismatch samples 10 and 90 (slow_cold) and the sag bench at
+  tt stopped with "Transient op failed, timestep too small" after dynamic gmin, true gmin
+  and source stepping had failed, and the power-up bench at slow_cold started its
+  electrode at 58.6 mV instead of its `.ic` of 500 mV, which the bench refuses. Every
+  other run reached its operating point by dynamic gmin stepping.
+- Cause: the case of note 34. The co-simulated decks give the switch drive's latches no
+  start, and with some mismatch draws, or with four channels in one deck, gmin stepping
+  loses their state.
+- Fix: not made in this stage. The next step is the model bench's: hold each latch node
+  at the state its logic line has in reset with `.ic` in every co-simulated deck. The three
+  rows stand in `signoff/pending` with the figures of the runs that worked.
