@@ -137,7 +137,9 @@ capacitor's charge when shorting starts less the windowed Qa - Qc (`cv_diff_pc`)
 of Qc. The largest sg13_hv voltage of any kind over the pulse is 3.22 V raw at fast_hot
 (`hv_vmax_v`, a bias diode's Vds); every gate stays under 2.5 V. The short switch's
 on-resistance at slow_cold (1907 Ohm) has 5 % of margin to its 2 kOhm target since its
-length went to the rated 0.5 um.
+length went to the rated 0.5 um. In this run some operating points of the pulse,
+residual, linearity, tick, rails, sag and ranges benches converged only through
+ngspice's transient fallback (signoff's note; design note 35).
 
 The datasheet ([doc/datasheet.md](doc/datasheet.md), `make datasheet`) with the error
 budget of the imbalance is still the stage-4 run's, before the switch drive and the

@@ -526,8 +526,10 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   4310ffc) the pulse bench's mismatch samples 10 and 90 (slow_cold) and the sag bench at
   tt stopped with "Transient op failed, timestep too small" after dynamic gmin, true gmin
   and source stepping had failed, and the power-up bench at slow_cold started its
-  electrode at 58.6 mV instead of its `.ic` of 500 mV, which the bench refuses. Every
-  other run reached its operating point by dynamic gmin stepping.
+  electrode at 58.6 mV instead of its `.ic` of 500 mV, which the bench refuses. In the
+  same run signoff noted that some operating points of the pulse, residual, linearity,
+  tick, rails, sag and ranges benches converged only through ngspice's transient
+  fallback, so a latch may have started unsettled there; their figures met their rows.
 - Cause: the case of note 34. The co-simulated decks give the switch drive's latches no
   start, and with some mismatch draws, or with four channels in one deck, gmin stepping
   loses their state.
