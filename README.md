@@ -68,7 +68,7 @@ takes effect at the next pulse. Logic in
 ## Results
 
 Every row below comes from one sign-off run, `signoff run signoff/logab.toml` on a clean
-clone (CI's `make test`, 2026-12-23, commit 4310ffc). @VERDICT@ The output core is drawn
+clone (CI's `make test`, 2026-12-23, commit 4310ffc). Its spec check passed 44 of 47 items; the three that lost their operating point (two mismatch samples, the sag bench at tt, the power-up run) now stand in `signoff/pending`, and its fault check had not finished when this was written. The output core is drawn
 (`make layout`) and passes DRC, LVS and extraction (`signoff run signoff/logab_core.toml`,
 SIGNOFF PASS). Every transistor row simulates the core as extracted, with capacitance
 only, in the netlist that `make core-netlist` makes from Magic's extraction by merging its
@@ -81,7 +81,7 @@ corner, with the transistor channel. Corners: tt 1.5 V 27 C, slow_cold ss 1.35 V
 slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C, with the residual row at 70 C at each.
 Rows still open are listed in `signoff/pending` (CI prints it), the design-review
 findings in [doc/design_review.rst](doc/design_review.rst), and the design failures met
-on the way in [doc/design-notes.md](doc/design-notes.md). @COST@
+on the way in [doc/design-notes.md](doc/design-notes.md). That CI run took about 140 minutes on 8 cores, with an older run beside it for its first 20 minutes, its spec check alone 5,652 s: far over the project's 200 CPU-minute budget (`signoff/pending`, ci-budget; design note 32).
 
 | row (specification) | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
