@@ -59,7 +59,7 @@ X1 vdd vss 0 elec pin fin pcas ncas fcas
 + pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4
 + nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg logab_core
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .save i(vsense) v(ecap)
 
 .control

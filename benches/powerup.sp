@@ -13,6 +13,7 @@ vstart start_a vss pwl(0 0 {tstart} 0 {tstart+0.01u} {vlogic} {tstart+20u} {vlog
 vret ret 0 0
 vretd retd 0 0
 X1 vdd vss ret retd vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 logab_channel
+.include common/latch_ic.inc
 * the electrode left charged
 .ic v(elec)=0.5 v(ea)=0.5 v(ecap)=0.5
 .save i(vsense) v(ecap) v(cath_en) v(anod_en) v(short_en) v(vss)

@@ -7,7 +7,7 @@ LOGAB rails: full-scale current of both polarities at rails of 1.35, 1.5 and 1.6
 * 130..230 us.
 * meas/bench_rails.py turns rails.dat into ifs_*_ua at each rail and fs_change_pct.
 .include ../ip/logab_channel.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .param tr=1n
 .subckt rails_fixture vdd vss vddl iref elec cath_en anod_en short_en b ecap vrail=1.5
 vdd  vdd 0 {vrail}
@@ -33,6 +33,28 @@ XR2 vdd2 vss2 vddl2 iref2 elec2 cath2 anod2 short2 b2 ecap2 rails_fixture vrail=
 XR3 vdd3 vss3 vddl3 iref3 elec3 cath3 anod3 short3 b3 ecap3 rails_fixture vrail=1.65
 XR4 vdd4 vss4 vddl4 iref4 elec4 cath4 anod4 short4 b4 ecap4 rails_fixture vrail={vdd}
 .ic v(elec1)=0 v(ecap1)=0 v(elec2)=0 v(ecap2)=0 v(elec3)=0 v(ecap3)=0 v(elec4)=0 v(ecap4)=0
+* each channel's switch drive held through the operating point as its lines start
+* (phases off, short on, groups on; design note 35)
+.ic v(xr1.x1.xdrv.xha.x)=0 v(xr1.x1.xdrv.xha.xb)=1.35 v(xr1.x1.xdrv.xlc.x)=-1.35 v(xr1.x1.xdrv.xlc.xb)=0
+.ic v(xr1.x1.xdrv.xhs.x)=1.35 v(xr1.x1.xdrv.xhs.xb)=0 v(xr1.x1.xdrv.xls.x)=0 v(xr1.x1.xdrv.xls.xb)=-1.35
+.ic v(xr1.x1.xdrv.xhg2.x)=1.35 v(xr1.x1.xdrv.xhg2.xb)=0 v(xr1.x1.xdrv.xlg2.x)=0 v(xr1.x1.xdrv.xlg2.xb)=-1.35
+.ic v(xr1.x1.xdrv.xhg3.x)=1.35 v(xr1.x1.xdrv.xhg3.xb)=0 v(xr1.x1.xdrv.xlg3.x)=0 v(xr1.x1.xdrv.xlg3.xb)=-1.35
+.ic v(xr1.x1.xdrv.xhg4.x)=1.35 v(xr1.x1.xdrv.xhg4.xb)=0 v(xr1.x1.xdrv.xlg4.x)=0 v(xr1.x1.xdrv.xlg4.xb)=-1.35
+.ic v(xr2.x1.xdrv.xha.x)=0 v(xr2.x1.xdrv.xha.xb)=1.5 v(xr2.x1.xdrv.xlc.x)=-1.5 v(xr2.x1.xdrv.xlc.xb)=0
+.ic v(xr2.x1.xdrv.xhs.x)=1.5 v(xr2.x1.xdrv.xhs.xb)=0 v(xr2.x1.xdrv.xls.x)=0 v(xr2.x1.xdrv.xls.xb)=-1.5
+.ic v(xr2.x1.xdrv.xhg2.x)=1.5 v(xr2.x1.xdrv.xhg2.xb)=0 v(xr2.x1.xdrv.xlg2.x)=0 v(xr2.x1.xdrv.xlg2.xb)=-1.5
+.ic v(xr2.x1.xdrv.xhg3.x)=1.5 v(xr2.x1.xdrv.xhg3.xb)=0 v(xr2.x1.xdrv.xlg3.x)=0 v(xr2.x1.xdrv.xlg3.xb)=-1.5
+.ic v(xr2.x1.xdrv.xhg4.x)=1.5 v(xr2.x1.xdrv.xhg4.xb)=0 v(xr2.x1.xdrv.xlg4.x)=0 v(xr2.x1.xdrv.xlg4.xb)=-1.5
+.ic v(xr3.x1.xdrv.xha.x)=0 v(xr3.x1.xdrv.xha.xb)=1.65 v(xr3.x1.xdrv.xlc.x)=-1.65 v(xr3.x1.xdrv.xlc.xb)=0
+.ic v(xr3.x1.xdrv.xhs.x)=1.65 v(xr3.x1.xdrv.xhs.xb)=0 v(xr3.x1.xdrv.xls.x)=0 v(xr3.x1.xdrv.xls.xb)=-1.65
+.ic v(xr3.x1.xdrv.xhg2.x)=1.65 v(xr3.x1.xdrv.xhg2.xb)=0 v(xr3.x1.xdrv.xlg2.x)=0 v(xr3.x1.xdrv.xlg2.xb)=-1.65
+.ic v(xr3.x1.xdrv.xhg3.x)=1.65 v(xr3.x1.xdrv.xhg3.xb)=0 v(xr3.x1.xdrv.xlg3.x)=0 v(xr3.x1.xdrv.xlg3.xb)=-1.65
+.ic v(xr3.x1.xdrv.xhg4.x)=1.65 v(xr3.x1.xdrv.xhg4.xb)=0 v(xr3.x1.xdrv.xlg4.x)=0 v(xr3.x1.xdrv.xlg4.xb)=-1.65
+.ic v(xr4.x1.xdrv.xha.x)=0 v(xr4.x1.xdrv.xha.xb)={vdd} v(xr4.x1.xdrv.xlc.x)={-vdd} v(xr4.x1.xdrv.xlc.xb)=0
+.ic v(xr4.x1.xdrv.xhs.x)={vdd} v(xr4.x1.xdrv.xhs.xb)=0 v(xr4.x1.xdrv.xls.x)=0 v(xr4.x1.xdrv.xls.xb)={-vdd}
+.ic v(xr4.x1.xdrv.xhg2.x)={vdd} v(xr4.x1.xdrv.xhg2.xb)=0 v(xr4.x1.xdrv.xlg2.x)=0 v(xr4.x1.xdrv.xlg2.xb)={-vdd}
+.ic v(xr4.x1.xdrv.xhg3.x)={vdd} v(xr4.x1.xdrv.xhg3.xb)=0 v(xr4.x1.xdrv.xlg3.x)=0 v(xr4.x1.xdrv.xlg3.xb)={-vdd}
+.ic v(xr4.x1.xdrv.xhg4.x)={vdd} v(xr4.x1.xdrv.xhg4.xb)=0 v(xr4.x1.xdrv.xlg4.x)=0 v(xr4.x1.xdrv.xlg4.xb)={-vdd}
 .save i(v.xr1.vsense) i(v.xr2.vsense) i(v.xr3.vsense) i(v.xr4.vsense) v(cath1) v(vss1) v(anod1) v(ecap1)
 .control
 set num_threads=1

@@ -22,6 +22,7 @@ vstart start_a vss pwl(0 0 {tstart} 0 {tstart+0.01u} {vlogic} {tstart+20u} {vlog
 vret ret 0 0
 vretd retd 0 0
 X1 vdd vss ret retd vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 logab_channel
+.include common/latch_ic.inc
 * the two channels whose electrodes start charged
 iref2 vdd iref2p 5u
 rref2 iref2p iref2 10k
@@ -39,6 +40,17 @@ X3 vdd vss 0 0 vddl iref3 elec3 cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2
 vpace pace 0 pulse(0 1 0 0.25u 0.25u 0 0.5u 640)
 rpace pace 0 1meg
 .ic v(elec)=0 v(ea)=0 v(ecap)=0 v(elec2)={v0p} v(ea2)={v0p} v(ecap2)={v0p} v(elec3)={v0n} v(ea3)={v0n} v(ecap3)={v0n}
+* X2's and X3's switch drive as X1's (common/latch_ic.inc)
+.ic v(x2.xdrv.xha.x)=0 v(x2.xdrv.xha.xb)={vdd} v(x2.xdrv.xlc.x)={-vdd} v(x2.xdrv.xlc.xb)=0
+.ic v(x2.xdrv.xhs.x)=0 v(x2.xdrv.xhs.xb)={vdd} v(x2.xdrv.xls.x)={-vdd} v(x2.xdrv.xls.xb)=0
+.ic v(x2.xdrv.xhg2.x)=0 v(x2.xdrv.xhg2.xb)={vdd} v(x2.xdrv.xlg2.x)={-vdd} v(x2.xdrv.xlg2.xb)=0
+.ic v(x2.xdrv.xhg3.x)=0 v(x2.xdrv.xhg3.xb)={vdd} v(x2.xdrv.xlg3.x)={-vdd} v(x2.xdrv.xlg3.xb)=0
+.ic v(x2.xdrv.xhg4.x)=0 v(x2.xdrv.xhg4.xb)={vdd} v(x2.xdrv.xlg4.x)={-vdd} v(x2.xdrv.xlg4.xb)=0
+.ic v(x3.xdrv.xha.x)=0 v(x3.xdrv.xha.xb)={vdd} v(x3.xdrv.xlc.x)={-vdd} v(x3.xdrv.xlc.xb)=0
+.ic v(x3.xdrv.xhs.x)=0 v(x3.xdrv.xhs.xb)={vdd} v(x3.xdrv.xls.x)={-vdd} v(x3.xdrv.xls.xb)=0
+.ic v(x3.xdrv.xhg2.x)=0 v(x3.xdrv.xhg2.xb)={vdd} v(x3.xdrv.xlg2.x)={-vdd} v(x3.xdrv.xlg2.xb)=0
+.ic v(x3.xdrv.xhg3.x)=0 v(x3.xdrv.xhg3.xb)={vdd} v(x3.xdrv.xlg3.x)={-vdd} v(x3.xdrv.xlg3.xb)=0
+.ic v(x3.xdrv.xhg4.x)=0 v(x3.xdrv.xhg4.xb)={vdd} v(x3.xdrv.xlg4.x)={-vdd} v(x3.xdrv.xlg4.xb)=0
 .save i(vsense) i(vret) i(vdd) i(vss) i(vl) v(ecap) v(ecap2) v(ecap3) v(busy)
 .control
 set num_threads=1

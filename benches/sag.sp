@@ -83,6 +83,28 @@ X3 vdd3 vss3 0 0 vddl3 iref3 elec3 cath_en3 anod_en3 short_en3
 X4 vdd4 vss4 0 0 vddl4 iref4 elec4 cath_en4 anod_en4 short_en4
 +  ca3_4 ca2_4 ca1_4 ca0_4 cc3_4 cc2_4 cc1_4 cc0_4 vddl4 vddl4 vddl4 logab_channel
 .ic v(elec)=0 v(ecap)=0 v(elec2)=0 v(ecap2)=0 v(elec3)=0 v(ecap3)=0 v(elec4)=0 v(ecap4)=0
+* each channel's switch drive held as the sequencer starts (every line low, the
+* group lines of X2..X4 high) through the operating point (design note 35)
+.ic v(x1.xdrv.xha.x)=0 v(x1.xdrv.xha.xb)=1.65 v(x1.xdrv.xlc.x)=-1.65 v(x1.xdrv.xlc.xb)=0
+.ic v(x1.xdrv.xhs.x)=0 v(x1.xdrv.xhs.xb)=1.65 v(x1.xdrv.xls.x)=-1.65 v(x1.xdrv.xls.xb)=0
+.ic v(x1.xdrv.xhg2.x)=0 v(x1.xdrv.xhg2.xb)=1.65 v(x1.xdrv.xlg2.x)=-1.65 v(x1.xdrv.xlg2.xb)=0
+.ic v(x1.xdrv.xhg3.x)=0 v(x1.xdrv.xhg3.xb)=1.65 v(x1.xdrv.xlg3.x)=-1.65 v(x1.xdrv.xlg3.xb)=0
+.ic v(x1.xdrv.xhg4.x)=0 v(x1.xdrv.xhg4.xb)=1.65 v(x1.xdrv.xlg4.x)=-1.65 v(x1.xdrv.xlg4.xb)=0
+.ic v(x2.xdrv.xha.x)=0 v(x2.xdrv.xha.xb)=1.35 v(x2.xdrv.xlc.x)=-1.35 v(x2.xdrv.xlc.xb)=0
+.ic v(x2.xdrv.xhs.x)=0 v(x2.xdrv.xhs.xb)=1.35 v(x2.xdrv.xls.x)=-1.35 v(x2.xdrv.xls.xb)=0
+.ic v(x2.xdrv.xhg2.x)=1.35 v(x2.xdrv.xhg2.xb)=0 v(x2.xdrv.xlg2.x)=0 v(x2.xdrv.xlg2.xb)=-1.35
+.ic v(x2.xdrv.xhg3.x)=1.35 v(x2.xdrv.xhg3.xb)=0 v(x2.xdrv.xlg3.x)=0 v(x2.xdrv.xlg3.xb)=-1.35
+.ic v(x2.xdrv.xhg4.x)=1.35 v(x2.xdrv.xhg4.xb)=0 v(x2.xdrv.xlg4.x)=0 v(x2.xdrv.xlg4.xb)=-1.35
+.ic v(x3.xdrv.xha.x)=0 v(x3.xdrv.xha.xb)=1.65 v(x3.xdrv.xlc.x)=-1.65 v(x3.xdrv.xlc.xb)=0
+.ic v(x3.xdrv.xhs.x)=0 v(x3.xdrv.xhs.xb)=1.65 v(x3.xdrv.xls.x)=-1.65 v(x3.xdrv.xls.xb)=0
+.ic v(x3.xdrv.xhg2.x)=1.65 v(x3.xdrv.xhg2.xb)=0 v(x3.xdrv.xlg2.x)=0 v(x3.xdrv.xlg2.xb)=-1.65
+.ic v(x3.xdrv.xhg3.x)=1.65 v(x3.xdrv.xhg3.xb)=0 v(x3.xdrv.xlg3.x)=0 v(x3.xdrv.xlg3.xb)=-1.65
+.ic v(x3.xdrv.xhg4.x)=1.65 v(x3.xdrv.xhg4.xb)=0 v(x3.xdrv.xlg4.x)=0 v(x3.xdrv.xlg4.xb)=-1.65
+.ic v(x4.xdrv.xha.x)=0 v(x4.xdrv.xha.xb)=1.35 v(x4.xdrv.xlc.x)=-1.35 v(x4.xdrv.xlc.xb)=0
+.ic v(x4.xdrv.xhs.x)=0 v(x4.xdrv.xhs.xb)=1.35 v(x4.xdrv.xls.x)=-1.35 v(x4.xdrv.xls.xb)=0
+.ic v(x4.xdrv.xhg2.x)=1.35 v(x4.xdrv.xhg2.xb)=0 v(x4.xdrv.xlg2.x)=0 v(x4.xdrv.xlg2.xb)=-1.35
+.ic v(x4.xdrv.xhg3.x)=1.35 v(x4.xdrv.xhg3.xb)=0 v(x4.xdrv.xlg3.x)=0 v(x4.xdrv.xlg3.xb)=-1.35
+.ic v(x4.xdrv.xhg4.x)=1.35 v(x4.xdrv.xhg4.xb)=0 v(x4.xdrv.xlg4.x)=0 v(x4.xdrv.xlg4.xb)=-1.35
 .save i(v.xl1.vsense) i(v.xl2.vsense) i(v.xl3.vsense) i(v.xl4.vsense)
 .save v(ecap) v(ecap2) v(ecap3) v(ecap4) v(vdd) v(vss) v(vdd2) v(vss2) v(vdd3) v(vss3) v(vdd4) v(vss4)
 .save v(cath_en) v(anod_en) v(short_en) v(cath_en4) v(vss4)

@@ -18,6 +18,7 @@ vstart start_a vss pulse(0 {vlogic} {tstart} 10n 10n 20u {tper})
 vret ret 0 0
 vretd retd 0 0
 X1 vdd vss ret retd vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 logab_channel
+.include common/latch_ic.inc
 .save i(vsense) v(cath_en) v(anod_en) v(vss) v(ecap) v(cc3) v(cc2) v(cc1) v(cc0)
 .control
 set num_threads=1

@@ -18,6 +18,7 @@ vstart start_a vss pwl(0 0 {tstart} 0 {tstart+0.01u} {vlogic} {tstart+20u} {vlog
 vret ret 0 0
 vretd retd 0 0
 X1 vdd vss ret retd vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 logab_channel
+.include common/latch_ic.inc
 * step pacer: a corner every 0.25 us from 0 to 320 us holds the pulse's steps short
 vpace pace 0 pulse(0 1 0 0.25u 0.25u 0 0.5u 640)
 rpace pace 0 1meg

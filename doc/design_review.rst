@@ -105,7 +105,8 @@ that list.
        before its phase (design notes 8, 18, 21).
      - Linearity bench (project row ``imbalance_every_code``), tick bench (rows
        ``imbalance_tick``, ``imbalance_tick_code1``). The planted fault
-       ``tests/faults/gate_lines_to_rail.patch`` fails ``spec:imbalance_tick_code1``.
+       ``tests/faults/gate_lines_to_rail.patch`` fails ``spec:imbalance_tick_code1``
+       (1.6e7 % at slow_cold, where its cathodic phase delivers no charge, design note 36).
    * - R11
      - DAC units near weak inversion share vss with the NMOS x10 return (about 0.13 %
        per ohm). The DAC pair's mismatch was one DAC's figure.
@@ -173,17 +174,20 @@ that list.
        ``model_drift_growth``, ``imbalance_model``): charge error at most 0.017 %
        and the model's own imbalance at most 0.026 % over the four corners. The
        planted fault ``tests/faults/nmirror_unit_on_input.patch`` (an NMOS x10 unit
-       wired to the input) fails ``spec:imbalance_model`` (121.99 % at tt).
+       wired to the input) fails ``spec:imbalance_model`` (121.97 % at tt, ``signoff sim
+       signoff/logab.toml model --corner tt`` on a copy with the fault; the layout
+       script refused its build in the first sign-off run of stage 5, design note 36).
    * - R19
      - Three of the four kinds of planted fault were missing, and ``signoff/pending``
        listed none.
      - medium
      - Faults in the layout, in the logic and in a circuit that moves a model figure,
        beside the four circuit faults. Pending lists every part not built.
-     - The sign-off run's faults check: 7 of 7 caught in ``signoff/logab.toml`` (four
+     - The stage-4 sign-off run's faults check: 7 of 7 caught in ``signoff/logab.toml`` (four
        circuit faults, ``nmirror_unit_on_input``, ``seq_cc_no_reset``,
        ``seq_count_wraps``) and 1 of 1 in ``signoff/logab_core.toml``
-       (``core_dummy_on_output``, a dummy wired as a unit, fails ``lvs``).
+       (``core_dummy_on_output``, a dummy wired as a unit, fails ``lvs``). The first
+       stage-5 run caught 5 of 7; the two it missed are mended (design note 36).
    * - R20
      - ``make typ``, ``make corners`` and ``make mc`` stopped on a fresh clone with no
        drawn core.

@@ -289,6 +289,8 @@ def mirror_rows(blk: dict[str, Mos], nm: dict, pre: str, rail: str) -> MirrorRow
     for name in order:
         if name == "XMB0":
             continue
+        if blk[name].d == "xin":
+            continue                    # drawn on the input line, as the schematic has it
         m = re.fullmatch(r"xo(\d+)", blk[name].d)
         if not m:
             raise ValueError(f"{pre}.{name}: drain {blk[name].d} is not a group node xoK")

@@ -63,13 +63,15 @@ def widen(window: tuple[float, float], guard: float) -> tuple[float, float]:
 def phase_charges(t, i_load, cath_window: tuple[float, float],
                   anod_window: tuple[float, float],
                   guard: float) -> tuple[float, float]:
-    """Return (Qc, Qa) in coulombs, both positive, edges included.
+    """Return (Qc, Qa) in coulombs, positive in each phase's own direction, edges
+    included.
 
     Each phase is integrated over its enable window widened by ``guard`` on
     each side, so the current's tail after the enable falls counts for its
-    phase.  The widened windows must not overlap.  A phase whose charge has
-    the wrong sign (cathodic not negative, anodic not positive) raises: it
-    means a reversed sense source or swapped windows.
+    phase.  The widened windows must not overlap.  Both phases of the wrong
+    sign raise: that is a reversed sense source or swapped windows.  One phase
+    of the wrong sign is the circuit's: that phase delivered no charge of its
+    own, and its charge is returned negative.
     """
     cw, aw = widen(cath_window, guard), widen(anod_window, guard)
     if cw[0] < aw[1] and aw[0] < cw[1]:
@@ -77,25 +79,23 @@ def phase_charges(t, i_load, cath_window: tuple[float, float],
                         "reduce the guard below half the interphase gap")
     qc = -integrate(t, i_load, *cw)
     qa = integrate(t, i_load, *aw)
-    if qc <= 0:
-        raise MeasError(f"charge: cathodic charge {-qc:.6g} C is not negative "
-                        "(i_load must be the current into the electrode)")
-    if qa <= 0:
-        raise MeasError(f"charge: anodic charge {qa:.6g} C is not positive "
-                        "(i_load must be the current into the electrode)")
+    if qc <= 0 and qa <= 0:
+        raise MeasError(f"charge: cathodic charge {-qc:.6g} C is not negative and anodic "
+                        f"charge {qa:.6g} C is not positive (i_load must be the current "
+                        "into the electrode)")
     return qc, qa
 
 
 def imbalance_pct(qc: float, qa: float) -> float:
-    """|Qa - Qc| / Qc * 100."""
+    """|Qa - Qc| / |Qc| * 100."""
     return abs(imbalance_signed_pct(qc, qa))
 
 
 def imbalance_signed_pct(qc: float, qa: float) -> float:
-    """(Qa - Qc) / Qc * 100; positive when the anodic phase delivers more."""
-    if not qc > 0:
-        raise MeasError(f"charge: cathodic charge {qc!r} must be positive")
-    return (qa - qc) / qc * 100.0
+    """(Qa - Qc) / |Qc| * 100; positive when the anodic phase delivers more."""
+    if qc == 0:
+        raise MeasError("charge: cathodic charge is zero, so the imbalance has no value")
+    return (qa - qc) / abs(qc) * 100.0
 
 
 def flat_top(t, i, window: tuple[float, float]) -> float:

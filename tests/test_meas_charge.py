@@ -59,14 +59,27 @@ def test_planted_two_percent_imbalance():
 
 def test_wrong_sign_and_overlap(pulse):
     t, i = pulse
-    with pytest.raises(MeasError, match="cathodic"):
+    with pytest.raises(MeasError, match="cathodic.*anodic"):
         phase_charges(t, -i, CATH, ANOD, GUARD)
     with pytest.raises(MeasError, match="overlap"):
         phase_charges(t, i, CATH, ANOD, 10.5e-6)
     with pytest.raises(MeasError, match="negative guard"):
         phase_charges(t, i, CATH, ANOD, -1e-6)
-    with pytest.raises(MeasError, match="must be positive"):
+    with pytest.raises(MeasError, match="zero"):
         imbalance_pct(0.0, 1e-9)
+
+
+def test_a_dead_phase_is_a_large_imbalance():
+    t, i = biphasic(cath_amp=0.0)
+    i = i + 1e-12                       # leakage: the cathodic window's charge comes out anodic
+    qc, qa = phase_charges(t, i, CATH, ANOD, GUARD)
+    assert qc < 0 < qa
+    assert imbalance_pct(qc, qa) > 1e4
+    t, i = biphasic(anod_amp=0.0)
+    i = i - 1e-12
+    qc, qa = phase_charges(t, i, CATH, ANOD, GUARD)
+    assert qa < 0 < qc
+    assert imbalance_signed_pct(qc, qa) < -100.0
 
 
 def test_edge_charge_exact(pulse):

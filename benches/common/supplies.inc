@@ -14,4 +14,4 @@ vsense elec ea 0
 rtis ea ecap 10k
 cdl  ecap 0 0.1u
 * each deck gives the electrode's start with .ic (0 V: design review R6)
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3

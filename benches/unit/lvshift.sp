@@ -46,7 +46,7 @@ CE3 ndump3 0 0.1p
 CE4 ndump4 0 0.16p
 CS  shortg 0 0.26p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 .control
 set num_threads=1

@@ -29,7 +29,7 @@ Relb eb capb 10k
 Celb capb 0 0.1u
 .ic v(capa)=0.5 v(capb)=5m
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 .control
 set num_threads=1

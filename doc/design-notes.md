@@ -533,6 +533,42 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Cause: the case of note 34. The co-simulated decks give the switch drive's latches no
   start, and with some mismatch draws, or with four channels in one deck, gmin stepping
   loses their state.
-- Fix: not made in this stage. The next step is the model bench's: hold each latch node
-  at the state its logic line has in reset with `.ic` in every co-simulated deck. The three
-  rows stand in `signoff/pending` with the figures of the runs that worked.
+- Fix: every co-simulated deck, and the rails bench, holds each latch node of its
+  channels at the state that its line has at the start with `.ic`, as the model bench's
+  decks do (`benches/common/latch_ic.inc` for X1). The operating points then converge by
+  dynamic gmin stepping: the sag bench at tt met its row at 0.428 % (`signoff sim
+  signoff/logab.toml sag --corner tt`), the power-up bench at slow_cold started at
+  500 mV and met its row at 0.360 mV (`signoff sim signoff/logab.toml powerup --corner
+  slow_cold`), and mismatch samples 10 and 90 of the pulse bench ran to the end (their
+  run decks from the sign-off run with the same `.ic` lines, by hand with ngspice).
+
+## 36. Two planted faults were not caught in the sign-off run of stage 5
+- Failed: in CI's sign-off run of commit 4f66d4a the faults check failed. The build of
+  nmirror_unit_on_input stopped in the layout script ("drain xin is not a group node
+  xoK"), and with gate_lines_to_rail applied the tick bench at slow_cold stopped with
+  "cathodic charge 1.25e-16 C is not negative", so neither row went from pass to fail.
+- Cause: the layout script drew an output unit only on a range group's node, so it
+  refused a unit wired to the input line, which the schematic allows and LVS checks. The
+  charge measure took a phase of the wrong sign for a reversed sense source, but with the
+  fault the one-tick cathodic phase at slow_cold delivers no charge of its own while the
+  anodic phase still delivers its charge, which is the circuit's result.
+- Fix: the layout script draws a unit whose drain is on xin on the input line, as the
+  schematic has it. The charge measure raises only when both phases have the wrong sign
+  (a reversed sense source or swapped windows), and a dead phase gives its large
+  imbalance. With each fault applied to a copy: imbalance_model 122 % at tt (`signoff sim
+  signoff/logab.toml model --corner tt`), imbalance_tick_code1 1.6e7 % at slow_cold
+  (`signoff sim signoff/logab.toml tick --corner slow_cold`).
+
+## 37. Relative tolerance 1e-3 for the benches
+- Failed: the clean-clone CI of commit 4310ffc ran past its budget (ci-budget in
+  `signoff/pending`). The pulse bench at tt, run alone, took 86 s, of which 70 s was
+  device evaluation, over 3764 accepted and 844 rejected time points.
+- Cause: reltol 1e-4, in the options since the first benches, holds the steps short at
+  every edge. The "timestep too small" stops of note 5 had their cause in the DAC, and
+  reltol did not bear on them.
+- Fix: reltol 1e-3 in the sign-off options and in the decks. The pulse bench at tt took
+  56 s. Its imbalance moved from 0.03046 % to 0.03042 %, hv_vgs_max_v stayed at
+  2.333 V and line_overshoot_mv, a peak at an edge, fell from 22.47 to 21.75 mV (both
+  runs by hand with ngspice on the sign-off run's deck at tt). Looser still, chgtol
+  1e-13 took 45 s but read the overshoot at 20.03 mV, and method trap took 47 s; neither
+  was kept.
