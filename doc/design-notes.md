@@ -572,3 +572,17 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   runs by hand with ngspice on the sign-off run's deck at tt). Looser still, chgtol
   1e-13 took 45 s but read the overshoot at 20.03 mV, and method trap took 47 s; neither
   was kept.
+
+## 38. The DC code sweep of every range without the switch drive
+- Failed: the first cut's DC sweep of the whole channel lost the switch drive's latch
+  states at some codes (note 34), and `.ic` holds a node only through a transient's
+  operating point.
+- Cause: at DC the drive's outputs are its rails, but its weak latches still have to be
+  solved at every operating point.
+- Fix: the rangedc bench has the bias, the DAC pair and the drawn core, with each switch
+  line held at the rail its driver gives, one operating point a code, polarity and
+  range (128 a corner, about 2.3 CPU-min). At x10 it agrees with the transient linearity
+  bench at tt: INL 0.0028 LSB against 0.0028 LSB (cathodic), full scale 75.63 uA against
+  75.63 uA. Worst of the four corners (`signoff sim signoff/logab.toml rangedc --corner
+  tt` and `--corner slow_cold,slow_hot,fast_hot`): INL 0.0064 LSB and DNL 0.0028 LSB
+  (x1, slow_hot), full scale +0.95 % (x1, slow_hot).
