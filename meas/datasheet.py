@@ -762,15 +762,18 @@ RANGES = (("x10", 75.0), ("x5", 37.5), ("x2", 15.0), ("x1", 7.5))
 
 def _ranges_section(spec: Path) -> str:
     """A table a range: imbalance at codes 1 and 15 and the cathodic full scale (ranges
-    bench) at every corner, and the mismatch terms' prediction at code 15."""
+    bench), INL, DNL and full-scale error (rangedc bench) at every corner, and the
+    mismatch terms' prediction at code 15."""
     ranges = {k: figures(spec, "ranges", k) for k in CORNERS}
+    dc = {k: figures(spec, "rangedc", k) for k in CORNERS}
     mc = samples(spec, "mcterms", MC_CORNER)
 
-    def need(key: str, scale: float = 1.0) -> dict[str, float]:
-        missing = [k for k in CORNERS if key not in ranges[k]]
+    def need(key: str, scale: float = 1.0, runs: dict | None = None) -> dict[str, float]:
+        runs = ranges if runs is None else runs
+        missing = [k for k in CORNERS if key not in runs[k]]
         if missing:
             raise MeasError(f"datasheet: {key} is missing at {', '.join(missing)}")
-        return {k: ranges[k][key] * scale for k in CORNERS}
+        return {k: runs[k][key] * scale for k in CORNERS}
 
     txt = ("## 13. Full-scale ranges\n\n"
            "Range bits [58:57] of the word enable the first range groups of both x10 "
@@ -780,9 +783,11 @@ def _ranges_section(spec: Path) -> str:
            "ranges (100 us phases, cathodic first); the full scale is the cathodic "
            "phase's charge at code 15 over 100 us. Mismatch: the mismatch-terms bench's "
            f"operating points at code 15 of the range, {len(mc)} samples at {MC_CORNER}, "
-           "an operating-point figure and not a pulse. INL and DNL of each range are not "
-           "measured yet (`signoff/pending`, mode-ranges-dc); at x10 they are the "
-           f"linearity bench's (section 5). Run: `{RUN_CMD}`.\n\n")
+           "an operating-point figure and not a pulse. INL, DNL and the full-scale error "
+           "against the range's nominal: the rangedc bench, operating points at every code "
+           "of both polarities with the electrode at the code's mid-phase voltage and the "
+           "switch lines at their rails, the larger or farther polarity. "
+           f"Run: `{RUN_CMD}`.\n\n")
     for name, fs in RANGES:
         mean, sigma, _ = sample_stats(mc, "imbalance_pred_pct" if name == "x10"
                                       else f"imbalance_pred_{name}_pct")
@@ -791,6 +796,10 @@ def _ranges_section(spec: Path) -> str:
             _corner_row("imbalance, code 1 [%]", need(f"imbalance_{name}_code1_pct"), [], pct),
             # nC over 100 us in uA
             _corner_row("full scale, cathodic [uA]", need(f"qc_{name}_code15_nc", 10.0), [], fmt),
+            _corner_row("INL, DC [LSB] (limit 0.5)", need(f"inl_{name}_lsb", runs=dc), [], fmt),
+            _corner_row("DNL, DC [LSB] (limit 0.5)", need(f"dnl_{name}_lsb", runs=dc), [], fmt),
+            _corner_row("full-scale error, DC [%] (limit 10)", need(f"fs_{name}_err_pct", runs=dc),
+                        [], pct),
         ]
         if name == "x1":
             body.append(_corner_row("imbalance, code 1, one-tick phases [%]",

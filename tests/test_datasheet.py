@@ -161,7 +161,7 @@ def test_plots_write_pngs(tmp_path):
         dp.plot_imbalance(tmp_path / "g.png", {})
 
 
-def _ranges_run(tmp_path, drop=None):
+def _ranges_run(tmp_path, drop=None, drop_dc=None):
     for k in ds.CORNERS:
         r = ""
         for name, fs in ds.RANGES:
@@ -170,6 +170,9 @@ def _ranges_run(tmp_path, drop=None):
                 r += f"qc_{name}_code15_nc = {fs / 10}\n"
         r += "imbalance_x1_tick_code1_pct = 0.4\n"
         _folder(tmp_path, "ranges", k, r)
+        _folder(tmp_path, "rangedc", k, "".join(
+            f"inl_{name}_lsb = 0.0123\ndnl_{name}_lsb = 0.0045\nfs_{name}_err_pct = -1.5\n"
+            for name, _ in ds.RANGES if name != drop_dc))
     for n, x in ((1, 1.0), (2, 3.0), (3, 5.0)):
         text = f"imbalance_pred_pct = {x}\n" + "".join(
             f"imbalance_pred_{name}_pct = {2 * x}\n" for name, _ in ds.RANGES[1:])
@@ -189,9 +192,18 @@ def test_ranges_section_has_a_table_a_range_with_its_mismatch(tmp_path):
     # 7.5 nC over 100 us is 75 uA, 0.75 nC is 7.5 uA
     assert "| full scale, cathodic [uA] | 75 |" in txt
     assert "| full scale, cathodic [uA] | 7.5 |" in txt
+    assert txt.count("| INL, DC [LSB] (limit 0.5) | 0.0123 |") == 4
+    assert txt.count("| DNL, DC [LSB] (limit 0.5) | 0.0045 |") == 4
+    assert txt.count("| full-scale error, DC [%] (limit 10) | -1.5000 |") == 4
 
 
 def test_ranges_section_fails_on_a_missing_figure(tmp_path):
     _ranges_run(tmp_path, drop="x2")
     with pytest.raises(MeasError, match="qc_x2_code15_nc"):
+        ds._ranges_section(tmp_path)
+
+
+def test_ranges_section_fails_on_a_missing_dc_figure(tmp_path):
+    _ranges_run(tmp_path, drop_dc="x5")
+    with pytest.raises(MeasError, match="inl_x5_lsb"):
         ds._ranges_section(tmp_path)
