@@ -34,6 +34,8 @@ X1 vdd vss ret ret vddl iref elec cath_en anod_en short_en ca ca ca ca cc cc cc 
 .ic v(x1.xdrv.xlg4.x)=0 v(x1.xdrv.xlg4.xb)={-vdd}
 .ic v(elec)=0 v(ea)=0 v(ecap)=0
 .save i(vsense) i(vdd) i(vl) v(iref) v(vss) v(vdd) v(cath_en) v(anod_en)
+* at reltol 1e-3 the 1 ns source edges stopped this run with 'timestep too small' at tt
+.option reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -572,6 +572,11 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   runs by hand with ngspice on the sign-off run's deck at tt). Looser still, chgtol
   1e-13 took 45 s but read the overshoot at 20.03 mV, and method trap took 47 s; neither
   was kept.
+- Failed next: in a clean-clone CI run of commit db33656 the model bench's edge run
+  (the channel driven by 1 ns PWL sources, without the kit's buffers) stopped at tt with
+  "timestep too small" at node irefp, 90 us in.
+- Fix: that deck alone keeps reltol 1e-4, as before; the model bench then met its rows at
+  tt (`signoff sim signoff/logab.toml model --corner tt`, charge error 0.014 %).
 
 ## 38. The DC code sweep of every range without the switch drive
 - Failed: the first cut's DC sweep of the whole channel lost the switch drive's latch
