@@ -68,7 +68,13 @@ takes effect at the next pulse. Logic in
 ## Results
 
 Every row below comes from one sign-off run, `signoff run signoff/logab.toml` on a clean
-clone (CI's `make test`, 2026-12-23, commit 4310ffc). Its spec check passed 44 of 47 items; the three that lost their operating point (two mismatch samples, the sag bench at tt, the power-up run) now stand in `signoff/pending`, and its fault check had not finished when this was written. The output core is drawn
+clone (`.ci/run`, 2026-12-23, commit db33656), unless the row says otherwise. Its spec
+check passed 55 of 59 items. The four it missed are the model rows at tt, whose edge run
+stopped with "timestep too small" there; that run keeps reltol 1e-4 since (design note
+37), and the model rows at tt below come from `signoff sim signoff/logab.toml model
+--corner tt` on commit 88caa55. Its fault check caught 6 of 7 faults, and the seventh
+(nmirror_unit_on_input, aimed at the model row) could not be judged because that row
+failed at tt without it. The output core is drawn
 (`make layout`) and passes DRC, LVS and extraction (`signoff run signoff/logab_core.toml`,
 SIGNOFF PASS). Every transistor row simulates the core as extracted, with capacitance
 only, in the netlist that `make core-netlist` makes from Magic's extraction by merging its
@@ -81,22 +87,25 @@ corner, with the transistor channel. Corners: tt 1.5 V 27 C, slow_cold ss 1.35 V
 slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C, with the residual row at 70 C at each.
 Rows still open are listed in `signoff/pending` (CI prints it), the design-review
 findings in [doc/design_review.rst](doc/design_review.rst), and the design failures met
-on the way in [doc/design-notes.md](doc/design-notes.md). That CI run took about 140 minutes on 8 cores, with an older run beside it for its first 20 minutes, its spec check alone 5,652 s: far over the project's 200 CPU-minute budget (`signoff/pending`, ci-budget; design note 32).
+on the way in [doc/design-notes.md](doc/design-notes.md). That CI run took 59 min 51 s
+on 8 cores and 398 CPU-minutes (user and system time, `/usr/bin/time -v`), with a
+two-core job beside it for part of the time. That is about twice the project's
+200 CPU-minute budget (`signoff/pending`, ci-budget).
 
 | row (specification) | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
 | charge imbalance \|Qa-Qc\|/Qc, code 15 (extracted core) | <= 3 % | 0.030 % | 0.007 % | 0.029 % | 0.060 % | met |
-| mismatch imbalance \|mean\| + 3 sigma, 100 samples | <= 5 % | | 1.60 % on the 98 samples that ran (mean -0.019 %, sigma 0.526 %) | | | pending: 2 samples lost their operating point (design note 35) |
-| stretch: mismatch imbalance | <= 1 % | | 1.60 % (98 samples) | | | unmet (pending, design note 19) |
+| mismatch imbalance, 100 samples: signoff's 3-sigma figure (mean -0.014 %, sigma 0.522 %, \|mean\| + 3 sigma 1.58 %) | <= 5 % | | 1.55 % | | | met |
+| stretch: mismatch imbalance | <= 1 % | | 1.55 % | | | unmet (pending, design note 19) |
 | INL cathodic / anodic | <= 0.5 LSB | 0.003 / 0.002 | 0.004 / 0.002 | 0.004 / 0.002 | 0.002 / 0.002 | met |
 | stretch: INL | <= 0.25 LSB | | | | | met at every corner |
 | DNL cathodic / anodic | <= 0.5 LSB | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | met |
 | full scale cathodic / anodic | 75 uA +/- 10 % | 75.63 / 75.62 uA | 75.51 / 75.53 uA | 75.51 / 75.52 uA | 75.41 / 75.39 uA | met |
-| full-scale change over 1.35..1.65 V | <= 2 % | 0.41 % | 0.43 % | 0.39 % | 0.39 % | met |
-| residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.031 mV | 0.037 mV | 0.037 mV | 0.003 mV | met |
+| full-scale change over 1.35..1.65 V | <= 2 % | 0.41 % | 0.42 % | 0.39 % | 0.39 % | met |
+| residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.031 mV | 0.037 mV | 0.037 mV | 0.028 mV | met |
 | overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.4 uW | | | | met; the logic adds 1.30 uW at 100 kHz (flow bench, typical cells) |
-| model charge error against the transistors, worse phase | <= 2 % | 0.014 % | 0.016 % | 0.020 % | 0.016 % | met (model bench) |
-| model drift, largest \|V(0.1 uF)\| at frame ends, 600 frames at 60 Hz | <= 1 mV | 5.9e-7 mV | 1.4e-6 mV | 1.1e-6 mV | 4.5e-7 mV | met (model) |
+| model charge error against the transistors, worse phase | <= 2 % | 0.014 % | 0.017 % | 0.020 % | 0.016 % | met (model bench) |
+| model drift, largest \|V(0.1 uF)\| at frame ends, 600 frames at 60 Hz | <= 1 mV | 5.9e-7 mV | 1.4e-6 mV | 1.1e-6 mV | 4.6e-7 mV | met (model) |
 | sequencer RTL bench failures | 0 | 0 | | | | met |
 | flow setup / hold slack, worse cell corner, 5 % derate | >= 0 ns | 7,993 ns / 0.089 ns | | | | met (flow bench) |
 | flow DRC violations (the kit's KLayout deck, routed logic) | 0 | 0 | | | | met |
@@ -107,26 +116,29 @@ not name, and the plan's and the design review's targets), same run:
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
 | largest raw \|Vgs\| or \|Vgd\| of any sg13_hv device over the pulse (R14) | <= 3.3 V | 2.33 V | 2.18 V | 2.18 V | 2.48 V |
-| largest excursion of a core switch line past its rails (R15) | <= 50 mV | 22.5 mV | 20.7 mV | 18.2 mV | 33.6 mV |
+| largest excursion of a core switch line past its rails (R15) | <= 50 mV | 21.8 mV | 20.4 mV | 17.5 mV | 33.2 mV |
 | imbalance at x5, larger of codes 1 and 15, 100 us phases | <= 3 % | 0.091 % | 0.077 % | 0.113 % | 0.113 % |
 | imbalance at x2, larger of codes 1 and 15 | <= 3 % | 0.140 % | 0.127 % | 0.171 % | 0.149 % |
 | imbalance at x1, larger of codes 1 and 15 | <= 3 % | 0.167 % | 0.162 % | 0.199 % | 0.257 % |
 | imbalance at x1, code 1, one-tick phases (R29) | <= 3 % | 0.33 % | 0.31 % | 0.43 % | 0.47 % |
-| imbalance at x10, larger of codes 1 and 15 (ranges bench) | <= 3 % | 0.056 % | 0.042 % | 0.066 % | 0.091 % |
-| mismatch terms at code 15 of x10, x5, x2, x1, \|mean\| + 3 sigma, operating points, 100 samples | <= 5 % | | 1.78, 1.90, 2.18, 2.38 % | | |
-| imbalance with the link sagging: rails stepping 1.65 <-> 1.35 V in the gap, drooping or recovering across the pulse, worst case | <= 3 % | no value (pending) | 0.432 % | 0.415 % | 0.431 % |
-| the model's own imbalance at code 15 (model fitted at the corner) | <= 3 % | 0.011 % | 0.003 % | 0.008 % | 0.028 % |
-| model drift growth over the last 100 frames | <= 1e-8 mV | 1.6e-13 mV | 5.5e-11 mV | 1.7e-11 mV | 5.1e-12 mV |
+| imbalance at x10, larger of codes 1 and 15 (ranges bench) | <= 3 % | 0.056 % | 0.043 % | 0.066 % | 0.091 % |
+| INL of x10, x5, x2, x1, DC code sweep, larger polarity (rangedc bench) | <= 0.5 LSB | 0.003, 0.002, 0.003, 0.004 | 0.004, 0.001, 0.003, 0.004 | 0.004, 0.002, 0.005, 0.006 | 0.002, 0.002, 0.004, 0.004 |
+| DNL of x10, x5, x2, x1, DC code sweep | <= 0.5 LSB | 0.001, 0.001, 0.002, 0.002 | 0.001, 0.001, 0.001, 0.002 | 0.001, 0.001, 0.002, 0.003 | 0.001, 0.001, 0.002, 0.002 |
+| full-scale error of x10, x5, x2, x1 against 75, 37.5, 15, 7.5 uA, DC | +/-10 % | +0.84, +0.94, +1.03, +1.08 % | +0.70, +0.80, +0.88, +0.93 % | +0.69, +0.80, +0.90, +0.95 % | +0.53, +0.62, +0.71, +0.76 % |
+| mismatch terms at code 15 of x10, x5, x2, x1, signoff's 3-sigma figure, operating points, 100 samples | <= 5 % | | 1.67, 1.63, 1.72, 1.84 % | | |
+| imbalance with the link sagging: rails stepping 1.65 <-> 1.35 V in the gap, drooping or recovering across the pulse, worst case | <= 3 % | 0.428 % | 0.429 % | 0.415 % | 0.429 % |
+| the model's own imbalance at code 15 (model fitted at the corner) | <= 3 % | 0.011 % | 0.004 % | 0.006 % | 0.028 % |
+| model drift growth over the last 100 frames | <= 1e-8 mV | 9.6e-11 mV | 3.4e-10 mV | 1.1e-10 mV | 1.6e-10 mV |
 | largest imbalance over codes 1..15, 100 us phases (R10) | <= 3 % | 0.055 % | 0.040 % | 0.065 % | 0.090 % |
 | imbalance, code 15, one-tick (10 us) phases (R10) | <= 3 % | 0.25 % | 0.21 % | 0.43 % | 0.39 % |
-| imbalance, code 1, one-tick phases | <= 3 % | 0.27 % | 0.18 % | 0.43 % | 0.46 % |
-| current at code 0, larger polarity (R13) | <= 0.1 LSB | 0.10 nA | 0.03 nA | 0.08 nA | 6.5 nA |
+| imbalance, code 1, one-tick phases | <= 3 % | 0.28 % | 0.19 % | 0.44 % | 0.46 % |
+| current at code 0, larger polarity (R13) | <= 0.1 LSB | 0.10 nA | 0.03 nA | 0.08 nA | 0.20 nA |
 | knee margin to the full-scale swing, worse polarity (R5, R12) | >= 50 mV | 390 mV | 250 mV | 213 mV | 525 mV |
 | source-rail drop, largest ratio change (R8) | <= 0.1 % | 0.008 % | 0.008 % | 0.007 % | 0.007 % |
 | short switch on-resistance, elec +/-0.1 V | <= 2 kOhm | 616 Ohm | 1907 Ohm | 1423 Ohm | 363 Ohm |
 | short switch off leakage | <= 1 nA | 0.002 nA | 0.001 nA | 0.005 nA | 0.101 nA |
 | static current of the whole switch drive | <= 10 nA | 4.2 nA | 4.2 nA | 5.6 nA | 4.9 nA |
-| power-up drain, capacitor at the first phase from +0.5 V (R6) | +/-1 mV | | no value (pending) | | |
+| power-up drain, capacitor at the first phase from +0.5 V (R6) | +/-1 mV | | 0.36 mV | | |
 | mismatch terms' sigma: DAC pair, fold, PMOS x10, NMOS x10, 100 samples (R4) | 0.66, 0.35, 0.45, 0.55 % | | 0.232, 0.153, 0.268, 0.349 % | | |
 | routed logic violations (R34) | 0 | 0 | | | |
 | the core alone, 7.5 uA inputs (`signoff/logab_core.toml`) | <= 3 % | 0.004 % | 0.017 % | | 0.021 % |
@@ -137,14 +149,13 @@ capacitor's charge when shorting starts less the windowed Qa - Qc (`cv_diff_pc`)
 of Qc. The largest sg13_hv voltage of any kind over the pulse is 3.22 V raw at fast_hot
 (`hv_vmax_v`, a bias diode's Vds); every gate stays under 2.5 V. The short switch's
 on-resistance at slow_cold (1907 Ohm) has 5 % of margin to its 2 kOhm target since its
-length went to the rated 0.5 um. In this run some operating points of the pulse,
-residual, linearity, tick, rails, sag and ranges benches converged only through
-ngspice's transient fallback (signoff's note; design note 35).
+length went to the rated 0.5 um. Every co-simulated deck holds the switch drive's
+latches at their start through the operating point (design note 35), and no operating
+point of this run took ngspice's transient fallback.
 
 The datasheet ([doc/datasheet.md](doc/datasheet.md), `make datasheet`) with the error
 budget of the imbalance is still the stage-4 run's, before the switch drive and the
-ranges: its generator refuses this run, whose two mismatch samples and power-up run have
-no figures (`signoff/pending`).
+ranges (`signoff/pending`, datasheet-stage4).
 
 The logic (`rtl/logab_logic.sv`) as a hard macro (`make seq FLOW_CORES=2`, the flow
 bench's script, same sign-off run): 1,783 cells, 21,811 um2 of cells in a 58,797 um2

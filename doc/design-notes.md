@@ -540,7 +540,10 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   signoff/logab.toml sag --corner tt`), the power-up bench at slow_cold started at
   500 mV and met its row at 0.360 mV (`signoff sim signoff/logab.toml powerup --corner
   slow_cold`), and mismatch samples 10 and 90 of the pulse bench ran to the end (their
-  run decks from the sign-off run with the same `.ic` lines, by hand with ngspice).
+  run decks from the sign-off run with the same `.ic` lines, by hand with ngspice). In
+  the next clean-clone CI run (commit db33656) no operating point took the transient
+  fallback, and the linearity bench's code-0 current at fast_hot fell from 6.5 nA to
+  0.20 nA, so a latch had started unsettled there before.
 
 ## 36. Two planted faults were not caught in the sign-off run of stage 5
 - Failed: in CI's sign-off run of commit 4f66d4a the faults check failed. The build of
