@@ -580,6 +580,10 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   "timestep too small" at node irefp, 90 us in.
 - Fix: that deck alone keeps reltol 1e-4, as before; the model bench then met its rows at
   tt (`signoff sim signoff/logab.toml model --corner tt`, charge error 0.014 %).
+- Also cut: the rails bench's fourth channel, at the corner's own vdd, repeated one of
+  the three fixed rails at every corner. Without it fs_rail_change at slow_cold is
+  0.4233 % against 0.4235 % (`signoff sim signoff/logab.toml rails --corner slow_cold`),
+  in 106 s.
 
 ## 38. The DC code sweep of every range without the switch drive
 - Failed: the first cut's DC sweep of the whole channel lost the switch drive's latch
