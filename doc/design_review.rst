@@ -232,7 +232,9 @@ that list.
        corner or sample count is cut.
      - Clean-clone CI (``bash .ci/run``, commit 97c1857) under ``/usr/bin/time -v``:
        114.9 CPU-min, 21.4 min on 8 cores. Pulse Monte Carlo about 30 CPU-min,
-       linearity about 17.
+       linearity about 17. After the switch drive of stage 5 the clean-clone CI of commit
+       db33656 took 398 CPU-min and 59.9 min on 8 cores, over the budget
+       (``signoff/pending``, ci-budget).
    * - R25
      - Sampling the balancing comparator during back-to-back corrections reads I x R,
        so corrections alternate.
@@ -244,10 +246,13 @@ that list.
      - medium
      - The ranges bench is one transient a corner through the four ranges; each
        range's mismatch comes from the mismatch-terms bench's operating points in one
-       run of 100 samples; the locked pulse Monte Carlo stays at x10.
-     - Rows ``ranges_imbalance_x10`` .. ``ranges_imbalance_x1`` at every corner and
+       run of 100 samples; INL, DNL and full scale of each range come from the rangedc
+       bench's operating points (128 a corner); the locked pulse Monte Carlo stays at x10.
+     - Rows ``ranges_imbalance_x10`` .. ``ranges_imbalance_x1``, ``ranges_inl_*``,
+       ``ranges_dnl_*`` and ``ranges_fs_*`` at every corner and
        ``mcterms_imbalance_x10`` .. ``mcterms_imbalance_x1`` at slow_cold; the CI time
-       in the README. The model's per-range gain is pending (mode-ranges-model).
+       in the README (ranges 1,569 s and rangedc 660 s of run time in the CI run of
+       db33656).
    * - R27
      - K = 16 corrections could not hold a 5 % part at 250 us phases.
      - medium
