@@ -10,7 +10,7 @@ run ([spice] osdi). Nothing is read from the committed model/logab_channel_param
 Runs (decks from benches/model/, written into the run folder):
 
   core         DC sweeps of the bias block and the core: each path's ratio and knee,
-               the short switch's resistance
+               the short switch's resistance, and each path's ratio at x5, x2 and x1
   dac          DC operating points of the bias block and both DACs, codes 0..15, each
                output held at its mirror input's voltage from the core run
   edges        one code-15 pulse of the channel with two-tick phases, logic lines from
@@ -24,6 +24,8 @@ Runs (decks from benches/model/, written into the run folder):
                against the compare run's sequencer): the fitted card, and the same with
                its anodic gain 5 % higher (the specification's mismatch limit)
   drift_tight  the same with reltol 1e-6, vntol 1 nV, abstol 1 fA (the simulator's error)
+  range        one pulse of the model alone at each range (x10, x5, x2, x1), code 15, with
+               the sequencer's timing from sources
 
 Figures (charges integrated over each enable window widened by the pulse bench's guard,
 meas.charge.phase_charges; frame ends as in meas.drift):
@@ -41,6 +43,9 @@ meas.charge.phase_charges; frame ends as in meas.drift):
   drift_sim_error_mv             largest |frame-end difference| of drift and drift_tight
   vpulse_gain5_mv                the 5 % part's capacitor voltage after its last pulse
   resid5ms_gain5_mv              the same after 5 ms of shorting
+  gain_c_R_pct, gain_a_R_pct     the fitted gain error of each path at range R (x10, x5,
+                                 x2, x1)
+  imbalance_model_R_pct          the model's own |Qa - Qc| / Qc at range R, range run
 Every run must end cleanly and leave its data; anything else raises and nothing is printed.
 
 The drift runs' waveforms (tens of MB) are reduced to drift_frames.dat (per frame: the
@@ -89,7 +94,11 @@ TICKS = ticks(10, 2)
 EDGE_TICKS = ticks(2, 2)
 EDGE_T0 = 40e-6       # s: the edge run's lines move from here, after its idle window
 EDGE_TAIL = 20e-6     # s run on after the edge run's BBM1
-CORE_OUTPUTS = ["ratio_cath.dat", "knee_cath.dat", "ratio_anod.dat", "knee_anod.dat", "short.dat"]
+CORE_OUTPUTS = (["ratio_cath.dat", "knee_cath.dat", "ratio_anod.dat", "knee_anod.dat", "short.dat"]
+                + [fit.ratio_file(p, r) for r in fit.RANGES if r != "x10" for p in fit.PATHS])
+RANGE_T0 = 10e-6      # s: the range run's lines move from here
+RANGE_TAIL = 20e-6    # s run on after the range run's BBM1
+RANGE_TOL = 0.01      # each range's cathodic charge against x10's, relative to the card's
 TIMING_TOL = 2e-9     # s: the co-simulated lines must sit at these offsets within this
 FRAMES = 600
 FRAME = 1.0 / 60.0    # s
@@ -288,6 +297,38 @@ def write_summary(folder: Path, runs: dict, t, d: dict) -> None:
                fmt="%.12g", header="t_s vcap_fit_mv vcap_gain5_mv", comments="")
 
 
+# the ranges
+
+def range_fields() -> dict:
+    stop = RANGE_T0 + TICKS["short_low"][1] * TICK + RANGE_TAIL
+    return {"T0": f"{RANGE_T0:.12g}", "TSTOP": f"{stop:.12g}", "OUT": "range.dat"} | tick_fields(TICKS)
+
+
+def gain_figures(params: dict) -> dict:
+    return {f"gain_{p}_{r}_pct": params[fit.gain_key(p, r)] * 100
+            for r in fit.RANGES for p in fit.PATHS}
+
+
+def range_figures(d: dict, params: dict) -> dict:
+    """The model's own imbalance at each range; each range's cathodic charge must stand
+    to x10's as the card's units and gains put it."""
+    t = column(d, "time")
+    wc = line_windows(t, column(d, "cath"), "cath_en")
+    wa = line_windows(t, column(d, "anod"), "anod_en")
+    charges = {r: phase_charges(t, column(d, f"i{u}"), wc, wa, GUARD)
+               for r, u in fit.RANGES.items()}
+    out = {}
+    for r, u in fit.RANGES.items():
+        qc, qa = charges[r]
+        want = u / 10 * (1 + params[fit.gain_key("c", r)]) / (1 + params["gain_c"])
+        got = qc / charges["x10"][0]
+        if abs(got / want - 1) > RANGE_TOL:
+            raise MeasError(f"range: the {r} channel's cathodic charge is {got:.4f} of x10's, "
+                            f"its card puts it at {want:.4f}: its group lines did not act")
+        out[f"imbalance_model_{r}_pct"] = imbalance_pct(qc, qa)
+    return out
+
+
 # block runs and fit
 
 def dac_points(ratios: dict) -> str:
@@ -345,6 +386,11 @@ def figures(folder: Path, corner: str) -> dict:
         raise MeasError("drift_tight: no more points than the normal run: the tighter "
                         "options did not act")
     figs.update(drift_figures(runs, tight))
+
+    ngspice(folder, "range", fill(DECKS / "range.sp", fields | range_fields()), ["range.dat"])
+    params = card(params_file, corner)
+    figs.update(gain_figures(params))
+    figs.update(range_figures(read_wrdata(folder / "range.dat"), params))
     write_summary(folder, runs, t, d)
     if os.environ.get("LOGAB_KEEP_WAVES") != "1":
         for name in ("drift.dat", "drift_tight.dat"):

@@ -9,7 +9,8 @@ locked limits, a card
 
 ``read_cards`` parses such a file strictly (every card complete, every value a finite
 number, no name twice); ``card`` picks one corner's and raises when the corner is
-missing, so a bench never runs a model that was not fitted at its corner.
+missing or its card lacks a range's gain, so a bench never runs a model that was not
+fitted at its corner and range (a parameter left out takes the model's default).
 ``format_card`` writes one card back in the same form.
 """
 
@@ -24,6 +25,8 @@ from .errors import MeasError, finite_number
 
 MODULE = "logab_channel"       # the Verilog-A module (model/logab_channel.va)
 PREFIX = "logab_channel_"      # card name = PREFIX + corner
+GAINS = ("gain_c", "gain_a", "gain_c_x5", "gain_a_x5", "gain_c_x2", "gain_a_x2",
+         "gain_c_x1", "gain_a_x1")   # each path's gain error at x10, x5, x2 and x1
 
 _MODEL = re.compile(r"\.model\s+(\S+)\s+(\S+)\s*(.*)", re.I)
 _PAIR = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -80,13 +83,17 @@ def read_cards(path: str | Path) -> dict[str, dict[str, float]]:
 
 
 def card(path: str | Path, corner: str) -> dict[str, float]:
-    """The parameters fitted at ``corner``; a corner missing from the file raises."""
+    """The parameters fitted at ``corner``; a corner or a gain missing raises."""
     cards = read_cards(path)
     name = (PREFIX + corner).lower()
     if name not in cards:
         have = ", ".join(sorted(n[len(PREFIX):] for n in cards if n.startswith(PREFIX))) or "none"
         raise MeasError(f"{path}: no card {name}: the model was not fitted at corner "
                         f"{corner!r} (corners in the file: {have}); run `make model`")
+    missing = [key for key in GAINS if key not in cards[name]]
+    if missing:
+        raise MeasError(f"{path}: card {name} has no {', '.join(missing)}: it was not "
+                        f"fitted at every range; run `make model`")
     return cards[name]
 
 

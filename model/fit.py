@@ -12,6 +12,8 @@ Sources of the parameters (path p: c cathodic, a anodic; currents positive):
 
   core.sp, DC sweeps of the bias block and the extracted core, elec held by a source
     ratio_p.dat   the path's ratio I_out / I_in at elec = 0, input swept 0.25..7.75 uA
+    ratio_p_R.dat the same at range R (x5, x2, x1), the groups outside the range with
+                  their output and dump switches both off
     knee_p.dat    lambda_p, vk_p, nk_p: elec swept from the rail at 7.5 uA input;
                   lambda from the slope of I / I(elec = 0) against the headroom h over
                   [max(h0 - 0.9 V, 2 h_1%), h0 + 0.1 V], then the knee by least squares
@@ -22,6 +24,8 @@ Sources of the parameters (path p: c cathodic, a anodic; currents positive):
   held at its mirror input's voltage
     gain_p        LSB_p / lsb - 1, LSB_p the slope through the origin of
                   I_dac(code) x ratio_p(I_dac(code)) over codes 1..15
+    gain_p_R      LSB_p,R / (lsb u / 10) - 1 at range R with u output units (5, 2, 1),
+                  LSB_p,R the same slope through ratio_p_R
   edges.sp, one pulse of the whole channel at code 15 with two-tick phases
     tau_p         (t90 - t10) / ln 9 of the turn-on
     ton_p         the current's 50 % point after the enable's, less tau ln 2
@@ -59,6 +63,7 @@ from meas.wave import column, read_wrdata, scale
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 PATHS = {"c": "cath", "a": "anod"}
+RANGES = {"x10": 10, "x5": 5, "x2": 2, "x1": 1}   # output units on
 CARD_FILE = "logab_channel_params.inc"
 
 LSB = 5e-6          # A: the design's LSB at the output (0.5 uA DAC unit x 10)
@@ -71,6 +76,7 @@ T_MIN = 0.1e-9      # s: least delay the model takes
 TG = 1e-6           # s: gate line lag (not fitted)
 IDLE = (10e-6, 35e-6)   # s: idle window of the edge run, before its first line moves
 REL_CHECK = 1e-6    # the refit must give the bench's card to this
+GAIN_SPAN = 0.25    # a range's gain error past this means its groups did not switch as set
 
 
 @dataclass
@@ -161,9 +167,22 @@ def path_current(iout, path: str) -> np.ndarray:
 
 # core runs
 
-def ratio_run(folder: Path, path: str) -> dict:
+def ratio_file(path: str, rng: str = "x10") -> str:
+    if rng not in RANGES:
+        raise MeasError(f"fit: no range {rng!r}")
+    return f"ratio_{PATHS[path]}.dat" if rng == "x10" else f"ratio_{PATHS[path]}_{rng}.dat"
+
+
+def gain_key(path: str, rng: str = "x10") -> str:
+    """The card's parameter: gain_c, gain_a at x10, gain_c_x5 .. gain_a_x1 below."""
+    if rng not in RANGES:
+        raise MeasError(f"fit: no range {rng!r}")
+    return f"gain_{path}" if rng == "x10" else f"gain_{path}_{rng}"
+
+
+def ratio_run(folder: Path, path: str, rng: str = "x10") -> dict:
     """Input current, output current and input voltage of one path's ratio sweep."""
-    name = f"ratio_{PATHS[path]}.dat"
+    name = ratio_file(path, rng)
     d = sweep(folder, name)
     i_in = scale(d)
     i_out = path_current(column(d, "iout"), path)
@@ -229,8 +248,9 @@ def held_voltages(ratio: dict) -> np.ndarray:
     return np.interp(i, ratio["i_in"], ratio["v_in"])
 
 
-def fit_gain(i_dac, ratio: dict) -> dict:
-    """LSB of one path: the DAC's code currents through the mirror's ratio."""
+def fit_gain(i_dac, ratio: dict, units: int = 10) -> dict:
+    """LSB of one path: the DAC's code currents through the mirror's ratio, with units
+    of the mirror's ten output units on."""
     i_dac = np.asarray(i_dac, dtype=float)
     if i_dac.shape != (CODES,):
         raise MeasError(f"fit: {i_dac.size} DAC currents, expected {CODES}")
@@ -240,7 +260,7 @@ def fit_gain(i_dac, ratio: dict) -> dict:
     i_out = i_dac[1:] * ratio_at(ratio, i_dac[1:])
     slope = float(np.sum(k * i_out) / np.sum(k * k))
     dac_lsb = float(np.sum(k * i_dac[1:]) / np.sum(k * k))
-    return {"lsb": slope, "gain": slope / LSB - 1.0, "dac_lsb": dac_lsb,
+    return {"lsb": slope, "gain": slope / (LSB * units / 10) - 1.0, "dac_lsb": dac_lsb,
             "ratio_fs": float(ratio_at(ratio, i_dac[-1])), "full_scale": float(i_out[-1]),
             "i0": float(i_dac[0] * ratio["i_out"][0] / ratio["i_in"][0]),
             "code_err_pct": float(np.max(np.abs(i_out - slope * k)) / (15 * slope) * 100)}
@@ -317,16 +337,20 @@ def edges_run(folder: Path) -> dict:
 def fit_corner(folder: Path, corner: str) -> CornerFit:
     if not folder.is_dir():
         raise MeasError(f"fit: no run folder {folder} (corner {corner})")
-    ratios = {p: ratio_run(folder, p) for p in PATHS}
+    ratios = {(p, r): ratio_run(folder, p, r) for r in RANGES for p in PATHS}
     knees = {p: knee_run(folder, p) for p in PATHS}
     dac = dac_run(folder)
-    gains = {p: fit_gain(dac[p], ratios[p]) for p in PATHS}
+    range_gains = {(p, r): fit_gain(dac[p], ratios[p, r], u)
+                   for r, u in RANGES.items() for p in PATHS}
+    gains = {p: range_gains[p, "x10"] for p in PATHS}
     ron = short_run(folder)
     run = edges_run(folder)
     ec, ea = run["edge"]["c"], run["edge"]["a"]
     kc, ka = knees["c"], knees["a"]
     params = {
         "lsb": LSB, "gain_c": gains["c"]["gain"], "gain_a": gains["a"]["gain"],
+        **{gain_key(p, r): range_gains[p, r]["gain"] for r in RANGES if r != "x10"
+           for p in PATHS},
         "iref_nom": I_REF, "r_iref": run["r_iref"],
         "vk_c": kc["vk"], "nk_c": kc["nk"], "lambda_c": kc["lambda"],
         "vk_a": ka["vk"], "nk_a": ka["nk"], "lambda_a": ka["lambda"],
@@ -335,6 +359,12 @@ def fit_corner(folder: Path, corner: str) -> CornerFit:
         "tg": TG, "ron": ron,
         "iq": run["iq"], "iql": run["iql"], "kin_c": run["kin_c"], "kin_a": run["kin_a"],
     }
+    for r in RANGES:
+        for p in PATHS:
+            key = gain_key(p, r)
+            if abs(params[key]) > GAIN_SPAN:
+                raise MeasError(f"fit: {corner}: {key} = {params[key] * 100:.4g} %: the "
+                                f"{r} sweep does not have {RANGES[r]} output units on")
     for key in ("iq", "iql", "kin_c", "kin_a"):
         if params[key] < 0:
             raise MeasError(f"fit: {corner}: {key} = {params[key]:g} is negative")
@@ -347,6 +377,12 @@ def fit_corner(folder: Path, corner: str) -> CornerFit:
             f"{gc['ratio_fs']:.5f} / {ga['ratio_fs']:.5f}",
         "largest code error of the linear fit, codes 1..15 (% of full scale), c / a":
             f"{gc['code_err_pct']:.4f} / {ga['code_err_pct']:.4f}",
+        "full scale at elec = 0 at x5 / x2 / x1 (uA), c; a":
+            "; ".join(" / ".join(f"{range_gains[p, r]['full_scale'] * 1e6:.3f}"
+                                 for r in ("x5", "x2", "x1")) for p in PATHS),
+        "gain at x10 / x5 / x2 / x1 (%), c; a":
+            "; ".join(" / ".join(f"{range_gains[p, r]['gain'] * 100:.3f}" for r in RANGES)
+                      for p in PATHS),
         "1 % knee NMOS x10 / PMOS x10, transistors (V)":
             f"{kc['knee1_v']:.3f} / {ka['knee1_v']:.3f}",
         "1 % knee NMOS x10 / PMOS x10, model (V)":
@@ -391,7 +427,7 @@ def render(fits: list[CornerFit], command: str, corners: dict) -> str:
         "* Use: load the compiled model (osdi build/model/logab_channel.osdi, `make osdi`),",
         "* .include this file and instantiate",
         "*   N1 vdd vss ret vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0",
-        "*   + cc3 cc2 cc1 cc0 logab_channel_tt",
+        "*   + cc3 cc2 cc1 cc0 grp2 grp3 grp4 logab_channel_tt",
         "* Units: A, V, s, Ohm; gain_* relative; lambda_* 1/V.",
     ]
     for fit in fits:

@@ -1,16 +1,20 @@
 // logab_channel: behavioural model of one LOGAB stimulator channel (ip/logab_channel.sp).
 //
 // Ports as the transistor channel: vdd vss ret vddl iref elec cath_en anod_en short_en
-// ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0. Logic lines are read against vss, high at vlogic =
-// V(vddl, vss); each is a smooth step at vlogic / 2.
+// ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4. Logic lines are read against vss, high
+// at vlogic = V(vddl, vss); each is a smooth step at vlogic / 2.
 //
 // Equations (path p = c for cathodic, a for anodic):
 //   code_p   = 8 b3 + 4 b2 + 2 b1 + b0                     (cc for c, ca for a)
 //   kref     = V(iref, vss) / r_iref / iref_nom           (the bias follows the reference)
-//   I0_p     = code_p lsb (1 + gain_p) kref               (x10 output at elec = ret)
+//   s_k      = step(grp_k), k = 2, 3, 4                    (range groups of 1, 3 and 5 units)
+//   u        = 1 + s2 + 3 s3 + 5 s4                        (output units on: 10, 5, 2 or 1)
+//   gr_p     = s2 s3 s4 gain_p + s2 s3 (1 - s4) gain_p_x5
+//              + s2 (1 - s3) gain_p_x2 + (1 - s2) gain_p_x1 (the range's gain error)
+//   I0_p     = code_p lsb (u / 10) (1 + gr_p) kref        (output at elec = ret)
 //   h_c      = V(elec, vss),  h_a = V(vdd, elec)          (headroom left to the rail)
 //   h0_c     = V(ret, vss),   h0_a = V(vdd, ret)          (headroom at elec = ret)
-//   g_p      = the x10 mirror's gate line: g_p + tg dg_p/dt = I0_p   (it settles in the
+//   g_p      = the mirror's gate line: g_p + tg dg_p/dt = I0_p   (it settles in the
 //              sequencer's one-tick lead, and holds through the output's turn-off edge)
 //   I_p      = g_p (1 + lambda_p (h_p - h0_p)) knee(h_p; vk_p, nk_p)
 //   knee(h)  = tanh((h / vk)^nk)^(1 / nk)                  (h taken as its smooth positive part)
@@ -23,9 +27,10 @@
 // edge charge (positive: the edges lose charge).
 //   short:   I(elec -> ret) = V(elec, ret) / ron step(short_en)
 //   supplies: I(vdd -> vss) = iq kref                    (bias, in idle)
-//                           + kin_c g_c + kin_a g_a      (DAC and mirror inputs while a DAC runs)
-//                           + g_c (1 - o_c) + g_a (1 - o_a)   (each x10's dump, while its DAC
-//                                                        runs ahead of its phase)
+//                           + (kin_c g_c + kin_a g_a) 10 / u   (DAC and mirror inputs while a
+//                                                        DAC runs, whatever the range)
+//                           + g_c (1 - o_c) + g_a (1 - o_a)   (each mirror's dump, while its
+//                                                        DAC runs ahead of its phase)
 //             I(vddl -> vss) = iql;
 //             I(iref -> vss) = V(iref, vss) / r_iref  (the pin as a fixed resistance)
 // Neither output conducts in idle (both enables low): no current but the short switch's,
@@ -44,11 +49,11 @@
 `include "disciplines.vams"
 
 module logab_channel(vdd, vss, ret, vddl, iref, elec, cath_en, anod_en, short_en,
-                     ca3, ca2, ca1, ca0, cc3, cc2, cc1, cc0);
+                     ca3, ca2, ca1, ca0, cc3, cc2, cc1, cc0, grp2, grp3, grp4);
     inout vdd, vss, ret, vddl, iref, elec;
-    input cath_en, anod_en, short_en, ca3, ca2, ca1, ca0, cc3, cc2, cc1, cc0;
+    input cath_en, anod_en, short_en, ca3, ca2, ca1, ca0, cc3, cc2, cc1, cc0, grp2, grp3, grp4;
     electrical vdd, vss, ret, vddl, iref, elec, cath_en, anod_en, short_en;
-    electrical ca3, ca2, ca1, ca0, cc3, cc2, cc1, cc0;
+    electrical ca3, ca2, ca1, ca0, cc3, cc2, cc1, cc0, grp2, grp3, grp4;
     electrical gc, ga;     // gate lines: I0 x gscale, in volts
     electrical ec, ea;     // delayed enables, 0..1 V
     electrical oc, oa;     // output switches, 0..1 V
@@ -57,6 +62,12 @@ module logab_channel(vdd, vss, ret, vddl, iref, elec, cath_en, anod_en, short_en
     parameter real lsb      = 5e-6    from (0:inf);   // A: design LSB at the output (0.5 uA DAC unit x 10)
     parameter real gain_c   = 0.0     from (-1:inf);  // cathodic path gain error (DAC_C, fold, NMOS x10)
     parameter real gain_a   = 0.0     from (-1:inf);  // anodic path gain error (DAC_A, PMOS x10)
+    parameter real gain_c_x5 = 0.0    from (-1:inf);  // the same at x5
+    parameter real gain_a_x5 = 0.0    from (-1:inf);
+    parameter real gain_c_x2 = 0.0    from (-1:inf);  // at x2
+    parameter real gain_a_x2 = 0.0    from (-1:inf);
+    parameter real gain_c_x1 = 0.0    from (-1:inf);  // at x1
+    parameter real gain_a_x1 = 0.0    from (-1:inf);
     parameter real iref_nom = 5e-6    from (0:inf);   // A: the reference the gains are fitted at
     parameter real r_iref   = 184e3   from (0:inf);   // Ohm: iref pin to vss at the nominal reference
     // compliance
@@ -90,6 +101,7 @@ module logab_channel(vdd, vss, ret, vddl, iref, elec, cath_en, anod_en, short_en
     localparam real wstate = 0.02;    // width of the step of a delayed enable around 1/2
 
     real vl, vth, wl;
+    real s2, s3, s4, u, w10, w5, w2, w1, grc, gra;
     real codec, codea, kref, i0c, i0a, hc, ha, h0c, h0a, ic, ia;
     real enc, ena, ens, kc, ka, gcur_c, gcur_a;
 
@@ -119,10 +131,22 @@ module logab_channel(vdd, vss, ret, vddl, iref, elec, cath_en, anod_en, short_en
         codea = 8.0 * sstep(V(ca3, vss) - vth, wl) + 4.0 * sstep(V(ca2, vss) - vth, wl)
               + 2.0 * sstep(V(ca1, vss) - vth, wl) +       sstep(V(ca0, vss) - vth, wl);
         kref = V(iref, vss) / r_iref / iref_nom;
-        i0c = codec * lsb * (1.0 + gain_c) * kref;
-        i0a = codea * lsb * (1.0 + gain_a) * kref;
 
-        // gate lines: each x10 mirror takes its DAC's current with the lag tg
+        // range: output units and the range's gain
+        s2 = sstep(V(grp2, vss) - vth, wl);
+        s3 = sstep(V(grp3, vss) - vth, wl);
+        s4 = sstep(V(grp4, vss) - vth, wl);
+        u = 1.0 + s2 + 3.0 * s3 + 5.0 * s4;
+        w10 = s2 * s3 * s4;
+        w5  = s2 * s3 * (1.0 - s4);
+        w2  = s2 * (1.0 - s3);
+        w1  = 1.0 - s2;
+        grc = w10 * gain_c + w5 * gain_c_x5 + w2 * gain_c_x2 + w1 * gain_c_x1;
+        gra = w10 * gain_a + w5 * gain_a_x5 + w2 * gain_a_x2 + w1 * gain_a_x1;
+        i0c = codec * lsb * (u / 10.0) * (1.0 + grc) * kref;
+        i0a = codea * lsb * (u / 10.0) * (1.0 + gra) * kref;
+
+        // gate lines: each mirror takes its DAC's current with the lag tg
         I(gc) <+ cs * ddt(V(gc)) + cs / tg * (V(gc) - gscale * i0c);
         I(ga) <+ cs * ddt(V(ga)) + cs / tg * (V(ga) - gscale * i0a);
         gcur_c = V(gc) / gscale;
@@ -155,7 +179,7 @@ module logab_channel(vdd, vss, ret, vddl, iref, elec, cath_en, anod_en, short_en
         I(elec, ret) <+ V(elec, ret) / ron * ens;
 
         // supplies and reference
-        I(vdd, vss)  <+ iq * kref + kin_c * gcur_c + kin_a * gcur_a
+        I(vdd, vss)  <+ iq * kref + (kin_c * gcur_c + kin_a * gcur_a) * (10.0 / u)
                         + gcur_c * (1.0 - V(oc)) + gcur_a * (1.0 - V(oa));
         I(vddl, vss) <+ iql;
         I(iref, vss) <+ V(iref, vss) / r_iref;

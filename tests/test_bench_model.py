@@ -9,6 +9,7 @@ import pytest
 from meas import MeasError
 from meas import bench_model as bm
 from meas.drift import collapse_equal_times, drift, frame_ends, growth, sample, sim_error
+from model.fit import gain_key
 
 from conftest import grid
 
@@ -313,3 +314,72 @@ def test_a_block_run_that_leaves_nothing_fails(tmp_path, monkeypatch):
     run.mkdir()
     with pytest.raises(MeasError, match="left no ratio_cath.dat"):
         bm.figures(run, "tt")
+
+
+# ---- the ranges ---------------------------------------------------------------------------
+
+GAINS = {"gain_c": 0.0089, "gain_a": 0.0085, "gain_c_x5": 0.0091, "gain_a_x5": 0.0087,
+         "gain_c_x2": 0.0096, "gain_a_x2": 0.0092, "gain_c_x1": 0.0103, "gain_a_x1": 0.0099}
+UNITS = {"x10": 10, "x5": 5, "x2": 2, "x1": 1}
+
+
+def _range_run(anodic, gains=GAINS, columns=None):
+    """One pulse at each range: the cathodic phase at the card's current, the anodic one
+    scaled by anodic[range]."""
+    t0 = bm.RANGE_T0
+    on = {k: (t0 + a * bm.TICK, t0 + b * bm.TICK) for k, (a, b) in bm.TICKS.items()}
+    edges = sorted(x for w in on.values() for x in w)
+    t = grid(edges + [e + d for e in edges for d in (-1e-9, 1e-9)], t_end=280e-6, n=6000)
+    wc, wa = on["cath"], on["anod"]
+    d = {"time": t, "cath": _line(t, *wc), "anod": _line(t, *wa)}
+    for rng, units in UNITS.items():
+        i = 75e-6 * units / 10 * (1 + gains[gain_key("c", rng)])
+        d[f"i{units}"] = (np.where((t >= wc[0]) & (t < wc[1]), -i, 0.0)
+                          + np.where((t >= wa[0]) & (t < wa[1]), i * anodic[rng], 0.0))
+    return d
+
+
+def test_range_figures_known_imbalance():
+    anodic = {"x10": 1.0002, "x5": 0.997, "x2": 1.012, "x1": 0.98}
+    f = bm.range_figures(_range_run(anodic), GAINS)
+    for rng, scale in anodic.items():
+        assert f[f"imbalance_model_{rng}_pct"] == pytest.approx(abs(scale - 1) * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("wrong", ["x5", "x1"])
+def test_range_figures_refuse_a_range_that_did_not_act(wrong):
+    # the card's x5 (or x1) gain off by 2 % against the run
+    gains = dict(GAINS)
+    gains[f"gain_c_{wrong}"] += 0.02
+    d = _range_run(dict.fromkeys(UNITS, 1.0), gains)
+    with pytest.raises(MeasError, match=f"the {wrong} channel"):
+        bm.range_figures(d, GAINS)
+    # one range's channel wired as another's: a factor of 2.5
+    d = _range_run(dict.fromkeys(UNITS, 1.0))
+    d["i2"], d["i5"] = d["i5"], d["i2"]
+    with pytest.raises(MeasError, match="group lines did not act"):
+        bm.range_figures(d, GAINS)
+
+
+def test_range_figures_need_every_range():
+    d = _range_run(dict.fromkeys(UNITS, 1.0))
+    del d["i2"]
+    with pytest.raises(MeasError):
+        bm.range_figures(d, GAINS)
+
+
+def test_gain_figures_per_range_and_path():
+    f = bm.gain_figures(GAINS)
+    assert f == pytest.approx({"gain_c_x10_pct": 0.89, "gain_a_x10_pct": 0.85,
+                               "gain_c_x5_pct": 0.91, "gain_a_x5_pct": 0.87,
+                               "gain_c_x2_pct": 0.96, "gain_a_x2_pct": 0.92,
+                               "gain_c_x1_pct": 1.03, "gain_a_x1_pct": 0.99}, rel=1e-12)
+
+
+def test_range_run_outputs():
+    assert {"ratio_cath_x5.dat", "ratio_anod_x5.dat", "ratio_cath_x2.dat", "ratio_anod_x2.dat",
+            "ratio_cath_x1.dat", "ratio_anod_x1.dat"} <= set(bm.CORE_OUTPUTS)
+    f = bm.range_fields()
+    assert f["OUT"] == "range.dat"
+    assert float(f["TSTOP"]) == pytest.approx(bm.RANGE_T0 + 24 * bm.TICK + bm.RANGE_TAIL)
+    assert (f["CATH_A"], f["CATH_B"], f["ANOD_A"], f["ANOD_B"]) == (1, 11, 13, 23)

@@ -28,7 +28,7 @@ rrefpm irefpm irefm 10k
 vsensem elecm eam 0
 rtism eam ecapm 10k
 cdlm ecapm 0 0.1u
-N1 vddm vssm 0 vddlm irefm elecm cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 @CARD@
+N1 vddm vssm 0 vddlm irefm elecm cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 @CARD@
 * latches as the sequencer starts, in reset with every line low
 * The latch nodes are held by .ic through the operating point and let go at the first step.
 * As .nodeset they were lost in gmin stepping, whose large gmin leaves the weak latches

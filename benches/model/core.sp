@@ -14,14 +14,30 @@ ifin fin vss 0
 vsela sela 0 0
 vselc selc 0 0
 vsels sels 0 0
-bpout  pout_b  0 v={vdd}*(1-v(sela))
-bpdump pdump_b 0 v={vdd}*v(sela)
-bnout  nout    0 v={-vdd}*(1-v(selc))
-bndump ndump   0 v={-vdd}*v(selc)
-bshg   shortg  0 v={vdd}*(1-2*v(sels))
+bshg  shortg 0 v={vdd}*(1-2*v(sels))
+* range groups 2..4: 1 selects the group, 0 turns its output and dump switches both off
+vsel2 sel2 0 1
+vsel3 sel3 0 1
+vsel4 sel4 0 1
+bpout1  pout_b1  0 v={vdd}*(1-v(sela))
+bpdump1 pdump_b1 0 v={vdd}*v(sela)
+bnout1  nout1    0 v={-vdd}*(1-v(selc))
+bndump1 ndump1   0 v={-vdd}*v(selc)
+bpout2  pout_b2  0 v={vdd}*(1-v(sela)*v(sel2))
+bpdump2 pdump_b2 0 v={vdd}*(1-(1-v(sela))*v(sel2))
+bnout2  nout2    0 v={-vdd}*(1-v(selc)*v(sel2))
+bndump2 ndump2   0 v={-vdd}*(1-(1-v(selc))*v(sel2))
+bpout3  pout_b3  0 v={vdd}*(1-v(sela)*v(sel3))
+bpdump3 pdump_b3 0 v={vdd}*(1-(1-v(sela))*v(sel3))
+bnout3  nout3    0 v={-vdd}*(1-v(selc)*v(sel3))
+bndump3 ndump3   0 v={-vdd}*(1-(1-v(selc))*v(sel3))
+bpout4  pout_b4  0 v={vdd}*(1-v(sela)*v(sel4))
+bpdump4 pdump_b4 0 v={vdd}*(1-(1-v(sela))*v(sel4))
+bnout4  nout4    0 v={-vdd}*(1-v(selc)*v(sel4))
+bndump4 ndump4   0 v={-vdd}*(1-(1-v(selc))*v(sel4))
 XCORE vdd vss 0 elec pin fin pcas ncas fcas
-+ pout_b pout_b pout_b pout_b pdump_b pdump_b pdump_b pdump_b
-+ nout nout nout nout ndump ndump ndump ndump shortg logab_core
++ pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4
++ nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg logab_core
 * electrode at vdd v(vsw) + v(vsh)
 vme elec eh 0
 belec eh 0 v={vdd}*v(vsw)+v(vsh)
@@ -67,5 +83,58 @@ dc vsh -0.05 0.05 0.05
 let velec = v(elec)
 let iout = i(vme)
 wrdata short.dat velec iout
+alter vsels dc=0
+alter vsh dc=0
+
+* range x5
+alter vsel2 dc=1
+alter vsel3 dc=1
+alter vsel4 dc=0
+alter vselc dc=1
+dc ifin 0.25u 7.75u 0.25u
+let vin = v(fin) - v(vss)
+let iout = i(vme)
+wrdata ratio_cath_x5.dat vin iout
+alter vselc dc=0
+alter vsela dc=1
+dc ipin 0.25u 7.75u 0.25u
+let vin = v(pin) - v(vss)
+let iout = i(vme)
+wrdata ratio_anod_x5.dat vin iout
+alter vsela dc=0
+
+* range x2
+alter vsel2 dc=1
+alter vsel3 dc=0
+alter vsel4 dc=0
+alter vselc dc=1
+dc ifin 0.25u 7.75u 0.25u
+let vin = v(fin) - v(vss)
+let iout = i(vme)
+wrdata ratio_cath_x2.dat vin iout
+alter vselc dc=0
+alter vsela dc=1
+dc ipin 0.25u 7.75u 0.25u
+let vin = v(pin) - v(vss)
+let iout = i(vme)
+wrdata ratio_anod_x2.dat vin iout
+alter vsela dc=0
+
+* range x1
+alter vsel2 dc=0
+alter vsel3 dc=0
+alter vsel4 dc=0
+alter vselc dc=1
+dc ifin 0.25u 7.75u 0.25u
+let vin = v(fin) - v(vss)
+let iout = i(vme)
+wrdata ratio_cath_x1.dat vin iout
+alter vselc dc=0
+alter vsela dc=1
+dc ipin 0.25u 7.75u 0.25u
+let vin = v(pin) - v(vss)
+let iout = i(vme)
+wrdata ratio_anod_x1.dat vin iout
+alter vsela dc=0
 .endc
 .end

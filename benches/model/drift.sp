@@ -8,7 +8,7 @@ LOGAB model bench: 600 frames at 60 Hz, the Verilog-A model alone
 *   cc (DAC_C's code) 0..11, cath_en 1..11, ca (DAC_A's code) 11..23, anod_en 13..23
 * The lines are periodic piecewise-linear (pulse) sources against vss with 1 ns edges, as
 * the sequencer's bridges give. Two channels on the same lines, each with its own 5 uA
-* reference and electrode (10 kOhm + 0.1 uF from 0 V):
+* reference and electrode (10 kOhm + 0.1 uF from 0 V), both at x10 (group lines on vddl):
 *   N1  the model with the corner's fitted card
 *   N2  the same with its anodic gain 5 % higher (@CARD5@): the specification's mismatch limit
 .include @HEADER@
@@ -27,13 +27,13 @@ vanod  anod_en  vss pulse(0 {vlogic} {t0+@ANOD_A@*tck} {tr} {tr} {(@ANOD_B@-@ANO
 * fitted model
 iref1 vdd irefp1 5u
 rref1 irefp1 iref1 10k
-N1 vdd vss 0 vddl iref1 e1 cath_en anod_en short_en ca ca ca ca cc cc cc cc @CARD@
+N1 vdd vss 0 vddl iref1 e1 cath_en anod_en short_en ca ca ca ca cc cc cc cc vddl vddl vddl @CARD@
 rtis1 e1 c1 10k
 cdl1  c1 0 0.1u
 * the worst part the implant team may receive
 iref2 vdd irefp2 5u
 rref2 irefp2 iref2 10k
-N2 vdd vss 0 vddl iref2 e2 cath_en anod_en short_en ca ca ca ca cc cc cc cc @CARD5@
+N2 vdd vss 0 vddl iref2 e2 cath_en anod_en short_en ca ca ca ca cc cc cc cc vddl vddl vddl @CARD5@
 rtis2 e2 c2 10k
 cdl2  c2 0 0.1u
 .ic v(e1)=0 v(c1)=0 v(e2)=0 v(c2)=0
