@@ -236,9 +236,10 @@ mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL b
   into its run folder, and then holds that model against the transistor channel on one
   pulse and runs its 600 frames. The bench reads nothing from the committed card, so a
   slip in a circuit moves the model's own figures (its imbalance, row imbalance_model).
-  Its figures in the sign-off run are in the results table above. The model has one
-  gain for both polarities and no range input yet (`signoff/pending`, mode-ranges-model),
-  and the committed card was not refitted after the switch drive changed. `make osdi` alone compiles
+  Its figures in the sign-off run are in the results table above. The model has the
+  channel's range lines (grp2..grp4) and one gain for each path and range, fitted from the
+  core's ratio sweeps at each range, and the bench prints the model's own imbalance at
+  every range (imbalance_model_x10_pct .. imbalance_model_x1_pct). `make osdi` alone compiles
   `model/logab_channel.va` with OpenVAF; every target that runs signoff builds it first.
   To use the model: load build/model/logab_channel.osdi (`osdi` in .spiceinit or a
   control block), include model/logab_channel_params.inc and instantiate an N device
