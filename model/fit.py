@@ -359,11 +359,13 @@ def fit_corner(folder: Path, corner: str) -> CornerFit:
         "tg": TG, "ron": ron,
         "iq": run["iq"], "iql": run["iql"], "kin_c": run["kin_c"], "kin_a": run["kin_a"],
     }
-    for r in RANGES:
+    # against x10's own gain, so that a slip in the circuit still reaches the model
+    for r in list(RANGES)[1:]:
         for p in PATHS:
             key = gain_key(p, r)
-            if abs(params[key]) > GAIN_SPAN:
-                raise MeasError(f"fit: {corner}: {key} = {params[key] * 100:.4g} %: the "
+            step = params[key] - params[gain_key(p, "x10")]
+            if abs(step) > GAIN_SPAN:
+                raise MeasError(f"fit: {corner}: {key} is {step * 100:.4g} % from x10's: the "
                                 f"{r} sweep does not have {RANGES[r]} output units on")
     for key in ("iq", "iql", "kin_c", "kin_a"):
         if params[key] < 0:

@@ -580,10 +580,9 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   "timestep too small" at node irefp, 90 us in.
 - Fix: that deck alone keeps reltol 1e-4, as before; the model bench then met its rows at
   tt (`signoff sim signoff/logab.toml model --corner tt`, charge error 0.014 %).
-- Also cut: the rails bench's fourth channel, at the corner's own vdd, repeated one of
-  the three fixed rails at every corner. Without it fs_rail_change at slow_cold is
-  0.4233 % against 0.4235 % (`signoff sim signoff/logab.toml rails --corner slow_cold`),
-  in 106 s.
+- Tried and reverted: the rails bench without its fourth channel (the corner's own vdd,
+  which repeats one of the three fixed rails). The clean-clone CI run of commit 1c06d4c
+  then refused fs_rail_change, because the deck no longer used the corner's vdd.
 
 ## 38. The DC code sweep of every range without the switch drive
 - Failed: the first cut's DC sweep of the whole channel lost the switch drive's latch
@@ -598,3 +597,13 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   75.63 uA. Worst of the four corners (`signoff sim signoff/logab.toml rangedc --corner
   tt` and `--corner slow_cold,slow_hot,fast_hot`): INL 0.0064 LSB and DNL 0.0028 LSB
   (x1, slow_hot), full scale +0.95 % (x1, slow_hot).
+
+## 39. The model's range guard hid the planted model fault
+- Failed: in the clean-clone CI run of commit 1c06d4c the fault nmirror_unit_on_input
+  was not caught: the model fit stopped with "gain_c = -54.57 %: the x10 sweep does not
+  have 10 output units on", so imbalance_model gave no value instead of failing.
+- Cause: the fit refused any range gain past 25 %, x10's own included, so a slip in the
+  circuit stopped the fit before it reached the model.
+- Fix: each smaller range's gain is held within 25 % of x10's, which still shows a group
+  line that did not act, and x10's gain is taken as fitted. Not rerun in CI yet; pytest
+  passes (411).
