@@ -1,6 +1,6 @@
 LOGAB rails: full-scale current of both polarities at rails of 1.35, 1.5 and 1.65 V
-* Three equal channels, each on its own rails around ground (+/-1.35, +/-1.5, +/-1.65 V;
-* every corner's own vdd is one of them), vddl = vss + vlogic following its vss, each with its
+* Four equal channels, each on its own rails around ground (+/-1.35, +/-1.5, +/-1.65 V
+* and the corner's own +/-{vdd}), vddl = vss + vlogic following its vss, each with its
 * own 5 uA reference and electrode (10 kOhm + 0.1 uF from 0 V), at the corner's process
 * and temperature. Code 15; the control lines are pulse sources against each channel's
 * vss, each through a kit buffer: short off at 5 us, cathodic 10..110 us, anodic
@@ -31,7 +31,8 @@ X1 vdd vss 0 0 vddl iref elec cath_en anod_en short_en b b b b b b b b b b b log
 XR1 vdd1 vss1 vddl1 iref1 elec1 cath1 anod1 short1 b1 ecap1 rails_fixture vrail=1.35
 XR2 vdd2 vss2 vddl2 iref2 elec2 cath2 anod2 short2 b2 ecap2 rails_fixture vrail=1.5
 XR3 vdd3 vss3 vddl3 iref3 elec3 cath3 anod3 short3 b3 ecap3 rails_fixture vrail=1.65
-.ic v(elec1)=0 v(ecap1)=0 v(elec2)=0 v(ecap2)=0 v(elec3)=0 v(ecap3)=0
+XR4 vdd4 vss4 vddl4 iref4 elec4 cath4 anod4 short4 b4 ecap4 rails_fixture vrail={vdd}
+.ic v(elec1)=0 v(ecap1)=0 v(elec2)=0 v(ecap2)=0 v(elec3)=0 v(ecap3)=0 v(elec4)=0 v(ecap4)=0
 * each channel's switch drive held through the operating point as its lines start
 * (phases off, short on, groups on; design note 35)
 .ic v(xr1.x1.xdrv.xha.x)=0 v(xr1.x1.xdrv.xha.xb)=1.35 v(xr1.x1.xdrv.xlc.x)=-1.35 v(xr1.x1.xdrv.xlc.xb)=0
@@ -49,7 +50,12 @@ XR3 vdd3 vss3 vddl3 iref3 elec3 cath3 anod3 short3 b3 ecap3 rails_fixture vrail=
 .ic v(xr3.x1.xdrv.xhg2.x)=1.65 v(xr3.x1.xdrv.xhg2.xb)=0 v(xr3.x1.xdrv.xlg2.x)=0 v(xr3.x1.xdrv.xlg2.xb)=-1.65
 .ic v(xr3.x1.xdrv.xhg3.x)=1.65 v(xr3.x1.xdrv.xhg3.xb)=0 v(xr3.x1.xdrv.xlg3.x)=0 v(xr3.x1.xdrv.xlg3.xb)=-1.65
 .ic v(xr3.x1.xdrv.xhg4.x)=1.65 v(xr3.x1.xdrv.xhg4.xb)=0 v(xr3.x1.xdrv.xlg4.x)=0 v(xr3.x1.xdrv.xlg4.xb)=-1.65
-.save i(v.xr1.vsense) i(v.xr2.vsense) i(v.xr3.vsense) v(cath1) v(vss1) v(anod1) v(ecap1)
+.ic v(xr4.x1.xdrv.xha.x)=0 v(xr4.x1.xdrv.xha.xb)={vdd} v(xr4.x1.xdrv.xlc.x)={-vdd} v(xr4.x1.xdrv.xlc.xb)=0
+.ic v(xr4.x1.xdrv.xhs.x)={vdd} v(xr4.x1.xdrv.xhs.xb)=0 v(xr4.x1.xdrv.xls.x)=0 v(xr4.x1.xdrv.xls.xb)={-vdd}
+.ic v(xr4.x1.xdrv.xhg2.x)={vdd} v(xr4.x1.xdrv.xhg2.xb)=0 v(xr4.x1.xdrv.xlg2.x)=0 v(xr4.x1.xdrv.xlg2.xb)={-vdd}
+.ic v(xr4.x1.xdrv.xhg3.x)={vdd} v(xr4.x1.xdrv.xhg3.xb)=0 v(xr4.x1.xdrv.xlg3.x)=0 v(xr4.x1.xdrv.xlg3.xb)={-vdd}
+.ic v(xr4.x1.xdrv.xhg4.x)={vdd} v(xr4.x1.xdrv.xhg4.xb)=0 v(xr4.x1.xdrv.xlg4.x)=0 v(xr4.x1.xdrv.xlg4.xb)={-vdd}
+.save i(v.xr1.vsense) i(v.xr2.vsense) i(v.xr3.vsense) i(v.xr4.vsense) v(cath1) v(vss1) v(anod1) v(ecap1)
 .control
 set num_threads=1
 set wr_singlescale
@@ -61,8 +67,9 @@ echo "vcap_t0_uv = $&vcap0"
 let i135 = i(v.xr1.vsense)
 let i150 = i(v.xr2.vsense)
 let i165 = i(v.xr3.vsense)
+let icorner = i(v.xr4.vsense)
 let cath = v(cath1) - v(vss1)
 let anod = v(anod1) - v(vss1)
-wrdata rails.dat i135 i150 i165 cath anod
+wrdata rails.dat i135 i150 i165 icorner cath anod
 .endc
 .end

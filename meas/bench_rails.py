@@ -1,11 +1,11 @@
 """Figures of the rails bench (benches/rails.sp).
 
 Reads rails.dat from the run folder ($SIGNOFF_DIR or the first argument): the load
-current of the three channels on rails of 1.35, 1.5 and 1.65 V, and the enable lines
-(equal timing in all three). Full scale is the phase-mean current of each enable
+current of the four channels on rails of 1.35, 1.5, 1.65 V and the corner's own, and
+the enable lines (equal timing in all four). Full scale is the phase-mean current of each enable
 window less its first 5 us (meas.linearity.phase_mean_current).
 
-  ifs_{cathodic,anodic}_{135,150,165}_ua   full scale at each rail
+  ifs_{cathodic,anodic}_{135,150,165,corner}_ua   full scale at each rail
   fs_change_pct   (max - min) / mean over the rails, the worse polarity
 """
 
@@ -22,7 +22,7 @@ from .rails import fs_change_pct, worst_fs_change_pct
 from .report import emit, run
 from .wave import column, read_wrdata
 
-RAILS = ("135", "150", "165")
+RAILS = ("135", "150", "165", "corner")
 
 
 def figures(d: dict) -> dict:

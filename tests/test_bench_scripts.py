@@ -154,7 +154,7 @@ def test_supply_logic_levels_from_every_line(worst, other):
 
 def test_rails_change():
     d = biphasic_columns()
-    for r, scale in (("135", 0.99), ("150", 1.0), ("165", 1.01)):
+    for r, scale in (("135", 0.99), ("150", 1.0), ("165", 1.01), ("corner", 1.0)):
         d[f"i{r}"] = d["iload"] * scale
     f = rails_figures(d)
     assert f["fs_change_pct"] == pytest.approx(2.0, rel=1e-3)
