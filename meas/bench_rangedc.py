@@ -52,14 +52,32 @@ def range_figures(name: str, ianod, icath) -> dict[str, float]:
     return figs
 
 
+def read_range(folder: Path, name: str) -> tuple[np.ndarray, np.ndarray]:
+    """(ianod, icath) of a range at codes 0..15 from its rangedc_<range>.dat."""
+    d = read_wrdata(Path(folder) / f"rangedc_{name}.dat")
+    code = column(d, "code")
+    if not np.array_equal(code, np.arange(CODES)):
+        raise MeasError(f"rangedc: {name}: codes {code.tolist()}, expected 0..15")
+    return column(d, "ianod"), column(d, "icath")
+
+
+def static_imbalance_pct(ianod, icath) -> np.ndarray:
+    """(|Ia| - |Ic|)/|Ic| in % at codes 1..15: the imbalance of the phase currents
+    alone, edge charge excluded."""
+    ia, ic = np.asarray(ianod, dtype=float), np.asarray(icath, dtype=float)
+    if ia.size != CODES or ic.size != CODES:
+        raise MeasError(f"rangedc: {ia.size} and {ic.size} codes, expected {CODES}")
+    a, c = ia[1:], ic[1:]
+    if not (np.all(a > 0) and np.all(c < 0)):
+        raise MeasError("rangedc: a code of 1..15 has a phase current of the wrong sign "
+                        "or none")
+    return (a + c) / -c * 100.0
+
+
 def figures(folder: Path) -> dict[str, float]:
     figs: dict[str, float] = {}
     for name in RANGES:
-        d = read_wrdata(folder / f"rangedc_{name}.dat")
-        code = column(d, "code")
-        if not np.array_equal(code, np.arange(CODES)):
-            raise MeasError(f"rangedc: {name}: codes {code.tolist()}, expected 0..15")
-        figs.update(range_figures(name, column(d, "ianod"), column(d, "icath")))
+        figs.update(range_figures(name, *read_range(folder, name)))
     return figs
 
 

@@ -554,6 +554,7 @@ def write_datasheet(spec: Path, extra: Path, out_md: Path, png_dir: Path) -> Non
                          f"Monte Carlo, code 15, {MC_CORNER} (ss, 1.35 V, 0 C), "
                          f"{mcx.size} samples"),
         "residual": dp.plot_residual(png_dir / "ds_residual.png", resid, 1.0),
+        "ranges": dp.plot_range_imbalance(png_dir / "ds_ranges.png", range_imbalance(spec)),
     }
 
     out = []
@@ -630,7 +631,7 @@ def write_datasheet(spec: Path, extra: Path, out_md: Path, png_dir: Path) -> Non
         raise MeasError("datasheet: raildrop or powerup figures are missing")
     out.append("## 12. Integration notes\n")
     out.append(INTEGRATION.format(vss_sens=fmt(vss), powerup=fmt(pwr)) + "\n")
-    out.append(_ranges_section(spec))
+    out.append(_ranges_section(spec, rel(pngs["ranges"])))
     out_md.parent.mkdir(parents=True, exist_ok=True)
     out_md.write_text("\n".join(out))
 
@@ -760,10 +761,18 @@ def _model_section(spec: Path) -> str:
 RANGES = (("x10", 75.0), ("x5", 37.5), ("x2", 15.0), ("x1", 7.5))
 
 
-def _ranges_section(spec: Path) -> str:
+def range_imbalance(spec: Path) -> dict[str, dict[str, np.ndarray]]:
+    """The rangedc bench's phase-current imbalance at codes 1..15, [range][corner]."""
+    from .bench_rangedc import read_range, static_imbalance_pct
+    return {name: {k: static_imbalance_pct(*read_range(run_folder(spec, "rangedc", k), name))
+                   for k in CORNERS} for name, _ in RANGES}
+
+
+def _ranges_section(spec: Path, curve: Path | None = None) -> str:
     """A table a range: imbalance at codes 1 and 15 and the cathodic full scale (ranges
-    bench), INL, DNL and full-scale error (rangedc bench) at every corner, and the
-    mismatch terms' prediction at code 15."""
+    bench), INL, DNL and full-scale error (rangedc bench) at every corner, the
+    mismatch terms' prediction at code 15, and the curve of the phase currents'
+    imbalance against code (rangedc bench) when its PNG is given."""
     ranges = {k: figures(spec, "ranges", k) for k in CORNERS}
     dc = {k: figures(spec, "rangedc", k) for k in CORNERS}
     mc = samples(spec, "mcterms", MC_CORNER)
@@ -808,6 +817,14 @@ def _ranges_section(spec: Path) -> str:
                 f"code 15: mean {pct(mean)} %, sigma {pct(sigma)} %, |mean| + 3 sigma "
                 f"{pct(abs(mean) + 3 * sigma)} % (limit 5 %).\n\n"
                 + table(["figure"] + list(CORNERS), body) + "\n\n")
+    if curve is not None:
+        txt += ("Imbalance against code at every range and corner, from the rangedc "
+                "bench's operating points: the anodic phase current over the cathodic, "
+                "each with the electrode at its code's mid-phase voltage. It is the "
+                "phase currents' part of the imbalance; the edge charge, which a pulse "
+                "adds, is in the ranges bench's codes 1 and 15 above and, at x10, in the "
+                f"linearity bench's curve of section 11. Run: `{RUN_CMD}`.\n\n"
+                f"![ranges]({curve})\n")
     return txt
 
 

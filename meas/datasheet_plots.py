@@ -5,6 +5,7 @@ Each function takes the data already read (arrays by corner) and writes one PNG 
 
     plot_linearity   phase-mean current, INL and DNL against code, both polarities
     plot_imbalance   (Qa - Qc)/Qc against code at each corner
+    plot_range_imbalance  the phase currents' imbalance against code, a panel a range
     plot_knees       each polarity's current against the electrode voltage
     plot_mc          histogram of the Monte Carlo imbalance with its limits
     plot_residual    |v(0.1 uF)| in the shorting window on a log axis
@@ -87,6 +88,33 @@ def plot_imbalance(path: Path, imb: Mapping[str, np.ndarray]) -> Path:
     ax.set_title("Charge imbalance against code, 100 us phases (limit +/-3 %)")
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
+    fig.tight_layout()
+    return _save(fig, path)
+
+
+def plot_range_imbalance(path: Path, imb: Mapping[str, Mapping[str, np.ndarray]]) -> Path:
+    """imb[range][corner]: signed (|Ia| - |Ic|)/|Ic| in % for codes 1..15."""
+    _need(imb, "range imbalance")
+    fig = Figure(figsize=(8.0, 6.0))
+    axes = fig.subplots(2, 2, sharex=True).ravel()
+    if len(imb) > axes.size:
+        raise MeasError(f"plot_range_imbalance: {len(imb)} ranges, at most {axes.size}")
+    for ax, (name, runs) in zip(axes, imb.items()):
+        _need(runs, f"range {name}")
+        for corner, y in runs.items():
+            ax.plot(np.arange(1, len(y) + 1), y, "-o", ms=2.5, color=COLOURS.get(corner, "k"),
+                    label=corner)
+        ax.axhline(0, color="grey", lw=0.8)
+        ax.set_title(f"range {name}", fontsize=9)
+        ax.set_xticks(range(1, 16, 2))
+        ax.grid(True, alpha=0.3)
+    for ax in axes[2:]:
+        ax.set_xlabel("code")
+    for ax in axes[::2]:
+        ax.set_ylabel("(|Ia| - |Ic|)/|Ic| [%]")
+    axes[0].legend(fontsize=7)
+    fig.suptitle("Phase-current imbalance against code at each range, DC (limit +/-3 %)",
+                 fontsize=10)
     fig.tight_layout()
     return _save(fig, path)
 

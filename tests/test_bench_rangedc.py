@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.bench_rangedc import RANGES, figures, range_figures
+from meas.bench_rangedc import RANGES, figures, range_figures, static_imbalance_pct
 
 from conftest import ROOT
 
@@ -108,3 +108,23 @@ def test_codes_out_of_order_fail(tmp_path):
     p.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasError):
         figures(tmp_path)
+
+
+def test_static_imbalance_a_code():
+    ia, ic = sweep(5)
+    assert np.allclose(static_imbalance_pct(ia, ic), 0.0)
+    ia2, _ = sweep(5, gain=1.02)
+    y = static_imbalance_pct(ia2, ic)
+    assert y.size == 15
+    assert np.allclose(y, 2.0)
+    _, ic2 = sweep(5, gain=1.02)
+    assert np.allclose(static_imbalance_pct(ia, ic2), 100 / 1.02 - 100)
+
+
+def test_static_imbalance_refuses_a_dead_code_and_a_short_sweep():
+    ia, ic = sweep(1)
+    ic[3] = 0.0
+    with pytest.raises(MeasError, match="wrong sign"):
+        static_imbalance_pct(ia, ic)
+    with pytest.raises(MeasError, match="codes"):
+        static_imbalance_pct(ia[:8], ic[:8])

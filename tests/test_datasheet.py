@@ -207,3 +207,43 @@ def test_ranges_section_fails_on_a_missing_dc_figure(tmp_path):
     _ranges_run(tmp_path, drop_dc="x5")
     with pytest.raises(MeasError, match="inl_x5_lsb"):
         ds._ranges_section(tmp_path)
+
+
+def _rangedc_data(tmp_path, gain_a=1.01):
+    codes = np.arange(16)
+    for k in ds.CORNERS:
+        p = tmp_path / "rangedc" / k
+        p.mkdir(parents=True, exist_ok=True)
+        for name, fs in ds.RANGES:
+            i = codes * fs / 15 * 1e-6
+            rows = "\n".join(f" {c:.8e} {a:.10e} {-b:.10e}"
+                             for c, a, b in zip(codes, i * gain_a, i))
+            (p / f"rangedc_{name}.dat").write_text(f" code ianod icath\n{rows}\n")
+
+
+def test_range_imbalance_reads_every_range_and_corner(tmp_path):
+    _rangedc_data(tmp_path)
+    imb = ds.range_imbalance(tmp_path)
+    assert list(imb) == [name for name, _ in ds.RANGES]
+    for runs in imb.values():
+        assert list(runs) == list(ds.CORNERS)
+        for y in runs.values():
+            assert y.size == 15 and np.allclose(y, 1.0)
+    assert dp.plot_range_imbalance(tmp_path / "r.png", imb).stat().st_size > 0
+    with pytest.raises(MeasError):
+        dp.plot_range_imbalance(tmp_path / "s.png", {})
+
+
+def test_range_imbalance_fails_on_a_missing_range(tmp_path):
+    _rangedc_data(tmp_path)
+    (tmp_path / "rangedc" / "slow_hot" / "rangedc_x2.dat").unlink()
+    with pytest.raises(MeasError):
+        ds.range_imbalance(tmp_path)
+
+
+def test_ranges_section_places_its_curve(tmp_path):
+    _ranges_run(tmp_path)
+    txt = ds._ranges_section(tmp_path, Path("ds_ranges.png"))
+    assert txt.rstrip().endswith("![ranges](ds_ranges.png)")
+    assert "edge charge" in txt
+    assert "![ranges]" not in ds._ranges_section(tmp_path)

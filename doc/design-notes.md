@@ -607,3 +607,29 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Fix: each smaller range's gain is held within 25 % of x10's, which still shows a group
   line that did not act, and x10's gain is taken as fitted. Not rerun in CI yet; pytest
   passes (411).
+
+## 40. The default trtol in the co-simulated benches stopped two Monte Carlo samples
+- Failed: ngspice cuts trtol from 7 to 1 in any deck that holds XSPICE devices ("Reducing
+  trtol to 1 for xspice 'A' devices"), so every co-simulated bench steps about twice as
+  finely at each edge as a purely analog deck; `.option trtol` and itl4 had no effect on
+  the pulse bench. `set xtrtol=7` restored the default: the pulse bench at slow_cold took
+  4390 instead of 8674 Newton iterations with its imbalance at 0.0053 % against
+  0.0066 % (by hand on the sign-off run's deck). But the 100 mismatch samples
+  (`signoff sim signoff/logab.toml pulse --corner slow_cold`, 38 instead of 51 CPU-min)
+  lost 2 samples (71 and 94) to "timestep too small" at node irefp, 12 to 54 ns after a
+  phase edge. A 1 pF source capacitance at irefp, an absolute tolerance of 1e-10 A and
+  itl4 = 40 each saved some samples and lost others; the model's edge run (note 37)
+  stopped the same way with PWL drives and no XSPICE device.
+- Cause: not found. The stops follow the edges that kick vpb (-27 / +16 mV) and ndcas
+  (down to -446 mV at a code change, slow_cold); four times the decoupling on either
+  iref or vpb let sample 71 run, which points at the bias lines' kicks, not at the
+  co-simulation. A rerun inside the deck at trtol 1 is not possible: a second transient
+  does not restart the Icarus sequencer.
+- Tried next: the tick clock made inside the bench top (Verilog delays, no analog clock
+  source) took the pulse bench at slow_cold from 2494 to 1787 time points at trtol 1,
+  but in the mismatch run 90 of 100 samples stopped the same way at the first output
+  edge (55.005 us), which the clock's breakpoint 5 ns before had prepared with short
+  steps (note 32 saw the same with a digital oscillator). A clock whose falling edge,
+  which the logic does not use, is a slow ramp saved 5 % of the Newton iterations.
+- Fix: none kept; the benches keep the analog clock and trtol 1. The cost stays in the
+  ci-budget row of `signoff/pending`.
