@@ -3,13 +3,7 @@ LOGAB model bench: one pulse of the Verilog-A model alone at each range
 * The logic lines are pulse sources against vss with 1 ns edges at the sequencer's offsets
 * for 10-tick phases and a 2-tick gap (in ticks from @T0@ s): short_en low
 * @SHORT_A@..@SHORT_B@, cc @CC_A@..@CC_B@, cath_en @CATH_A@..@CATH_B@, ca @CA_A@..@CA_B@,
-* anod_en @ANOD_A@..@ANOD_B@, code 15. Four channels with the corner's card on these lines,
-* each with its own 5 uA reference and electrode (10 kOhm + 0.1 uF from 0 V), and its group
-* lines tied to vddl (selected) or vss:
-*   N10  x10 (grp2, grp3, grp4)
-*   N5   x5  (grp2, grp3)
-*   N2   x2  (grp2)
-*   N1   x1  (none)
+* anod_en @ANOD_A@..@ANOD_B@, code 15. One channel a range, group lines tied to vddl or vss.
 .include @HEADER@
 .include @PARAMS@
 .param tck=10u tr=1n t0=@T0@
