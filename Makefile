@@ -22,7 +22,7 @@ need = @command -v $(1) >/dev/null 2>&1 || { echo "make $@: $(1) is not installe
 need_kit = @test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "make $@: no ihp-sg13g2 kit under PDK_ROOT=$(PDK_ROOT)"; exit 2; }
 
 LAYOUT_GDS := build/layout/logab_core.gds
-LAYOUT_SRC := layout/logab_core.py layout/core_plan.py $(wildcard ip/*.sp)
+LAYOUT_SRC := $(wildcard layout/*.py) $(wildcard ip/*.sp)
 CORE_NETLIST := build/layout/logab_core_merged.spice
 SIMULATE   := osdi cosim-vvp $(CORE_NETLIST)
 
@@ -82,15 +82,18 @@ seq: $(SEQ_TB_VVP)
 	set -o pipefail; $(VVP) -n $(SEQ_TB_VVP) | tee reports/seq.txt
 	set -o pipefail; NUM_CORES=$(FLOW_CORES) bash flow/run_flow.sh build/flow | tee reports/flow.txt
 
-# The output core drawn from the kit's PCells: build/layout/logab_core.gds (never
-# committed), benches/common/core_rails.inc and doc/layout_core.png.
-# `make layout` always draws; the other targets draw only when the GDS is missing or
+# The drawn blocks from the kit's PCells, each into build/layout/<cell>.gds (never
+# committed) and doc/layout_<block>.png: the output core (with
+# benches/common/core_rails.inc), the bias with the DAC pair, and the switch drive.
+# `make layout` always draws; the other targets draw only when a GDS is missing or
 # older than its sources.
 layout:
 	$(call need,$(KLAYOUT),KLayout with the kit's PCell library)
 	$(need_kit)
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/logab_core.py
+	for script in logab_core logab_dacbias logab_lvshift; do \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/$$script.py || exit 1; \
+	done
 
 $(LAYOUT_GDS): $(LAYOUT_SRC)
 	@$(MAKE) --no-print-directory layout
@@ -108,13 +111,16 @@ core-netlist:
 $(CORE_NETLIST): $(LAYOUT_GDS) layout/merge_fingers.py
 	@$(MAKE) --no-print-directory core-netlist
 
-# DRC, LVS and extraction of the drawn core with its own row (signoff/logab_core.toml),
-# then the channel's pulse bench at every corner on the extracted core
-# (logab_core has its layout in signoff/logab.toml).
+# DRC, LVS and extraction of each drawn block with its own row (signoff/logab_core.toml,
+# logab_dacbias.toml, logab_lvshift.toml), then the channel's pulse bench at every
+# corner on the extracted core (only logab_core has its layout in signoff/logab.toml so
+# far; the other two are simulated there as schematics).
 pex: osdi layout core-netlist cosim-vvp
 	$(call need,$(SIGNOFF),the sign-off harness)
 	mkdir -p reports
 	set -o pipefail; $(SIGNOFF) run signoff/logab_core.toml | tee reports/pex.txt
+	set -o pipefail; $(SIGNOFF) run signoff/logab_dacbias.toml | tee -a reports/pex.txt
+	set -o pipefail; $(SIGNOFF) run signoff/logab_lvshift.toml | tee -a reports/pex.txt
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse \
 	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/pex \
 	  | tee -a reports/pex.txt
@@ -176,13 +182,15 @@ datasheet: $(SIMULATE)
 	$(PYTHON) -m model.plots $(SIGNOFF_RUN)/spec/model/tt doc
 	@echo "make datasheet: doc/datasheet.md, doc/ds_*.png"
 
-# The README's test command: the core drawn (no GDS is committed), unit tests, then the
-# core's own sign-off (DRC, LVS, extraction, its row) and the channel's. Each of the three
+# The README's test command: the blocks drawn (no GDS is committed), unit tests, then
+# each drawn block's own sign-off (DRC, LVS, extraction, its row) and the channel's. Each
 # runs whole and the target fails at the end if any failed.
 test: osdi cosim-vvp layout core-netlist
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run signoff/logab_core.toml || status=1; \
+	$(SIGNOFF) run signoff/logab_dacbias.toml || status=1; \
+	$(SIGNOFF) run signoff/logab_lvshift.toml || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 

@@ -176,7 +176,7 @@ X4 vdd vss 0 0 vddl irefd elecd cath_en anod_en short_en ca ca ca ca cc cc cc cc
 .ic v(elec)=0 v(ea)=0 v(ecap)=0 v(elecb)=0 v(eab)=0 v(ecapb)=0 v(elecc)=0 v(eac)=0 v(ecapc)=0 v(elecd)=0 v(ead)=0 v(ecapd)=0
 
 * logic lines with the sequencer's timing, code 15, range x10
-.param tr=100n
+.param tr=1n
 vgrp  grp      vss {vlogic}
 vcc   cc       vss pulse(0 {vlogic} 10u  {tr} {tr} 110u 1)
 vca   ca       vss pulse(0 {vlogic} 120u {tr} {tr} 120u 1)

@@ -37,19 +37,19 @@ XDH2 nh1 nh1 vss vss sg13_lv_nmos w=2u l=24u            ; lv diode, a unit's Vgs
 * cascode gates through Cgs of 11 wide cascodes (~1 pF); about 1 pF of gate capacitance
 * on each line holds it (a 1 uA diode alone recovers in ~50 ns), and gives the
 * simulator a defined node at the edges
-XKP pcas vdd vdd vdd sg13_hv_pmos w=10u l=10u ng=1 m=2     ; MOS capacitor, 200 um2 at ~4 fF/um2 (hv oxide): 0.8 pF to vdd
-XKF fcas vdd vdd vdd sg13_hv_pmos w=10u l=10u ng=1 m=2     ; MOS capacitor, 0.8 pF to vdd
-XKN ncas vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=2     ; MOS capacitor, 0.8 pF to vss
+XKP vdd pcas vdd vdd sg13_hv_pmos w=10u l=10u ng=1 m=2     ; MOS capacitor, 200 um2 at ~4 fF/um2 (hv oxide): 0.8 pF to vdd
+XKF vdd fcas vdd vdd sg13_hv_pmos w=10u l=10u ng=1 m=2     ; MOS capacitor, 0.8 pF to vdd
+XKN vss ncas vss vss sg13_hv_nmos w=10u l=10u ng=1 m=2     ; MOS capacitor, 0.8 pF to vss
 * reference filter: the 5 uA input node is high-impedance (1/gm ~13 kOhm of the diode)
 * and takes kicks from the switched cascode lines through the mirrors' Cgd
-XKI iref vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=8     ; MOS capacitor, 800 um2: 3.2 pF to vss, tau ~40 ns with the diode
+XKI vss iref vss vss sg13_hv_nmos w=10u l=10u ng=1 m=8     ; MOS capacitor, 800 um2: 3.2 pF to vss, tau ~40 ns with the diode
 * decoupling of the DAC bias lines: each diode above runs at 0.5 uA (1/gm ~100 kOhm)
 * and every bit switch kicks ndcas through its passes; the DAC unit gates hang on ndac
-XKA ndac vddl vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1  ; MOS capacitor, 100 um2 thin oxide (~1.2 pF), inverted (Vgs -0.8 V); the 30 unit gates add ~10 pF
-XKC ndcas vddl vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1 ; MOS capacitor, ~1.2 pF, inverted (Vgs -0.8 V)
-XKH nhv vss vss vss sg13_hv_nmos w=10u l=10u ng=1 m=2      ; MOS capacitor, 0.8 pF (nhv is ~1.15 V above vss, above vddl)
+XKA vddl ndac vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1  ; MOS capacitor, 100 um2 thin oxide (~1.2 pF), inverted (Vgs -0.8 V); the 30 unit gates add ~10 pF
+XKC vddl ndcas vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1 ; MOS capacitor, ~1.2 pF, inverted (Vgs -0.8 V)
+XKH vss nhv vss vss sg13_hv_nmos w=10u l=10u ng=1 m=2      ; MOS capacitor, 0.8 pF (nhv is ~1.15 V above vss, above vddl)
 * vpb: gate of the upper level shifters' PMOS cascodes, a subthreshold diode below ret
 XN4 vpb iref vss vss sg13_hv_nmos w=1u l=20u            ; 0.25 uA, a quarter of a reference unit
 XDB vpb vpb ret ret sg13_hv_pmos w=100u l=0.5u ng=10    ; W/L 200 against the cascodes' 1: deep subthreshold, so they leak about 1 nA at ret
-XKB vpb vss vss vss sg13_hv_nmos w=10u l=10u ng=1       ; MOS capacitor, 0.46 pF: holds vpb against the cascodes' edges
+XKB vss vpb vss vss sg13_hv_nmos w=10u l=10u ng=1       ; MOS capacitor, 0.46 pF: holds vpb against the cascodes' edges
 .ends logab_bias

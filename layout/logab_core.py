@@ -20,52 +20,11 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import core_plan as cp  # noqa: E402
 
-LIB = "SG13_dev"
+from kit_draw import Drawing, LayoutError, ubox, um  # noqa: E402,F401
 
-
-class LayoutError(RuntimeError):
-    """Stops the script with a message and exit code 1 (klayout -zz ignores sys.exit's)."""
-L = {  # (layer, datatype) of the kit's GDS map
-    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "pSD": (14, 0),
-    "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "NWell": (31, 0),
-    "nBuLay": (32, 0), "ThickGateOx": (44, 0),
-    "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
-}
-
-if pya.Library.library_by_name(LIB) is None:
-    raise LayoutError("logab_core.py: library SG13_dev not registered: set KLAYOUT_PATH="
-             "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
-
-ly = pya.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("logab_core")
-li = {k: ly.layer(*v) for k, v in L.items()}
-
-
-def um(v):
-    return int(round(v * 1000))
-
-
-def box(layer, b):
-    top.shapes(li[layer]).insert(pya.Box(um(b[0]), um(b[1]), um(b[2]), um(b[3])))
-
-
-_cells = {}
-
-
-def pcell(name, params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in _cells:
-        c = ly.create_cell(name, LIB, params)
-        if c is None:
-            raise LayoutError(f"logab_core.py: PCell {name} {params} not created")
-        _cells[key] = c
-    return _cells[key]
-
-
-def place(cell, x, y, rot=0):
-    t = pya.Trans(rot, False, um(x), um(y))
-    top.insert(pya.CellInstArray(cell.cell_index(), t))
+draw = Drawing("logab_core", "logab_core.py")
+ly, top, li = draw.ly, draw.top, draw.li
+box, pcell, place = draw.box, draw.pcell, draw.place
 
 
 def activ_box(cell):
@@ -133,23 +92,7 @@ for s in P.spines:
 W = cp.RING_W
 for net, (x0, y0, x1, y1) in P.rings:
     tap = "ntap1" if net == "vdd" else "ptap1"
-    hl = x1 - x0
-    h = pcell(tap, {"w": f"{W:g}u", "l": f"{hl:g}u"})
-    place(h, x1, y0, 1)                 # R90: Activ (x0..x1) x (y0..y0+W)
-    place(h, x1, y1 - W, 1)
-    g = 0.5                             # gap between the sides, bridged below
-    vl = y1 - y0 - 2 * (W + g)
-    v = pcell(tap, {"w": f"{W:g}u", "l": f"{cp.snap(vl):g}u"})
-    place(v, x0, y0 + W + g)
-    place(v, x1 - W, y0 + W + g)
-    for xa in (x0, x1 - W):
-        for ya, yb in ((y0 + 0.5, y0 + W + g + 0.5), (y1 - W - g - 0.5, y1 - 0.5)):
-            box("Activ", (xa, ya - 0.5, xa + W, yb + 0.5))
-            box("Metal1", (xa + 0.08, ya, xa + W - 0.08, yb))
-            if tap == "ptap1":
-                box("pSD", (xa - 0.03, ya - 0.53, xa + W + 0.03, yb + 0.53))
-            else:
-                box("nBuLay", (xa - 0.24, ya - 0.74, xa + W + 0.24, yb + 0.74))
+    draw.guard_ring(tap, x0, y0, x1, y1, W)
 for net, x, y, t in P.ring_vias:
     via("Metal1", t, x, y, 3, 2)
 
@@ -165,10 +108,7 @@ for net, layer, b in P.labels:
         pya.Text(net, pya.Trans(um((b[0] + b[2]) / 2), um((b[1] + b[3]) / 2))))
 
 # ---- outputs ----
-out = os.path.join(ROOT, "build", "layout")
-os.makedirs(out, exist_ok=True)
-gds = os.path.join(out, "logab_core.gds")
-ly.write(gds)
+gds = draw.write(ROOT)
 w, h = cp.area(P)
 print(f"logab_core: {gds}")
 print(f"area = {w:.1f} x {h:.1f} um = {w * h:.0f} um2")
@@ -184,17 +124,4 @@ with open(inc, "w") as f:
     f.write(cp.rails_include(res))
 print(f"wrote {inc}")
 
-# picture of the layout (the kit's layer colours)
-lv = pya.LayoutView()
-lv.load_layout(gds, False)
-lyp = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
-if not os.path.exists(lyp):
-    raise LayoutError(f"logab_core.py: no layer properties at {lyp}")
-lv.load_layer_props(lyp)
-lv.max_hier()
-lv.set_config("background-color", "#ffffff")
-lv.set_config("grid-visible", "false")
-lv.zoom_fit()
-png = os.path.join(ROOT, "doc", "layout_core.png")
-lv.save_image(png, 2400, int(2400 * h / w) + 40)
-print(f"wrote {png}")
+draw.picture(gds, os.path.join(ROOT, "doc", "layout_core.png"), 2400, w, h)

@@ -1,0 +1,102 @@
+# shared drawing helpers of the layout scripts (KLayout's Python)
+import os
+
+import pya
+
+LIB = "SG13_dev"
+
+LAYERS = {  # (layer, datatype) of the kit's GDS map
+    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
+    "NWell": (31, 0), "nBuLay": (32, 0), "ThickGateOx": (44, 0),
+    "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
+}
+
+
+class LayoutError(RuntimeError):
+    """Stops the script with a message and exit code 1 (klayout -zz ignores sys.exit's)."""
+
+
+def snap(v, grid=0.005):
+    return round(round(v / grid) * grid, 4)
+
+
+def um(v):
+    return int(round(v * 1000))
+
+
+def ubox(b):
+    return pya.Box(um(b[0]), um(b[1]), um(b[2]), um(b[3]))
+
+
+class Drawing:
+    """One top cell drawn from the kit's PCells, each PCell variant made once."""
+
+    def __init__(self, cell, script):
+        if pya.Library.library_by_name(LIB) is None:
+            raise LayoutError(f"{script}: library {LIB} not registered: set KLAYOUT_PATH="
+                              "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
+        self.script = script
+        self.ly = pya.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(cell)
+        self.li = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
+        self._cells = {}
+
+    def box(self, layer, b):
+        self.top.shapes(self.li[layer]).insert(ubox(b))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self._cells:
+            c = self.ly.create_cell(name, LIB, params)
+            if c is None:
+                raise LayoutError(f"{self.script}: PCell {name} {params} not created")
+            self._cells[key] = c
+        return self._cells[key]
+
+    def place(self, cell, x, y, rot=0):
+        self.top.insert(pya.CellInstArray(cell.cell_index(),
+                                          pya.Trans(rot, False, um(x), um(y))))
+
+    def guard_ring(self, tap, x0, y0, x1, y1, width=1.0):
+        """A ptap1 or ntap1 ring: four sides, the corners bridged."""
+        h = self.pcell(tap, {"w": f"{width:g}u", "l": f"{snap(x1 - x0):g}u"})
+        self.place(h, x1, y0, 1)
+        self.place(h, x1, y1 - width, 1)
+        gap = 0.5
+        v = self.pcell(tap, {"w": f"{width:g}u", "l": f"{snap(y1 - y0 - 2 * (width + gap)):g}u"})
+        self.place(v, x0, y0 + width + gap)
+        self.place(v, x1 - width, y0 + width + gap)
+        for xa in (x0, x1 - width):
+            for ya, yb in ((y0 + 0.5, y0 + width + gap + 0.5),
+                           (y1 - width - gap - 0.5, y1 - 0.5)):
+                self.box("Activ", (xa, ya - 0.5, xa + width, yb + 0.5))
+                self.box("Metal1", (xa + 0.08, ya, xa + width - 0.08, yb))
+                if tap == "ptap1":
+                    self.box("pSD", (xa - 0.03, ya - 0.53, xa + width + 0.03, yb + 0.53))
+                else:
+                    self.box("nBuLay", (xa - 0.24, ya - 0.74, xa + width + 0.24, yb + 0.74))
+
+    def write(self, root):
+        out = os.path.join(root, "build", "layout")
+        os.makedirs(out, exist_ok=True)
+        gds = os.path.join(out, f"{self.top.name}.gds")
+        self.ly.write(gds)
+        return gds
+
+    def picture(self, gds, png, width, w, h):
+        """PNG of the layout in the kit's layer colours."""
+        view = pya.LayoutView()
+        view.load_layout(gds, False)
+        lyp = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
+        if not os.path.exists(lyp):
+            raise LayoutError(f"{self.script}: no layer properties at {lyp}")
+        view.load_layer_props(lyp)
+        view.max_hier()
+        view.set_config("background-color", "#ffffff")
+        view.set_config("grid-visible", "false")
+        view.zoom_fit()
+        view.save_image(png, width, int(width * h / w) + 40)
+        print(f"wrote {png}")

@@ -633,3 +633,50 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   which the logic does not use, is a slow ramp saved 5 % of the Newton iterations.
 - Fix: none kept; the benches keep the analog clock and trtol 1. The cost stays in the
   ci-budget row of `signoff/pending`.
+
+## 41. The bias block's MOS capacitors were off transistors
+- Failed: drawing the bias with the DAC pair showed that the eight MOS capacitors of
+  logab_bias (XKP, XKF, XKN, XKI, XKA, XKC, XKH, XKB) had their drain on the line and
+  their gate on the rail. The kit's port order is d g s b, so each was an off transistor
+  and the line saw only junction and overlap capacitance. At slow_cold the cathodic
+  pulse's code change kicked ndcas by -446 mV, ncas by -204 mV and vpb by -27 mV (pulse
+  bench, every node saved).
+- Cause: the gate and the drain were given in the wrong order when the capacitors were
+  added.
+- Fix: gate on the line, drain, source and bulk on the rail, so each capacitor is
+  inverted as its comment says. The kicks fell to -86, -101 and -9 mV. The pulse
+  bench's imbalance moved from 0.030 / 0.007 / 0.029 / 0.060 % to 0.037 / 0.011 / 0.038 /
+  0.068 % (tt / slow_cold / slow_hot / fast_hot), the edge charge of both phases now
+  including the larger bias lines' share (`signoff sim signoff/logab.toml pulse --corner
+  tt,slow_cold,slow_hot,fast_hot --samples 0`, before and after).
+
+## 42. The per-term bench stopped on a 100 ns input ramp
+- Failed: `make datasheet` stopped in the per-term bench at every corner with "timestep
+  too small", 20 ns into the cathodic enable's ramp, at irefp or inside the NMOS-side
+  level shifter. The bench is not in the sign-off run, so CI did not show it.
+- Cause: the bench drove the logic lines with 100 ns ramps. The level shifters' latches
+  are made for logic edges, and a slow input holds a latch near its trip point, where
+  the Newton iteration does not converge. Reltol 1e-4 mended three corners of four, and
+  a 1 pF source capacitance at irefp none.
+- Fix: 1 ns edges, as the logic gives. All four corners ran, and the bench's imbalance
+  with every block real agrees with the pulse bench (-0.0367 % against 0.0366 % at tt).
+
+## 43. The bias with the DAC pair and the switch drive drawn
+- The bias block and the DAC pair are one cell, logab_dacbias (ip/logab_dacbias.sp,
+  layout/logab_dacbias.py). The 2 x 15 units sit in two columns of 16 rows with a dummy
+  row at each end; each row holds one DAC_A and one DAC_C unit and the sides swap from
+  row to row, and the replica is in the middle row. The units' sources, the replica's
+  and the array's ring form a Metal3 bus that reaches vss only at the vss pin.
+  Its own configuration (signoff/logab_dacbias.toml) passes DRC, LVS, extraction and
+  the DAC pair's full-scale ratio (0.0005 % at tt, 0.0014 % at fast_hot, limit 0.05 %).
+  Nets routed one after another boxed each other in and four stayed open; the router
+  now rips up and reroutes.
+- The switch drive is drawn as logab_lvshift (layout/logab_lvshift.py): the NMOS with
+  bulk on ret sit in an isolated p-well over nBuLay, every other well has its own ring.
+  Its configuration (signoff/logab_lvshift.toml) passes DRC, LVS, extraction and the
+  static current (4.4 to 5.3 nA, limit 10 nA). Extracted, the shifters are about
+  2.3 times slower than the schematic (anod_off 95 against 41 ns at tt, 162 against
+  67 ns at slow_cold), mostly from the wiring on the high-side latch nodes x and xb, and
+  the make-before-break overlap grows to 54 ns at tt and 83 ns at slow_cold. The channel
+  still simulates both blocks as schematics; the switch drive waits for a redraw that
+  shortens x and xb.
