@@ -61,6 +61,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* trtol 1, as ngspice takes in the co-simulated decks: at the default 7 a level shifter's
+* flip at the short switch's turn-off stopped with 'timestep too small' (design note 44)
+option trtol=1
 tran 0.1u 250u 0 0.5u
 let vcap0 = v(ecap1)[0] * 1e6
 echo "vcap_t0_uv = $&vcap0"

@@ -115,7 +115,11 @@ that list.
        DAC_A and DAC_C interleaved, local vss joined once away from the NMOS x10
        return) is in the DAC's header and the README.
      - Rail-drop bench (``vss_sens_shared_pct_per_ohm``) and mismatch-terms bench
-       (row ``mcterm_dac_pair_sigma``). The drawn DAC array is a later stage.
+       (row ``mcterm_dac_pair_sigma``). The array is drawn as the rule says
+       (``logab_dacbias``, design note 43) and passes its own sign-off
+       (``signoff/logab_dacbias.toml``: DRC, LVS, extraction, row ``dac_pair_ratio``);
+       the channel's benches still simulate its schematic, so the vss sensitivity on
+       the drawn bus is not measured yet (``signoff/pending``, layout-dac-bias).
    * - R12
      - The NMOS x10 knee sat 30 to 60 mV from the full-scale swing at slow_hot by hand.
      - high

@@ -15,7 +15,9 @@ balance holds at every code and range. Every switch is driven between its own ra
 the return, so no sg13_hv gate sees more than about one rail (the process
 specification rates them at 3.3 V). A SystemVerilog sequencer times the
 phases in 10 us ticks. There is no trim, so every figure is untrimmed. The output core is
-drawn from the kit's PCells and simulated extracted. A Verilog-A model of the whole
+drawn from the kit's PCells and simulated extracted; the bias with the DAC pair and the
+switch drive are drawn and pass their own sign-off, and the channel still simulates them
+as schematics. A Verilog-A model of the whole
 channel, fitted from block simulations at each corner, serves system simulation (`make
 model`), the logic is placed and routed on the kit's standard cells (`make seq`), and
 the datasheet carries the error budget ([doc/datasheet.md](doc/datasheet.md), `make
@@ -51,7 +53,8 @@ Blocks, one hand-written subcircuit a file in `ip/`: `logab_bias`, `logab_dac` (
 `logab_pmirror`, `logab_fold`, `logab_nmirror`, `logab_short`, `logab_core` (the drawn
 block: both mirrors, fold, switch), `logab_lvshift` (the switch drive, with the level
 shifters `logab_lvshift_hi` and `logab_lvshift_lo`, the group drivers `logab_drv_p` and
-`logab_drv_n` and the short switch's `logab_drv_short`), `logab_channel`.
+`logab_drv_n` and the short switch's `logab_drv_short`), `logab_dacbias` (the bias and
+the DAC pair as one drawn cell), `logab_channel`.
 
 | range (word bits [58:57]) | groups on | full scale | LSB at the electrode |
 |---|---|---|---|
@@ -176,6 +179,26 @@ in the row beside it; the fold pair common-centroid
 
 ![core layout](doc/layout_core.png)
 
+The bias with the DAC pair (`logab_dacbias`, `layout/logab_dacbias.py`): 270.8 x 87.2 um
+= 23,600 um2. The 2 x 15 DAC units sit in two columns of 16 rows with a dummy row at each
+end; every row holds one DAC_A and one DAC_C unit, the sides swapping from row to row,
+and the bias replica is in the middle row. The units' sources, the replica's and the
+array's ring form a local Metal3 bus that meets vss only at the vss pin, and the switched
+gate lines cross the array on Metal4 only. Its own sign-off (`signoff run
+signoff/logab_dacbias.toml`: DRC, LVS, extraction) holds the DAC pair's full-scale ratio
+at 0.0005 % (tt, slow_cold) and 0.0014 % (fast_hot) against a 0.05 % row.
+
+![bias and DAC pair layout](doc/layout_dacbias.png)
+
+The switch drive (`logab_lvshift`, `layout/logab_lvshift.py`): 238.2 x 63.9 um =
+15,210 um2, the NMOS with bulk on the return in an isolated p-well over nBuLay. Its own
+sign-off (`signoff run signoff/logab_lvshift.toml`) holds the block's static current at
+4.5 / 4.4 / 5.3 nA (tt / slow_cold / fast_hot, row 10 nA). Extracted, its shifters are
+about 2.3 times slower than the schematic, mostly from the wiring of the high-side latch
+nodes, so the channel keeps simulating the schematic until a redraw (design note 43).
+
+![switch drive layout](doc/layout_lvshift.png)
+
 **vss integration rule (design review R11).** The DAC units set the charge balance
 through their vss, and the NMOS x10 returns 82.5 uA more into vss in the cathodic phase
 than in the anodic one, so every ohm it shares with the path from the bias replica
@@ -208,18 +231,19 @@ with the 1 mV line over the 5 ms shorting window.
 
 The test command:
 
-    make test                                      # draws the core, pytest, signoff run signoff/logab_core.toml, then signoff/logab.toml
+    make test                                      # draws the blocks, pytest, signoff run of each drawn block's configuration, then signoff/logab.toml
 
 CI (`.ci/run`) installs what is missing, runs `make typ` on the clean clone, then `make
 test`, and prints `signoff/pending`.
 
-Other targets: `make layout` (the core drawn with KLayout from the kit's PCells:
-build/layout/logab_core.gds, never committed, with benches/common/core_rails.inc and
-doc/layout_core.png), `make core-netlist` (the core's netlist that both configurations
+Other targets: `make layout` (the drawn blocks with KLayout from the kit's PCells:
+build/layout/logab_core.gds, logab_dacbias.gds and logab_lvshift.gds, never committed,
+with benches/common/core_rails.inc and doc/layout_core.png, layout_dacbias.png and
+layout_lvshift.png), `make core-netlist` (the core's netlist that both configurations
 simulate, build/layout/logab_core_merged.spice: Magic's extraction, whose 362 fingers
 `layout/merge_fingers.py` deals back into the schematic's 69 multi-finger devices with
 their junction areas, every wiring capacitor kept; every target that simulates builds it
-first), `make pex` (DRC, LVS, extraction and the core's own row, then the
+first), `make pex` (DRC, LVS, extraction and each drawn block's own row, then the
 pulse bench at every corner on the extracted core), `make corners` (the corner, review,
 sag, ranges and block benches at every corner), `make mc VRAIL=1.35` (the pulse bench under
 mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL bench).

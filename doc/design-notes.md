@@ -680,3 +680,14 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   the make-before-break overlap grows to 54 ns at tt and 83 ns at slow_cold. The channel
   still simulates both blocks as schematics; the switch drive waits for a redraw that
   shortens x and xb.
+
+## 44. The rails bench stopped at the short switch's turn-off
+- Failed: in the clean-clone CI run of commit 1f81c7f the rails bench stopped at tt and
+  fast_hot with "timestep too small" 25 ns after short_en fell (5 us), inside the short
+  switch's high-side level shifter of the 1.5 V channel.
+- Cause: the rails bench has no XSPICE device, so it ran at ngspice's default trtol of 7,
+  where the co-simulated benches run at 1 (note 40). It had passed by the step sequence
+  alone; the bias capacitors of note 41 changed that sequence.
+- Fix: trtol 1 in the rails bench. All four corners ran (`signoff sim
+  signoff/logab.toml rails --corner tt,slow_cold,slow_hot,fast_hot --samples 0`, 11.3
+  CPU-minutes), fs_rail_change 0.38 to 0.42 %.
