@@ -237,8 +237,9 @@ that list.
      - Clean-clone CI (``bash .ci/run``, commit 97c1857) under ``/usr/bin/time -v``:
        114.9 CPU-min, 21.4 min on 8 cores. Pulse Monte Carlo about 30 CPU-min,
        linearity about 17. After the switch drive of stage 5 the clean-clone CI of commit
-       db33656 took 398 CPU-min and 59.9 min on 8 cores, over the budget
-       (``signoff/pending``, ci-budget).
+       db33656 took 398 CPU-min and 59.9 min on 8 cores; that of commit ded13d6, with
+       the three drawn blocks' own sign-offs, 261 CPU-min and 42.8 min, still over the
+       budget (``signoff/pending``, ci-budget).
    * - R25
      - Sampling the balancing comparator during back-to-back corrections reads I x R,
        so corrections alternate.
@@ -255,8 +256,8 @@ that list.
      - Rows ``ranges_imbalance_x10`` .. ``ranges_imbalance_x1``, ``ranges_inl_*``,
        ``ranges_dnl_*`` and ``ranges_fs_*`` at every corner and
        ``mcterms_imbalance_x10`` .. ``mcterms_imbalance_x1`` at slow_cold; the CI time
-       in the README (ranges 1,569 s and rangedc 660 s of run time in the CI run of
-       db33656).
+       in ``signoff/pending`` (ranges 1,029 s and rangedc 402 s of run time in the CI
+       run of commit a08657b).
    * - R27
      - K = 16 corrections could not hold a 5 % part at 250 us phases.
      - medium

@@ -568,8 +568,8 @@ def write_datasheet(spec: Path, extra: Path, out_md: Path, png_dir: Path) -> Non
         "without mismatch at every corner). Corners: " +
         "; ".join(f"{k} ({CORNER_TEXT[k]})" for k in CORNERS) +
         ". The output core (`logab_core`) is its extracted netlist (capacitance only) "
-        "in every run; the bias, the DACs and the switch drive are not drawn and run "
-        "as schematics.\n")
+        "in every run; the bias, the DACs and the switch drive run as schematics (they "
+        "are drawn and pass their own sign-off, but are not extracted here yet).\n")
     out.append("## 1. Error budget of the charge imbalance\n")
     out.append(
         "(Qa - Qc)/Qc = dac_pair + pmirror_0v - fold - nmirror_0v + gout - (edge_a - "
@@ -603,7 +603,7 @@ def write_datasheet(spec: Path, extra: Path, out_md: Path, png_dir: Path) -> Non
         "tt and the largest value over the corners it runs at (a Monte Carlo row gives "
         "its statistic), its limit, the margin of the worse end (positive = inside), "
         "and the netlist (`schematic` as signoff names it: the core in it is extracted, "
-        "the undrawn blocks are schematics). Rows of the specification are locked; "
+        "the other blocks are schematics). Rows of the specification are locked; "
         "project rows carry its limits to cases it does not name.\n")
     out.append(table(["row", "what", "min", "tt", "max", "unit", "limit", "margin",
                       "status", "where", "netlist", "from"],

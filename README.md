@@ -71,43 +71,39 @@ takes effect at the next pulse. Logic in
 ## Results
 
 Every row below comes from one sign-off run, `signoff run signoff/logab.toml` on a clean
-clone (`.ci/run`, 2026-12-23, commit db33656), unless the row says otherwise. Its spec
-check passed 55 of 59 items. The four it missed are the model rows at tt, whose edge run
-stopped with "timestep too small" there; that run keeps reltol 1e-4 since (design note
-37), and the model rows at tt below come from `signoff sim signoff/logab.toml model
---corner tt` on commit 88caa55. Its fault check caught 6 of 7 faults, and the seventh
-(nmirror_unit_on_input, aimed at the model row) could not be judged because that row
-failed at tt without it. The output core is drawn
-(`make layout`) and passes DRC, LVS and extraction (`signoff run signoff/logab_core.toml`,
-SIGNOFF PASS). Every transistor row simulates the core as extracted, with capacitance
-only, in the netlist that `make core-netlist` makes from Magic's extraction by merging its
-parallel fingers into the schematic's devices. The bias, the DACs and the switch drive are
-not drawn, so they are simulated as schematics, and signoff's own table labels these rows
-"on the schematic" (`signoff/pending`, review-R33-views). The logic lines reach the
+clone (`.ci/run`, 2026-12-23, commit ded13d6): SIGNOFF PASS, its spec check 59 of 59
+items and its fault check 7 of 7 planted faults caught. The three drawn blocks pass
+their own configurations in the same run (`signoff/logab_core.toml`,
+`logab_dacbias.toml`, `logab_lvshift.toml`: DRC, LVS, extraction and each block's row,
+SIGNOFF PASS). Every transistor row simulates the output core as extracted, with
+capacitance only, in the netlist that `make core-netlist` makes from Magic's extraction
+by merging its parallel fingers into the schematic's devices. The bias, the DACs and the
+switch drive are drawn but simulated as schematics in the channel's runs, and signoff's
+own table labels these rows "on the schematic" (`signoff/pending`, review-R33-views,
+layout-dac-bias, layout-lvshift). The logic lines reach the
 channel through the kit's `sg13g2_buf_1` after each co-simulation bridge. The model rows
 compare the Verilog-A model, fitted in the same run from block simulations at the same
 corner, with the transistor channel. Corners: tt 1.5 V 27 C, slow_cold ss 1.35 V 0 C,
 slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C, with the residual row at 70 C at each.
 Rows still open are listed in `signoff/pending` (CI prints it), the design-review
 findings in [doc/design_review.rst](doc/design_review.rst), and the design failures met
-on the way in [doc/design-notes.md](doc/design-notes.md). That CI run took 59 min 51 s
-on 8 cores and 398 CPU-minutes (user and system time, `/usr/bin/time -v`), with a
-two-core job beside it for part of the time. That is about twice the project's
-200 CPU-minute budget (`signoff/pending`, ci-budget).
+on the way in [doc/design-notes.md](doc/design-notes.md). That CI run took 42 min 47 s
+on 8 cores and 261 CPU-minutes (user and system time, `/usr/bin/time -v`), against the
+project's 200 CPU-minute budget (`signoff/pending`, ci-budget).
 
 | row (specification) | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
-| charge imbalance \|Qa-Qc\|/Qc, code 15 (extracted core) | <= 3 % | 0.030 % | 0.007 % | 0.029 % | 0.060 % | met |
-| mismatch imbalance, 100 samples: signoff's 3-sigma figure (mean -0.014 %, sigma 0.522 %, \|mean\| + 3 sigma 1.58 %) | <= 5 % | | 1.55 % | | | met |
-| stretch: mismatch imbalance | <= 1 % | | 1.55 % | | | unmet (pending, design note 19) |
-| INL cathodic / anodic | <= 0.5 LSB | 0.003 / 0.002 | 0.004 / 0.002 | 0.004 / 0.002 | 0.002 / 0.002 | met |
+| charge imbalance \|Qa-Qc\|/Qc, code 15 (extracted core) | <= 3 % | 0.037 % | 0.011 % | 0.038 % | 0.068 % | met |
+| mismatch imbalance, 100 samples: signoff's 3-sigma figure (mean -0.019 %, sigma 0.522 %, \|mean\| + 3 sigma 1.58 %) | <= 5 % | | 1.58 % | | | met |
+| stretch: mismatch imbalance | <= 1 % | | 1.58 % | | | unmet (pending, design note 19) |
+| INL cathodic / anodic | <= 0.5 LSB | 0.003 / 0.002 | 0.004 / 0.002 | 0.004 / 0.002 | 0.002 / 0.003 | met |
 | stretch: INL | <= 0.25 LSB | | | | | met at every corner |
 | DNL cathodic / anodic | <= 0.5 LSB | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | met |
-| full scale cathodic / anodic | 75 uA +/- 10 % | 75.63 / 75.62 uA | 75.51 / 75.53 uA | 75.51 / 75.52 uA | 75.41 / 75.39 uA | met |
-| full-scale change over 1.35..1.65 V | <= 2 % | 0.41 % | 0.42 % | 0.39 % | 0.39 % | met |
-| residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.031 mV | 0.037 mV | 0.037 mV | 0.028 mV | met |
-| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.4 uW | | | | met; the logic adds 1.30 uW at 100 kHz (flow bench, typical cells) |
-| model charge error against the transistors, worse phase | <= 2 % | 0.014 % | 0.017 % | 0.020 % | 0.016 % | met (model bench) |
+| full scale cathodic / anodic | 75 uA +/- 10 % | 75.89 / 75.88 uA | 75.58 / 75.59 uA | 75.60 / 75.60 uA | 76.46 / 76.44 uA | met |
+| full-scale change over 1.35..1.65 V | <= 2 % | 0.41 % | 0.42 % | 0.39 % | 0.38 % | met |
+| residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.031 mV | 0.037 mV | 0.037 mV | 0.029 mV | met |
+| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.5 uW | | | | met; the logic adds 1.30 uW at 100 kHz (flow bench, typical cells) |
+| model charge error against the transistors, worse phase | <= 2 % | 0.012 % | 0.009 % | 0.015 % | 0.024 % | met (model bench) |
 | model drift, largest \|V(0.1 uF)\| at frame ends, 600 frames at 60 Hz | <= 1 mV | 5.9e-7 mV | 1.4e-6 mV | 1.1e-6 mV | 4.6e-7 mV | met (model) |
 | sequencer RTL bench failures | 0 | 0 | | | | met |
 | flow setup / hold slack, worse cell corner, 5 % derate | >= 0 ns | 7,993 ns / 0.089 ns | | | | met (flow bench) |
@@ -118,25 +114,25 @@ not name, and the plan's and the design review's targets), same run:
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| largest raw \|Vgs\| or \|Vgd\| of any sg13_hv device over the pulse (R14) | <= 3.3 V | 2.33 V | 2.18 V | 2.18 V | 2.48 V |
-| largest excursion of a core switch line past its rails (R15) | <= 50 mV | 21.8 mV | 20.4 mV | 17.5 mV | 33.2 mV |
-| imbalance at x5, larger of codes 1 and 15, 100 us phases | <= 3 % | 0.091 % | 0.077 % | 0.113 % | 0.113 % |
-| imbalance at x2, larger of codes 1 and 15 | <= 3 % | 0.140 % | 0.127 % | 0.171 % | 0.149 % |
-| imbalance at x1, larger of codes 1 and 15 | <= 3 % | 0.167 % | 0.162 % | 0.199 % | 0.257 % |
-| imbalance at x1, code 1, one-tick phases (R29) | <= 3 % | 0.33 % | 0.31 % | 0.43 % | 0.47 % |
-| imbalance at x10, larger of codes 1 and 15 (ranges bench) | <= 3 % | 0.056 % | 0.043 % | 0.066 % | 0.091 % |
-| INL of x10, x5, x2, x1, DC code sweep, larger polarity (rangedc bench) | <= 0.5 LSB | 0.003, 0.002, 0.003, 0.004 | 0.004, 0.001, 0.003, 0.004 | 0.004, 0.002, 0.005, 0.006 | 0.002, 0.002, 0.004, 0.004 |
+| largest raw \|Vgs\| or \|Vgd\| of any sg13_hv device over the pulse (R14) | <= 3.3 V | 2.34 V | 2.18 V | 2.18 V | 2.49 V |
+| largest excursion of a core switch line past its rails (R15) | <= 50 mV | 21.8 mV | 19.2 mV | 17.7 mV | 33.7 mV |
+| imbalance at x5, larger of codes 1 and 15, 100 us phases | <= 3 % | 0.098 % | 0.084 % | 0.123 % | 0.123 % |
+| imbalance at x2, larger of codes 1 and 15 | <= 3 % | 0.147 % | 0.132 % | 0.181 % | 0.160 % |
+| imbalance at x1, larger of codes 1 and 15 | <= 3 % | 0.174 % | 0.170 % | 0.209 % | 0.241 % |
+| imbalance at x1, code 1, one-tick phases (R29) | <= 3 % | 0.41 % | 0.38 % | 0.55 % | 0.36 % |
+| imbalance at x10, larger of codes 1 and 15 (ranges bench) | <= 3 % | 0.064 % | 0.049 % | 0.078 % | 0.099 % |
+| INL of x10, x5, x2, x1, DC code sweep, larger polarity (rangedc bench) | <= 0.5 LSB | 0.003, 0.002, 0.003, 0.004 | 0.004, 0.001, 0.003, 0.004 | 0.004, 0.002, 0.005, 0.006 | 0.002, 0.002, 0.004, 0.005 |
 | DNL of x10, x5, x2, x1, DC code sweep | <= 0.5 LSB | 0.001, 0.001, 0.002, 0.002 | 0.001, 0.001, 0.001, 0.002 | 0.001, 0.001, 0.002, 0.003 | 0.001, 0.001, 0.002, 0.002 |
-| full-scale error of x10, x5, x2, x1 against 75, 37.5, 15, 7.5 uA, DC | +/-10 % | +0.84, +0.94, +1.03, +1.08 % | +0.70, +0.80, +0.88, +0.93 % | +0.69, +0.80, +0.90, +0.95 % | +0.53, +0.62, +0.71, +0.76 % |
-| mismatch terms at code 15 of x10, x5, x2, x1, signoff's 3-sigma figure, operating points, 100 samples | <= 5 % | | 1.67, 1.63, 1.72, 1.84 % | | |
-| imbalance with the link sagging: rails stepping 1.65 <-> 1.35 V in the gap, drooping or recovering across the pulse, worst case | <= 3 % | 0.428 % | 0.429 % | 0.415 % | 0.429 % |
-| the model's own imbalance at code 15 (model fitted at the corner) | <= 3 % | 0.011 % | 0.004 % | 0.006 % | 0.028 % |
-| model drift growth over the last 100 frames | <= 1e-8 mV | 9.6e-11 mV | 3.4e-10 mV | 1.1e-10 mV | 1.6e-10 mV |
-| largest imbalance over codes 1..15, 100 us phases (R10) | <= 3 % | 0.055 % | 0.040 % | 0.065 % | 0.090 % |
-| imbalance, code 15, one-tick (10 us) phases (R10) | <= 3 % | 0.25 % | 0.21 % | 0.43 % | 0.39 % |
-| imbalance, code 1, one-tick phases | <= 3 % | 0.28 % | 0.19 % | 0.44 % | 0.46 % |
+| full-scale error of x10, x5, x2, x1 against 75, 37.5, 15, 7.5 uA, DC | +/-10 % | +1.19, +1.29, +1.37, +1.42 % | +0.79, +0.88, +0.97, +1.02 % | +0.80, +0.92, +1.01, +1.06 % | +1.94, +2.04, +2.12, +2.17 % |
+| mismatch terms at code 15 of x10, x5, x2, x1, signoff's 3-sigma figure, operating points, 100 samples | <= 5 % | | 1.67, 1.63, 1.71, 1.84 % | | |
+| imbalance with the link sagging: rails stepping 1.65 <-> 1.35 V in the gap, drooping or recovering across the pulse, worst case | <= 3 % | 0.432 % | 0.433 % | 0.423 % | 0.429 % |
+| the model's own imbalance at code 15 (model fitted at the corner) | <= 3 % | 0.014 % | 0.001 % | 0.012 % | 0.031 % |
+| model drift growth over the last 100 frames | <= 1e-8 mV | 6.2e-11 mV | 1.3e-10 mV | 1.4e-10 mV | 6.2e-11 mV |
+| largest imbalance over codes 1..15, 100 us phases (R10) | <= 3 % | 0.063 % | 0.046 % | 0.077 % | 0.098 % |
+| imbalance, code 15, one-tick (10 us) phases (R10) | <= 3 % | 0.31 % | 0.25 % | 0.51 % | 0.46 % |
+| imbalance, code 1, one-tick phases | <= 3 % | 0.35 % | 0.24 % | 0.55 % | 0.54 % |
 | current at code 0, larger polarity (R13) | <= 0.1 LSB | 0.10 nA | 0.03 nA | 0.08 nA | 0.20 nA |
-| knee margin to the full-scale swing, worse polarity (R5, R12) | >= 50 mV | 390 mV | 250 mV | 213 mV | 525 mV |
+| knee margin to the full-scale swing, worse polarity (R5, R12) | >= 50 mV | 387 mV | 249 mV | 212 mV | 512 mV |
 | source-rail drop, largest ratio change (R8) | <= 0.1 % | 0.008 % | 0.008 % | 0.007 % | 0.007 % |
 | short switch on-resistance, elec +/-0.1 V | <= 2 kOhm | 616 Ohm | 1907 Ohm | 1423 Ohm | 363 Ohm |
 | short switch off leakage | <= 1 nA | 0.002 nA | 0.001 nA | 0.005 nA | 0.101 nA |
@@ -144,21 +140,21 @@ not name, and the plan's and the design review's targets), same run:
 | power-up drain, capacitor at the first phase from +0.5 V (R6) | +/-1 mV | | 0.36 mV | | |
 | mismatch terms' sigma: DAC pair, fold, PMOS x10, NMOS x10, 100 samples (R4) | 0.66, 0.35, 0.45, 0.55 % | | 0.232, 0.153, 0.268, 0.349 % | | |
 | routed logic violations (R34) | 0 | 0 | | | |
-| the core alone, 7.5 uA inputs (`signoff/logab_core.toml`) | <= 3 % | 0.004 % | 0.017 % | | 0.021 % |
+| the core alone, 7.5 uA inputs (`signoff/logab_core.toml`) | <= 3 % | 0.004 % | 0.016 % | | 0.021 % |
 
 The pulse bench also prints the charge that its phase windows miss: the electrode
 capacitor's charge when shorting starts less the windowed Qa - Qc (`cv_diff_pc`) is
-0.017 / 0.014 / 0.005 / 0.018 pC at tt / slow_cold / slow_hot / fast_hot, under 0.0003 %
-of Qc. The largest sg13_hv voltage of any kind over the pulse is 3.22 V raw at fast_hot
-(`hv_vmax_v`, a bias diode's Vds); every gate stays under 2.5 V. The short switch's
+0.014 / 0.007 / -0.003 / 0.020 pC at tt / slow_cold / slow_hot / fast_hot, under 0.0003 %
+of Qc. The largest sg13_hv voltage of any kind over the pulse is 2.99 V raw at fast_hot
+(`hv_vmax_v`); every gate stays under 2.5 V. The short switch's
 on-resistance at slow_cold (1907 Ohm) has 5 % of margin to its 2 kOhm target since its
 length went to the rated 0.5 um. Every co-simulated deck holds the switch drive's
 latches at their start through the operating point (design note 35), and no operating
 point of this run took ngspice's transient fallback.
 
-The datasheet ([doc/datasheet.md](doc/datasheet.md), `make datasheet`) with the error
-budget of the imbalance is still the stage-4 run's, before the switch drive and the
-ranges (`signoff/pending`, datasheet-stage4).
+The datasheet ([doc/datasheet.md](doc/datasheet.md), `make datasheet`) is generated from
+the same sign-off run, with the error budget of the imbalance, a table a range and the
+phase-current imbalance against code at every range (rangedc bench).
 
 The logic (`rtl/logab_logic.sv`) as a hard macro (`make seq FLOW_CORES=2`, the flow
 bench's script, same sign-off run): 1,783 cells, 21,811 um2 of cells in a 58,797 um2
