@@ -46,7 +46,7 @@ XKI vss iref vss vss sg13_hv_nmos w=10u l=10u ng=1 m=8     ; MOS capacitor, 800 
 * decoupling of the DAC bias lines: each diode above runs at 0.5 uA (1/gm ~100 kOhm)
 * and every bit switch kicks ndcas through its passes; the DAC unit gates hang on ndac
 XKA vddl ndac vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1  ; MOS capacitor, 100 um2 thin oxide (~1.2 pF), inverted (Vgs -0.8 V); the 30 unit gates add ~10 pF
-XKC vddl ndcas vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1 ; MOS capacitor, ~1.2 pF, inverted (Vgs -0.8 V)
+XKC vddl ndcas vddl vddl sg13_lv_pmos w=10u l=10u ng=1 m=1 ; MOS capacitor, ~1.2 pF, inverted (Vgs about -0.6 V)
 XKH vss nhv vss vss sg13_hv_nmos w=10u l=10u ng=1 m=2      ; MOS capacitor, 0.8 pF (nhv is ~1.15 V above vss, above vddl)
 * vpb: gate of the upper level shifters' PMOS cascodes, a subthreshold diode below ret
 XN4 vpb iref vss vss sg13_hv_nmos w=1u l=20u            ; 0.25 uA, a quarter of a reference unit

@@ -32,6 +32,10 @@ def pair_figures(idaca, idacc) -> dict[str, float]:
     for name, value in (("DAC_A", fs_a), ("DAC_C", fs_c), ("DAC_C alone", fs_c_alone)):
         if not value > 0.5 * FULL_SCALE:
             raise MeasError(f"dacbias: {name} sinks {value:.4g} A at code 15")
+    # an op that failed leaves the step before it in place: an idle DAC at full scale
+    for name, value in (("DAC_A idle", ia[0]), ("DAC_C idle", ic[0]), ("DAC_A off", ia[2])):
+        if not abs(value) < 0.01 * FULL_SCALE:
+            raise MeasError(f"dacbias: {name} sinks {value:.4g} A, expected none")
     return {
         "fs_ratio_pct": (fs_a / fs_c - 1.0) * 100.0,
         "ifs_a_ua": fs_a * 1e6,

@@ -80,3 +80,9 @@ def test_steps_out_of_order_fail(tmp_path):
     p.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasError):
         figures(tmp_path)
+
+
+def test_a_step_left_from_a_failed_op_is_refused():
+    from meas.bench_dacbias import pair_figures
+    with pytest.raises(MeasError, match="DAC_A off"):
+        pair_figures([0.0, 7.5e-6, 7.5e-6], [0.0, 7.5e-6, 7.5e-6])
