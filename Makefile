@@ -23,10 +23,11 @@ need_kit = @test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "make $@: no ihp-sg13g2 kit
 
 LAYOUT_GDS := build/layout/logab_core.gds
 LAYOUT_SRC := $(wildcard layout/*.py) $(wildcard ip/*.sp)
-CORE_NETLIST := build/layout/logab_core_merged.spice
-SIMULATE   := osdi cosim-vvp $(CORE_NETLIST)
+MERGED     := logab_core logab_dacbias logab_lvshift
+NETLISTS   := $(MERGED:%=build/layout/%_merged.spice)
+SIMULATE   := osdi cosim-vvp $(NETLISTS)
 
-.PHONY: all typ corners mc layout core-netlist pex model osdi seq datasheet test signoff clean
+.PHONY: all typ corners mc layout netlists pex model osdi seq datasheet test signoff clean
 
 all: typ
 
@@ -98,24 +99,28 @@ layout:
 $(LAYOUT_GDS): $(LAYOUT_SRC)
 	@$(MAKE) --no-print-directory layout
 
-# The core's netlist that both configurations simulate (extracted = ...): Magic's
-# extraction of the drawn core (taken with the merged netlist unset, -D merged=), its
-# parallel fingers merged into the schematic's devices by layout/merge_fingers.py.
-# `make core-netlist` always extracts; the other targets only when the GDS is newer.
-core-netlist:
+# The netlists of the drawn blocks that the configurations simulate (extracted = ...):
+# Magic's extraction of each drawn cell (taken with the merged netlist unset,
+# -D merged=), its parallel fingers merged into the schematic's devices and its unnamed
+# nets named by layout/merge_fingers.py. `make netlists` always extracts; the other
+# targets only when a GDS is newer.
+netlists:
 	$(call need,$(SIGNOFF),the sign-off harness)
 	@test -f $(LAYOUT_GDS) || $(MAKE) --no-print-directory layout
-	$(SIGNOFF) extract -D merged= signoff/logab_core.toml logab_core
-	$(PYTHON) -m layout.merge_fingers build/extracted/logab_core.spice ip $(CORE_NETLIST)
+	for cell in $(MERGED); do \
+	  $(SIGNOFF) extract -D merged= signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) -m layout.merge_fingers build/extracted/$$cell.spice ip build/layout/$${cell}_merged.spice || exit 1; \
+	done
 
-$(CORE_NETLIST): $(LAYOUT_GDS) layout/merge_fingers.py
-	@$(MAKE) --no-print-directory core-netlist
+build/layout/%_merged.spice: $(LAYOUT_GDS) layout/merge_fingers.py
+	$(call need,$(SIGNOFF),the sign-off harness)
+	$(SIGNOFF) extract -D merged= signoff/$*.toml $*
+	$(PYTHON) -m layout.merge_fingers build/extracted/$*.spice ip $@
 
 # DRC, LVS and extraction of each drawn block with its own row (signoff/logab_core.toml,
 # logab_dacbias.toml, logab_lvshift.toml), then the channel's pulse bench at every
-# corner on the extracted core (only logab_core has its layout in signoff/logab.toml so
-# far; the other two are simulated there as schematics).
-pex: osdi layout core-netlist cosim-vvp
+# corner on the three extracted blocks.
+pex: osdi layout netlists cosim-vvp
 	$(call need,$(SIGNOFF),the sign-off harness)
 	mkdir -p reports
 	set -o pipefail; $(SIGNOFF) run signoff/logab_core.toml | tee reports/pex.txt
@@ -185,7 +190,7 @@ datasheet: $(SIMULATE)
 # The README's test command: the blocks drawn (no GDS is committed), unit tests, then
 # each drawn block's own sign-off (DRC, LVS, extraction, its row) and the channel's. Each
 # runs whole and the target fails at the end if any failed.
-test: osdi cosim-vvp layout core-netlist
+test: osdi cosim-vvp layout netlists
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run signoff/logab_core.toml || status=1; \

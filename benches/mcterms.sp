@@ -29,9 +29,7 @@ bno3 no3 0 v=v(vss)*(1-v(g3))
 bno4 no4 0 v=v(vss)*(1-v(g4))
 
 * blocks, with a 0 V source in every branch between them
-XBIAS vdd vss vddl 0 iref ndac ndcas nhv pcas ncas fcas vpb logab_bias
-XDACA pina vss vddl ndac ndcas nhv dh dh dh d logab_dac
-XDACC finc vss vddl ndac ndcas nhv dh dh dh d logab_dac
+XDB vdd vss vddl 0 iref pina finc pcas ncas fcas vpb dh dh dh d dh dh dh d logab_dacbias
 vsa pin pina 0
 vsc fin finc 0
 XP vdd vss 0 pin eleca pcas 0 po2 po3 po4 vdd vdd vdd vdd logab_pmirror

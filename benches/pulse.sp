@@ -24,7 +24,7 @@ set wr_vecnames
 option numdgt=10
 * every MOS terminal for the stress figures, except in a mismatch sample: the kit draws
 * each device's delvto there and sets it to 0 in every other run
-let stress = @n.x1.xbias.xn0a.nsg13_hv_nmos[delvto] eq 0
+let stress = @n.x1.xcore.xxp_xmb0.nsg13_hv_pmos[delvto] eq 0
 if stress
 .include common/save_x1.inc
 end

@@ -161,6 +161,9 @@ XN0 vdd vss 0 nin0 en0 ncas 0 0 0 0 vss vss vss vss rd_nmirror k=0
 vn0 0 en0 {-vec}
 
 * ---- (b) the channel on split vss leads ----------------------------------------------
+* the bias and the DACs as schematics, because the drawn logab_dacbias has one vss pin
+.include ../ip/logab_bias.sp
+.include ../ip/logab_dac.sp
 * bias, both DACs and the core, each block's vss on its own node (ports b a c n); the
 * core's switch lines are DC levels, one line a kind for all four range groups (no
 * level shifters: a DC operating point would leave their latches undefined)

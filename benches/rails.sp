@@ -35,26 +35,26 @@ XR4 vdd4 vss4 vddl4 iref4 elec4 cath4 anod4 short4 b4 ecap4 rails_fixture vrail=
 .ic v(elec1)=0 v(ecap1)=0 v(elec2)=0 v(ecap2)=0 v(elec3)=0 v(ecap3)=0 v(elec4)=0 v(ecap4)=0
 * each channel's switch drive held through the operating point as its lines start
 * (phases off, short on, groups on; design note 35)
-.ic v(xr1.x1.xdrv.xha.x)=0 v(xr1.x1.xdrv.xha.xb)=1.35 v(xr1.x1.xdrv.xlc.x)=-1.35 v(xr1.x1.xdrv.xlc.xb)=0
-.ic v(xr1.x1.xdrv.xhs.x)=1.35 v(xr1.x1.xdrv.xhs.xb)=0 v(xr1.x1.xdrv.xls.x)=0 v(xr1.x1.xdrv.xls.xb)=-1.35
-.ic v(xr1.x1.xdrv.xhg2.x)=1.35 v(xr1.x1.xdrv.xhg2.xb)=0 v(xr1.x1.xdrv.xlg2.x)=0 v(xr1.x1.xdrv.xlg2.xb)=-1.35
-.ic v(xr1.x1.xdrv.xhg3.x)=1.35 v(xr1.x1.xdrv.xhg3.xb)=0 v(xr1.x1.xdrv.xlg3.x)=0 v(xr1.x1.xdrv.xlg3.xb)=-1.35
-.ic v(xr1.x1.xdrv.xhg4.x)=1.35 v(xr1.x1.xdrv.xhg4.xb)=0 v(xr1.x1.xdrv.xlg4.x)=0 v(xr1.x1.xdrv.xlg4.xb)=-1.35
-.ic v(xr2.x1.xdrv.xha.x)=0 v(xr2.x1.xdrv.xha.xb)=1.5 v(xr2.x1.xdrv.xlc.x)=-1.5 v(xr2.x1.xdrv.xlc.xb)=0
-.ic v(xr2.x1.xdrv.xhs.x)=1.5 v(xr2.x1.xdrv.xhs.xb)=0 v(xr2.x1.xdrv.xls.x)=0 v(xr2.x1.xdrv.xls.xb)=-1.5
-.ic v(xr2.x1.xdrv.xhg2.x)=1.5 v(xr2.x1.xdrv.xhg2.xb)=0 v(xr2.x1.xdrv.xlg2.x)=0 v(xr2.x1.xdrv.xlg2.xb)=-1.5
-.ic v(xr2.x1.xdrv.xhg3.x)=1.5 v(xr2.x1.xdrv.xhg3.xb)=0 v(xr2.x1.xdrv.xlg3.x)=0 v(xr2.x1.xdrv.xlg3.xb)=-1.5
-.ic v(xr2.x1.xdrv.xhg4.x)=1.5 v(xr2.x1.xdrv.xhg4.xb)=0 v(xr2.x1.xdrv.xlg4.x)=0 v(xr2.x1.xdrv.xlg4.xb)=-1.5
-.ic v(xr3.x1.xdrv.xha.x)=0 v(xr3.x1.xdrv.xha.xb)=1.65 v(xr3.x1.xdrv.xlc.x)=-1.65 v(xr3.x1.xdrv.xlc.xb)=0
-.ic v(xr3.x1.xdrv.xhs.x)=1.65 v(xr3.x1.xdrv.xhs.xb)=0 v(xr3.x1.xdrv.xls.x)=0 v(xr3.x1.xdrv.xls.xb)=-1.65
-.ic v(xr3.x1.xdrv.xhg2.x)=1.65 v(xr3.x1.xdrv.xhg2.xb)=0 v(xr3.x1.xdrv.xlg2.x)=0 v(xr3.x1.xdrv.xlg2.xb)=-1.65
-.ic v(xr3.x1.xdrv.xhg3.x)=1.65 v(xr3.x1.xdrv.xhg3.xb)=0 v(xr3.x1.xdrv.xlg3.x)=0 v(xr3.x1.xdrv.xlg3.xb)=-1.65
-.ic v(xr3.x1.xdrv.xhg4.x)=1.65 v(xr3.x1.xdrv.xhg4.xb)=0 v(xr3.x1.xdrv.xlg4.x)=0 v(xr3.x1.xdrv.xlg4.xb)=-1.65
-.ic v(xr4.x1.xdrv.xha.x)=0 v(xr4.x1.xdrv.xha.xb)={vdd} v(xr4.x1.xdrv.xlc.x)={-vdd} v(xr4.x1.xdrv.xlc.xb)=0
-.ic v(xr4.x1.xdrv.xhs.x)={vdd} v(xr4.x1.xdrv.xhs.xb)=0 v(xr4.x1.xdrv.xls.x)=0 v(xr4.x1.xdrv.xls.xb)={-vdd}
-.ic v(xr4.x1.xdrv.xhg2.x)={vdd} v(xr4.x1.xdrv.xhg2.xb)=0 v(xr4.x1.xdrv.xlg2.x)=0 v(xr4.x1.xdrv.xlg2.xb)={-vdd}
-.ic v(xr4.x1.xdrv.xhg3.x)={vdd} v(xr4.x1.xdrv.xhg3.xb)=0 v(xr4.x1.xdrv.xlg3.x)=0 v(xr4.x1.xdrv.xlg3.xb)={-vdd}
-.ic v(xr4.x1.xdrv.xhg4.x)={vdd} v(xr4.x1.xdrv.xhg4.xb)=0 v(xr4.x1.xdrv.xlg4.x)=0 v(xr4.x1.xdrv.xlg4.xb)={-vdd}
+.ic v(xr1.x1.xdrv.xha_x)=0 v(xr1.x1.xdrv.xha_xb)=1.35 v(xr1.x1.xdrv.xlc_x)=-1.35 v(xr1.x1.xdrv.xlc_xb)=0
+.ic v(xr1.x1.xdrv.xhs_x)=1.35 v(xr1.x1.xdrv.xhs_xb)=0 v(xr1.x1.xdrv.xls_x)=0 v(xr1.x1.xdrv.xls_xb)=-1.35
+.ic v(xr1.x1.xdrv.xhg2_x)=1.35 v(xr1.x1.xdrv.xhg2_xb)=0 v(xr1.x1.xdrv.xlg2_x)=0 v(xr1.x1.xdrv.xlg2_xb)=-1.35
+.ic v(xr1.x1.xdrv.xhg3_x)=1.35 v(xr1.x1.xdrv.xhg3_xb)=0 v(xr1.x1.xdrv.xlg3_x)=0 v(xr1.x1.xdrv.xlg3_xb)=-1.35
+.ic v(xr1.x1.xdrv.xhg4_x)=1.35 v(xr1.x1.xdrv.xhg4_xb)=0 v(xr1.x1.xdrv.xlg4_x)=0 v(xr1.x1.xdrv.xlg4_xb)=-1.35
+.ic v(xr2.x1.xdrv.xha_x)=0 v(xr2.x1.xdrv.xha_xb)=1.5 v(xr2.x1.xdrv.xlc_x)=-1.5 v(xr2.x1.xdrv.xlc_xb)=0
+.ic v(xr2.x1.xdrv.xhs_x)=1.5 v(xr2.x1.xdrv.xhs_xb)=0 v(xr2.x1.xdrv.xls_x)=0 v(xr2.x1.xdrv.xls_xb)=-1.5
+.ic v(xr2.x1.xdrv.xhg2_x)=1.5 v(xr2.x1.xdrv.xhg2_xb)=0 v(xr2.x1.xdrv.xlg2_x)=0 v(xr2.x1.xdrv.xlg2_xb)=-1.5
+.ic v(xr2.x1.xdrv.xhg3_x)=1.5 v(xr2.x1.xdrv.xhg3_xb)=0 v(xr2.x1.xdrv.xlg3_x)=0 v(xr2.x1.xdrv.xlg3_xb)=-1.5
+.ic v(xr2.x1.xdrv.xhg4_x)=1.5 v(xr2.x1.xdrv.xhg4_xb)=0 v(xr2.x1.xdrv.xlg4_x)=0 v(xr2.x1.xdrv.xlg4_xb)=-1.5
+.ic v(xr3.x1.xdrv.xha_x)=0 v(xr3.x1.xdrv.xha_xb)=1.65 v(xr3.x1.xdrv.xlc_x)=-1.65 v(xr3.x1.xdrv.xlc_xb)=0
+.ic v(xr3.x1.xdrv.xhs_x)=1.65 v(xr3.x1.xdrv.xhs_xb)=0 v(xr3.x1.xdrv.xls_x)=0 v(xr3.x1.xdrv.xls_xb)=-1.65
+.ic v(xr3.x1.xdrv.xhg2_x)=1.65 v(xr3.x1.xdrv.xhg2_xb)=0 v(xr3.x1.xdrv.xlg2_x)=0 v(xr3.x1.xdrv.xlg2_xb)=-1.65
+.ic v(xr3.x1.xdrv.xhg3_x)=1.65 v(xr3.x1.xdrv.xhg3_xb)=0 v(xr3.x1.xdrv.xlg3_x)=0 v(xr3.x1.xdrv.xlg3_xb)=-1.65
+.ic v(xr3.x1.xdrv.xhg4_x)=1.65 v(xr3.x1.xdrv.xhg4_xb)=0 v(xr3.x1.xdrv.xlg4_x)=0 v(xr3.x1.xdrv.xlg4_xb)=-1.65
+.ic v(xr4.x1.xdrv.xha_x)=0 v(xr4.x1.xdrv.xha_xb)={vdd} v(xr4.x1.xdrv.xlc_x)={-vdd} v(xr4.x1.xdrv.xlc_xb)=0
+.ic v(xr4.x1.xdrv.xhs_x)={vdd} v(xr4.x1.xdrv.xhs_xb)=0 v(xr4.x1.xdrv.xls_x)=0 v(xr4.x1.xdrv.xls_xb)={-vdd}
+.ic v(xr4.x1.xdrv.xhg2_x)={vdd} v(xr4.x1.xdrv.xhg2_xb)=0 v(xr4.x1.xdrv.xlg2_x)=0 v(xr4.x1.xdrv.xlg2_xb)={-vdd}
+.ic v(xr4.x1.xdrv.xhg3_x)={vdd} v(xr4.x1.xdrv.xhg3_xb)=0 v(xr4.x1.xdrv.xlg3_x)=0 v(xr4.x1.xdrv.xlg3_xb)={-vdd}
+.ic v(xr4.x1.xdrv.xhg4_x)={vdd} v(xr4.x1.xdrv.xhg4_xb)=0 v(xr4.x1.xdrv.xlg4_x)=0 v(xr4.x1.xdrv.xlg4_xb)={-vdd}
 .save i(v.xr1.vsense) i(v.xr2.vsense) i(v.xr3.vsense) i(v.xr4.vsense) v(cath1) v(vss1) v(anod1) v(ecap1)
 .control
 set num_threads=1

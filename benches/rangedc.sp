@@ -41,9 +41,7 @@ vnd4 nd4 0 {-vdd}
 vsg  shg 0 {vdd}
 
 * blocks
-XBIAS vdd vss vddl 0 iref ndac ndcas nhv pcas ncas fcas vpb logab_bias
-XDACA pin vss vddl ndac ndcas nhv ba3 ba2 ba1 ba0 logab_dac
-XDACC fin vss vddl ndac ndcas nhv bc3 bc2 bc1 bc0 logab_dac
+XDB vdd vss vddl 0 iref pin fin pcas ncas fcas vpb ba3 ba2 ba1 ba0 bc3 bc2 bc1 bc0 logab_dacbias
 XCORE vdd vss 0 elec pin fin pcas ncas fcas po1 po2 po3 po4 pd1 pd2 pd3 pd4
 + no1 no2 no3 no4 nd1 nd2 nd3 nd4 shg logab_core
 

@@ -41,16 +41,16 @@ vpace pace 0 pulse(0 1 0 0.25u 0.25u 0 0.5u 640)
 rpace pace 0 1meg
 .ic v(elec)=0 v(ea)=0 v(ecap)=0 v(elec2)={v0p} v(ea2)={v0p} v(ecap2)={v0p} v(elec3)={v0n} v(ea3)={v0n} v(ecap3)={v0n}
 * X2's and X3's switch drive as X1's (common/latch_ic.inc)
-.ic v(x2.xdrv.xha.x)=0 v(x2.xdrv.xha.xb)={vdd} v(x2.xdrv.xlc.x)={-vdd} v(x2.xdrv.xlc.xb)=0
-.ic v(x2.xdrv.xhs.x)=0 v(x2.xdrv.xhs.xb)={vdd} v(x2.xdrv.xls.x)={-vdd} v(x2.xdrv.xls.xb)=0
-.ic v(x2.xdrv.xhg2.x)=0 v(x2.xdrv.xhg2.xb)={vdd} v(x2.xdrv.xlg2.x)={-vdd} v(x2.xdrv.xlg2.xb)=0
-.ic v(x2.xdrv.xhg3.x)=0 v(x2.xdrv.xhg3.xb)={vdd} v(x2.xdrv.xlg3.x)={-vdd} v(x2.xdrv.xlg3.xb)=0
-.ic v(x2.xdrv.xhg4.x)=0 v(x2.xdrv.xhg4.xb)={vdd} v(x2.xdrv.xlg4.x)={-vdd} v(x2.xdrv.xlg4.xb)=0
-.ic v(x3.xdrv.xha.x)=0 v(x3.xdrv.xha.xb)={vdd} v(x3.xdrv.xlc.x)={-vdd} v(x3.xdrv.xlc.xb)=0
-.ic v(x3.xdrv.xhs.x)=0 v(x3.xdrv.xhs.xb)={vdd} v(x3.xdrv.xls.x)={-vdd} v(x3.xdrv.xls.xb)=0
-.ic v(x3.xdrv.xhg2.x)=0 v(x3.xdrv.xhg2.xb)={vdd} v(x3.xdrv.xlg2.x)={-vdd} v(x3.xdrv.xlg2.xb)=0
-.ic v(x3.xdrv.xhg3.x)=0 v(x3.xdrv.xhg3.xb)={vdd} v(x3.xdrv.xlg3.x)={-vdd} v(x3.xdrv.xlg3.xb)=0
-.ic v(x3.xdrv.xhg4.x)=0 v(x3.xdrv.xhg4.xb)={vdd} v(x3.xdrv.xlg4.x)={-vdd} v(x3.xdrv.xlg4.xb)=0
+.ic v(x2.xdrv.xha_x)=0 v(x2.xdrv.xha_xb)={vdd} v(x2.xdrv.xlc_x)={-vdd} v(x2.xdrv.xlc_xb)=0
+.ic v(x2.xdrv.xhs_x)=0 v(x2.xdrv.xhs_xb)={vdd} v(x2.xdrv.xls_x)={-vdd} v(x2.xdrv.xls_xb)=0
+.ic v(x2.xdrv.xhg2_x)=0 v(x2.xdrv.xhg2_xb)={vdd} v(x2.xdrv.xlg2_x)={-vdd} v(x2.xdrv.xlg2_xb)=0
+.ic v(x2.xdrv.xhg3_x)=0 v(x2.xdrv.xhg3_xb)={vdd} v(x2.xdrv.xlg3_x)={-vdd} v(x2.xdrv.xlg3_xb)=0
+.ic v(x2.xdrv.xhg4_x)=0 v(x2.xdrv.xhg4_xb)={vdd} v(x2.xdrv.xlg4_x)={-vdd} v(x2.xdrv.xlg4_xb)=0
+.ic v(x3.xdrv.xha_x)=0 v(x3.xdrv.xha_xb)={vdd} v(x3.xdrv.xlc_x)={-vdd} v(x3.xdrv.xlc_xb)=0
+.ic v(x3.xdrv.xhs_x)=0 v(x3.xdrv.xhs_xb)={vdd} v(x3.xdrv.xls_x)={-vdd} v(x3.xdrv.xls_xb)=0
+.ic v(x3.xdrv.xhg2_x)=0 v(x3.xdrv.xhg2_xb)={vdd} v(x3.xdrv.xlg2_x)={-vdd} v(x3.xdrv.xlg2_xb)=0
+.ic v(x3.xdrv.xhg3_x)=0 v(x3.xdrv.xhg3_xb)={vdd} v(x3.xdrv.xlg3_x)={-vdd} v(x3.xdrv.xlg3_xb)=0
+.ic v(x3.xdrv.xhg4_x)=0 v(x3.xdrv.xhg4_xb)={vdd} v(x3.xdrv.xlg4_x)={-vdd} v(x3.xdrv.xlg4_xb)=0
 .save i(vsense) i(vret) i(vdd) i(vss) i(vl) v(ecap) v(ecap2) v(ecap3) v(busy)
 .control
 set num_threads=1

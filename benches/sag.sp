@@ -85,26 +85,26 @@ X4 vdd4 vss4 0 0 vddl4 iref4 elec4 cath_en4 anod_en4 short_en4
 .ic v(elec)=0 v(ecap)=0 v(elec2)=0 v(ecap2)=0 v(elec3)=0 v(ecap3)=0 v(elec4)=0 v(ecap4)=0
 * each channel's switch drive held as the sequencer starts (every line low, the
 * group lines of X2..X4 high) through the operating point (design note 35)
-.ic v(x1.xdrv.xha.x)=0 v(x1.xdrv.xha.xb)=1.65 v(x1.xdrv.xlc.x)=-1.65 v(x1.xdrv.xlc.xb)=0
-.ic v(x1.xdrv.xhs.x)=0 v(x1.xdrv.xhs.xb)=1.65 v(x1.xdrv.xls.x)=-1.65 v(x1.xdrv.xls.xb)=0
-.ic v(x1.xdrv.xhg2.x)=0 v(x1.xdrv.xhg2.xb)=1.65 v(x1.xdrv.xlg2.x)=-1.65 v(x1.xdrv.xlg2.xb)=0
-.ic v(x1.xdrv.xhg3.x)=0 v(x1.xdrv.xhg3.xb)=1.65 v(x1.xdrv.xlg3.x)=-1.65 v(x1.xdrv.xlg3.xb)=0
-.ic v(x1.xdrv.xhg4.x)=0 v(x1.xdrv.xhg4.xb)=1.65 v(x1.xdrv.xlg4.x)=-1.65 v(x1.xdrv.xlg4.xb)=0
-.ic v(x2.xdrv.xha.x)=0 v(x2.xdrv.xha.xb)=1.35 v(x2.xdrv.xlc.x)=-1.35 v(x2.xdrv.xlc.xb)=0
-.ic v(x2.xdrv.xhs.x)=0 v(x2.xdrv.xhs.xb)=1.35 v(x2.xdrv.xls.x)=-1.35 v(x2.xdrv.xls.xb)=0
-.ic v(x2.xdrv.xhg2.x)=1.35 v(x2.xdrv.xhg2.xb)=0 v(x2.xdrv.xlg2.x)=0 v(x2.xdrv.xlg2.xb)=-1.35
-.ic v(x2.xdrv.xhg3.x)=1.35 v(x2.xdrv.xhg3.xb)=0 v(x2.xdrv.xlg3.x)=0 v(x2.xdrv.xlg3.xb)=-1.35
-.ic v(x2.xdrv.xhg4.x)=1.35 v(x2.xdrv.xhg4.xb)=0 v(x2.xdrv.xlg4.x)=0 v(x2.xdrv.xlg4.xb)=-1.35
-.ic v(x3.xdrv.xha.x)=0 v(x3.xdrv.xha.xb)=1.65 v(x3.xdrv.xlc.x)=-1.65 v(x3.xdrv.xlc.xb)=0
-.ic v(x3.xdrv.xhs.x)=0 v(x3.xdrv.xhs.xb)=1.65 v(x3.xdrv.xls.x)=-1.65 v(x3.xdrv.xls.xb)=0
-.ic v(x3.xdrv.xhg2.x)=1.65 v(x3.xdrv.xhg2.xb)=0 v(x3.xdrv.xlg2.x)=0 v(x3.xdrv.xlg2.xb)=-1.65
-.ic v(x3.xdrv.xhg3.x)=1.65 v(x3.xdrv.xhg3.xb)=0 v(x3.xdrv.xlg3.x)=0 v(x3.xdrv.xlg3.xb)=-1.65
-.ic v(x3.xdrv.xhg4.x)=1.65 v(x3.xdrv.xhg4.xb)=0 v(x3.xdrv.xlg4.x)=0 v(x3.xdrv.xlg4.xb)=-1.65
-.ic v(x4.xdrv.xha.x)=0 v(x4.xdrv.xha.xb)=1.35 v(x4.xdrv.xlc.x)=-1.35 v(x4.xdrv.xlc.xb)=0
-.ic v(x4.xdrv.xhs.x)=0 v(x4.xdrv.xhs.xb)=1.35 v(x4.xdrv.xls.x)=-1.35 v(x4.xdrv.xls.xb)=0
-.ic v(x4.xdrv.xhg2.x)=1.35 v(x4.xdrv.xhg2.xb)=0 v(x4.xdrv.xlg2.x)=0 v(x4.xdrv.xlg2.xb)=-1.35
-.ic v(x4.xdrv.xhg3.x)=1.35 v(x4.xdrv.xhg3.xb)=0 v(x4.xdrv.xlg3.x)=0 v(x4.xdrv.xlg3.xb)=-1.35
-.ic v(x4.xdrv.xhg4.x)=1.35 v(x4.xdrv.xhg4.xb)=0 v(x4.xdrv.xlg4.x)=0 v(x4.xdrv.xlg4.xb)=-1.35
+.ic v(x1.xdrv.xha_x)=0 v(x1.xdrv.xha_xb)=1.65 v(x1.xdrv.xlc_x)=-1.65 v(x1.xdrv.xlc_xb)=0
+.ic v(x1.xdrv.xhs_x)=0 v(x1.xdrv.xhs_xb)=1.65 v(x1.xdrv.xls_x)=-1.65 v(x1.xdrv.xls_xb)=0
+.ic v(x1.xdrv.xhg2_x)=0 v(x1.xdrv.xhg2_xb)=1.65 v(x1.xdrv.xlg2_x)=-1.65 v(x1.xdrv.xlg2_xb)=0
+.ic v(x1.xdrv.xhg3_x)=0 v(x1.xdrv.xhg3_xb)=1.65 v(x1.xdrv.xlg3_x)=-1.65 v(x1.xdrv.xlg3_xb)=0
+.ic v(x1.xdrv.xhg4_x)=0 v(x1.xdrv.xhg4_xb)=1.65 v(x1.xdrv.xlg4_x)=-1.65 v(x1.xdrv.xlg4_xb)=0
+.ic v(x2.xdrv.xha_x)=0 v(x2.xdrv.xha_xb)=1.35 v(x2.xdrv.xlc_x)=-1.35 v(x2.xdrv.xlc_xb)=0
+.ic v(x2.xdrv.xhs_x)=0 v(x2.xdrv.xhs_xb)=1.35 v(x2.xdrv.xls_x)=-1.35 v(x2.xdrv.xls_xb)=0
+.ic v(x2.xdrv.xhg2_x)=1.35 v(x2.xdrv.xhg2_xb)=0 v(x2.xdrv.xlg2_x)=0 v(x2.xdrv.xlg2_xb)=-1.35
+.ic v(x2.xdrv.xhg3_x)=1.35 v(x2.xdrv.xhg3_xb)=0 v(x2.xdrv.xlg3_x)=0 v(x2.xdrv.xlg3_xb)=-1.35
+.ic v(x2.xdrv.xhg4_x)=1.35 v(x2.xdrv.xhg4_xb)=0 v(x2.xdrv.xlg4_x)=0 v(x2.xdrv.xlg4_xb)=-1.35
+.ic v(x3.xdrv.xha_x)=0 v(x3.xdrv.xha_xb)=1.65 v(x3.xdrv.xlc_x)=-1.65 v(x3.xdrv.xlc_xb)=0
+.ic v(x3.xdrv.xhs_x)=0 v(x3.xdrv.xhs_xb)=1.65 v(x3.xdrv.xls_x)=-1.65 v(x3.xdrv.xls_xb)=0
+.ic v(x3.xdrv.xhg2_x)=1.65 v(x3.xdrv.xhg2_xb)=0 v(x3.xdrv.xlg2_x)=0 v(x3.xdrv.xlg2_xb)=-1.65
+.ic v(x3.xdrv.xhg3_x)=1.65 v(x3.xdrv.xhg3_xb)=0 v(x3.xdrv.xlg3_x)=0 v(x3.xdrv.xlg3_xb)=-1.65
+.ic v(x3.xdrv.xhg4_x)=1.65 v(x3.xdrv.xhg4_xb)=0 v(x3.xdrv.xlg4_x)=0 v(x3.xdrv.xlg4_xb)=-1.65
+.ic v(x4.xdrv.xha_x)=0 v(x4.xdrv.xha_xb)=1.35 v(x4.xdrv.xlc_x)=-1.35 v(x4.xdrv.xlc_xb)=0
+.ic v(x4.xdrv.xhs_x)=0 v(x4.xdrv.xhs_xb)=1.35 v(x4.xdrv.xls_x)=-1.35 v(x4.xdrv.xls_xb)=0
+.ic v(x4.xdrv.xhg2_x)=1.35 v(x4.xdrv.xhg2_xb)=0 v(x4.xdrv.xlg2_x)=0 v(x4.xdrv.xlg2_xb)=-1.35
+.ic v(x4.xdrv.xhg3_x)=1.35 v(x4.xdrv.xhg3_xb)=0 v(x4.xdrv.xlg3_x)=0 v(x4.xdrv.xlg3_xb)=-1.35
+.ic v(x4.xdrv.xhg4_x)=1.35 v(x4.xdrv.xhg4_xb)=0 v(x4.xdrv.xlg4_x)=0 v(x4.xdrv.xlg4_xb)=-1.35
 .save i(v.xl1.vsense) i(v.xl2.vsense) i(v.xl3.vsense) i(v.xl4.vsense)
 .save v(ecap) v(ecap2) v(ecap3) v(ecap4) v(vdd) v(vss) v(vdd2) v(vss2) v(vdd3) v(vss3) v(vdd4) v(vss4)
 .save v(cath_en) v(anod_en) v(short_en) v(cath_en4) v(vss4)

@@ -32,13 +32,10 @@ bn4 elec vss i = 2.5 * i(vsn) * (1 + tanh((v(out4, ret) - 0.5 * v(vss, ret)) / 0
 .ends terms_nmirror_ideal
 
 * wire loads, as in logab_channel
-.subckt terms_wires vss ndac ndcas nhv pin fin pcas ncas fcas vpb
+.subckt terms_wires vss pin fin pcas ncas fcas vpb
 + pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4
 + nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg
 + cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4
-CWNDAC  ndac  vss 6f
-CWNDCAS ndcas vss 6f
-CWNHV   nhv   vss 6f
 CWPIN pin vss 15f
 CWFIN fin vss 15f
 CWPCAS pcas vss 20f
@@ -89,16 +86,14 @@ XS elec ret vdd shortg logab_short
 .ends terms_core_idealfold
 
 .subckt terms_channel_idealfold vdd vss ret retd vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4
-XBIAS vdd vss vddl retd iref ndac ndcas nhv pcas ncas fcas vpb logab_bias
-XDACA pin vss vddl ndac ndcas nhv ca3 ca2 ca1 ca0 logab_dac
-XDACC fin vss vddl ndac ndcas nhv cc3 cc2 cc1 cc0 logab_dac
+XDB vdd vss vddl retd iref pin fin pcas ncas fcas vpb ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_dacbias
 XDRV vdd vss vddl retd vpb cath_en anod_en short_en grp2 grp3 grp4
 + pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4
 + nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg logab_lvshift
 XCORE vdd vss ret elec pin fin pcas ncas fcas
 + pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4
 + nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg terms_core_idealfold
-XW vss ndac ndcas nhv pin fin pcas ncas fcas vpb pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4 nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 terms_wires
+XW vss pin fin pcas ncas fcas vpb pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4 nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 terms_wires
 .ends terms_channel_idealfold
 
 * core and channel, pmir ideal
@@ -112,16 +107,14 @@ XS elec ret vdd shortg logab_short
 .ends terms_core_idealpmir
 
 .subckt terms_channel_idealpmir vdd vss ret retd vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4
-XBIAS vdd vss vddl retd iref ndac ndcas nhv pcas ncas fcas vpb logab_bias
-XDACA pin vss vddl ndac ndcas nhv ca3 ca2 ca1 ca0 logab_dac
-XDACC fin vss vddl ndac ndcas nhv cc3 cc2 cc1 cc0 logab_dac
+XDB vdd vss vddl retd iref pin fin pcas ncas fcas vpb ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_dacbias
 XDRV vdd vss vddl retd vpb cath_en anod_en short_en grp2 grp3 grp4
 + pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4
 + nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg logab_lvshift
 XCORE vdd vss ret elec pin fin pcas ncas fcas
 + pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4
 + nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg terms_core_idealpmir
-XW vss ndac ndcas nhv pin fin pcas ncas fcas vpb pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4 nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 terms_wires
+XW vss pin fin pcas ncas fcas vpb pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4 nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 terms_wires
 .ends terms_channel_idealpmir
 
 * core and channel, nmir ideal
@@ -135,16 +128,14 @@ XS elec ret vdd shortg logab_short
 .ends terms_core_idealnmir
 
 .subckt terms_channel_idealnmir vdd vss ret retd vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4
-XBIAS vdd vss vddl retd iref ndac ndcas nhv pcas ncas fcas vpb logab_bias
-XDACA pin vss vddl ndac ndcas nhv ca3 ca2 ca1 ca0 logab_dac
-XDACC fin vss vddl ndac ndcas nhv cc3 cc2 cc1 cc0 logab_dac
+XDB vdd vss vddl retd iref pin fin pcas ncas fcas vpb ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_dacbias
 XDRV vdd vss vddl retd vpb cath_en anod_en short_en grp2 grp3 grp4
 + pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4
 + nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg logab_lvshift
 XCORE vdd vss ret elec pin fin pcas ncas fcas
 + pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4
 + nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg terms_core_idealnmir
-XW vss ndac ndcas nhv pin fin pcas ncas fcas vpb pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4 nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 terms_wires
+XW vss pin fin pcas ncas fcas vpb pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4 nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4 terms_wires
 .ends terms_channel_idealnmir
 
 * channel A, every block real, on the fixture's reference and electrode

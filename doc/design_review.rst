@@ -117,9 +117,11 @@ that list.
      - Rail-drop bench (``vss_sens_shared_pct_per_ohm``) and mismatch-terms bench
        (row ``mcterm_dac_pair_sigma``). The array is drawn as the rule says
        (``logab_dacbias``, design note 43) and passes its own sign-off
-       (``signoff/logab_dacbias.toml``: DRC, LVS, extraction, row ``dac_pair_ratio``);
-       the channel's benches still simulate its schematic, so the vss sensitivity on
-       the drawn bus is not measured yet (``signoff/pending``, layout-dac-bias).
+       (``signoff/logab_dacbias.toml``: DRC, LVS, extraction, LEF, row
+       ``dac_pair_ratio``, planted fault ``tests/faults/dac_unit_wrong_length.patch``
+       caught by LVS). The channel's benches simulate it extracted (design note 45).
+       The vss sensitivity on the drawn bus needs its resistance extracted and is
+       pending as ``review-R11-drawn-bus``.
    * - R12
      - The NMOS x10 knee sat 30 to 60 mV from the full-scale swing at slow_hot by hand.
      - high
@@ -157,15 +159,19 @@ that list.
      - Each x10 mirror is one row about 290 um long, so a quadratic gradient does not
        cancel.
      - medium
-     - Planned: two-dimensional common-centroid arrays with dummies around them.
-     - Not built. Pending as ``review-R16-common-centroid``, with the layout script's
-       centroid test to come.
+     - Each mirror's bottom units are single fingers in a three-row array with a ring of
+       dummies, centred on the input unit for every range (design note 48).
+     - ``tests/test_layout_centroid.py`` (input and output centroids within 1 um in x
+       and y for each mirror and range: 0.000 um); ``signoff/logab_core.toml`` (DRC,
+       LVS, extraction, LEF, row ``core_imbalance``) and every row of
+       ``signoff/logab.toml`` on the redrawn core in the CI run.
    * - R17
      - The rail-drop model is a star, about 3 times low at the farthest unit.
      - low
-     - Planned: a ladder model in the layout script.
-     - Not built. Pending as ``review-R17-ladder-rails``. Today's star figure is 0.008 %
-       against the 0.1 % row, so a factor of 3 keeps the row.
+     - A ladder model in ``layout/core_plan.py`` writes each unit's resistance into
+       ``benches/common/core_rails.inc``.
+     - Rail-drop bench, row ``rail_drop_ratio``: 0.0003 % at tt on the ladder values
+       (design note 48).
    * - R18
      - The model read a committed card that CI never refit, so no circuit fault could
        move a model figure.
@@ -231,7 +237,7 @@ that list.
      - CI cost 188 to 248 CPU-min on 8 cores before any mode.
      - medium
      - Cost cut at its causes: the extracted core's fingers merged into the
-       schematic's devices (``make core-netlist``), no stress data saved in a mismatch
+       schematic's devices (``make netlists``), no stress data saved in a mismatch
        sample, shorter idle spans in the pulse, linearity and tick benches. No row,
        corner or sample count is cut.
      - Clean-clone CI (``bash .ci/run``, commit 97c1857) under ``/usr/bin/time -v``:
@@ -293,14 +299,21 @@ that list.
      - The model's edge run and the level shifter's unit bench drove the IP from ideal
        sources.
      - low
-     - The switch drive's unit bench (``benches/unit/lvshift.sp``) drives its inputs
-       through the kit's ``sg13g2_buf_1``; the model's edge run does not yet.
-     - lvshift bench. The model's edge run is pending as ``review-R32-ideal-drivers``.
+     - The switch drive's unit bench (``benches/unit/lvshift.sp``) and the model's edge
+       run (``benches/model/edges.sp``) drive the channel's logic pins through the kit's
+       ``sg13g2_buf_1``.
+     - lvshift bench; model bench (rows ``model_charge``, ``imbalance_model``). With
+       the buffers the model's charge error at tt moved from 0.01294 to 0.01296 %
+       (``signoff sim signoff/logab.toml model --corner tt,fast_hot --samples 0``).
    * - R33
      - Every transistor row is met with only the core extracted, and nothing said so.
      - medium
-     - A pending row says it until every leaf is drawn.
-     - ``signoff/pending`` (review-R33-views).
+     - Every leaf is drawn and the channel's benches simulate their extracted netlists
+       (design notes 45 and 47). The short switch's two rows run its schematic
+       (``benches/unit/short.sp``), and the README's table says so. The kit's buffers
+       in the benches are schematic, so signoff's table still says "on the schematic".
+     - ``signoff/logab.toml`` (three ``[[cell]]`` entries with ``layout``) and the
+       README's results table.
    * - R34
      - ``make test`` stopped after a failed pytest; ``make mc VRAIL=1.350`` was refused;
        no row judged the flow's routed violations.
@@ -316,8 +329,9 @@ that list.
    * - R36
      - The undrawn blocks' own long nets carry no estimated wire load.
      - low
-     - Planned: moot once they are drawn; estimates on their long nets meanwhile.
-     - Not built. Pending as ``review-R36-wire-loads``.
+     - Moot: every leaf is simulated extracted (design notes 45 and 47). The estimated
+       loads stay only on the routes between the blocks.
+     - The channel's benches on the extracted blocks.
    * - C1
      - The residual row passed with a dead shorting switch: a nominal pulse leaves under
        1 mV without any shorting.

@@ -6,9 +6,7 @@
 * from one tick before its phase, so the mirrors' gate lines settle before the output
 * switches close. grp2..grp4 enable the range groups and are static while a pulse runs.
 .subckt logab_channel vdd vss ret retd vddl iref elec cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 grp2 grp3 grp4
-XBIAS vdd vss vddl retd iref ndac ndcas nhv pcas ncas fcas vpb logab_bias
-XDACA pin vss vddl ndac ndcas nhv ca3 ca2 ca1 ca0 logab_dac
-XDACC fin vss vddl ndac ndcas nhv cc3 cc2 cc1 cc0 logab_dac
+XDB vdd vss vddl retd iref pin fin pcas ncas fcas vpb ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 logab_dacbias
 XDRV vdd vss vddl retd vpb cath_en anod_en short_en grp2 grp3 grp4
 + pout_b1 pout_b2 pout_b3 pout_b4 pdump_b1 pdump_b2 pdump_b3 pdump_b4
 + nout1 nout2 nout3 nout4 ndump1 ndump2 ndump3 ndump4 shortg logab_lvshift
@@ -19,10 +17,6 @@ XCORE vdd vss ret elec pin fin pcas ncas fcas
 * substrate (vss): Metal2 0.5 um wide at 0.1 fF/um (the kit's extraction rules give
 * 18.2 aF/um2 and 34.8 aF/um a side, rounded up for neighbours); each goes when the
 * blocks at both of its ends are drawn
-* bias to both DACs, about 60 um
-CWNDAC  ndac  vss 6f
-CWNDCAS ndcas vss 6f
-CWNHV   nhv   vss 6f
 * DACs to the core's gate lines, about 150 um
 CWPIN pin vss 15f
 CWFIN fin vss 15f

@@ -34,8 +34,8 @@ XDP3 vdd ret a ab gu3 pout_b3 pdump_b3 logab_drv_p k=3
 XDP4 vdd ret a ab gu4 pout_b4 pdump_b4 logab_drv_p k=5
 
 * NMOS x10 group drivers
-XDN1 vss ret cbf cf vss nout1 ndump1 logab_drv_n k=1
-XDN2 vss ret cbf cf gl2b nout2 ndump2 logab_drv_n k=1
+XDN1 vss ret cbf cf vss nout1 ndump1 logab_drv_n k=2 ; one unit, sized for two: holds the line against the opposite line's wiring coupling
+XDN2 vss ret cbf cf gl2b nout2 ndump2 logab_drv_n k=2 ; as XDN1
 XDN3 vss ret cbf cf gl3b nout3 ndump3 logab_drv_n k=3
 XDN4 vss ret cbf cf gl4b nout4 ndump4 logab_drv_n k=5
 

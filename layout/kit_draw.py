@@ -8,10 +8,15 @@ LIB = "SG13_dev"
 LAYERS = {  # (layer, datatype) of the kit's GDS map
     "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
-    "NWell": (31, 0), "nBuLay": (32, 0), "ThickGateOx": (44, 0),
+    "TopMetal1": (126, 0), "TopMetal2": (134, 0), "Via2": (29, 0), "Via3": (49, 0),
+    "Via4": (66, 0), "NWell": (31, 0), "nBuLay": (32, 0), "ThickGateOx": (44, 0),
     "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
 }
+
+# routing layers, named as in the kit's technology LEF
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+SUPPLY_USE = {"vdd": "POWER", "vddl": "POWER", "vss": "GROUND", "ret": "GROUND", "retd": "GROUND"}
 
 
 class LayoutError(RuntimeError):
@@ -28,6 +33,45 @@ def um(v):
 
 def ubox(b):
     return pya.Box(um(b[0]), um(b[1]), um(b[2]), um(b[3]))
+
+
+def lef_number(v):
+    return f"{round(v, 3) + 0.0:.3f}"
+
+
+def lef_shape(points):
+    """RECT for a box (x0, y0, x1, y1), POLYGON for a longer list of x, y pairs."""
+    word = "RECT" if len(points) == 4 else "POLYGON"
+    return f"{word} {' '.join(lef_number(v) for v in points)} ;"
+
+
+def lef_macro(name, origin, size, pins, obs):
+    """LEF text of one block. pins: (net, use, [(layer, shape)]) in port order; obs:
+    {layer: [shape]}; shapes in um, in the cell's own coordinates."""
+    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", "",
+             f"MACRO {name}",
+             "  CLASS BLOCK ;",
+             f"  ORIGIN {lef_number(origin[0])} {lef_number(origin[1])} ;",
+             f"  FOREIGN {name} ;",
+             f"  SIZE {lef_number(size[0])} BY {lef_number(size[1])} ;"]
+    for net, use, shapes in pins:
+        if not shapes:
+            raise ValueError(f"{name}: pin {net} has no shape")
+        lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"]
+        for layer in dict.fromkeys(layer for layer, _ in shapes):
+            lines.append(f"      LAYER {layer} ;")
+            lines += [f"        {lef_shape(s)}" for lay, s in shapes if lay == layer]
+        lines += ["    END", f"  END {net}"]
+    if any(obs.values()):
+        lines.append("  OBS")
+        for layer, shapes in obs.items():
+            if shapes:
+                lines.append(f"    LAYER {layer} ;")
+                lines += [f"      {lef_shape(s)}" for s in shapes]
+        lines.append("  END")
+    lines += [f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
 
 
 class Drawing:
@@ -85,6 +129,53 @@ class Drawing:
         gds = os.path.join(out, f"{self.top.name}.gds")
         self.ly.write(gds)
         return gds
+
+    def write_lef(self, root, ports, labels, use=None):
+        """LEF abstract of the top cell: a pin for each port on its labelled shapes
+        (net, layer, box), and every other piece of metal as an obstruction."""
+        uses = {**SUPPLY_USE, **(use or {})}
+        name = self.top.name
+        labelled = [net for net, _, _ in labels]
+        missing = [p for p in ports if p not in labelled]
+        extra = sorted(set(labelled) - set(ports))
+        if missing or extra:
+            raise LayoutError(f"{self.script}: LEF of {name}: ports without a label {missing}, "
+                              f"labels that are no port {extra}")
+
+        dbu = self.ly.dbu
+        pins, cut = [], {}
+        for net in ports:
+            shapes = [(layer, tuple(b)) for n, layer, b in labels if n == net]
+            pins.append((net, uses.get(net, "SIGNAL"), shapes))
+            for layer, b in shapes:
+                cut.setdefault(layer, pya.Region()).insert(ubox(b))
+
+        # obstructions: metal less the pins
+        obs = {}
+        for layer in METALS:
+            metal = pya.Region(self.top.begin_shapes_rec(self.li[layer])).merged()
+            metal -= cut.get(layer, pya.Region())
+            shapes = []
+            for piece in metal.decompose_trapezoids_to_region(pya.Polygon.TD_htrapezoids).each():
+                if piece.is_box():
+                    b = piece.bbox()
+                    shapes.append((b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu))
+                else:
+                    shapes.append(tuple(v * dbu for pt in piece.each_point_hull() for v in (pt.x, pt.y)))
+            shapes.sort(key=lambda s: (s[1], s[0]))
+            obs[layer] = shapes
+
+        # shapes keep the cell's coordinates and ORIGIN moves the outline's lower-left
+        # corner to the placement point, because no drawn cell starts at (0, 0)
+        bb = self.top.bbox()
+        text = lef_macro(name, (-bb.left * dbu, -bb.bottom * dbu),
+                         (bb.width() * dbu, bb.height() * dbu), pins, obs)
+        out = os.path.join(root, "build", "layout")
+        os.makedirs(out, exist_ok=True)
+        lef = os.path.join(out, f"{name}.lef")
+        with open(lef, "w") as f:
+            f.write(text)
+        return lef
 
     def picture(self, gds, png, width, w, h):
         """PNG of the layout in the kit's layer colours."""

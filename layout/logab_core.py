@@ -5,11 +5,9 @@
 #   (`make layout` runs it from the repository's root)
 #
 # The floor plan (positions, nets of each stripe, Metal2 bands, Metal3 verticals,
-# rings, rail resistances) is layout/core_plan.py, plain Python; this script draws it,
-# checks each PCell against the plan's geometry, and writes
-#   build/layout/logab_core.gds        (never committed)
-#   benches/common/core_rails.inc      (one .param per unit source)
-#   doc/layout_core.png
+# rings, rail resistances) is layout/core_plan.py, plain Python; this script draws it
+# and checks each PCell against the plan's geometry. It writes build/layout/logab_core.gds
+# and .lef (never committed), benches/common/core_rails.inc and doc/layout_core.png.
 import os
 import sys
 
@@ -87,6 +85,8 @@ for v in P.verticals:
         via("Metal3", "Metal4", (v.x0 + v.x1) / 2, (y0 + y1) / 2, fit(v.x1 - v.x0), fit(y1 - y0))
 for s in P.spines:
     box("Metal4", s.box())
+for x, y in P.via3:
+    via("Metal3", "Metal4", x, y, 2, 2)
 
 # ---- guard rings: ntap1 around the PMOS, ptap1 around the NMOS ----
 W = cp.RING_W
@@ -95,6 +95,13 @@ for net, (x0, y0, x1, y1) in P.rings:
     draw.guard_ring(tap, x0, y0, x1, y1, W)
 for net, x, y, t in P.ring_vias:
     via("Metal1", t, x, y, 3, 2)
+
+# well-tap strips inside the rings, each joined to its rail's wires at the array's sides
+for net, (x0, y0, x1, y1) in P.strips:
+    tap = "ntap1" if net == "vdd" else "ptap1"
+    place(pcell(tap, {"w": f"{y1 - y0:g}u", "l": f"{cp.snap(x1 - x0):g}u"}), x1, y0, 1)
+for net, x, y in P.strip_vias:
+    via("Metal1", "Metal3", x, y, 2, 2)
 
 box("NWell", P.nwell)
 box("ThickGateOx", P.tgo)
@@ -109,19 +116,17 @@ for net, layer, b in P.labels:
 
 # ---- outputs ----
 gds = draw.write(ROOT)
+lef = draw.write_lef(ROOT, cp.PORTS, P.labels)
 w, h = cp.area(P)
-print(f"logab_core: {gds}")
+print(f"logab_core: {gds}, {lef}")
 print(f"area = {w:.1f} x {h:.1f} um = {w * h:.0f} um2")
 res = cp.rail_resistances(P)
 for key, pre in (("P", "rs_p"), ("N", "rs_n"), ("F", "rs_f")):
-    tap, band, devs, blk = P.rails[key]
-    sq = (max(abs(d.cx - (tap.x0 + tap.x1) / 2) for d in devs if not d.dummy)) / (band.y1 - band.y0)
     vals = [v for k, v in res.items() if k.startswith(pre)]
-    print(f"{blk} source rail: Metal2 {band.y1 - band.y0:.2f} um wide, {sq:.1f} squares to the "
-          f"farthest unit; unit source resistance {min(vals):.3f} .. {max(vals):.3f} ohm")
+    print(f"{pre}: unit source resistance {min(vals):.3f} .. {max(vals):.3f} ohm")
 inc = os.path.join(ROOT, "benches", "common", "core_rails.inc")
 with open(inc, "w") as f:
     f.write(cp.rails_include(res))
 print(f"wrote {inc}")
 
-draw.picture(gds, os.path.join(ROOT, "doc", "layout_core.png"), 2400, w, h)
+draw.picture(gds, os.path.join(ROOT, "doc", "layout_core.png"), 1200, w, h)

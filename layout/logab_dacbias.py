@@ -5,7 +5,7 @@
 #
 # The floor plan and the routes are layout/dacbias_plan.py, plain Python; this script
 # draws them, checks each PCell against the plan's geometry, and writes
-# build/layout/logab_dacbias.gds (never committed) and doc/layout_dacbias.png.
+# build/layout/logab_dacbias.gds and .lef (never committed) and doc/layout_dacbias.png.
 import os
 import sys
 
@@ -53,9 +53,10 @@ for net, layer, b in P.labels:
 
 # outputs
 gds = draw.write(ROOT)
+lef = draw.write_lef(ROOT, dp.PORTS, P.labels)
 bb = top.dbbox()
 w, h = bb.width(), bb.height()
-print(f"{dp.CELL}: {gds}")
+print(f"{dp.CELL}: {gds}, {lef}")
 print(f"area = {w:.1f} x {h:.1f} um = {w * h:.0f} um2")
 print(f"local vss bus {P.bus}, joined to vss at {P.join}")
 

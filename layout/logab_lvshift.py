@@ -3,7 +3,7 @@
 #
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/logab_lvshift.py
 #
-# writes build/layout/logab_lvshift.gds (never committed) and doc/layout_lvshift.png
+# writes build/layout/logab_lvshift.gds and .lef (never committed) and doc/layout_lvshift.png
 import os
 import sys
 
@@ -30,11 +30,42 @@ def layer_bbox(cell, layer):
 
 
 P = lp.plan()
-bad = lp.conflicts(P)
+bad = lp.conflicts(P) + [c for t in P.tiles for c in lp.tile_conflicts(t)]
 if bad:
     raise LayoutError("logab_lvshift.py: routing conflicts in the plan:\n  " + "\n  ".join(bad[:20]))
 
-# devices
+
+def mos(d, x, y):
+    c = pcell(d.kind, {"w": f"{d.w:g}u", "l": f"{d.l:g}u", "ng": str(d.ng)})
+    a = layer_bbox(c, "Activ")
+    if (a.left, a.bottom) != (0, 0) or a.width() != um(d.width) or a.height() != um(d.wf):
+        raise LayoutError(f"logab_lvshift.py: {d.name}: PCell Activ {a} differs from the plan "
+                          f"({d.width:.3f} x {d.wf:.3f} um)")
+    place(c, x, y)
+
+
+nwell = pya.Region()
+holes = pya.Region()
+
+# level shifter tiles
+for t in P.tiles:
+    for d in t.devs.values():
+        mos(d, t.x + d.x, t.y + d.y)
+    for layer, _, b in t.shapes:
+        b = (t.x + b[0], t.y + b[1], t.x + b[2], t.y + b[3])
+        if layer == "NWell":
+            nwell.insert(ubox(b))
+        elif layer == "hole":
+            holes.insert(ubox(b))
+        else:
+            box(layer, b)
+    for cell, _, b in t.taps:
+        strip = pcell(cell, {"w": f"{lp.snap(b[3] - b[1]):g}u", "l": f"{lp.snap(b[2] - b[0]):g}u"})
+        place(strip, t.x + b[2], t.y + b[1], 1)
+    for bottom, top_layer, x, y, _, rows in t.vias:
+        via(bottom, top_layer, t.x + x, t.y + y, 1, rows)
+
+# devices in rows
 for d in P.devices:
     if d.kind == "cmim":
         # lying down: the PCell's l runs along x
@@ -50,12 +81,7 @@ for d in P.devices:
         box("TopMetal1", (xt - lp.CAP_TM1, yv - lp.CAP_TM1, xt + lp.CAP_TM1, d.y + 1.0))
         via("Metal2", "TopMetal1", xt, yv, 2, 2)
         continue
-    c = pcell(d.kind, {"w": f"{d.w:g}u", "l": f"{d.l:g}u", "ng": str(d.ng)})
-    a = layer_bbox(c, "Activ")
-    if (a.left, a.bottom) != (0, 0) or a.width() != um(d.width) or a.height() != um(d.wf):
-        raise LayoutError(f"logab_lvshift.py: {d.name}: PCell Activ {a} differs from the plan "
-                          f"({d.width:.3f} x {d.wf:.3f} um)")
-    place(c, d.x, d.y)
+    mos(d, d.x, d.y)
 
     # gate bar under the fingers, contact left of the Activ
     box("GatPoly", d.bar())
@@ -75,12 +101,10 @@ def ring(tap, x0, y0, x1, y1):
     draw.guard_ring(tap, x0, y0, x1, y1, W)
 
 
-nwell = pya.Region()
-holes = pya.Region()
 for r in lp.ROWS:
     for isl in P.islands[r]:
         kind = isl.key[0]
-        if kind == "cap":
+        if kind in ("cap", "tile"):
             continue
         ring("ntap1" if kind == "nwell" else "ptap1", *isl.ring)
         if kind == "nwell":
@@ -109,14 +133,15 @@ for t in P.trunks:
 box("ThickGateOx", P.bbox)
 
 # port labels on the outline
-for net, b in P.pins:
-    box("Metal3.pin", b)
-    top.shapes(li["Metal3.pin"]).insert(pya.Text(net, pya.Trans(um((b[0] + b[2]) / 2), um((b[1] + b[3]) / 2))))
+for net, layer, b in P.labels:
+    box(layer + ".pin", b)
+    top.shapes(li[layer + ".pin"]).insert(pya.Text(net, pya.Trans(um((b[0] + b[2]) / 2), um((b[1] + b[3]) / 2))))
 
 gds = draw.write(ROOT)
+lef = draw.write_lef(ROOT, lp.PORTS, P.labels)
 w, h = lp.area(P)
-print(f"logab_lvshift: {gds}")
-print(f"{len(P.devices)} devices, {len(P.trunks)} Metal4 trunks")
+print(f"logab_lvshift: {gds}, {lef}")
+print(f"{len(P.tiles)} level shifter tiles, {len(P.devices)} devices in rows, {len(P.trunks)} Metal4 trunks")
 print(f"area = {w:.1f} x {h:.1f} um = {w * h:.0f} um2")
 
 draw.picture(gds, os.path.join(ROOT, "doc", "layout_lvshift.png"), 1600, w, h)

@@ -1,14 +1,10 @@
 """Floor plan of logab_lvshift, in plain Python (no KLayout).
 
-Devices come from ip/logab_lvshift.sp and its leaves, flattened, and are drawn
-by ``layout/logab_lvshift.py``. Units are um; PCells sit with their Activ's
-lower-left corner at their origin, as in core_plan.
-
-Rows, top to bottom: P (PMOS on vdd), I (NMOS on ret in an isolated PWell),
-W (PMOS on their own wells), N (NMOS on vss), R (PMOS on ret), C (the drivers'
-MIM capacitors). Every terminal of a row drops a Metal2 stub into the channel
-below that row only, so the Metal3 tracks there need no vertical order; nets in
-several channels are joined by Metal4 trunks.
+Units are um; a PCell sits with its Activ's lower-left corner at its origin.
+Each level shifter is one tile (high side in row T, low side in row L) with its
+latch nodes on short Metal2 inside it. Every terminal of a row, a tile's pads
+included, drops a Metal2 stub into the channel under its own row, with Metal3
+tracks there and Metal4 trunks between channels.
 """
 
 from __future__ import annotations
@@ -20,16 +16,19 @@ from pathlib import Path
 
 from core_plan import POLY_SD, ROOT, SD_W, activ_width, snap
 
-ROWS = ["P", "I", "W", "N", "R", "C"]
+ROWS = ["T", "P", "I", "W", "N", "R", "L", "C"]
 
-# slices left to right: each group's level shifters, then its drivers
-SLICES = [
-    ["XHG4", "XLG4"], ["XDP4", "XDN4"],
-    ["XHG3", "XLG3"], ["XDP3", "XDN3"],
-    ["XHG2", "XLG2"], ["XDP2", "XDN2"],
-    ["XHA", "XLC"], ["XIC1P", "XIC1N", "XIC2P", "XIC2N"], ["XDP1", "XDN1"],
-    ["XHS", "XLS", "XDS"],
-]
+# driver slices left to right, the PMOS-side rows, the NMOS-side rows and the
+# capacitors each packed on their own, so a, ab, cf and cbf span only the drivers
+SLICES = {
+    ("P", "I", "W"): [["XDP4"], ["XDP3"], ["XDP2"], ["XDP1"], ["XDS"]],
+    ("N", "R"): [["XDN4"], ["XDN3"], ["XDN2"], ["XIC1P", "XIC1N", "XIC2P", "XIC2N"], ["XDN1"], ["XDS"]],
+    ("C",): [["XDN4"], ["XDN3"], ["XDN2"], ["XDN1"]],
+}
+# each tile over the drivers it feeds
+FEEDS = {"XHG4": ["XDP4"], "XHG3": ["XDP3"], "XHG2": ["XDP2"], "XHA": ["XDP1", "XDP2", "XDP3", "XDP4"],
+         "XHS": ["XDS"], "XLG4": ["XDN4"], "XLG3": ["XDN3"], "XLG2": ["XDN2"],
+         "XLC": ["XIC1P", "XIC1N", "XIC2P", "XIC2N"], "XLS": ["XDS"]}
 PORTS = ["vdd", "vss", "vddl", "ret", "vpb", "cath_en", "anod_en", "short_en", "grp2", "grp3", "grp4"] + \
         [f"pout_b{k}" for k in range(1, 5)] + [f"pdump_b{k}" for k in range(1, 5)] + \
         [f"nout{k}" for k in range(1, 5)] + [f"ndump{k}" for k in range(1, 5)] + ["shortg"]
@@ -201,19 +200,441 @@ def classify(d: Dev):
         d.row, d.key = "I", ("iso", b)
 
 
+# ---- level shifter tiles ----------------------------------------------------------
+HI = ("XHA", "XHG2", "XHG3", "XHG4", "XHS")
+LO = ("XLC", "XLG2", "XLG3", "XLG4", "XLS")
+
+# role nets of each device: d g s b
+HI_NETS = {
+    "XIP": ("inb", "in", "vddl", "vddl"), "XIN": ("inb", "in", "vss", "vss"),
+    "XN1": ("m1", "in", "vss", "vss"), "XN2": ("m2", "inb", "vss", "vss"),
+    "XNC1": ("c1", "vddl", "m1", "vss"), "XNC2": ("c2", "vddl", "m2", "vss"),
+    "XPC1": ("c1", "vpb", "xb", "xb"), "XPC2": ("c2", "vpb", "x", "x"),
+    "XP1": ("x", "xb", "vdd", "vdd"), "XP2": ("xb", "x", "vdd", "vdd"),
+    "XK1": ("x", "xb", "ret", "ret"), "XK2": ("xb", "x", "ret", "ret"),
+    "XOP": ("out", "xb", "vdd", "vdd"), "XON": ("out", "xb", "ret", "ret"),
+    "XBP": ("outb", "x", "vdd", "vdd"), "XBN": ("outb", "x", "ret", "ret"),
+}
+LO_NETS = {
+    "XIP": ("inb", "in", "vddl", "vddl"), "XIN": ("inb", "in", "vss", "vss"),
+    "XN1": ("xb", "in", "vss", "vss"), "XN2": ("x", "inb", "vss", "vss"),
+    "XP1": ("x", "xb", "ret", "ret"), "XP2": ("xb", "x", "ret", "ret"),
+    "XK1": ("xb", "x", "vss", "vss"), "XK2": ("x", "xb", "vss", "vss"),
+    "XOP": ("out", "xb", "ret", "ret"), "XON": ("out", "xb", "vss", "vss"),
+    "XBP": ("outb", "x", "ret", "ret"), "XBN": ("outb", "x", "vss", "vss"),
+}
+
+# latch columns, PMOS over NMOS with one gate: left and right stripe of each
+HI_COLS = [("XOP", "XON", "out", "src"), ("XP1", "XK1", "src", "x"),
+           ("XP2", "XK2", "xb", "src"), ("XBP", "XBN", "src", "outb")]
+LO_COLS = [("XOP", "XON", "out", "src"), ("XP1", "XK2", "src", "x"),
+           ("XP2", "XK1", "xb", "src"), ("XBP", "XBN", "src", "outb")]
+
+COL_GAP = 0.7                   # Activ to Activ between latch columns
+NW_TGO = 0.62                   # NW.c1, NW.d1, NW.e1, NW.f1
+PMOS_Y = 1.76                   # latch PMOS Activ over the NMOS Activ at 0: a well edge between
+TRACK = {"x": 0.85, "xb": 1.26}  # latch nodes on Metal2 in the gate gap
+SD_VIA_Y = 0.25                 # out and outb leave on the NMOS drain stripe
+NTAP_Y = 3.3                    # clear of the PMOS pSD (pSD.d1)
+PTAP_Y = -0.75                  # 0.4 from the NMOS gates (pSD.j1)
+TAP_W = 0.3
+NBL_ISO = 1.24                  # nmosi.b
+NBL_NW = 2.2                    # NBL.d
+TIE_X = 0.36                    # n+ tie centre past a PMOS Activ (pSD 0.18 + pSD.d1)
+EXIT_W = 0.2
+TILE_GAP = 3.3                  # tile to tile on every layer (NBL.c)
+
+# metal around a via_stack's centre, half widths
+PAD = {"GatPoly": (0.15, 0.15), "Metal1": (0.145, 0.105), "Metal2": (0.145, 0.1), "Metal3": (0.145, 0.1)}
+STACK = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3"]
+SPACE = {"GatPoly": 0.18, "Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21}
+
+
+@dataclass
+class Tile:
+    name: str
+    kind: str                   # hi, lo
+    devs: dict                  # role: Dev, Activ lower-left in tile coordinates
+    nets: dict                  # role net: block net
+    shapes: list = field(default_factory=list)      # (layer, net, box); "hole" is the isolated PWell
+    vias: list = field(default_factory=list)        # (bottom, top, x, y, net, rows)
+    taps: list = field(default_factory=list)        # (cell, net, Activ box), strips along x
+    pads: list = field(default_factory=list)        # (net, x) on Metal2 at the tile's y
+    ext: tuple = ()
+    pad_y: float = 0.0
+    tap_x0: float = 0.0
+    row: str = "T"
+    key: tuple = ()
+    x: float = 0.0
+    y: float = 0.0
+
+    @property
+    def width(self) -> float:
+        return self.ext[2] - self.ext[0]
+
+    left = 0.0
+
+    @property
+    def right(self) -> float:
+        return self.width
+
+    def terminals(self) -> list[tuple[str, float, float]]:
+        return [(n, snap(self.x + px), snap(self.y)) for n, px in self.pads]
+
+    def net(self, role: str) -> str:
+        return self.nets.get(role, role)
+
+    def box(self, layer, role, x0, y0, x1, y1):
+        self.shapes.append((layer, self.net(role), tuple(snap(v) for v in (x0, y0, x1, y1))))
+
+    def via(self, bottom, top, role, x, y, rows=1):
+        self.vias.append((bottom, top, snap(x), snap(y), self.net(role), rows))
+        # widen one-cut pads to the minimum areas (M1.d, M2.d)
+        if bottom == "GatPoly":
+            self.box("Metal1", role, x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+        if bottom == "Metal1" and top == "Metal3":
+            self.box("Metal2", role, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+
+    def tap(self, cell, role, x0, x1, y, w=TAP_W):
+        self.taps.append((cell, self.net(role), tuple(snap(v) for v in (x0, y, x1, y + w))))
+
+    def pad(self, role, x):
+        self.pads.append((self.net(role), snap(x)))
+
+    def mos(self, role, x, y, left, right):
+        """Place a device and name the nets of its two stripes."""
+        d = self.devs[role]
+        d.x, d.y = snap(x), snap(y)
+        for sx, n in ((x + SD_W / 2, left), (x + d.width - SD_W / 2, right)):
+            self.box("Metal1", n, sx - 0.08, y, sx + 0.08, y + d.wf)
+        self.box("GatPoly", d.nets[1], x + 0.34, y - 0.18, x + 0.34 + d.l, y + d.wf + 0.18)
+
+    def stripe(self, role, side) -> float:
+        d = self.devs[role]
+        return snap(d.x + (SD_W / 2 if side == "left" else d.width - SD_W / 2))
+
+    def gate_below(self, role, y):
+        """Poly from the gate down to a contact at y."""
+        d = self.devs[role]
+        xc = d.x + 0.34 + d.l / 2
+        self.box("GatPoly", d.nets[1], d.x + 0.34, y - 0.15, d.x + 0.34 + d.l, d.y)
+        self.via("GatPoly", "Metal2", d.nets[1], xc, y)
+        return snap(xc)
+
+    def tie(self, role, side, net):
+        """n+ tie beside a PMOS in its own well, joined to the stripe on that side."""
+        d = self.devs[role]
+        xs = self.stripe(role, side)
+        xt = d.x - TIE_X if side == "left" else d.x + d.width + TIE_X
+        yc = d.y + d.wf / 2
+        self.via("Activ", "Metal1", net, xt, yc, rows=2)
+        self.box("Metal1", net, min(xs, xt) - 0.08, yc - 0.08, max(xs, xt) + 0.08, yc + 0.08)
+        return snap(xt)
+
+    def exit3(self, role, x, y_top):
+        """Metal3 down from a via at y_top to the tile's pad row."""
+        self.box("Metal3", role, x - EXIT_W / 2, self.pad_y - 0.1, x + EXIT_W / 2, y_top + 0.1)
+        self.via("Metal2", "Metal3", role, x, self.pad_y)
+        self.pad(role, x)
+
+    def exit2(self, role, x, y_top):
+        self.box("Metal2", role, x - EXIT_W / 2, self.pad_y - 0.1, x + EXIT_W / 2, y_top + 0.1)
+        self.pad(role, x)
+
+    def wire2(self, role, points):
+        """Metal2 path through (x, y) corners, EXIT_W wide."""
+        h = EXIT_W / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.box("Metal2", role, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
+
+
+def _latch(t: Tile, cols) -> tuple[float, float]:
+    """The four latch columns from x = 0; returns the Activ span."""
+    x = 0.0
+    points = {"x": [], "xb": []}
+    for p_role, n_role, left, right in cols:
+        p, n = t.devs[p_role], t.devs[n_role]
+        g = "x" if t.net("x") == p.nets[1] else "xb"
+        t.mos(n_role, x, 0.0, *(r if r != "src" else "src_n" for r in (left, right)))
+        t.mos(p_role, x, PMOS_Y, *(r if r != "src" else "src_p" for r in (left, right)))
+        t.box("GatPoly", g, x + 0.34, n.wf, x + 0.34 + n.l, PMOS_Y)
+        if n.l > 1.0:
+            xg = x + 0.34 + n.l / 2 - (0.35 if right == "x" else -0.35)
+        else:
+            xg = x + 0.34 + n.l / 2
+        t.via("GatPoly", "Metal2", g, xg, TRACK[g])
+        points[g].append(xg)
+        for side, role in (("left", left), ("right", right)):
+            xs = t.stripe(n_role, side)
+            if role == "src":
+                t.box("Metal1", "src_n", xs - 0.08, PTAP_Y + 0.07, xs + 0.08, 0.0)
+                t.box("Metal1", "src_p", xs - 0.08, PMOS_Y + p.wf, xs + 0.08, NTAP_Y + 0.2)
+                continue
+            t.box("Metal1", role, xs - 0.08, 0.0, xs + 0.08, PMOS_Y + p.wf)
+            if role in TRACK:
+                t.via("Metal1", "Metal2", role, xs, TRACK[role])
+                points[role].append(xs)
+            else:
+                t.via("Metal1", "Metal3", role, xs, SD_VIA_Y)
+        x += n.width + COL_GAP
+    for g, xs in points.items():
+        t.box("Metal2", g, min(xs) - 0.145, TRACK[g] - 0.1, max(xs) + 0.145, TRACK[g] + 0.1)
+    x1 = x - COL_GAP
+    t.tap("ptap1", "src_n", t.tap_x0, x1, PTAP_Y)
+    t.tap("ntap1", "src_p", -NW_TGO, x1 + NW_TGO, NTAP_Y, 1.0)
+    return 0.0, snap(x1)
+
+
+def _hi(t: Tile):
+    t.nets["src_p"], t.nets["src_n"] = t.net("vdd"), t.net("ret")
+    xa0, xa1 = _latch(t, HI_COLS)
+    d = t.devs
+
+    # isolated PWell under the latch NMOS, the vdd NWell around it
+    nb_bot = PTAP_Y - NBL_ISO
+    top = NTAP_Y + 1.0 + NW_TGO
+    t.box("hole", "ret", xa0 - NW_TGO, PTAP_Y - NW_TGO, xa1 + NW_TGO, PMOS_Y - NW_TGO)
+    t.box("NWell", "vdd", xa0 - NBL_ISO, nb_bot, xa1 + NBL_ISO, top)
+    t.box("nBuLay", "vdd", xa0 - NBL_ISO, nb_bot, xa1 + NBL_ISO, NTAP_Y + 1.0 + 0.24)
+
+    # pull-down chains: cascode PMOS in their own wells, NMOS on vss below them
+    pc = d["XPC1"]
+    pc_y = nb_bot - NBL_NW - NW_TGO - pc.wf
+    x1 = 1.45
+    t.mos("XPC1", x1, pc_y, "xb", "c1")
+    tie1 = t.tie("XPC1", "left", "xb")
+    nw1 = (tie1 - 0.15 - NW_TGO, pc_y - NW_TGO, x1 + pc.width + NW_TGO, pc_y + pc.wf + NW_TGO)
+    x2 = nw1[2] + 1.8 + NW_TGO
+    t.mos("XPC2", x2, pc_y, "c2", "x")
+    tie2 = t.tie("XPC2", "right", "x")
+    nw2 = (x2 - NW_TGO, nw1[1], tie2 + 0.15 + NW_TGO, nw1[3])
+    t.box("NWell", "xb", *nw1)
+    t.box("NWell", "x", *nw2)
+    pc_gate = pc_y - 0.44
+    g1 = t.gate_below("XPC1", pc_gate)
+    g2 = t.gate_below("XPC2", pc_gate)
+    t.wire2("vpb", [(g1, pc_gate), (g2, pc_gate)])
+
+    n_top = nw1[1] - NW_TGO
+    xn = d["XN1"]
+    n_y = n_top - xn.wf
+    xnc1 = x1 + pc.width - xn.width
+    t.mos("XNC1", xnc1, n_y, "m1", "c1")
+    t.mos("XN1", xnc1 - 0.6 - xn.width, n_y, "vss", "m1")
+    t.mos("XNC2", x2, n_y, "c2", "m2")
+    t.mos("XN2", x2 + xn.width + 0.6, n_y, "m2", "vss")
+    for a, b, n in (("XN1", "XNC1", "m1"), ("XNC2", "XN2", "m2")):
+        t.box("Metal1", n, t.stripe(a, "right") - 0.08, n_top - 0.3, t.stripe(b, "left") + 0.08, n_top)
+    for role, side in (("XNC1", "right"), ("XNC2", "left")):
+        xs = t.stripe(role, side)
+        t.box("Metal1", d[role].nets[0], xs - 0.08, n_top, xs + 0.08, pc_y)
+
+    # latch nodes down to the cascodes
+    xb_drop, x_drop = t.stripe("XPC1", "left"), t.stripe("XPC2", "right")
+    for role, xs in (("xb", xb_drop), ("x", x_drop)):
+        t.via("Metal1", "Metal2", role, xs, pc_y + pc.wf / 2)
+        t.wire2(role, [(xs, TRACK[role]), (xs, pc_y + pc.wf / 2)])
+
+    # input inverter: one column, its PMOS level with the cascodes
+    xi = nw2[2] + 1.8 + NW_TGO
+    xin = d["XIN"]
+    t.mos("XIN", xi, n_top - xin.wf, "inb", "vss")
+    t.mos("XIP", xi, pc_y, "inb", "vddl")
+    t.box("GatPoly", "in", xi + 0.34, n_top, xi + 0.34 + xin.l, pc_y)
+    gap_y = (n_top + pc_y) / 2
+    t.via("GatPoly", "Metal2", "in", xi + 0.34 + xin.l / 2, gap_y)
+    xs = t.stripe("XIN", "left")
+    t.box("Metal1", "inb", xs - 0.08, n_top - xin.wf, xs + 0.08, pc_y + d["XIP"].wf)
+    tie3 = t.tie("XIP", "right", "vddl")
+    t.box("NWell", "vddl", xi - NW_TGO, nw1[1], tie3 + 0.15 + NW_TGO, nw1[3])
+
+    # chain gates, vss ties
+    gate_y = n_y - 0.45
+    gn1 = t.gate_below("XN1", gate_y)
+    gc1 = t.gate_below("XNC1", gate_y)
+    gc2 = t.gate_below("XNC2", gate_y)
+    gn2 = t.gate_below("XN2", gate_y)
+    t.wire2("vddl", [(gc1, gate_y), (gc2, gate_y)])
+    t.via("Metal1", "Metal2", "inb", xs, n_top - xin.wf / 2)
+    t.wire2("inb", [(xs, n_top - xin.wf / 2), (xs, gate_y), (gn2, gate_y)])
+    tap_y = gate_y - 0.85
+    t.tap("ptap1", "vss", d["XN1"].x - 0.4, xi + xin.width + 0.4, tap_y)
+    for role, side in (("XN1", "left"), ("XN2", "right"), ("XIN", "right")):
+        xs = t.stripe(role, side)
+        t.box("Metal1", "vss", xs - 0.08, tap_y + 0.07, xs + 0.08, d[role].y)
+
+    # exits to the pad row
+    t.pad_y = tap_y - 0.55
+    t.exit3("out", t.stripe("XON", "left"), SD_VIA_Y)
+    t.exit2("in", gn1, gate_y)
+    t.exit2("vddl", gc1 + 1.25, gate_y)
+    t.via("Metal2", "Metal3", "vpb", 4.5, pc_gate)
+    t.exit3("vpb", 4.5, pc_gate)
+    t.via("Metal1", "Metal3", "ret", 5.3, PTAP_Y + TAP_W / 2)
+    t.exit3("ret", 5.3, PTAP_Y + TAP_W / 2)
+    t.via("Metal1", "Metal2", "vss", 6.0, tap_y + TAP_W / 2)
+    t.exit2("vss", 6.0, tap_y + TAP_W / 2)
+    t.exit3("outb", t.stripe("XBN", "right"), SD_VIA_Y)
+    t.via("Metal1", "Metal3", "vdd", xa1 + 0.48, NTAP_Y + 0.5)
+    t.exit3("vdd", xa1 + 0.48, NTAP_Y + 0.5)
+    xg = xi + 0.34 + xin.l / 2
+    t.wire2("in", [(xg, gap_y), (xi + xin.width - 0.23, gap_y)])
+    t.exit2("in", xi + xin.width - 0.23, gap_y)
+    t.via("Metal1", "Metal2", "vddl", tie3, pc_y + d["XIP"].wf / 2)
+    t.exit2("vddl", tie3, pc_y + d["XIP"].wf / 2)
+
+
+def _lo(t: Tile):
+    t.nets["src_p"], t.nets["src_n"] = t.net("ret"), t.net("vss")
+    t.tap_x0 = -0.4
+    xa0, xa1 = _latch(t, LO_COLS)
+    d = t.devs
+    top = NTAP_Y + 1.0 + NW_TGO
+    t.box("NWell", "ret", xa0 - NBL_ISO, PMOS_Y - NW_TGO, xa1 + NBL_ISO, top)
+
+    # input pair under the latch, its drains up to the latch nodes
+    xn = d["XN1"]
+    n_top = PTAP_Y - 0.45
+    n_y = n_top - xn.wf
+    t.mos("XN1", 2.5, n_y, "vss", "xb")
+    t.mos("XN2", 5.5, n_y, "x", "vss")
+    for role, side, net in (("XN1", "right", "xb"), ("XN2", "left", "x")):
+        xs = t.stripe(role, side)
+        t.via("Metal1", "Metal2", net, xs, n_y + xn.wf / 2)
+        t.wire2(net, [(xs, TRACK[net]), (xs, n_y + xn.wf / 2)])
+
+    # input inverter: one column under the out column, PMOS below
+    xin, xip = d["XIN"], d["XIP"]
+    t.mos("XIN", 0.0, n_top - xin.wf, "vss", "inb")
+    ip_y = n_top - xin.wf - 2 * NW_TGO - xip.wf
+    t.mos("XIP", 0.0, ip_y, "vddl", "inb")
+    t.box("GatPoly", "in", 0.34, ip_y + xip.wf, 0.34 + xin.l, n_top - xin.wf)
+    gap_y = ip_y + xip.wf + NW_TGO
+    xg = 0.34 + xin.l / 2
+    t.via("GatPoly", "Metal2", "in", xg, gap_y)
+    xs = t.stripe("XIN", "right")
+    t.box("Metal1", "inb", xs - 0.08, ip_y, xs + 0.08, n_top)
+    tie = t.tie("XIP", "left", "vddl")
+    t.box("NWell", "vddl", tie - 0.15 - NW_TGO, ip_y - NW_TGO, xip.width + NW_TGO, gap_y)
+    for role, side in (("XIN", "left"), ("XN1", "left"), ("XN2", "right")):
+        xv = t.stripe(role, side)
+        t.box("Metal1", "vss", xv - 0.08, d[role].y + d[role].wf, xv + 0.08, PTAP_Y + TAP_W - 0.07)
+
+    # gates of the pair: in above, inb below
+    g1 = t.gate_below("XN1", n_y - 0.45)
+    g2 = t.gate_below("XN2", n_y - 0.9)
+    t.wire2("in", [(xg, gap_y), (1.7, gap_y), (1.7, n_y - 0.45), (g1, n_y - 0.45)])
+    t.via("Metal1", "Metal2", "inb", xs, ip_y + xip.wf / 2)
+    t.wire2("inb", [(xs, ip_y + xip.wf / 2), (xs, n_y - 0.9), (g2, n_y - 0.9)])
+
+    # exits to the pad row
+    t.pad_y = min(ip_y - NW_TGO, n_y - 1.05) - 0.35
+    t.wire2("in", [(xg, gap_y), (-1.0, gap_y)])
+    t.exit2("in", -1.0, gap_y)
+    t.via("Metal1", "Metal2", "vddl", tie, ip_y + xip.wf / 2)
+    t.wire2("vddl", [(tie, ip_y + xip.wf / 2), (-0.45, ip_y + xip.wf / 2)])
+    t.exit2("vddl", -0.45, ip_y + xip.wf / 2)
+    t.exit3("out", t.stripe("XON", "left"), SD_VIA_Y)
+    t.via("Metal1", "Metal3", "vss", 4.6, PTAP_Y + TAP_W / 2)
+    t.exit3("vss", 4.6, PTAP_Y + TAP_W / 2)
+    t.exit3("outb", t.stripe("XBN", "right"), SD_VIA_Y)
+    t.via("Metal1", "Metal3", "ret", xa1 + 0.48, NTAP_Y + 0.5)
+    t.exit3("ret", xa1 + 0.48, NTAP_Y + 0.5)
+
+
+def _extent(t: Tile) -> tuple:
+    boxes = [b for layer, _, b in t.shapes] + [b for _, _, b in t.taps]
+    for d in t.devs.values():
+        e = NW_TGO if d.kind == "pmosHV" else 0.27
+        boxes.append((d.x - e, d.y - 0.18, d.x + d.width + e, d.y + d.wf + e))
+    boxes += [(x - 0.15, t.pad_y - 0.15, x + 0.15, t.pad_y + 0.1) for _, x in t.pads]
+    ntap = [b for c, _, b in t.taps if c == "ntap1"]
+    boxes += [(b[0] - 0.24, b[1] - 0.24, b[2] + 0.24, b[3] + 0.24) for b in ntap]
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def _shift(t: Tile, dx: float, dy: float):
+    def mv(b):
+        return (snap(b[0] + dx), snap(b[1] + dy), snap(b[2] + dx), snap(b[3] + dy))
+    t.shapes = [(layer, n, mv(b)) for layer, n, b in t.shapes]
+    t.taps = [(c, n, mv(b)) for c, n, b in t.taps]
+    t.vias = [(bl, tl, snap(x + dx), snap(y + dy), n, r) for bl, tl, x, y, n, r in t.vias]
+    t.pads = [(n, snap(x + dx)) for n, x in t.pads]
+    for d in t.devs.values():
+        d.x, d.y = snap(d.x + dx), snap(d.y + dy)
+    t.pad_y = snap(t.pad_y + dy)
+
+
+def make_tile(name: str, devs: list[Dev]) -> Tile:
+    kind = "hi" if name in HI else "lo"
+    roles = HI_NETS if kind == "hi" else LO_NETS
+    by_role = {d.name.split(".", 1)[1]: d for d in devs}
+    if set(by_role) != set(roles):
+        raise ValueError(f"{name}: devices {sorted(by_role)} differ from the tile's {sorted(roles)}")
+    nets: dict[str, str] = {}
+    for role, want in roles.items():
+        for r, n in zip(want, by_role[role].nets):
+            if nets.setdefault(r, n) != n:
+                raise ValueError(f"{name}.{role}: {r} is {n} here and {nets[r]} elsewhere")
+    t = Tile(name, kind, by_role, nets, key=("tile", name), row="T" if kind == "hi" else "L")
+    (_hi if kind == "hi" else _lo)(t)
+    x0, _, _, _ = _extent(t)
+    _shift(t, -x0, -t.pad_y)
+    t.ext = _extent(t)
+    return t
+
+
+def tile_metal(t: Tile, dx: float = 0.0, dy: float = 0.0) -> dict[str, list[tuple[str, tuple]]]:
+    """Every GatPoly and metal shape of a tile with its net, via pads and tap metal included."""
+    out: dict[str, list] = {k: [] for k in SPACE}
+
+    def add(layer, net, b):
+        out[layer].append((net, (snap(b[0] + dx), snap(b[1] + dy), snap(b[2] + dx), snap(b[3] + dy))))
+    for layer, net, b in t.shapes:
+        if layer in out:
+            add(layer, net, b)
+    for bl, tl, x, y, net, rows in t.vias:
+        if bl == "Activ":
+            add("Metal1", net, (x - 0.08, y - 0.3, x + 0.08, y + 0.3))
+            continue
+        for layer in STACK[STACK.index(bl):STACK.index(tl) + 1]:
+            hx, hy = PAD[layer]
+            add(layer, net, (x - hx, y - hy, x + hx, y + hy))
+    for cell, net, b in t.taps:
+        inset = 0.07 if cell == "ptap1" else 0.08
+        add("Metal1", net, (b[0] + 0.02, b[1] + inset, b[2] - 0.02, b[3] - inset))
+    return out
+
+
+def tile_conflicts(t: Tile) -> list[str]:
+    out = []
+    for layer, shapes in tile_metal(t).items():
+        s = SPACE[layer]
+        shapes = sorted(shapes, key=lambda v: v[1][0])
+        for i, (na, a) in enumerate(shapes):
+            for nb, b in shapes[i + 1:]:
+                if b[0] >= a[2] + s:
+                    break
+                if na != nb and a[0] - s < b[2] - 1e-6 and b[0] - s < a[2] - 1e-6 and \
+                        a[1] - s < b[3] - 1e-6 and b[1] - s < a[3] - 1e-6:
+                    out.append(f"{t.name} {layer}: {na} {a} against {nb} {b}")
+    return out
+
+
 # ---- islands: devices of one well and their guard ring --------------------------
 def ring_ext(key) -> float:
     """Outer box past the ring's Activ."""
-    return {"nwell": NW_ENC, "iso": 3 * NW_ENC + RING_W, "sub": 0.0, "cap": 0.0}[key[0]]
+    return {"nwell": NW_ENC, "iso": 3 * NW_ENC + RING_W, "sub": 0.0, "cap": 0.0, "tile": 0.0}[key[0]]
 
 
 def left_margin(key) -> float:
     """Left device feature to the outer box."""
-    return 0.0 if key[0] == "cap" else RGAP_LB + RING_W + ring_ext(key)
+    return 0.0 if key[0] in ("cap", "tile") else RGAP_LB + RING_W + ring_ext(key)
 
 
 def right_margin(key) -> float:
-    return 0.0 if key[0] == "cap" else RGAP_RT + RING_W + ring_ext(key)
+    return 0.0 if key[0] in ("cap", "tile") else RGAP_RT + RING_W + ring_ext(key)
 
 
 @dataclass
@@ -234,6 +655,10 @@ class Island:
 
 def island_boxes(isl: Island):
     ds = isl.devs
+    if isl.key[0] == "tile":
+        t = ds[0]
+        isl.outer = (t.x + t.ext[0], t.y + t.ext[1], t.x + t.ext[2], t.y + t.ext[3])
+        return
     if isl.key[0] == "cap":
         isl.outer = (min(d.x - 0.6 for d in ds), min(d.y + CAP_VIA_Y - CAP_TM1 for d in ds),
                      max(d.x + d.l + 0.6 for d in ds), max(d.y + d.w + 0.6 for d in ds))
@@ -279,24 +704,25 @@ class Trunk:
 
 @dataclass
 class Plan:
-    devices: list = field(default_factory=list)
+    devices: list = field(default_factory=list)         # drawn in rows
+    tiles: list = field(default_factory=list)
     islands: dict = field(default_factory=dict)         # row: [Island]
     ys: dict = field(default_factory=dict)              # row: Activ bottom
     stubs: list = field(default_factory=list)           # net, x, y_pad, y_track
     tracks: dict = field(default_factory=dict)          # row: [Track]
     trunks: list = field(default_factory=list)
-    pins: list = field(default_factory=list)            # net, (x0, y0, x1, y1) on Metal3
+    labels: list = field(default_factory=list)          # net, layer, (x0, y0, x1, y1)
     bbox: tuple = ()
 
 
-def _place_x(devs: list[Dev]):
+def _place_x(devs: list[Dev], rows, slices):
     """Slices left to right; in each row a slice's devices follow on with DEV_GAP
     where the well goes on, and with both rings and WELL_GAP where it changes."""
     last: dict[str, tuple] = {}                 # row: (key, right end of the last device)
     origin = 0.0
-    for names in SLICES:
+    for names in slices:
         parts = {}
-        for r in ROWS:
+        for r in rows:
             ds = [d for d in devs if d.row == r and d.name.split(".")[0] in names]
             if r == "W":
                 ds.sort(key=lambda d: d.nets[3] == "vddl")
@@ -337,6 +763,19 @@ def _place_x(devs: list[Dev]):
         origin = need
 
 
+def _place_tiles(tiles: list[Tile], devs: list[Dev]):
+    """Tiles of a row in the order of the drivers they feed, each centred over them
+    where its neighbours leave room."""
+    def centre(t):
+        under = [d for d in devs if d.name.split(".")[0] in FEEDS[t.name]]
+        return (min(d.x - d.left for d in under) + max(d.x + d.right for d in under)) / 2
+    for row in ("T", "L"):
+        end = -math.inf
+        for t in sorted((t for t in tiles if t.row == row), key=centre):
+            t.x = snap(max(centre(t) - t.width / 2, end + TILE_GAP))
+            end = t.x + t.width
+
+
 def _islands(devs: list[Dev], row: str) -> list[Island]:
     out: list[Island] = []
     for d in sorted((d for d in devs if d.row == row), key=lambda d: d.x):
@@ -370,7 +809,7 @@ def _ties(isl: Island, stub_x: list[float]):
                     raise ValueError(f"no room for a ring tie of {net} in {lo:.1f}..{hi:.1f}")
             if x is not None:
                 isl.ties.append((net, x, snap(y)))
-    if isl.key[0] == "cap":
+    if isl.key[0] in ("cap", "tile"):
         return
     along(isl.ring, isl.net, isl.ring[1] + RING_W / 2)
     if isl.key[0] == "iso":
@@ -379,24 +818,29 @@ def _ties(isl: Island, stub_x: list[float]):
 
 def plan(ip: Path = ROOT / "ip") -> Plan:
     P = Plan()
-    devs = flatten(ip=ip)
+    flat = flatten(ip=ip)
+    devs = [d for d in flat if d.name.split(".")[0] not in HI + LO]
     for d in devs:
         classify(d)
     P.devices = devs
-    _place_x(devs)
+    P.tiles = [make_tile(n, [d for d in flat if d.name.split(".")[0] == n]) for n in HI + LO]
+    for rows, slices in SLICES.items():
+        _place_x(devs, rows, slices)
+    _place_tiles(P.tiles, devs)
+    items = devs + P.tiles
 
     # rows in local y (Activ bottom at 0), islands, ties
     for r in ROWS:
-        P.islands[r] = _islands(devs, r)
+        P.islands[r] = _islands(items, r)
         for isl in P.islands[r]:
             island_boxes(isl)
     for r in ROWS:
-        xs = [t[1] for d in devs if d.row == r for t in d.terminals()]
+        xs = [t[1] for d in items if d.row == r for t in d.terminals()]
         for isl in P.islands[r]:
             _ties(isl, xs)
 
     def terms(r):
-        out = [t for d in devs if d.row == r for t in d.terminals()]
+        out = [t for d in items if d.row == r for t in d.terminals()]
         return out + [t for isl in P.islands[r] for t in isl.ties]
 
     def extent(r):
@@ -456,7 +900,12 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
                         best = (dist, r, edge)
         pin_at[n] = (best[1], best[2])
 
-    # tracks: left-edge packing in each channel
+    # tracks: left-edge packing in each channel; nets that switch against each other
+    # are kept a track apart, as their coupling counts twice, and the long gate lines
+    # of the drivers a track from the rails
+    pairs = {frozenset((t.net("out"), t.net("outb"))) for t in P.tiles} | {frozenset(("cf", "cbf"))}
+    pairs |= {frozenset((f"{a}{k}", f"{b}{k}")) for k in range(1, 5) for a, b in (("pout_b", "pdump_b"), ("nout", "ndump"))}
+    pairs |= {frozenset((n, rail)) for n in ("a", "ab", "cf", "cbf") for rail in ("vdd", "vss", "ret", "vddl")}
     for r in ROWS:
         segs = []
         for n, xs in chan[r].items():
@@ -469,15 +918,20 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
                 lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
             segs.append(Track(n, snap(lo), snap(hi), vias=sorted(xs)))
         segs.sort(key=lambda s: (s.x0, s.net))
-        ends: list[float] = []
+        lanes: list[list[Track]] = []
         for s in segs:
-            for i, e in enumerate(ends):
-                if s.x0 >= e + WIRE:
-                    s.index, ends[i] = i, s.x1
+            i = 0
+            while True:
+                if i == len(lanes):
+                    lanes.append([])
+                free = all(s.x0 >= o.x1 + WIRE or o.x0 >= s.x1 + WIRE for o in lanes[i])
+                near = any(frozenset((s.net, o.net)) in pairs and s.x0 < o.x1 + WIRE and o.x0 < s.x1 + WIRE
+                           for j in (i - 1, i + 1) if 0 <= j < len(lanes) for o in lanes[j])
+                if free and not near:
                     break
-            else:
-                s.index = len(ends)
-                ends.append(s.x1)
+                i += 1
+            s.index = i
+            lanes[i].append(s)
         P.tracks[r] = segs
 
     # rows and channels in y, top to bottom
@@ -493,7 +947,7 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
             y_b = P.ys[prev] + extent(prev)[0] - WELL_GAP - extent(r)[1]
             y = snap(min(y_a, y_b))
         P.ys[r] = y
-    for d in devs:
+    for d in items:
         d.y = P.ys[d.row]
     for r in ROWS:
         for isl in P.islands[r]:
@@ -513,7 +967,7 @@ def plan(ip: Path = ROOT / "ip") -> Plan:
     for n, (r, edge) in pin_at.items():
         tr = next(t for t in P.tracks[r] if t.net == n)
         x0 = edge if edge == XMIN else edge - 1.0
-        P.pins.append((n, (snap(x0), snap(tr.y - WIRE / 2), snap(x0 + 1.0), snap(tr.y + WIRE / 2))))
+        P.labels.append((n, "Metal3", (snap(x0), snap(tr.y - WIRE / 2), snap(x0 + 1.0), snap(tr.y + WIRE / 2))))
 
     ylo = min([isl.outer[1] for r in ROWS for isl in P.islands[r]] + [t.y for r in ROWS for t in P.tracks[r]])
     yhi = max(isl.outer[3] for r in ROWS for isl in P.islands[r])
@@ -540,6 +994,10 @@ def metal_shapes(P: Plan) -> dict[str, list[tuple[str, tuple]]]:
             for net, x, yp in d.terminals():
                 for lst in (m2, m3, m4):
                     lst.append((net, (x - 0.35, yp - 0.31, x + 0.35, yp + 0.31)))
+    for t in P.tiles:
+        inner = tile_metal(t, t.x, t.y)
+        m2 += inner["Metal2"]
+        m3 += inner["Metal3"]
     return {"Metal2": m2, "Metal3": m3, "Metal4": m4}
 
 
@@ -564,7 +1022,7 @@ def area(P: Plan) -> tuple[float, float]:
 
 if __name__ == "__main__":
     P = plan()
-    for c in conflicts(P)[:40]:
+    for c in (conflicts(P) + [c for t in P.tiles for c in tile_conflicts(t)])[:40]:
         print("conflict", c)
     w, h = area(P)
     print(f"{len(P.devices)} devices, {len(P.trunks)} trunks")

@@ -2,13 +2,13 @@
 * nodes are held by .ic through the operating point and let go at the first step
 * (design note 35): as .nodeset they were lost in gmin stepping, whose large gmin leaves
 * the weak latches without gain.
-.ic v(x1.xdrv.xha.x)=0 v(x1.xdrv.xha.xb)={vdd}
-.ic v(x1.xdrv.xlc.x)={-vdd} v(x1.xdrv.xlc.xb)=0
-.ic v(x1.xdrv.xhs.x)=0 v(x1.xdrv.xhs.xb)={vdd}
-.ic v(x1.xdrv.xls.x)={-vdd} v(x1.xdrv.xls.xb)=0
-.ic v(x1.xdrv.xhg2.x)=0 v(x1.xdrv.xhg2.xb)={vdd}
-.ic v(x1.xdrv.xlg2.x)={-vdd} v(x1.xdrv.xlg2.xb)=0
-.ic v(x1.xdrv.xhg3.x)=0 v(x1.xdrv.xhg3.xb)={vdd}
-.ic v(x1.xdrv.xlg3.x)={-vdd} v(x1.xdrv.xlg3.xb)=0
-.ic v(x1.xdrv.xhg4.x)=0 v(x1.xdrv.xhg4.xb)={vdd}
-.ic v(x1.xdrv.xlg4.x)={-vdd} v(x1.xdrv.xlg4.xb)=0
+.ic v(x1.xdrv.xha_x)=0 v(x1.xdrv.xha_xb)={vdd}
+.ic v(x1.xdrv.xlc_x)={-vdd} v(x1.xdrv.xlc_xb)=0
+.ic v(x1.xdrv.xhs_x)=0 v(x1.xdrv.xhs_xb)={vdd}
+.ic v(x1.xdrv.xls_x)={-vdd} v(x1.xdrv.xls_xb)=0
+.ic v(x1.xdrv.xhg2_x)=0 v(x1.xdrv.xhg2_xb)={vdd}
+.ic v(x1.xdrv.xlg2_x)={-vdd} v(x1.xdrv.xlg2_xb)=0
+.ic v(x1.xdrv.xhg3_x)=0 v(x1.xdrv.xhg3_xb)={vdd}
+.ic v(x1.xdrv.xlg3_x)={-vdd} v(x1.xdrv.xlg3_xb)=0
+.ic v(x1.xdrv.xhg4_x)=0 v(x1.xdrv.xhg4_xb)={vdd}
+.ic v(x1.xdrv.xlg4_x)={-vdd} v(x1.xdrv.xlg4_xb)=0

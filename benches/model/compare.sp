@@ -34,16 +34,16 @@ N1 vddm vssm 0 vddlm irefm elecm cath_en anod_en short_en ca3 ca2 ca1 ca0 cc3 cc
 * As .nodeset they were lost in gmin stepping, whose large gmin leaves the weak latches
 * without gain, and at fast_hot the compare run's operating point then failed every
 * stepping method.
-.ic v(x1.xdrv.xha.x)=0 v(x1.xdrv.xha.xb)={vdd}
-.ic v(x1.xdrv.xlc.x)={-vdd} v(x1.xdrv.xlc.xb)=0
-.ic v(x1.xdrv.xhs.x)=0 v(x1.xdrv.xhs.xb)={vdd}
-.ic v(x1.xdrv.xls.x)={-vdd} v(x1.xdrv.xls.xb)=0
-.ic v(x1.xdrv.xhg2.x)=0 v(x1.xdrv.xhg2.xb)={vdd}
-.ic v(x1.xdrv.xlg2.x)={-vdd} v(x1.xdrv.xlg2.xb)=0
-.ic v(x1.xdrv.xhg3.x)=0 v(x1.xdrv.xhg3.xb)={vdd}
-.ic v(x1.xdrv.xlg3.x)={-vdd} v(x1.xdrv.xlg3.xb)=0
-.ic v(x1.xdrv.xhg4.x)=0 v(x1.xdrv.xhg4.xb)={vdd}
-.ic v(x1.xdrv.xlg4.x)={-vdd} v(x1.xdrv.xlg4.xb)=0
+.ic v(x1.xdrv.xha_x)=0 v(x1.xdrv.xha_xb)={vdd}
+.ic v(x1.xdrv.xlc_x)={-vdd} v(x1.xdrv.xlc_xb)=0
+.ic v(x1.xdrv.xhs_x)=0 v(x1.xdrv.xhs_xb)={vdd}
+.ic v(x1.xdrv.xls_x)={-vdd} v(x1.xdrv.xls_xb)=0
+.ic v(x1.xdrv.xhg2_x)=0 v(x1.xdrv.xhg2_xb)={vdd}
+.ic v(x1.xdrv.xlg2_x)={-vdd} v(x1.xdrv.xlg2_xb)=0
+.ic v(x1.xdrv.xhg3_x)=0 v(x1.xdrv.xhg3_xb)={vdd}
+.ic v(x1.xdrv.xlg3_x)={-vdd} v(x1.xdrv.xlg3_xb)=0
+.ic v(x1.xdrv.xhg4_x)=0 v(x1.xdrv.xhg4_xb)={vdd}
+.ic v(x1.xdrv.xlg4_x)={-vdd} v(x1.xdrv.xlg4_xb)=0
 .ic v(elec)=0 v(ea)=0 v(ecap)=0 v(elecm)=0 v(eam)=0 v(ecapm)=0
 .save i(vsense) i(vsensem) v(ecap) v(ecapm) v(vss) v(vdd) v(vddl) v(cath_en) v(anod_en) v(short_en)
 .save v(cc3) v(ca3) i(vdd) i(vss) i(vl) i(vddm) i(vssm) i(vlm)

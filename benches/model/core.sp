@@ -7,7 +7,8 @@ vss  vss 0 {-vdd}
 vl   vddl vss {vlogic}
 iref vdd irefp 5u
 rrefp irefp iref 10k
-XBIAS vdd vss vddl 0 iref ndac ndcas nhv pcas ncas fcas vpb logab_bias
+* the DACs idle (every bit low): the core's own inputs are ipin and ifin
+XDB vdd vss vddl 0 iref idlea idlec pcas ncas fcas vpb vss vss vss vss vss vss vss vss logab_dacbias
 ipin pin vss 0
 ifin fin vss 0
 * switch selects: 1 turns the anodic output, the cathodic output or the short on

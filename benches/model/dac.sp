@@ -23,17 +23,13 @@ bb0 b0 vss v={vlogic}*v(s0)
 * DAC_A's half
 irefa vdd irefap 5u
 rrefa irefap irefa 10k
-XBIASA vdd vss vddl 0 irefa ndaca ndcasa nhva pcasa ncasa fcasa vpba logab_bias
-XDACA outa vss vddl ndaca ndcasa nhva b3 b2 b1 b0 logab_dac
-XIDLEC idlec vss vddl ndaca ndcasa nhva vss vss vss vss logab_dac
+XDBA vdd vss vddl 0 irefa outa idlec pcasa ncasa fcasa vpba b3 b2 b1 b0 vss vss vss vss logab_dacbias
 vha outa vss 0
 vhic idlec vss @IDLE_C@
 * DAC_C's half
 irefc vdd irefcp 5u
 rrefc irefcp irefc 10k
-XBIASC vdd vss vddl 0 irefc ndacc ndcasc nhvc pcasc ncasc fcasc vpbc logab_bias
-XDACC outc vss vddl ndacc ndcasc nhvc b3 b2 b1 b0 logab_dac
-XIDLEA idlea vss vddl ndacc ndcasc nhvc vss vss vss vss logab_dac
+XDBC vdd vss vddl 0 irefc idlea outc pcasc ncasc fcasc vpbc vss vss vss vss b3 b2 b1 b0 logab_dacbias
 vhc outc vss 0
 vhia idlea vss @IDLE_A@
 .control

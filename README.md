@@ -14,10 +14,9 @@ at their operating point and each phase is switched at the mirror's output, so t
 balance holds at every code and range. Every switch is driven between its own rail and
 the return, so no sg13_hv gate sees more than about one rail (the process
 specification rates them at 3.3 V). A SystemVerilog sequencer times the
-phases in 10 us ticks. There is no trim, so every figure is untrimmed. The output core is
-drawn from the kit's PCells and simulated extracted; the bias with the DAC pair and the
-switch drive are drawn and pass their own sign-off, and the channel still simulates them
-as schematics. A Verilog-A model of the whole
+phases in 10 us ticks. There is no trim, so every figure is untrimmed. The three leaves
+(the output core, the bias with the DAC pair, the switch drive) are drawn from the kit's
+PCells, and the channel is simulated on their extracted netlists. A Verilog-A model of the whole
 channel, fitted from block simulations at each corner, serves system simulation (`make
 model`), the logic is placed and routed on the kit's standard cells (`make seq`), and
 the datasheet carries the error budget ([doc/datasheet.md](doc/datasheet.md), `make
@@ -164,14 +163,18 @@ and fast cell corners, in the flow's repair and in the sign-off STA alike (desig
 R21). Setup slack is 7,993 ns (slow corner) and hold slack 0.089 ns (fast corner; the
 flow repairs hold to 0.1 ns), with no DRC violation and no routed violation.
 
-The core (`make layout`, `layout/logab_core.py`): 306.5 x 67.9 um = 20,796 um2; each x10
-mirror one row of 1 + 10 unit instances with a dummy at each end (input unit in the
-middle, its source tapped Kelvin-style there, the range groups as contiguous runs), the
-cascodes, each group's output and dump switch pair under its units and the dump cascode
-in the row beside it; the fold pair common-centroid
-(A B B A); the short switch beside elec; ntap and ptap guard rings; source rails on
-4.8 um Metal2 (unit source resistance 0.38..1.84 Ohm PMOS x10, 0.38..2.40 Ohm NMOS x10,
-0.29..0.49 Ohm fold, `benches/common/core_rails.inc`, written by `make layout`).
+The core (`make layout`, `layout/logab_core.py`): 137.0 x 185.9 um = 25,474 um2. Each
+x10 mirror's bottom units are split into single fingers and drawn as a two-dimensional
+common-centroid array in three rows with a ring of dummy fingers (PMOS 3 x 11, 79 x 53 um;
+NMOS 3 x 8, 116 x 53 um). Every finger has the same orientation, and the centroid of the
+input unit's fingers and of each range's output fingers (x1, x2, x5, x10) coincide
+(`tests/test_layout_centroid.py`, limit 1 um). The switch pairs and the cascodes sit in
+rows beside each array, the fold's bottoms are a cross-quad and its cascodes ABBA, and tap
+strips run between the array rows. Source rails follow a ladder model in which each
+segment carries the current of every finger beyond it. The unit source resistances are
+12.1..19.8 Ohm for the PMOS x10, 13.4..22.1 Ohm for the NMOS x10 and 2.3 Ohm for the fold,
+mostly in the tap shared with the input unit (`benches/common/core_rails.inc`, written by
+`make layout`). Every pin lies on the outline on Metal2 or Metal3.
 
 ![core layout](doc/layout_core.png)
 
@@ -186,12 +189,12 @@ at 0.0005 % (tt, slow_cold) and 0.0014 % (fast_hot) against a 0.05 % row.
 
 ![bias and DAC pair layout](doc/layout_dacbias.png)
 
-The switch drive (`logab_lvshift`, `layout/logab_lvshift.py`): 238.2 x 63.9 um =
-15,210 um2, the NMOS with bulk on the return in an isolated p-well over nBuLay. Its own
-sign-off (`signoff run signoff/logab_lvshift.toml`) holds the block's static current at
-4.5 / 4.4 / 5.3 nA (tt / slow_cold / fast_hot, row 10 nA). Extracted, its shifters are
-about 2.3 times slower than the schematic, mostly from the wiring of the high-side latch
-nodes, so the channel keeps simulating the schematic until a redraw (design note 43).
+The switch drive (`logab_lvshift`, `layout/logab_lvshift.py`): 136.4 x 96.5 um =
+13,165 um2. Each level shifter is one tile whose latch nodes run on about 3 fF of Metal2,
+and the NMOS with bulk on the return sit in an isolated p-well over nBuLay. Lines that
+switch against each other never share neighbouring tracks. Extracted, its delays and
+make-before-break overlaps are within 1.25 times the schematic's at tt and slow_cold
+(design note 47).
 
 ![switch drive layout](doc/layout_lvshift.png)
 
@@ -235,12 +238,10 @@ test`, and prints `signoff/pending`.
 Other targets: `make layout` (the drawn blocks with KLayout from the kit's PCells:
 build/layout/logab_core.gds, logab_dacbias.gds and logab_lvshift.gds, never committed,
 with benches/common/core_rails.inc and doc/layout_core.png, layout_dacbias.png and
-layout_lvshift.png), `make core-netlist` (the core's netlist that both configurations
-simulate, build/layout/logab_core_merged.spice: Magic's extraction, whose 362 fingers
-`layout/merge_fingers.py` deals back into the schematic's 69 multi-finger devices with
-their junction areas, every wiring capacitor kept; every target that simulates builds it
-first), `make pex` (DRC, LVS, extraction and each drawn block's own row, then the
-pulse bench at every corner on the extracted core), `make corners` (the corner, review,
+layout_lvshift.png), `make netlists` (the netlists of the drawn blocks that the
+configurations simulate, build/layout/<cell>_merged.spice; every target that simulates
+builds them first), `make pex` (DRC, LVS, extraction, LEF and each drawn block's own row,
+then the pulse bench at every corner on the extracted blocks), `make corners` (the corner, review,
 sag, ranges and block benches at every corner), `make mc VRAIL=1.35` (the pulse bench under
 mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL bench).
 

@@ -691,3 +691,80 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Fix: trtol 1 in the rails bench. All four corners ran (`signoff sim
   signoff/logab.toml rails --corner tt,slow_cold,slow_hot,fast_hot --samples 0`, 11.3
   CPU-minutes), fs_rail_change 0.38 to 0.42 %.
+
+## 45. The channel simulates the drawn bias with the DAC pair
+- The channel instantiates logab_dacbias (one cell for the bias and both DACs) and every
+  bench of signoff/logab.toml simulates its extracted netlist with capacitance. The three
+  estimated loads on ndac, ndcas and nhv are gone with the schematic instances.
+- Failed first: the pulse bench's stress figures stopped on 88 nodes missing from the
+  saved data. Netgen leaves the 28 source nets of the DAC units unnamed (net_...),
+  because the units of a bit are interchangeable, and the saved node list is written
+  from the schematic.
+- Fix: layout/merge_fingers.py now serves any cell. It gives each unnamed net the
+  schematic name of a net with the same devices on it, taking interchangeable nets in
+  order, and merges the bias block's fingers as it does the core's. Magic's 261 devices
+  become the schematic's 235, and meas/savelist.py saves the extracted spelling of
+  x1.xdb's inner nets as it does for x1.xcore.
+- The pulse at tt on this netlist (`signoff sim signoff/logab.toml pulse --corner tt
+  --samples 0`) gave an imbalance of 0.0387 % against 0.0366 % on the schematics, in
+  51 s of analysis as before (3,515 equations, 8,454 transient iterations).
+- The raildrop bench's split vss leads (review R11) still use the schematics of the bias
+  and the DACs, because the drawn cell has one vss pin. Its bus resistance is extracted
+  only with parasitics "rc", which the merge does not read yet.
+
+## 46. A clock inside the bench top still stops after the bias fix
+- Failed: note 40 traced the "timestep too small" stops to the kicks on the bias lines,
+  which note 41 cut by a factor of two to five. The bench-top clock (Verilog delays, the
+  analog clock source at 0 V) was tried again on mismatch samples 71 and 94 of the
+  pulse bench at slow_cold, by hand on the sign-off run's deck. Both stopped at an
+  output edge (55.005 us, then 155.005 us and 275.005 us at trtol 7) with a step of
+  6.25e-19 s at node irefp. A reference source limited to its rail
+  (5 uA x tanh(V/0.2 V)) in place of the ideal one stopped the same way.
+- With the analog clock, `set xtrtol=7` now ran both samples (41.9 s of CPU against
+  51.8 s at trtol 1 for sample 71, 6,277 against 8,559 transient iterations). It is not
+  taken, because note 40's terms bench showed that trtol 7 moves a shifter's trip by
+  about 20 ns with the step sequence. At 75 uA that is 0.02 % of a phase's charge, half
+  the typical imbalance being measured.
+- Cause: not found. The edge after a long step, with no clock breakpoint before it, does
+  not converge at any step size.
+- Fix: none kept. The ci-budget row keeps this as its fourth attempt.
+
+## 47. The switch drive redrawn for speed, and the NMOS group lines' kicks
+- Failed: extracted, the switch drive's shifters were about 2.3 times slower than the
+  schematic (note 43). The latch nodes x and xb ran about 80 um through three routing
+  channels (15 to 19 fF each), charged only by a weak 0.3/2 PMOS. The drivers' gate lines
+  a, ab, cf and cbf added 86 to 120 fF, and a and ab sat on neighbouring tracks with
+  18 fF between them while switching against each other.
+- Fix: each level shifter is one tile whose latch is four PMOS-over-NMOS columns with x
+  and xb on short Metal2 (3.0 to 3.3 fF). The driver rows are packed separately, and nets
+  that switch against each other, or a gate line and a rail, never share neighbouring
+  tracks. `signoff run signoff/logab_lvshift.toml` then gave anod_off 46.0 against
+  42.0 ns (schematic) at tt and 76.2 against 68.1 ns at slow_cold, with every delay and
+  overlap within 1.25 times the schematic's.
+- Failed next: with the redrawn core (note 48) and the drawn switch drive in the channel,
+  line_overshoot reached 59.2 mV at fast_hot on ndump2 (row 50 mV; `signoff sim
+  signoff/logab.toml pulse --corner fast_hot,slow_hot --samples 0`).
+- Cause: wiring couples each NMOS group's output line to the opposite dump line
+  (ndump2 to nout1 5.8 fF in the switch drive, ndump2 to nout2 3.3 fF on the core's
+  Metal4 tracks). Make before break lets the rising line kick the one still held on, and
+  groups 1 and 2 have the weakest drivers and the smallest MIM capacitors.
+- Fix: the drivers of NMOS groups 1 and 2 are sized for two units (k = 2), which doubles
+  their drive and their capacitor. The same run at fast_hot gave 44.1 mV, now on nout3.
+
+## 48. The core as two-dimensional common-centroid arrays
+- Each x10 mirror's bottom units are single fingers in a three-row array with a ring of
+  dummies, every range's output fingers centred on the input unit's
+  (`tests/test_layout_centroid.py`). The fold is a cross-quad.
+- Failed first: `signoff run signoff/logab_core.toml --only drc` gave 40 LU.a and 18 LU.b
+  items, because with ties only on the guard rings the middle of the 80 to 116 um wide
+  arrays was more than 20 um from a tie. Tap strips now run in both inner channels of
+  each array and between the array and its switch row, and the DRC run was clean.
+- Failed next: LVS reported "port vss lacks 17 sg13_hv_nmos body". The ring-to-spine vias
+  were skipped wherever a Metal3 vertical shared their x at any y, so the ptap ring
+  reached no vss metal. A via is now skipped only where a vertical crosses the ring, and
+  LVS matched 69 devices and 26 ports.
+- The rails are a ladder model (each segment carries every finger beyond it): 12 to
+  22 Ohm a unit, mostly in the tap shared with the input unit, so rail_drop_ratio is
+  0.0003 % at tt (`signoff sim signoff/logab.toml raildrop --corner tt --samples 0`;
+  0.008 % with the star model). The core grew from 20,810 to 25,474 um2. The pulse at
+  tt gave an imbalance of 0.036 % (0.037 % before).
