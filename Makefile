@@ -27,7 +27,7 @@ MERGED     := logab_core logab_dacbias logab_lvshift
 NETLISTS   := $(MERGED:%=build/layout/%_merged.spice)
 SIMULATE   := osdi cosim-vvp $(NETLISTS)
 
-.PHONY: all typ corners mc layout netlists pex model osdi seq datasheet test signoff clean
+.PHONY: all typ corners crossings mc layout netlists pex model osdi seq datasheet test signoff clean
 
 all: typ
 
@@ -55,6 +55,34 @@ corners: $(SIMULATE)
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) pulse tick residual linearity rails sag knee raildrop powerup terms mcterms lvshift short ranges \
 	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/corners \
 	  | tee reports/corners.txt
+
+# The specification's corner crossings that no locked corner holds (design review R31),
+# outside CI: each block's shortest bench at ff, 70 C and 1.35 V, and with the 1.2 V rail
+# at 1.08 V (slow_cold) and at 1.32 V (fast_hot). The short switch has no 1.2 V rail, so
+# the harness refuses vlogic for it and it runs at the first crossing only. Every
+# crossing runs, and the target fails at the end if any run failed or any row was missed
+# (about 30 CPU-minutes).
+CROSS_BENCHES := pulse knee lvshift short rangedc raildrop powerup
+CROSS_JOBS    ?= 2
+
+crossings: $(SIMULATE)
+	$(call need,$(SIGNOFF),the sign-off harness)
+	@mkdir -p reports
+	@echo "make crossings: slow and cold alone is the locked corner slow_cold, run by $(SIGNOFF) run $(CONFIG)" \
+	  | tee reports/crossings.txt
+	@status=0; \
+	cross() { name=$$1; shift; \
+	  echo "$(SIGNOFF) sim $(CONFIG) $$* --samples 0 -j $(CROSS_JOBS) --out build/crossings/$$name" \
+	    | tee -a reports/crossings.txt; \
+	  $(SIGNOFF) sim $(CONFIG) "$$@" --samples 0 -j $(CROSS_JOBS) --out build/crossings/$$name \
+	    | tee -a reports/crossings.txt; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || { echo "make crossings: $$name failed" | tee -a reports/crossings.txt; status=1; }; }; \
+	cross fast_hot-vdd1.35 $(CROSS_BENCHES) --corner fast_hot --at vdd=1.35; \
+	cross slow_cold-vlogic1.08 $(filter-out short,$(CROSS_BENCHES)) --corner slow_cold --at vlogic=1.08; \
+	cross fast_hot-vlogic1.32 $(filter-out short,$(CROSS_BENCHES)) --corner fast_hot --at vlogic=1.32; \
+	if grep -E "^row .*(missed|not measured)" reports/crossings.txt; then \
+	  echo "make crossings: a row was missed or not measured" | tee -a reports/crossings.txt; status=1; fi; \
+	exit $$status
 
 # Mismatch: the pulse bench with fixed seeds at the lowest rail (slow_cold is the
 # locked corner at 1.35 V and 0 C).

@@ -20,6 +20,11 @@ LOGAB raildrop: source-rail drops of the x10 mirrors and the fold (R8), vss shar
 *         lies on the replica-to-DAC_C path (the case of design review R11)
 *     rb  the bias block's own lead      ra  DAC_A's own lead
 *     rc  DAC_C's own lead               rn  the core's (NMOS x10 source) own lead
+*
+* (c) R11 on the drawn cell. The same two states with logab_dacbias as drawn (its one
+* vss pin, the extracted netlist): its lead rd and the core's lead rn meet at a node
+* joined to the vss pin through rj, the lead that carries the NMOS x10 return. Each of
+* rd and rj in turn takes 1 and 2 Ohm.
 .include common/core_rails.inc
 .param vea=0.72 vec=-0.80 vnin=0.70 iin=7.5u rz=1u
 
@@ -196,13 +201,35 @@ rsa ja vss {rz}
 rca ca ja {rz}
 rna na ja {rz}
 
+* ---- (c) the drawn bias with the DAC pair on one lead ---------------------------------
+.subckt rd_drawn vdd vss vddl iref elec ca cc pout pdump nout ndump d n
+XDB vdd d vddl ret iref pin fin pcas ncas fcas vpb ca ca ca ca cc cc cc cc logab_dacbias
+XCORE vdd n ret elec pin fin pcas ncas fcas pout pout pout pout pdump pdump pdump pdump
++ nout nout nout nout ndump ndump ndump ndump vdd logab_core
+vret ret 0 0
+.ends rd_drawn
+irdc vdd irdcp 5u
+rrdc irdcp irdc 10k
+XDC vdd vss vddl irdc edc vss vddl vdd 0 0 vss ddc ndc rd_drawn
+vmdc edc 0 {vec}
+rddc ddc jdc {rz}
+rndc ndc jdc {rz}
+rjdc jdc vss {rz}
+irda vdd irdap 5u
+rrda irdap irda 10k
+XDA vdd vss vddl irda eda vddl vss 0 vdd vss 0 dda nda rd_drawn
+vmda eda 0 {vea}
+rdda dda jda {rz}
+rnda nda jda {rz}
+rjda jda vss {rz}
+
 .control
 set num_threads=1
 set numdgt=12
 * Every current is printed as a magnitude, into raildrop.dat right after its operating
 * point, with that point's plot name: a failed op makes no plot and would leave the last
 * op's currents, so meas/bench_raildrop.py refuses a file whose eleven plot names are
-* not eleven different ones.
+* not fifteen different ones.
 op
 echo "plot_0_0 $curplot" > raildrop.dat
 * (a) the mirrors: output currents with the rails (1) and without (0)
@@ -217,6 +244,10 @@ print ip_rail ip_none if_rail if_none in_rail in_none >> raildrop.dat
 let seg_0_0_cath = abs(i(vmc))
 let seg_0_0_anod = abs(i(vma))
 print seg_0_0_cath seg_0_0_anod >> raildrop.dat
+* (c) the drawn cell, every lead at 1 uOhm
+let seg_w_0_cath = abs(i(vmdc))
+let seg_w_0_anod = abs(i(vmda))
+print seg_w_0_cath seg_w_0_anod >> raildrop.dat
 * shared lead
 alter rsc = 1
 alter rsa = 1
@@ -302,6 +333,38 @@ let seg_n_2_anod = abs(i(vma))
 print seg_n_2_cath seg_n_2_anod >> raildrop.dat
 alter rnc = 1e-6
 alter rna = 1e-6
+* (c) the drawn cell's own lead
+alter rddc = 1
+alter rdda = 1
+op
+echo "plot_d_1 $curplot" >> raildrop.dat
+let seg_d_1_cath = abs(i(vmdc))
+let seg_d_1_anod = abs(i(vmda))
+print seg_d_1_cath seg_d_1_anod >> raildrop.dat
+alter rddc = 2
+alter rdda = 2
+op
+echo "plot_d_2 $curplot" >> raildrop.dat
+let seg_d_2_cath = abs(i(vmdc))
+let seg_d_2_anod = abs(i(vmda))
+print seg_d_2_cath seg_d_2_anod >> raildrop.dat
+alter rddc = 1e-6
+alter rdda = 1e-6
+* (c) the lead shared with the NMOS x10 return
+alter rjdc = 1
+alter rjda = 1
+op
+echo "plot_j_1 $curplot" >> raildrop.dat
+let seg_j_1_cath = abs(i(vmdc))
+let seg_j_1_anod = abs(i(vmda))
+print seg_j_1_cath seg_j_1_anod >> raildrop.dat
+alter rjdc = 2
+alter rjda = 2
+op
+echo "plot_j_2 $curplot" >> raildrop.dat
+let seg_j_2_cath = abs(i(vmdc))
+let seg_j_2_anod = abs(i(vmda))
+print seg_j_2_cath seg_j_2_anod >> raildrop.dat
 quit 0
 .endc
 .end

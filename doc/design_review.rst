@@ -1,11 +1,11 @@
 LOGAB design review
 ===================
 
-The plan was reviewed before any circuit existed (R1 to R9), the first cut was reviewed
-on its schematic at four corners (R10 to R13), and the drawn channel was reviewed
-together with the plan for the modes (R14 to R29), and the complete sign-off was reviewed
-(R30 to R36). A second review of the plan found the
-case of the dead shorting switch (C1). Each finding below gives the case that fails, its
+The architecture was reviewed before any circuit existed (R1 to R9), the first cut was
+reviewed on its schematic at four corners (R10 to R13), the drawn channel was reviewed
+together with the architecture of the modes (R14 to R29), and the complete sign-off was
+reviewed (R30 to R36). A second review of the architecture found the case of the dead
+shorting switch (C1). Each finding below gives the case that fails, its
 severity, the fix or the reason for none, and the test or run that covers it.
 
 Severity is *high* where a binding row or the patient's safety fails, *medium* where a
@@ -111,7 +111,8 @@ that list.
      - DAC units near weak inversion share vss with the NMOS x10 return (about 0.13 %
        per ohm). The DAC pair's mismatch was one DAC's figure.
      - medium
-     - Units in stronger inversion. The integration rule (replica among the units,
+     - Units in stronger inversion (the split-lead figure is now 0.089 % per ohm at
+       tt). The integration rule (replica among the units,
        DAC_A and DAC_C interleaved, local vss joined once away from the NMOS x10
        return) is in the DAC's header and the README.
      - Rail-drop bench (``vss_sens_shared_pct_per_ohm``) and mismatch-terms bench
@@ -120,8 +121,10 @@ that list.
        (``signoff/logab_dacbias.toml``: DRC, LVS, extraction, LEF, row
        ``dac_pair_ratio``, planted fault ``tests/faults/dac_unit_wrong_length.patch``
        caught by LVS). The channel's benches simulate it extracted (design note 45).
-       The vss sensitivity on the drawn bus needs its resistance extracted and is
-       pending as ``review-R11-drawn-bus``.
+       The rail-drop bench holds the drawn cell on one lead: the lead it shares with
+       the NMOS x10 return moves the imbalance by 0.0002 % per ohm at tt
+       (``vss_sens_drawn_shared_pct_per_ohm``). The resistance of its own bus needs
+       an RC extraction and is pending as ``review-R11-drawn-bus``.
    * - R12
      - The NMOS x10 knee sat 30 to 60 mV from the full-scale swing at slow_hot by hand.
      - high
@@ -286,15 +289,25 @@ that list.
      - The configuration register accepts phases past compliance: +8.8 % at 100 ticks,
        code 15, slow_hot.
      - high
-     - Planned: the register refuses a word whose phase charge comes within 50 mV of
-       the knee at slow_hot and the lowest rail, with a new err bit.
-     - Not built. Pending as ``review-R30-config-limits``.
+     - The register refuses a word whose phase would take the specification's electrode
+       past 0.99 V (code x range gain x (100 + ticks) above 19800), 50 mV inside the
+       NMOS x10 knee at slow_hot and 1.35 V (err[5]). The datasheet gives the longest
+       accepted phase at each code and range and says that a heavier electrode shortens
+       it.
+     - RTL bench (``make seq-bench``: both sides of the limit at every code of x10 and
+       x5, and a sweep of every range, code and width; the routed netlist sweeps all
+       16,320 words); long-phase bench, row ``imbalance_longest_phase`` at slow_hot
+       (0.056 % at 32 ticks, code 15, x10, ``signoff sim signoff/logab.toml longphase
+       --corner slow_hot --samples 0``).
    * - R31
      - The specification's corner crossings were never run.
      - medium
-     - Planned: a make target for each block's shortest bench at the crossings, and a
-       design note with its figures.
-     - Not built. Pending as ``review-R31-crossings``.
+     - ``make crossings`` runs each block's shortest bench (pulse, knee, lvshift, short,
+       rangedc, raildrop, powerup) at ff, 70 C and 1.35 V and with the 1.2 V rail at
+       1.08 V (slow_cold) and 1.32 V (fast_hot), outside CI; slow and cold is the locked
+       corner slow_cold.
+     - The target's run, design note 50. Passives against transistors needs a corner of
+       its own and is pending as ``review-R31-passives``.
    * - R32
      - The model's edge run and the level shifter's unit bench drove the IP from ideal
        sources.
@@ -324,8 +337,10 @@ that list.
    * - R35
      - Records named a path outside the project and stale figures.
      - low
-     - Project terms only, each figure from its run.
-     - Open in ``signoff/pending`` (review-R35-records).
+     - Project terms only: no file names a path outside the project or cites the plan
+       or a session; the stale figures (design notes 7 and 19, the DAC's vss
+       sensitivity, the R15 kick in ``signoff/pending``) now name their runs.
+     - Reading of the repository (``grep`` for the plan, sessions and outside paths).
    * - R36
      - The undrawn blocks' own long nets carry no estimated wire load.
      - low

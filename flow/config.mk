@@ -1,8 +1,4 @@
-# LOGAB logic (configuration register and sequencer) through the stock
-# OpenROAD flow (ORFS in $FLOW_HOME) on ihp-sg13g2. Read by
-#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file> WORK_HOME=<run folder>
-# from flow/run_flow.sh; every path below is the repository's or the kit's, and
-# the flow writes only under WORK_HOME.
+# read by $(FLOW_HOME)/Makefile through DESIGN_CONFIG (flow/run_flow.sh), which writes under WORK_HOME only
 
 LOGAB_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
 LOGAB_FLOW := $(LOGAB_ROOT)/flow
@@ -34,9 +30,8 @@ export ABC_AREA = 1
 
 # Floorplan. The platform's power ring (TopMetal1/2, 4.5 um off the core, two
 # 5 um straps 2 um apart) needs a core of 100 um or more and 20 um between core
-# and die. The cells (about 1,400, some 17,000 um2, half of it the configuration
-# register's two charge products) fill 45 % of a square core, which then comes to
-# about 195 um a side.
+# and die. The synthesised cells (about 1,800, some 22,500 um2) fill 45 % of a
+# square core of about 224 um a side.
 export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 20

@@ -27,12 +27,20 @@ set_input_delay -min 0.0 -clock clk $ctrl_inputs
 # The controller drives each input through a small buffer.
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $ctrl_inputs
 
+# The comparator's decisions are taken at the edge that ends a quiet tick. They are
+# not clocked, so the same 2 us is kept for them: a decision must be settled 8 us
+# after the quiet tick starts.
+set cmp_inputs [list [get_ports cmp_hi] [get_ports cmp_lo]]
+set_input_delay -max [expr {0.2 * $clk_period}] -clock clk $cmp_inputs
+set_input_delay -min 0.0 -clock clk $cmp_inputs
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X $cmp_inputs
+
 # Outputs go to the analog channel, which has no clock: cath_en, anod_en and
 # short_en into the level shifters (3.1..6.9 ns), ca and cc into the DACs' bit
-# switches, grp2..grp4 to the mirrors' output groups, busy, armed, refused and err
-# back to the controller. A fifth of the period (2 us) is kept for the level
-# shifters, the DAC and mirror settling, and
-# the controller's own input delay; the sequencer's break-before-make is one
+# switches, grp2..grp4 to the mirrors' output groups, cmp_en and cmp_strobe to the
+# comparator, busy, bal_err, armed, refused and err back to the controller. A fifth
+# of the period (2 us) is kept for the level shifters, the DAC and mirror settling,
+# and the controller's own input delay. The sequencer's break-before-make is one
 # whole tick, so an edge that settles within 2 us keeps every phase apart.
 set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [all_outputs]
 # No hold requirement at the receivers (level shifters and DAC switches are not

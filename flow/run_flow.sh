@@ -1,20 +1,5 @@
 #!/usr/bin/env bash
-# The LOGAB logic's OpenROAD flow and its sign-off figures, in one run folder:
-#
-#   bash flow/run_flow.sh RUNDIR      (make seq: build/flow)
-#   bash flow/run_flow.sh             (signoff's flow bench: RUNDIR = $SIGNOFF_DIR)
-#
-# 1. the stock flow (ORFS, $FLOW_HOME) on ihp-sg13g2 with flow/config.mk, RTL to
-#    routed GDS, its work folder under RUNDIR/orfs;
-# 2. the routed netlist through one 60 Hz frame at 100 kHz with the kit's cell
-#    models (flow/logab_power_tb.sv, Icarus): its checks and the activity dump;
-# 3. OpenSTA on the final odb with the flow's extracted parasitics, each Liberty
-#    corner loaded on its own: slow and fast for slack, typical for the power of
-#    the frame (flow/sta.tcl);
-# 4. the kit's KLayout DRC deck on the routed GDS, one thread;
-# 5. meas/flow_report.py reads the reports and prints "name = number" lines.
-# Logs and reports stay in RUNDIR. Exits non-zero when a step fails or a report
-# can't be read; a figure that was not measured is not printed.
+# usage: bash flow/run_flow.sh RUNDIR (make seq: build/flow; signoff's flow bench: $SIGNOFF_DIR)
 set -u
 set -o pipefail
 
@@ -30,7 +15,7 @@ mkdir -p "$run" && run=$(cd "$run" && pwd) || exit 2
 : "${PDK_ROOT:?run_flow.sh: PDK_ROOT is not set}"
 PYTHON_EXE=${PYTHON_EXE:-python3}
 PYTHON=${PYTHON:-python3}
-# At most 3 cores: the machine is shared (the flow's detailed router and placer).
+# two cores by default for the detailed router and placer, because the machine is shared
 NUM_CORES=${NUM_CORES:-2}
 # Yosys's abc hangs with a dumb terminal and a long TMPDIR.
 export TMPDIR=/tmp
@@ -86,11 +71,13 @@ step "4/5 the kit's KLayout DRC on the routed GDS, one thread: $run/drc"
 # (global density of Activ, GatPoly, Metal1..5, TopMetal1/2, LBE) or an
 # 800 x 800 um window, larger than this block; the implant chip's fill sets them.
 # --antenna: the antenna rules are off by default in the deck; they are checked.
+# --density_thr=1: the deck takes its thread count from this option, not from --mp,
+# and would otherwise use every core.
 # Exit status of run_drc.py: 0 clean, 1 violations found (or a failure: the
 # report says which).
 "$PYTHON_EXE" "$kit/libs.tech/klayout/tech/drc/run_drc.py" \
   --path="$results/6_final.gds" --topcell=logab_logic --run_dir="$run/drc" \
-  --mp=1 --no_density --antenna > "$run/drc.log" 2>&1
+  --mp=1 --density_thr=1 --no_density --antenna > "$run/drc.log" 2>&1
 echo $? > "$run/drc.rc"
 
 # 5. figures

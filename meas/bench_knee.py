@@ -24,8 +24,8 @@ pulse). The margin is the room left between the knee and that swing:
     knee_margin_pmos_mv = ((vrail - swing_a) - knee_pmos_v) * 1000
     knee_margin_min_mv  = the smaller of the two
 
-knee_nmos_half_v and knee_pmos_half_v are the same knees at 0.5 % (the plan's R5
-targets: 0.40 V and 0.45 V).
+knee_nmos_half_v and knee_pmos_half_v are the same knees at 0.5 % (the design
+targets of review R5: 0.40 V and 0.45 V).
 """
 
 from __future__ import annotations
@@ -42,7 +42,7 @@ from .report import emit, run
 from .wave import column, read_wrdata
 
 DROP = 0.01          # the knee: 1 % below the current at 0 V
-DROP_HALF = 0.005    # the plan's 0.5 % knee
+DROP_HALF = 0.005    # review R5's 0.5 % knee
 R_TISSUE = 10e3      # Ohm
 C_DL = 0.1e-6        # F
 T_PHASE = 100e-6     # s, the specification's phase

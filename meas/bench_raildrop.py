@@ -27,6 +27,10 @@ for the leads shared (the return of DAC_C and the NMOS x10 on the replica-to-DAC
 path, the case of R11; also printed as vss_sens_pct_per_ohm), bias, daca, dacc and
 core; imbalance_dc_pct is imb(0).
 
+(c) R11 on the drawn logab_dacbias, the same states and slopes for its own vss lead
+(vss_sens_drawn_lead_pct_per_ohm) and the lead it shares with the NMOS x10 return
+(vss_sens_drawn_shared_pct_per_ohm); imbalance_dc_drawn_pct is imb(0).
+
 A missing value, a non-positive current, or an operating point whose plot name
 repeats another's (a failed op leaves the last op's currents in place) fails the
 script: nothing is printed.
@@ -46,8 +50,9 @@ from .errors import MeasError
 from .report import emit, run
 
 SEGMENTS = {"s": "shared", "b": "bias", "a": "daca", "c": "dacc", "n": "core"}
+DRAWN = {"d": "drawn_lead", "j": "drawn_shared"}
 OHMS = (1, 2)
-PLOTS = ["plot_0_0"] + [f"plot_{s}_{r}" for s in SEGMENTS for r in OHMS]
+PLOTS = ["plot_0_0"] + [f"plot_{s}_{r}" for s in (*SEGMENTS, *DRAWN) for r in OHMS]
 MIRRORS = {"pmirror": "ip", "fold": "if", "nmirror": "in"}
 
 _VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -120,14 +125,21 @@ def _imb(values: dict[str, float], seg: str, ohm: int) -> float:
     return (anod / cath - 1) * 100
 
 
-def vss_figures(values: dict[str, float]) -> dict[str, float]:
-    imb0 = _imb(values, "0", 0)
-    out = {"imbalance_dc_pct": imb0}
+def _slopes(values: dict[str, float], base: str, segments: dict[str, str]) -> dict[str, float]:
+    imb0 = _imb(values, base, 0)
     r = np.array((0.0,) + tuple(float(x) for x in OHMS))
-    for seg, name in SEGMENTS.items():
+    out = {}
+    for seg, name in segments.items():
         y = np.array([imb0] + [_imb(values, seg, ohm) for ohm in OHMS])
-        slope = float(np.polyfit(r, y, 1)[0])
-        out[f"vss_sens_{name}_pct_per_ohm"] = slope
+        out[f"vss_sens_{name}_pct_per_ohm"] = float(np.polyfit(r, y, 1)[0])
+    return out
+
+
+def vss_figures(values: dict[str, float]) -> dict[str, float]:
+    out = {"imbalance_dc_pct": _imb(values, "0", 0),
+           "imbalance_dc_drawn_pct": _imb(values, "w", 0)}
+    out.update(_slopes(values, "0", SEGMENTS))
+    out.update(_slopes(values, "w", DRAWN))
     out["vss_sens_pct_per_ohm"] = out["vss_sens_shared_pct_per_ohm"]
     return out
 

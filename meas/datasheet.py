@@ -378,12 +378,16 @@ PINS = [
 LOGIC_PINS = [
     ("clk", "in", "100 kHz tick clock (10 us ticks)"),
     ("rst_n", "in", "asynchronous reset, active low"),
-    ("wr_en, wr_word[63:0]", "in", "writes the configuration word on a clock"),
+    ("wr_en, wr_word[79:0]", "in", "writes the configuration word on a clock"),
     ("start", "in", "a rising edge in idle starts one pulse (ignored until armed)"),
     ("cath_en, anod_en, short_en, ca[3:0], cc[3:0], grp2..grp4", "out", "to the channel, every one a flop"),
     ("busy", "out", "high from start to the end of the shorting window"),
+    ("cmp_hi, cmp_lo", "in", "the window comparator's decisions (electrode above +Vth, below -Vth), taken at the end of a quiet tick"),
+    ("cmp_en", "out", "powers the comparator from the second phase's last tick to the end of the balancing window (modes 1 and 2)"),
+    ("cmp_strobe", "out", "high through each quiet tick of the window; falls at the edge that takes the decision"),
+    ("bal_err", "out", "sticky: the window saw both flags at once, or K corrections did not reach it; cleared by reset"),
     ("armed", "out", "a good word has been written since reset"),
-    ("refused, err[4:0]", "out", "the last write was refused, and why"),
+    ("refused, err[6:0]", "out", "the last write was refused, and why"),
 ]
 CONFIG_WORD = [
     ("[7:0]", "code_c", "DAC code", "0..15", "cathodic amplitude (5 uA a step)"),
@@ -395,14 +399,28 @@ CONFIG_WORD = [
     ("[56]", "cath_first", "-", "0/1", "1: cathodic phase first"),
     ("[58:57]", "range", "-", "0..3", "full scale: 0 = x10 (75 uA, reset), 1 = x5 (37.5 uA), 2 = x2 (15 uA), 3 = x1 (7.5 uA)"),
     ("[63:59]", "reserved", "-", "0", ""),
+    ("[65:64]", "mode", "-", "0..2", "0: shorting only (reset), 1: balancing window then shorting, 2: balancing window, no shorting"),
+    ("[71:66]", "reserved", "-", "0", ""),
+    ("[79:72]", "max_corrections", "corrections", "1..255", "K, the most corrections in one window (reset 32; modes 1 and 2)"),
 ]
 REFUSALS = [
     ("err[0]", "code_c or code_a above 15"),
     ("err[1]", "a zero t_c, t_a, t_gap or t_short, or t_short above 1023"),
     ("err[2]", "code_c x t_c differs from code_a x t_a (the charges differ)"),
     ("err[3]", "code_c != code_a or t_c != t_a (the sequencer runs one code and width)"),
-    ("err[4]", "reserved bits [63:59] not zero"),
+    ("err[4]", "reserved bits [63:59] or [71:66] not zero"),
+    ("err[5]", "code x g x (100 + ticks) above 19800 for either phase (g = 10, 5, 2, 1 at x10, x5, x2, x1): the phase would take the 10 kOhm + 0.1 uF electrode past 0.99 V, 50 mV inside the NMOS x10 knee at slow_hot and 1.35 V"),
+    ("err[6]", "mode 3, or K = 0 in mode 1 or 2"),
 ]
+ELECTRODE_LIMIT = 19800
+RANGE_GAIN = {"x10": 10, "x5": 5, "x2": 2, "x1": 1}
+
+
+def longest_phase(code: int, gain: int) -> int:
+    """The longest phase in ticks that the register accepts at a code and range."""
+    if code == 0:
+        return 255
+    return max(0, min(255, ELECTRODE_LIMIT // (code * gain) - 100))
 INTEGRATION = """\
 - **vss (design review R11).** The DAC units set the balance through their vss, and the
   NMOS x10 returns 82.5 uA more into vss in the cathodic phase than in the anodic one, so
@@ -679,14 +697,26 @@ def _sag_section(spec: Path) -> str:
             + table(head, body) + "\n")
 
 
+def _longest_phase_table() -> str:
+    head = ["code"] + list(RANGE_GAIN)
+    body = [[str(code)] + [str(longest_phase(code, g)) for g in RANGE_GAIN.values()]
+            for code in range(1, 16)]
+    return table(head, body)
+
+
 def _sequencer_section() -> str:
     return ("## 8. Configuration word and timing\n\n"
-            "One 64-bit word, written whole on a clock with wr_en high "
-            "(`rtl/logab_cfg.sv`):\n\n"
+            "One 80-bit word, written whole on a clock with wr_en high "
+            "(`rtl/logab_cfg.sv`). A 64-bit word of the earlier register, zero-extended, "
+            "keeps its meaning:\n\n"
             + table(["bits", "field", "unit", "legal", "meaning"],
                     [list(r) for r in CONFIG_WORD]) +
             "\n\nA word is refused, and the last good word kept, when:\n\n"
             + table(["bit", "condition"], [list(r) for r in REFUSALS]) +
+            "\n\nThe longest accepted phase in ticks (err[5]) at each code and range, for "
+            "the specification's electrode. A heavier electrode (more resistance or less "
+            "capacitance) reaches the knee sooner, so its longest balanced phase is "
+            "shorter than the table's:\n\n" + _longest_phase_table() +
             "\n\nReset holds a legal word (code 0, range x10, 10/2/500 ticks, cathodic first) but "
             "not armed; start is ignored until a good word has been written. A pulse "
             "(cathodic first): the cathodic DAC gets its code one tick before the "
@@ -696,7 +726,20 @@ def _sequencer_section() -> str:
             "and short_en stays high in idle. The range is latched with the code at start and "
             "reaches grp2..grp4 there, so a range written while busy waits for the next "
             "pulse. Every output is a flop on the 100 kHz "
-            "clock.\n")
+            "clock.\n\n"
+            "In modes 1 and 2 the break tick after the second phase opens the balancing "
+            "window, and both DACs hold code 1 of the range through it. Each correction is "
+            "one tick at code 1, cathodic when cmp_hi was set and anodic when cmp_lo was "
+            "set, followed by one quiet tick; the decisions are taken only at the edge that "
+            "ends a quiet tick, when no current flows in the electrode's resistance. The "
+            "window ends when neither flag is set. It ends with bal_err when both are set "
+            "at once or when K corrections have not reached the window. Mode 1 then "
+            "shorts for t_short ticks; mode 2 goes idle with short_en low. A part at the "
+            "5 % mismatch limit needs about 0.05 x code x ticks corrections a pulse, so "
+            "K = 32 covers code 15 at x10 up to the longest accepted phase (32 ticks) and "
+            "K = 255 covers every accepted word. A mode or K written while busy waits for "
+            "the next pulse, and reset always shorts. The comparator's decision must be "
+            "steady 2 us before the edge that takes it.\n")
 
 
 def _power_area_section(spec: Path, pulse: dict) -> str:

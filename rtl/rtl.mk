@@ -33,11 +33,13 @@ $(COSIM_VVP): $(COSIM_TOP) $(RTL_SRC) | $(RTL_BUILD)
 
 cosim-vvp: $(COSIM_VVP)
 
-# Smoke run of the co-simulation, in its own run folder.
+# smoke runs of the co-simulation (mode 0 on resistors, mode 2 on a behavioural electrode)
 cosim-smoke: $(COSIM_VVP)
-	rm -rf $(RTL_BUILD)/smoke && mkdir -p $(RTL_BUILD)/smoke
-	cd $(RTL_BUILD)/smoke && ROOT=$(CURDIR) $(NGSPICE) -b $(CURDIR)/benches/cosim/smoke.sp > smoke.log 2>&1; \
-	  rc=$$?; grep -E '^[a-z0-9_]+ = ' smoke.log; exit $$rc
+	for deck in smoke balance; do \
+	  rm -rf $(RTL_BUILD)/$$deck && mkdir -p $(RTL_BUILD)/$$deck || exit 1; \
+	  (cd $(RTL_BUILD)/$$deck && ROOT=$(CURDIR) $(NGSPICE) -b $(CURDIR)/benches/cosim/$$deck.sp > $$deck.log 2>&1); \
+	  rc=$$?; grep -E '^[a-z0-9_]+ = ' $(RTL_BUILD)/$$deck/$$deck.log; [ $$rc -eq 0 ] || exit $$rc; \
+	done
 
 rtl-clean:
 	rm -rf $(RTL_BUILD)

@@ -1,8 +1,6 @@
 #!/bin/sh
-# Command bench: build and run the RTL bench of the LOGAB logic from the
-# repository root. Prints the bench's lines, ending in "failures = N", and exits 0
-# whenever the bench ran to that line, so that the seq_failures row judges N; exits
-# non-zero when the bench cannot be built or run or stops before its count.
+# Exits 0 whenever the bench reaches its "failures = N" line, so that the seq_failures
+# row judges N, and non-zero when the bench cannot be built or stops early.
 set -u
 cd "$(dirname "$0")/.." || exit 2
 make -s -f rtl/rtl.mk build/rtl/logab_seq_tb.vvp >&2 || { echo "cannot build the RTL bench" >&2; exit 2; }

@@ -78,9 +78,10 @@ I = 75e-6
 
 
 def _file(path, mirrors=(0.05, -0.02, 0.08), sens=None, imb0=0.01, plots=None,
-          extra=()):
+          extra=(), drawn=None, imb0_drawn=-0.004):
     """raildrop.dat with the mirrors' changes (%) and each lead's slope (%/Ohm)."""
     sens = sens or {"s": 0.13, "b": 0.001, "a": -0.012, "c": 0.012, "n": 0.0}
+    drawn = drawn or {"d": 0.0002, "j": -0.003}
     plots = plots or [f"op{k + 1}" for k in range(len(PLOTS))]
     lines = []
     pl = dict(zip(PLOTS, plots))
@@ -91,13 +92,16 @@ def _file(path, mirrors=(0.05, -0.02, 0.08), sens=None, imb0=0.01, plots=None,
                   f"{key}_none = {none:.12e}"]
     cath = I
     lines += [f"seg_0_0_cath = {cath:.12e}",
-              f"seg_0_0_anod = {cath * (1 + imb0 / 100):.12e}"]
-    for seg, slope in sens.items():
-        for ohm in (1, 2):
-            lines.append(f"plot_{seg}_{ohm} {pl[f'plot_{seg}_{ohm}']}")
-            imb = imb0 + slope * ohm
-            lines += [f"seg_{seg}_{ohm}_cath = {cath:.12e}",
-                      f"seg_{seg}_{ohm}_anod = {cath * (1 + imb / 100):.12e}"]
+              f"seg_0_0_anod = {cath * (1 + imb0 / 100):.12e}",
+              f"seg_w_0_cath = {cath:.12e}",
+              f"seg_w_0_anod = {cath * (1 + imb0_drawn / 100):.12e}"]
+    for base, slopes in ((imb0, sens), (imb0_drawn, drawn)):
+        for seg, slope in slopes.items():
+            for ohm in (1, 2):
+                lines.append(f"plot_{seg}_{ohm} {pl[f'plot_{seg}_{ohm}']}")
+                imb = base + slope * ohm
+                lines += [f"seg_{seg}_{ohm}_cath = {cath:.12e}",
+                          f"seg_{seg}_{ohm}_anod = {cath * (1 + imb / 100):.12e}"]
     lines += list(extra)
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -116,6 +120,9 @@ def test_figures_known_answers(tmp_path):
     assert figs["vss_sens_pct_per_ohm"] == pytest.approx(0.13, abs=1e-9)
     assert figs["vss_sens_daca_pct_per_ohm"] == pytest.approx(-0.012, abs=1e-9)
     assert figs["vss_sens_core_pct_per_ohm"] == pytest.approx(0.0, abs=1e-9)
+    assert figs["imbalance_dc_drawn_pct"] == pytest.approx(-0.004, abs=1e-9)
+    assert figs["vss_sens_drawn_lead_pct_per_ohm"] == pytest.approx(0.0002, abs=1e-9)
+    assert figs["vss_sens_drawn_shared_pct_per_ohm"] == pytest.approx(-0.003, abs=1e-9)
 
 
 def test_max_takes_the_magnitude(tmp_path):

@@ -31,21 +31,29 @@ Vrst   rst_a   vss PWL(0 0 12u 0 12.01u {vlogic})
 Vstart start_a vss PWL(0 0 42u 0 42.01u {vlogic} 62u {vlogic} 62.01u 0
 +                      1000u 0 1000.01u {vlogic} 1020u {vlogic} 1020.01u 0)
 
-ain [%vd(clk_a vss) %vd(rst_a vss) %vd(start_a vss)] [d_clk d_rst_n d_start] abr
+* comparator decisions held low
+Rcmphi cmp_hi vss 1g
+Rcmplo cmp_lo vss 1g
+
+ain [%vd(cmp_hi vss) %vd(cmp_lo vss) %vd(clk_a vss) %vd(rst_a vss) %vd(start_a vss)]
++   [d_cmp_hi d_cmp_lo d_clk d_rst_n d_start] abr
 .model abr adc_bridge in_low={vlogic/2} in_high={vlogic/2}
 +                     rise_delay={tbr} fall_delay={tbr}
 
 * Sequencer: configuration from plusargs (the defaults but for the range).
-aseq [d_clk d_rst_n d_start]
-+    [d_cath_en d_anod_en d_short_en d_busy d_ca3 d_ca2 d_ca1 d_ca0
+aseq [d_cmp_hi d_cmp_lo d_clk d_rst_n d_start]
++    [d_bal_err d_cmp_strobe d_cmp_en
++     d_cath_en d_anod_en d_short_en d_busy d_ca3 d_ca2 d_ca1 d_ca0
 +     d_cc3 d_cc2 d_cc1 d_cc0 d_armed d_grp2 d_grp3 d_grp4] seq
 .model seq d_cosim simulation="ivlng" delay={tcq}
 +     sim_args=["logab_cosim_top.vvp" "+code=15" "+t_phase=10" "+t_gap=2"
 +               "+t_short=500" "+cath_first=1" "+range=3"]
 
-aout [d_cath_en d_anod_en d_short_en d_busy d_ca3 d_ca2 d_ca1 d_ca0
+aout [d_bal_err d_cmp_strobe d_cmp_en
++     d_cath_en d_anod_en d_short_en d_busy d_ca3 d_ca2 d_ca1 d_ca0
 +     d_cc3 d_cc2 d_cc1 d_cc0 d_armed d_grp2 d_grp3 d_grp4]
-+    [%vd(cath_en vss) %vd(anod_en vss) %vd(short_en vss) %vd(busy vss)
++    [%vd(bal_err vss) %vd(cmp_strobe vss) %vd(cmp_en vss)
++     %vd(cath_en vss) %vd(anod_en vss) %vd(short_en vss) %vd(busy vss)
 +     %vd(ca3 vss) %vd(ca2 vss) %vd(ca1 vss) %vd(ca0 vss)
 +     %vd(cc3 vss) %vd(cc2 vss) %vd(cc1 vss) %vd(cc0 vss) %vd(armed vss)
 +     %vd(grp2 vss) %vd(grp3 vss) %vd(grp4 vss)] dbr
@@ -69,11 +77,14 @@ Rarmed armed    vss 100k
 Rgrp2  grp2     vss 100k
 Rgrp3  grp3     vss 100k
 Rgrp4  grp4     vss 100k
+Rberr  bal_err  vss 100k
+Rcmpen cmp_en   vss 100k
+Rstrb  cmp_strobe vss 100k
 
 .control
 set num_threads=1
 shell ln -sf "$ROOT/build/rtl/logab_cosim_top.vvp" logab_cosim_top.vvp
-save cath_en anod_en short_en busy ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 armed grp2 grp3 grp4 vss
+save cath_en anod_en short_en busy ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 armed grp2 grp3 grp4 bal_err cmp_en cmp_strobe vss
 tran 0.1u 5.35m 0 1u
 
 let vl = 1.2
@@ -92,6 +103,17 @@ foreach n cath_en anod_en short_en busy ca3 ca2 ca1 ca0 cc3 cc2 cc1 cc0 armed gr
     let fails = fails + 1
   end
   if abs(lmax - vl) > 1e-6
+    let fails = fails + 1
+  end
+end
+
+* balancing lines stay low in mode 0
+foreach n bal_err cmp_en cmp_strobe
+  let x = v($n) - v(vss)
+  let lmax = -99
+  meas tran lmax MAX x
+  echo {$n}_max_v = $&lmax
+  if abs(lmax) > 1e-6
     let fails = fails + 1
   end
 end

@@ -53,7 +53,8 @@ Blocks, one hand-written subcircuit a file in `ip/`: `logab_bias`, `logab_dac` (
 block: both mirrors, fold, switch), `logab_lvshift` (the switch drive, with the level
 shifters `logab_lvshift_hi` and `logab_lvshift_lo`, the group drivers `logab_drv_p` and
 `logab_drv_n` and the short switch's `logab_drv_short`), `logab_dacbias` (the bias and
-the DAC pair as one drawn cell), `logab_channel`.
+the DAC pair as one drawn cell), `logab_channel`, and `logab_comp` (the window comparator
+of the active charge balancing, with its latch `logab_comp_latch`; not yet in the channel).
 
 | range (word bits [58:57]) | groups on | full scale | LSB at the electrode |
 |---|---|---|---|
@@ -66,6 +67,21 @@ The sequencer latches the range with the code at `start`, so a range written whi
 takes effect at the next pulse. Logic in
 `rtl/`: `logab_seq.sv` (sequencer), `logab_cfg.sv` (configuration register),
 `logab_logic.sv`.
+
+| mode (word bits [65:64]) | after the second phase |
+|---|---|
+| 0 (reset) | the shorting window only; idle shorts the electrode |
+| 1 | the balancing window, then the shorting window |
+| 2 | the balancing window only; the electrode floats in idle |
+
+In the balancing window each correction is one tick at code 1 of the range in the
+direction that the window comparator asks, then a quiet tick at whose end the comparator
+is read. The window ends inside the comparator's +/-2 mV, or with the sticky `bal_err`
+after K corrections (word bits [79:72], reset 32) or when both of its flags are set. The
+register refuses a phase that would take the 10 kOhm + 0.1 uF electrode within 50 mV of
+the NMOS x10 knee at slow_hot (err[5]); the datasheet tabulates the longest accepted
+phase. The logic and the comparator are built and checked on their own benches; the
+loop through the channel is not closed yet (`signoff/pending`, mode-active-balancing).
 
 ## Results
 
@@ -109,7 +125,7 @@ project's 200 CPU-minute budget (`signoff/pending`, ci-budget).
 | flow DRC violations (the kit's KLayout deck, routed logic) | 0 | 0 | | | | met |
 
 Project rows (`signoff/logab.toml`: the specification's limits carried to cases it does
-not name, and the plan's and the design review's targets), same run:
+not name, the design budgets and the design review's targets), same run:
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
@@ -206,8 +222,8 @@ than in the anodic one, so every ohm it shares with the path from the bias repli
 0.077..0.096 % over the corners), always with the same sign. Place the replica beside the DAC units in one array;
 interleave DAC_A and DAC_C units (A B A B ..., the replica in the middle); put both DACs
 and the replica on a local vss bus of wide metal, joined to the channel's vss at one
-point away from the NMOS x10 source rail (keep that shared resistance under 1 Ohm for the
-plan's 0.1 % share); keep ndac and ndcas short and away from the switched gate lines.
+point away from the NMOS x10 source rail (keep that shared resistance under 1 Ohm for a
+0.1 % share of the imbalance); keep ndac and ndcas short and away from the switched gate lines.
 
 Block figures (lvshift and short benches, same sign-off run): switch drive delay from
 anod_en to the PMOS x10 lines 10.6..28.2 ns (on) and 31.8..75.6 ns (off), from cath_en to
@@ -264,8 +280,8 @@ mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL b
   `model/logab_channel.va` with OpenVAF; every target that runs signoff builds it first.
   To use the model: load build/model/logab_channel.osdi (`osdi` in .spiceinit or a
   control block), include model/logab_channel_params.inc and instantiate an N device
-  with the channel's pins and the card of the corner (benches/model/drift.sp runs a
-  session of 600 frames that way).
+  with the channel's pins and the card of the corner (benches/model/drift.sp runs
+  600 frames that way).
 - `make seq`: the sequencer's RTL bench, then the logic through the OpenROAD flow
   (`flow/config.mk`, ORFS on ihp-sg13g2 at 100 kHz with the slow and fast cell corners),
   the routed netlist through one 60 Hz frame (Icarus, the kit's cell models), OpenSTA

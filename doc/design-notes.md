@@ -24,7 +24,7 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Failed: the short switch's return could not be read through a series source: a
   subcircuit port named `gnd` is tied to the global ground whatever the parent connects.
 - Fix: the return port of logab_short, logab_core and logab_channel is called `ret`
-  (same position as the plan's `gnd`); the benches read its current through `vret`.
+  (in the position `gnd` had); the benches read its current through `vret`.
 
 ## 4. DAC NAND: floating stack node 0.15 V below vss
 - Failed: lv_vmax_settled_v = 1.346 V (> 1.32 V) on the NAND2 series device of every
@@ -74,9 +74,12 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
 - Cause: when the fold stops, the mirror's diode-connected input empties its own gate
   line; the slower turn-off adds cathodic charge, which happens to offset the anodic
   path's smaller edge loss.
-- Kept: the switch (a fast, defined turn-off and a gate line held at vss in idle). The
-  fault stays in the configuration as a listed miss (signoff/pending); a second fault,
-  the off line wired to the fold's polarity (R1), is caught by spec:imbalance.
+- Kept: the switch (a fast, defined turn-off and a gate line held at vss in idle), with
+  the fault listed as a miss; a second fault, the off line wired to the fold's polarity
+  (R1), is caught by spec:imbalance.
+- Later: the mirrors are switched at their outputs (stage 5) and have no turn-off
+  switch. The fault of that name now ties the NMOS x10's output switch lines to the
+  return, and spec:imbalance_tick catches it.
 
 ## 8. Balance at small codes and short phases: gate lines recharged from the rail (R10)
 - Failed: the first cut balanced at code 15 with 100 us phases only. Each phase's
@@ -295,12 +298,14 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   code 1 (a gate line of about 80 pF that 0.5 uA cannot settle in the one-tick lead) and
   DNL 0.17 LSB. Unit gate area about 38 000 um2 against 9 600 um2.
 - Attempt 3, the final design (strong-inversion mirror units, sections 14 and 18): pulse
-  MC |mean| + 3 sigma 1.64 % (mean +0.011 %, sigma 0.542 %; section 17), the best
-  measured figure for the stretch row. The first resize (section 18) gave 1.52 %
+  MC |mean| + 3 sigma 1.64 % (mean +0.011 %, sigma 0.542 %; section 17). Later
+  sign-off runs of the same units gave 1.58 % (commit ded13d6, the core extracted) and
+  1.68 % (commit cad8932, every leaf extracted, whose netlists draw the seeds onto the
+  devices in another order). The first resize (section 18) gave 1.52 %
   (sigma 0.489 %) but four times the one-tick edge loss.
 - Verdict: the sigma can be bought with area, but the x10 mirrors' switch-edge charge
   grows with the same area and sets a mean of the same size as the target; a 1 % design
-  needs edge charge matched to about 0.1 % (the plan's estimate), for example the two
+  needs edge charge matched to about 0.1 % (the design estimate), for example the two
   paths' edges made equal by construction, before more area is worth spending.
 
 ## 20. Rails bench: 'timestep too small' at the cathodic phase's end on the extracted core
@@ -361,7 +366,7 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   signoff/pending ("nothing fails under the pending row: remove the row"), and the model
   rows had no `model` bench because the model's merge had not been committed.
 - Cause: the flow was merged and committed before the pending list was brought up to
-  date, and the model's merge was left uncommitted when the session stopped.
+  date, and the model's merge was left uncommitted when the work stopped.
 - Fix: the model landed (its bench, the osdi that every signoff target now builds
   first), and the pending rows of each closed part go in the commit that closes it.
   `signoff run signoff/logab.toml` then meets model_charge, model_drift and the three
@@ -709,8 +714,13 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   --samples 0`) gave an imbalance of 0.0387 % against 0.0366 % on the schematics, in
   51 s of analysis as before (3,515 equations, 8,454 transient iterations).
 - The raildrop bench's split vss leads (review R11) still use the schematics of the bias
-  and the DACs, because the drawn cell has one vss pin. Its bus resistance is extracted
-  only with parasitics "rc", which the merge does not read yet.
+  and the DACs, because the drawn cell has one vss pin. A third part now holds the drawn
+  cell on its own lead, joined with the core's lead at a node that reaches the vss pin
+  through the lead carrying the NMOS x10 return. That shared lead moves the imbalance by
+  0.0002 % per ohm at tt and 0.0006 % at fast_hot, against 0.089 and 0.080 % per ohm
+  with the schematic blocks split (`signoff sim signoff/logab.toml raildrop --corner
+  tt,fast_hot --samples 0`). The cell's own bus resistance is extracted only with
+  parasitics "rc", which the merge does not read yet.
 
 ## 46. A clock inside the bench top still stops after the bias fix
 - Failed: note 40 traced the "timestep too small" stops to the kicks on the bias lines,
@@ -768,3 +778,100 @@ every other run is `signoff sim signoff/logab.toml BENCH --corner C`.
   0.0003 % at tt (`signoff sim signoff/logab.toml raildrop --corner tt --samples 0`;
   0.008 % with the star model). The core grew from 20,810 to 25,474 um2. The pulse at
   tt gave an imbalance of 0.036 % (0.037 % before).
+
+## 49. A clock inside the logic with a marker line ahead of each output edge
+- Tried for the CI budget: the tick clock made inside the bench top (no analog clock
+  source), and a marker output of the top that toggles 1 ns before every change of the
+  logic's outputs, so that its bridge's breakpoint prepares the output edge with short
+  steps as the analog clock's ramp did. By hand on the pulse deck at slow_cold, mismatch
+  samples 71 and 94 ran in 33.5 and 31.0 s of CPU against 51.8 s (1,785 against 2,473
+  accepted time points), and the pulse and tick benches at tt gave 0.0390 % and
+  0.331 % with every row met. With the marker 5 ns ahead, sample 71 stopped at its
+  output edge as in note 46.
+- Failed: the residual bench (10 us largest step) stopped at 25 us with "time reversal
+  (2.5e-05->1.95e-05) in Icarus Shim VPI". d_cosim has no support for abandoning a time
+  step: it runs the Verilog simulation up to each trial time, so a trial step that
+  crosses an internal clock edge and is then rejected asks the Verilog simulation to go
+  back. With the analog clock the edges are breakpoints, which no step crosses.
+- Fix: none kept. Every co-simulated bench keeps the analog clock, and the ci-budget row
+  keeps this as its fifth attempt.
+
+## 50. The corner crossings of the specification
+- `make crossings` runs each block's shortest bench outside CI (pulse, knee, lvshift,
+  short, rangedc, raildrop, powerup) at ff, 70 C and 1.35 V, and with the 1.2 V rail at
+  1.08 V (slow_cold) and 1.32 V (fast_hot). Slow and cold alone is the locked corner
+  slow_cold, which the sign-off run covers. The short switch has no 1.2 V rail, so it
+  runs at the first crossing only.
+- Every row was met and no bench stopped (`make crossings` on the design of commit
+  cad8932 with the balancing logic, reports/crossings.txt, about 30 CPU-minutes). The
+  smallest margins were the knee at ff, 70 C and 1.35 V (215 mV, row 50 mV) and the
+  switch-line overshoot with the logic rail at 1.32 V (44.1 mV, row 50 mV). The
+  imbalance stayed between 0.015 and 0.069 %, and every range's full scale between 0.74
+  and 3.12 % high.
+- Passives against transistors was not run: the harness takes res, cap and hbt only
+  from a corner, and the switch drive's MIM capacitors are the channel's only kit
+  passives.
+
+## 51. The planted edge fault ran with the unpatched sequencer
+- Failed: in the clean-clone CI run of commit cad8932 the faults check missed
+  gate_lines_to_rail. Its tick bench stopped at slow_cold with "timestep too small" at
+  85.4 us, so spec:imbalance_tick_code1 gave no value there instead of failing.
+- Cause: the fault patches the channel and the sequencer, but its entry had no build
+  step, so the patched copy simulated the sequencer compiled before the patch. Only the
+  channel's half of the slip was in the run, and that half alone stops at slow_cold. The
+  same deck with the patched sequencer ran through (by hand on the sign-off's own deck).
+- Fix: the fault's entry builds the co-simulation top (`make cosim-vvp`), and the patch
+  follows the sequencer of the balancing logic. With it applied, the tick bench gave
+  1.5e7 % at slow_cold and 8.2e5 % at tt on code 1 (`signoff sim signoff/logab.toml tick
+  --corner slow_cold,tt --samples 0` on a patched copy).
+
+## 52. The balancing logic and the register's phase limit
+- Failed first: the phase limit written as two multipliers inside the register took
+  synthesis to 3,308 cells and 36,428 um2, against about 1,400 cells before, and routing
+  to 210 s (`bash flow/run_flow.sh build/hF/flow`). The register now compares the ticks
+  against a table of the longest accepted phase at each range and code, worked out from
+  ELECTRODE_LIMIT at elaboration: 2,178 cells and 27,679 um2 routed, routing in 129 s,
+  setup slack 7,994 ns, hold slack 0.097 ns, no DRC or routed violation (`make seq
+  FLOW_CORES=2`).
+- Failed next: the flow's DRC ran KLayout on eight threads although the script asked for
+  one process. The kit's deck takes its thread count from --density_thr, which defaults
+  to the number of CPUs; the flow now passes --density_thr=1.
+- Failed next: vvp stopped with a segmentation fault and no output on the first build of
+  the RTL bench. The cause was not isolated; the bench's longest-phase function, written
+  with case statements instead of two 16-entry array initialisers, runs (`make
+  seq-bench`, failures = 0).
+- The logic in mode 2 closes a loop in `benches/cosim/balance.sp` (`make cosim-smoke`),
+  with a behavioural electrode whose anodic path is 5 % strong: five pulses took 4, 8, 7,
+  8 and 7 corrections, the frame ends stayed between 1.50 and 1.75 mV, and bal_err
+  stayed low.
+
+## 53. The window comparator
+- The comparator (ip/logab_comp.sp) has one continuous-time channel a threshold: a
+  sg13_hv PMOS input pair of 1280 um2 a device on diode loads, with the threshold set
+  by a current about a fortieth of the tail injected on one side, then a second pair into
+  a mirror and a small switching stage into the latch that strobe closes. Both stages
+  are held at balance through each correction tick and for about 2 us after strobe rises.
+- Failed first: a first cut with sampled loads found no trip point at slow_cold, every
+  decision reading "hi". The deck forced trapezoidal integration with a 50 ns largest
+  step, under which the output latch flipped at each strobe fall; with the harness's gear
+  integration the same netlist gave +/-1.98 mV. The sampled loads also could not fit the
+  logic, because cmp_en and strobe rise together, so the load gates were never sampled
+  before the first decision. The preamplifier became continuous-time.
+- Failed next: after a 50 mV overload and the electrode's step into the quiet tick, the
+  first-stage outputs carried 21 mV for several microseconds and a decision at 0.2 mV of
+  overdrive failed at slow_cold. The equalizers above fixed it. A large switching device
+  on the high-impedance node moved the trip points out by 0.5 to 1.8 mV; a 2.5 um2
+  device at the balanced W/L did not.
+- Failed next: the first stage needs about 5 us to power up at slow_cold, and with
+  cmp_en rising with the break tick the first decision was wrong at 0.17 mV of
+  overdrive. The logic now raises cmp_en at the start of the second phase's last tick
+  (`make seq-bench`, failures = 0), and the bench times en that way. The 61 to 75 fC
+  drawn at power-up then falls inside the phase current.
+- Figures (`signoff sim signoff/logab.toml comp --corner tt,slow_cold,slow_hot,fast_hot
+  --samples 0`): trip points +/-2.11, 1.98, 2.42 and 2.17 mV, kickback 0.29 to 0.41 fC,
+  power 4.13 uW at tt, input noise about 23 to 28 uV rms (an estimate from `.noise`,
+  10 Hz to 100 kHz). Mismatch at slow_cold, 100 samples: 96 ran, |mean| + 3 sigma
+  0.84 mV (upper) and 0.97 mV (lower); samples 19, 24, 54 and 74 stopped with "timestep
+  too small" at the latch's logic edges, which a MIM capacitor on the delay node, a
+  NAND and inverter before the latch and 1 to 2 fF on the stacked nodes reduced from 27
+  of 100.
