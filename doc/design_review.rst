@@ -247,14 +247,19 @@ that list.
        114.9 CPU-min, 21.4 min on 8 cores. Pulse Monte Carlo about 30 CPU-min,
        linearity about 17. After the switch drive of stage 5 the clean-clone CI of commit
        db33656 took 398 CPU-min and 59.9 min on 8 cores; that of commit ded13d6, with
-       the three drawn blocks' own sign-offs, 261 CPU-min and 42.8 min, still over the
-       budget (``signoff/pending``, ci-budget).
+       the three drawn blocks' own sign-offs, 261 CPU-min and 42.8 min; that of commit
+       780dc24, with every leaf extracted and the comparator's mismatch run, 295 CPU-min
+       and 47.6 min, still over the budget (``signoff/pending``, ci-budget).
    * - R25
      - Sampling the balancing comparator during back-to-back corrections reads I x R,
        so corrections alternate.
      - high
-     - Planned: a quiet tick after each correction, sampled at its end.
-     - Not built (active balancing). Pending as ``mode-active-balancing``.
+     - Each correction tick is followed by a quiet tick, and the comparator's flags are
+       taken only at the edge that ends a quiet tick (``rtl/logab_seq.sv``).
+     - RTL bench (``make seq-bench``: corrections without a quiet tick, or taken after
+       one, fail it; a hand-planted copy sampling at the correction's end failed it).
+       The loop through the transistor channel is pending as
+       ``mode-active-balancing``.
    * - R26
      - Ranges in CI at four ranges would add about 370 CPU-min.
      - medium
@@ -270,14 +275,18 @@ that list.
    * - R27
      - K = 16 corrections could not hold a 5 % part at 250 us phases.
      - medium
-     - Planned: K a configuration field, reset value 32.
-     - Not built (active balancing). Pending as ``mode-active-balancing``.
+     - K is word bits [79:72], reset 32; reaching it ends the window with ``bal_err``.
+       The datasheet gives the corrections a 5 % part needs (about 0.05 x code x
+       ticks), so K = 255 covers every accepted word.
+     - RTL bench case with K reached; the routed netlist runs a mode-2 window to K = 4.
    * - R28
      - Both window flags at once made corrections alternate; idle short_en ignored the
        mode.
      - medium
-     - Planned: stop with ``bal_err``; idle short_en per mode.
-     - Not built (active balancing). Pending as ``mode-active-balancing``.
+     - Both flags at once end the window with the sticky ``bal_err``; idle short_en
+       follows the mode (low in mode 2) and reset always shorts.
+     - RTL bench cases for both flags, every mode, a mode written while busy, and
+       reset.
    * - R29
      - A deselected range group loads the gate line more at x1, so the one-tick preset
        settles slower.

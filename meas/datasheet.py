@@ -270,10 +270,12 @@ def margin(row: dict, worst: float) -> float:
 
 
 NETLIST = {  # values.csv's netlist label, by row prefix where it depends on the row
-    "schematic": "core extracted (C), bias, DACs, switch drive schematic",
+    "schematic:comp": "block schematic (ip/logab_comp.sp)",
+    "schematic": "every leaf extracted (C), the kit's line buffers schematic",
     "configured:seq": "RTL (Icarus)",
     "configured:flow": "routed netlist, extracted parasitics (OpenROAD)",
     "configured:short": "block schematic (ip/logab_short.sp)",
+    "configured": "every leaf extracted (C)",
 }
 ABOUT = {  # rows whose [[spec]] has no about: the same words as their sibling's
     "imbalance_mismatch_stretch": "(Qa-Qc)/Qc under mismatch: |mean| + 3 sigma",
@@ -291,10 +293,9 @@ ABOUT = {  # rows whose [[spec]] has no about: the same words as their sibling's
 
 
 def netlist_text(row: str, label: str) -> str:
-    if label == "configured":
-        for key, text in NETLIST.items():
-            if key.startswith("configured:") and row.startswith(key.split(":")[1]):
-                return text
+    for key, text in NETLIST.items():
+        if key.startswith(label + ":") and row.startswith(key.split(":")[1]):
+            return text
     if label in NETLIST:
         return NETLIST[label]
     raise MeasError(f"datasheet: row {row} ran on an unknown netlist {label!r}")
@@ -585,9 +586,9 @@ def write_datasheet(spec: Path, extra: Path, out_md: Path, png_dir: Path) -> Non
         f"{verdict}) and from `{EXTRA_CMD}` (the per-term and mismatch-term benches "
         "without mismatch at every corner). Corners: " +
         "; ".join(f"{k} ({CORNER_TEXT[k]})" for k in CORNERS) +
-        ". The output core (`logab_core`) is its extracted netlist (capacitance only) "
-        "in every run; the bias, the DACs and the switch drive run as schematics (they "
-        "are drawn and pass their own sign-off, but are not extracted here yet).\n")
+        ". The three drawn leaves (the output core, the bias with the DAC pair and the "
+        "switch drive) run as their extracted netlists (capacitance only) in every run; "
+        "the short switch's and the window comparator's own benches run their schematics.\n")
     out.append("## 1. Error budget of the charge imbalance\n")
     out.append(
         "(Qa - Qc)/Qc = dac_pair + pmirror_0v - fold - nmirror_0v + gout - (edge_a - "

@@ -114,7 +114,7 @@ def test_electrical_rows_min_typ_max_and_unknown_row():
     (line,) = ds.electrical(values, rows)
     assert line[2:6] == ["0.001", "0.03", "0.06", "%"]
     assert line[7] == "2.94" and line[8] == "met"
-    assert line[10].startswith("core extracted")
+    assert line[10].startswith("every leaf extracted")
     assert "|" in line[1]
     with pytest.raises(MeasError):
         ds.electrical([dict(values[0], row="other")], rows)

@@ -86,42 +86,44 @@ loop through the channel is not closed yet (`signoff/pending`, mode-active-balan
 ## Results
 
 Every row below comes from one sign-off run, `signoff run signoff/logab.toml` on a clean
-clone (`.ci/run`, 2026-12-23, commit ded13d6): SIGNOFF PASS, its spec check 59 of 59
-items and its fault check 7 of 7 planted faults caught. The three drawn blocks pass
-their own configurations in the same run (`signoff/logab_core.toml`,
-`logab_dacbias.toml`, `logab_lvshift.toml`: DRC, LVS, extraction and each block's row,
-SIGNOFF PASS). Every transistor row simulates the output core as extracted, with
-capacitance only, in the netlist that `make core-netlist` makes from Magic's extraction
-by merging its parallel fingers into the schematic's devices. The bias, the DACs and the
-switch drive are drawn but simulated as schematics in the channel's runs, and signoff's
-own table labels these rows "on the schematic" (`signoff/pending`, review-R33-views,
-layout-dac-bias, layout-lvshift). The logic lines reach the
-channel through the kit's `sg13g2_buf_1` after each co-simulation bridge. The model rows
-compare the Verilog-A model, fitted in the same run from block simulations at the same
-corner, with the transistor channel. Corners: tt 1.5 V 27 C, slow_cold ss 1.35 V 0 C,
-slow_hot ss 1.35 V 70 C, fast_hot ff 1.65 V 70 C, with the residual row at 70 C at each.
-Rows still open are listed in `signoff/pending` (CI prints it), the design-review
-findings in [doc/design_review.rst](doc/design_review.rst), and the design failures met
-on the way in [doc/design-notes.md](doc/design-notes.md). That CI run took 42 min 47 s
-on 8 cores and 261 CPU-minutes (user and system time, `/usr/bin/time -v`), against the
-project's 200 CPU-minute budget (`signoff/pending`, ci-budget).
+clone (`.ci/run`, 2026-12-24, commit 780dc24). Its verdict is SIGNOFF OPEN, so the channel
+is not signed off: its spec check passed 64 of 66 items, and the comparator's two offset
+rows gave no value because 4 of their 100 mismatch samples stopped (`signoff/pending`).
+Its fault check caught 7 of 7 planted faults. The three drawn blocks pass their own
+configurations in the same run (`signoff/logab_core.toml`, `logab_dacbias.toml`,
+`logab_lvshift.toml`: DRC, LVS, extraction, LEF and each block's row, SIGNOFF PASS).
+Every transistor row simulates all three leaves extracted with capacitance only (the
+output core, the bias with the DAC pair, and the switch drive), each in the netlist that
+`make netlists` makes from Magic's extraction by merging its parallel fingers into the
+schematic's devices. The short switch's two rows run its schematic (its unit bench), the
+comparator's rows run its schematic (it is not drawn yet), and signoff's own table labels
+the channel's rows "on the schematic" because the kit's `sg13g2_buf_1`, which drives the
+logic lines after each co-simulation bridge, has no layout of ours. The model rows compare
+the Verilog-A model, fitted in the same run from block simulations at the same corner,
+with the transistor channel. Corners: tt 1.5 V 27 C, slow_cold ss 1.35 V 0 C, slow_hot ss
+1.35 V 70 C, fast_hot ff 1.65 V 70 C, with the residual row at 70 C at each. Rows still
+open are listed in `signoff/pending` (CI prints it), the design-review findings in
+[doc/design_review.rst](doc/design_review.rst), and the design failures met on the way in
+[doc/design-notes.md](doc/design-notes.md). That CI run took 47 min 38 s on 8 cores and 295
+CPU-minutes (user and system time, `/usr/bin/time -v`), against the project's 200
+CPU-minute budget (`signoff/pending`, ci-budget).
 
 | row (specification) | limit | tt | slow_cold | slow_hot | fast_hot | status |
 |---|---|---|---|---|---|---|
-| charge imbalance \|Qa-Qc\|/Qc, code 15 (extracted core) | <= 3 % | 0.037 % | 0.011 % | 0.038 % | 0.068 % | met |
-| mismatch imbalance, 100 samples: signoff's 3-sigma figure (mean -0.019 %, sigma 0.522 %, \|mean\| + 3 sigma 1.58 %) | <= 5 % | | 1.58 % | | | met |
-| stretch: mismatch imbalance | <= 1 % | | 1.58 % | | | unmet (pending, design note 19) |
-| INL cathodic / anodic | <= 0.5 LSB | 0.003 / 0.002 | 0.004 / 0.002 | 0.004 / 0.002 | 0.002 / 0.003 | met |
+| charge imbalance \|Qa-Qc\|/Qc, code 15 (every leaf extracted) | <= 3 % | 0.039 % | 0.016 % | 0.043 % | 0.070 % | met |
+| mismatch imbalance, 100 samples: signoff's 3-sigma figure (mean -0.055 %, sigma 0.541 %, \|mean\| + 3 sigma 1.68 %) | <= 5 % | | 1.68 % | | | met |
+| stretch: mismatch imbalance | <= 1 % | | 1.68 % | | | unmet (pending, design note 19) |
+| INL cathodic / anodic | <= 0.5 LSB | 0.003 / 0.002 | 0.004 / 0.002 | 0.004 / 0.002 | 0.002 / 0.002 | met |
 | stretch: INL | <= 0.25 LSB | | | | | met at every corner |
 | DNL cathodic / anodic | <= 0.5 LSB | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | met |
-| full scale cathodic / anodic | 75 uA +/- 10 % | 75.89 / 75.88 uA | 75.58 / 75.59 uA | 75.60 / 75.60 uA | 76.46 / 76.44 uA | met |
+| full scale cathodic / anodic | 75 uA +/- 10 % | 75.89 / 75.88 uA | 75.58 / 75.59 uA | 75.60 / 75.60 uA | 76.46 / 76.43 uA | met |
 | full-scale change over 1.35..1.65 V | <= 2 % | 0.41 % | 0.42 % | 0.39 % | 0.38 % | met |
 | residual after 5 ms of shorting, 70 C (from 0 V and +/-3.75 mV) | <= 1 mV | 0.031 mV | 0.037 mV | 0.037 mV | 0.029 mV | met |
-| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.5 uW | | | | met; the logic adds 1.30 uW at 100 kHz (flow bench, typical cells) |
-| model charge error against the transistors, worse phase | <= 2 % | 0.012 % | 0.009 % | 0.015 % | 0.024 % | met (model bench) |
+| overhead power, full-scale cathodic phase | <= 180 uW at tt | 77.5 uW | | | | met; the logic adds 2.05 uW at 100 kHz (flow bench, typical cells) |
+| model charge error against the transistors, worse phase | <= 2 % | 0.013 % | 0.009 % | 0.017 % | 0.025 % | met (model bench) |
 | model drift, largest \|V(0.1 uF)\| at frame ends, 600 frames at 60 Hz | <= 1 mV | 5.9e-7 mV | 1.4e-6 mV | 1.1e-6 mV | 4.6e-7 mV | met (model) |
 | sequencer RTL bench failures | 0 | 0 | | | | met |
-| flow setup / hold slack, worse cell corner, 5 % derate | >= 0 ns | 7,993 ns / 0.089 ns | | | | met (flow bench) |
+| flow setup / hold slack, worse cell corner, 5 % derate | >= 0 ns | 7,993 ns / 0.097 ns | | | | met (flow bench) |
 | flow DRC violations (the kit's KLayout deck, routed logic) | 0 | 0 | | | | met |
 
 Project rows (`signoff/logab.toml`: the specification's limits carried to cases it does
@@ -130,30 +132,34 @@ not name, the design budgets and the design review's targets), same run:
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
 | largest raw \|Vgs\| or \|Vgd\| of any sg13_hv device over the pulse (R14) | <= 3.3 V | 2.34 V | 2.18 V | 2.18 V | 2.49 V |
-| largest excursion of a core switch line past its rails (R15) | <= 50 mV | 21.8 mV | 19.2 mV | 17.7 mV | 33.7 mV |
-| imbalance at x5, larger of codes 1 and 15, 100 us phases | <= 3 % | 0.098 % | 0.084 % | 0.123 % | 0.123 % |
-| imbalance at x2, larger of codes 1 and 15 | <= 3 % | 0.147 % | 0.132 % | 0.181 % | 0.160 % |
-| imbalance at x1, larger of codes 1 and 15 | <= 3 % | 0.174 % | 0.170 % | 0.209 % | 0.241 % |
-| imbalance at x1, code 1, one-tick phases (R29) | <= 3 % | 0.41 % | 0.38 % | 0.55 % | 0.36 % |
-| imbalance at x10, larger of codes 1 and 15 (ranges bench) | <= 3 % | 0.064 % | 0.049 % | 0.078 % | 0.099 % |
+| largest excursion of a core switch line past its rails (R15) | <= 50 mV | 29.1 mV | 26.3 mV | 26.8 mV | 44.1 mV |
+| imbalance at x5, larger of codes 1 and 15, 100 us phases | <= 3 % | 0.100 % | 0.085 % | 0.128 % | 0.125 % |
+| imbalance at x2, larger of codes 1 and 15 | <= 3 % | 0.150 % | 0.136 % | 0.186 % | 0.163 % |
+| imbalance at x1, larger of codes 1 and 15 | <= 3 % | 0.177 % | 0.173 % | 0.214 % | 0.233 % |
+| imbalance at x1, code 1, one-tick phases (R29) | <= 3 % | 0.51 % | 0.40 % | 0.59 % | 0.31 % |
+| imbalance at x10, larger of codes 1 and 15 (ranges bench) | <= 3 % | 0.064 % | 0.050 % | 0.081 % | 0.099 % |
 | INL of x10, x5, x2, x1, DC code sweep, larger polarity (rangedc bench) | <= 0.5 LSB | 0.003, 0.002, 0.003, 0.004 | 0.004, 0.001, 0.003, 0.004 | 0.004, 0.002, 0.005, 0.006 | 0.002, 0.002, 0.004, 0.005 |
 | DNL of x10, x5, x2, x1, DC code sweep | <= 0.5 LSB | 0.001, 0.001, 0.002, 0.002 | 0.001, 0.001, 0.001, 0.002 | 0.001, 0.001, 0.002, 0.003 | 0.001, 0.001, 0.002, 0.002 |
-| full-scale error of x10, x5, x2, x1 against 75, 37.5, 15, 7.5 uA, DC | +/-10 % | +1.19, +1.29, +1.37, +1.42 % | +0.79, +0.88, +0.97, +1.02 % | +0.80, +0.92, +1.01, +1.06 % | +1.94, +2.04, +2.12, +2.17 % |
-| mismatch terms at code 15 of x10, x5, x2, x1, signoff's 3-sigma figure, operating points, 100 samples | <= 5 % | | 1.67, 1.63, 1.71, 1.84 % | | |
-| imbalance with the link sagging: rails stepping 1.65 <-> 1.35 V in the gap, drooping or recovering across the pulse, worst case | <= 3 % | 0.432 % | 0.433 % | 0.423 % | 0.429 % |
-| the model's own imbalance at code 15 (model fitted at the corner) | <= 3 % | 0.014 % | 0.001 % | 0.012 % | 0.031 % |
-| model drift growth over the last 100 frames | <= 1e-8 mV | 6.2e-11 mV | 1.3e-10 mV | 1.4e-10 mV | 6.2e-11 mV |
-| largest imbalance over codes 1..15, 100 us phases (R10) | <= 3 % | 0.063 % | 0.046 % | 0.077 % | 0.098 % |
-| imbalance, code 15, one-tick (10 us) phases (R10) | <= 3 % | 0.31 % | 0.25 % | 0.51 % | 0.46 % |
-| imbalance, code 1, one-tick phases | <= 3 % | 0.35 % | 0.24 % | 0.55 % | 0.54 % |
+| full-scale error of x10, x5, x2, x1 against 75, 37.5, 15, 7.5 uA, DC | +/-10 % | +1.18, +1.29, +1.37, +1.42 % | +0.79, +0.88, +0.97, +1.02 % | +0.80, +0.92, +1.01, +1.06 % | +1.93, +2.03, +2.11, +2.16 % |
+| mismatch terms at code 15 of x10, x5, x2, x1, signoff's 3-sigma figure, operating points, 100 samples | <= 5 % | | 1.55, 1.50, 1.57, 1.69 % | | |
+| imbalance with the link sagging: rails stepping 1.65 <-> 1.35 V in the gap, drooping or recovering across the pulse, worst case | <= 3 % | 0.436 % | 0.438 % | 0.428 % | 0.433 % |
+| the model's own imbalance at code 15 (model fitted at the corner) | <= 3 % | 0.016 % | 0.004 % | 0.016 % | 0.032 % |
+| model drift growth over the last 100 frames | <= 1e-8 mV | 2.4e-10 mV | 1.9e-10 mV | 3.8e-11 mV | 5.1e-12 mV |
+| largest imbalance over codes 1..15, 100 us phases (R10) | <= 3 % | 0.062 % | 0.048 % | 0.079 % | 0.098 % |
+| imbalance, code 15, one-tick (10 us) phases (R10) | <= 3 % | 0.33 % | 0.30 % | 0.56 % | 0.48 % |
+| imbalance, code 1, one-tick phases | <= 3 % | 0.35 % | 0.25 % | 0.57 % | 0.54 % |
+| imbalance at the longest phase the register accepts, code 15, x10, 32 ticks (R30) | <= 3 % | | | 0.056 % | |
+| window comparator trip points, upper / lower | 2 +/- 1 mV | 2.11 / -2.11 mV | 1.98 / -1.98 mV | 2.42 / -2.42 mV | 2.17 / -2.17 mV |
+| window comparator kickback per decision | <= 10 fC | 0.30 fC | 0.30 fC | 0.41 fC | 0.29 fC |
+| window comparator supply power in its window | <= 5 uW at tt | 4.13 uW | | | |
 | current at code 0, larger polarity (R13) | <= 0.1 LSB | 0.10 nA | 0.03 nA | 0.08 nA | 0.20 nA |
-| knee margin to the full-scale swing, worse polarity (R5, R12) | >= 50 mV | 387 mV | 249 mV | 212 mV | 512 mV |
-| source-rail drop, largest ratio change (R8) | <= 0.1 % | 0.008 % | 0.008 % | 0.007 % | 0.007 % |
+| knee margin to the full-scale swing, worse polarity (R5, R12) | >= 50 mV | 387 mV | 249 mV | 212 mV | 513 mV |
+| source-rail drop, largest ratio change, ladder model (R8, R17) | <= 0.1 % | 0.0003 % | 0.0003 % | 0.0003 % | 0.0003 % |
 | short switch on-resistance, elec +/-0.1 V | <= 2 kOhm | 616 Ohm | 1907 Ohm | 1423 Ohm | 363 Ohm |
 | short switch off leakage | <= 1 nA | 0.002 nA | 0.001 nA | 0.005 nA | 0.101 nA |
-| static current of the whole switch drive | <= 10 nA | 4.2 nA | 4.2 nA | 5.6 nA | 4.9 nA |
+| static current of the whole switch drive | <= 10 nA | 4.3 nA | 4.2 nA | 5.6 nA | 5.0 nA |
 | power-up drain, capacitor at the first phase from +0.5 V (R6) | +/-1 mV | | 0.36 mV | | |
-| mismatch terms' sigma: DAC pair, fold, PMOS x10, NMOS x10, 100 samples (R4) | 0.66, 0.35, 0.45, 0.55 % | | 0.232, 0.153, 0.268, 0.349 % | | |
+| mismatch terms' sigma: DAC pair, fold, PMOS x10, NMOS x10, 100 samples (R4) | 0.66, 0.35, 0.45, 0.55 % | | 0.223, 0.154, 0.268, 0.349 % | | |
 | routed logic violations (R34) | 0 | 0 | | | |
 | the core alone, 7.5 uA inputs (`signoff/logab_core.toml`) | <= 3 % | 0.004 % | 0.016 % | | 0.021 % |
 
@@ -171,13 +177,16 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md), `make datasheet`) is genera
 the same sign-off run, with the error budget of the imbalance, a table a range and the
 phase-current imbalance against code at every range (rangedc bench).
 
-The logic (`rtl/logab_logic.sv`) as a hard macro (`make seq FLOW_CORES=2`, the flow
-bench's script, same sign-off run): 1,783 cells, 21,811 um2 of cells in a 58,797 um2
-block (core sized for 45 % utilisation), 1.30 uW at 100 kHz over one 60 Hz frame (typical
-cells, 0.31 uW of it leakage). Every cell and net delay is derated by 5 % (early 0.95, late 1.05) at the slow
+The logic (`rtl/logab_logic.sv`, with the balancing window and the phase limit) as a
+hard macro (`make seq FLOW_CORES=2`, the flow bench's script, same sign-off run): 2,192
+cells, 27,652 um2 of cells in a 68,938 um2 block (core sized for 45 % utilisation),
+2.05 uW at 100 kHz over one 60 Hz frame in mode 0 (typical cells, 0.40 uW of it
+leakage). Every cell and net delay is derated by 5 % (early 0.95, late 1.05) at the slow
 and fast cell corners, in the flow's repair and in the sign-off STA alike (design review
-R21). Setup slack is 7,993 ns (slow corner) and hold slack 0.089 ns (fast corner; the
-flow repairs hold to 0.1 ns), with no DRC violation and no routed violation.
+R21). Setup slack is 7,993 ns (slow corner) and hold slack 0.097 ns (fast corner; the
+flow repairs hold to 0.1 ns), with no DRC violation and no routed violation. The routed
+netlist runs every range, code and phase-width word through the register and two mode-2
+windows in its gate-level bench (gate_failures = 0).
 
 The core (`make layout`, `layout/logab_core.py`): 137.0 x 185.9 um = 25,474 um2. Each
 x10 mirror's bottom units are split into single fingers and drawn as a two-dimensional
@@ -223,14 +232,17 @@ than in the anodic one, so every ohm it shares with the path from the bias repli
 interleave DAC_A and DAC_C units (A B A B ..., the replica in the middle); put both DACs
 and the replica on a local vss bus of wide metal, joined to the channel's vss at one
 point away from the NMOS x10 source rail (keep that shared resistance under 1 Ohm for a
-0.1 % share of the imbalance); keep ndac and ndcas short and away from the switched gate lines.
+0.1 % share of the imbalance); keep ndac and ndcas short and away from the switched gate lines. The drawn
+logab_dacbias follows this rule: held on one vss lead, the lead it shares with the NMOS x10
+return moves the imbalance by 0.0002 % per ohm at tt (`vss_sens_drawn_shared_pct_per_ohm`).
 
-Block figures (lvshift and short benches, same sign-off run): switch drive delay from
-anod_en to the PMOS x10 lines 10.6..28.2 ns (on) and 31.8..75.6 ns (off), from cath_en to
-the NMOS x10 lines 1.9..4.0 ns (on) and 7.0..14.3 ns (off); each group's new switch closes
-4.1..46.8 ns before the old one opens; short switch on-resistance 315 Ohm (fast_hot) ..
-1104 Ohm (slow_cold) at elec = 0 +/- 50 mV; electrode drain time constant 1.03..1.11 ms
-(the 10 kOhm tissue dominates).
+Block figures (lvshift and short benches, same sign-off run; the switch drive extracted,
+the short switch's schematic): switch drive delay from anod_en to the PMOS x10 lines
+13.1..37.1 ns (on) and 35.9..86.9 ns (off), from cath_en to the NMOS x10 lines 1.8..4.5 ns
+(on) and 8.4..17.8 ns (off); each group's new switch closes 6.1..49.9 ns before the old
+one opens; short switch on-resistance 315 Ohm (fast_hot) .. 1104 Ohm (slow_cold) at
+elec = 0 +/- 50 mV; electrode drain time constant 1.03..1.11 ms (the 10 kOhm tissue
+dominates).
 
 The pulse at typical (`make typ`: the typ bench, one channel at tt, 27 C; on a fresh clone about 80 s and 1 CPU-minute, drawing and extracting the core first):
 the elec pin with the load current and the logic lines, and |V(0.1 uF)| on a log axis
