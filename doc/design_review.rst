@@ -5,8 +5,9 @@ The architecture was reviewed before any circuit existed (R1 to R9), the first c
 reviewed on its schematic at four corners (R10 to R13), the drawn channel was reviewed
 together with the architecture of the modes (R14 to R29), and the complete sign-off was
 reviewed (R30 to R36). A second review of the architecture found the case of the dead
-shorting switch (C1). Each finding below gives the case that fails, its
-severity, the fix or the reason for none, and the test or run that covers it.
+shorting switch (C1), and a review of the documents two statements wider than their
+runs (D1). Each finding below gives the case that fails, its severity, the fix or the
+reason for none, and the test or run that covers it.
 
 Severity is *high* where a binding row or the patient's safety fails, *medium* where a
 project row, a budget or the sign-off's own check fails, and *low* where only the margin
@@ -364,3 +365,9 @@ that list.
        part at the 5 % limit leaves).
      - Row ``residual``. The planted fault ``tests/faults/short_never_on.patch`` fails
        ``spec:residual``.
+   * - D1
+     - The committed model card predated the redraw; the power-up figure read as 8 ms
+       after power-up, not of shorting.
+     - low
+     - Card refitted by ``make model``; note and row say "after 8 ms of shorting".
+     - ``make model`` (its card equals the model bench's).

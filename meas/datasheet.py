@@ -440,7 +440,7 @@ INTEGRATION = """\
 - **Reference.** iref is 5 uA sunk from vdd; the full scale follows it one to one
   (no trim).
 - **Electrode at power-up.** Hold short_en high from reset (the sequencer does): a
-  capacitor left at +0.5 V is drained to {powerup} mV before the first phase
+  capacitor left at +0.5 V is drained to {powerup} mV after 8 ms of shorting
   (powerup bench, slow_cold).
 - **Hard macro of the logic.** `make seq` runs the logic (configuration register and
   sequencer) through the OpenROAD flow on the kit's standard cells; its area and
@@ -788,7 +788,9 @@ def _model_section(spec: Path) -> str:
     return ("## 10. The Verilog-A model\n\n"
             "`model/logab_channel.va` (OpenVAF). The model bench fits it at its own corner "
             "from DC sweeps of the core and the DAC pair and one short channel pulse "
-            "(the same fit writes `model/logab_channel_params.inc`, `make model`), then "
+            "(`make model` writes the same fit into the committed "
+            "`model/logab_channel_params.inc` and names its source in the header; refit "
+            "it after any change to a block, since this run fits its own), then "
             "holds it against the transistor channel (one pulse at code 15) "
             "and runs 600 frames at 60 Hz of the model alone, fitted and with its anodic "
             f"gain at the 5 % mismatch limit. Run: `{RUN_CMD}` (model bench). The drift "

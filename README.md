@@ -158,7 +158,7 @@ not name, the design budgets and the design review's targets), same run:
 | short switch on-resistance, elec +/-0.1 V | <= 2 kOhm | 616 Ohm | 1907 Ohm | 1423 Ohm | 363 Ohm |
 | short switch off leakage | <= 1 nA | 0.002 nA | 0.001 nA | 0.005 nA | 0.101 nA |
 | static current of the whole switch drive | <= 10 nA | 4.3 nA | 4.2 nA | 5.6 nA | 5.0 nA |
-| power-up drain, capacitor at the first phase from +0.5 V (R6) | +/-1 mV | | 0.36 mV | | |
+| power-up drain, capacitor from +0.5 V at the first phase, after 8 ms of shorting from reset (R6) | +/-1 mV | | 0.36 mV | | |
 | mismatch terms' sigma: DAC pair, fold, PMOS x10, NMOS x10, 100 samples (R4) | 0.66, 0.35, 0.45, 0.55 % | | 0.223, 0.154, 0.268, 0.349 % | | |
 | routed logic violations (R34) | 0 | 0 | | | |
 | the core alone, 7.5 uA inputs (`signoff/logab_core.toml`) | <= 3 % | 0.004 % | 0.016 % | | 0.021 % |
@@ -285,7 +285,10 @@ mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL b
   into its run folder, and then holds that model against the transistor channel on one
   pulse and runs its 600 frames. The bench reads nothing from the committed card, so a
   slip in a circuit moves the model's own figures (its imbalance, row imbalance_model).
-  Its figures in the sign-off run are in the results table above. The model has the
+  Its figures in the sign-off run are in the results table above. The committed card is
+  the same fit, made by `make model` at the source its header names (the design of the
+  results table); CI fits its own card and never reads the committed one, so refit it
+  with `make model` after a change to any block. The model has the
   channel's range lines (grp2..grp4) and one gain for each path and range, fitted from the
   core's ratio sweeps at each range, and the bench prints the model's own imbalance at
   every range (imbalance_model_x10_pct .. imbalance_model_x1_pct). `make osdi` alone compiles

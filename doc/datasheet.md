@@ -171,7 +171,7 @@ Every row of the sign-off run (`signoff run signoff/logab.toml`, values.csv): th
 | short_on_resistance | short switch on-resistance, the larger of elec = +0.1 V and -0.1 V against the return (design budget, serves the residual row) | 362.5 | 616.2 | 1,907 | Ohm | <= 2,000 Ohm | 93.42 | met | fast_hot, slow_cold, slow_hot, tt | block schematic (ip/logab_short.sp) | project |
 | short_off_leakage | largest \|current\| through the open short switch, elec swept -0.9..+0.9 V (design budget, serves the residual row) | 0.0009019 | 0.001553 | 0.1006 | nA | <= 1 nA | 0.8994 | met | fast_hot, slow_cold, slow_hot, tt | block schematic (ip/logab_short.sp) | project |
 | lvshift_static_current | static current of the whole switch drive block from vdd, vddl and its return, worst of five settled states | 4.241 | 4.294 | 5.62 | nA | <= 10 nA | 4.38 | met | fast_hot, slow_cold, slow_hot, tt | every leaf extracted (C), the kit's line buffers schematic | project |
-| powerup_drain | electrode capacitor voltage when the first phase starts, 8 ms after power-up from +0.5 V (design review R6) | 0.3595 |  | 0.3595 | mV | +/-1 mV | 0.6405 | met | slow_cold | every leaf extracted (C), the kit's line buffers schematic | project |
+| powerup_drain | electrode capacitor voltage when the first phase starts, after 8 ms of shorting from reset, from +0.5 V (design review R6) | 0.3595 |  | 0.3595 | mV | +/-1 mV | 0.6405 | met | slow_cold | every leaf extracted (C), the kit's line buffers schematic | project |
 | rail_drop_ratio | largest \|ratio change\| of PMOS x10, fold and NMOS x10 with the layout's source-rail resistors (design review R8) | 0.0002916 | 0.0003106 | 0.000328 | % | <= 0.1 % | 0.09967 | met | fast_hot, slow_cold, slow_hot, tt | every leaf extracted (C) | project |
 | hv_vgs_max | largest raw \|Vgs\| or \|Vgd\| of any sg13_hv device over the pulse (design review R14) | 2.183 | 2.336 | 2.492 | V | <= 3.3 V | 0.8079 | met | fast_hot, slow_cold, slow_hot, tt | every leaf extracted (C), the kit's line buffers schematic | project |
 | line_overshoot | largest excursion of any core switch line past its rails over the pulse, raw (design review R15) | 26.32 | 29.13 | 44.14 | mV | <= 50 mV | 5.862 | met | fast_hot, slow_cold, slow_hot, tt | every leaf extracted (C), the kit's line buffers schematic | project |
@@ -301,7 +301,7 @@ The logic (`logab_logic`: configuration register and sequencer) through the Open
 
 ## 10. The Verilog-A model
 
-`model/logab_channel.va` (OpenVAF). The model bench fits it at its own corner from DC sweeps of the core and the DAC pair and one short channel pulse (the same fit writes `model/logab_channel_params.inc`, `make model`), then holds it against the transistor channel (one pulse at code 15) and runs 600 frames at 60 Hz of the model alone, fitted and with its anodic gain at the 5 % mismatch limit. Run: `signoff run signoff/logab.toml` (model bench). The drift is nanovolts: each frame's 16 ms of shorting (the 5 ms window, then idle with short_en high) against the electrode's 1.03..1.09 ms drain time constant leaves each frame where the one before ended.
+`model/logab_channel.va` (OpenVAF). The model bench fits it at its own corner from DC sweeps of the core and the DAC pair and one short channel pulse (`make model` writes the same fit into the committed `model/logab_channel_params.inc` and names its source in the header; refit it after any change to a block, since this run fits its own), then holds it against the transistor channel (one pulse at code 15) and runs 600 frames at 60 Hz of the model alone, fitted and with its anodic gain at the 5 % mismatch limit. Run: `signoff run signoff/logab.toml` (model bench). The drift is nanovolts: each frame's 16 ms of shorting (the 5 ms window, then idle with short_en high) against the electrode's 1.03..1.09 ms drain time constant leaves each frame where the one before ended.
 
 | corner | charge error [%] (limit 2) | imbalance, transistors [%] | imbalance, model [%] | drift [mV] (limit 1) | growth, last 100 frames [mV] |
 |---|---|---|---|---|---|
@@ -357,7 +357,7 @@ The drift run and the model against transistors: section 10.
 - **Reference.** iref is 5 uA sunk from vdd; the full scale follows it one to one
   (no trim).
 - **Electrode at power-up.** Hold short_en high from reset (the sequencer does): a
-  capacitor left at +0.5 V is drained to 0.3595 mV before the first phase
+  capacitor left at +0.5 V is drained to 0.3595 mV after 8 ms of shorting
   (powerup bench, slow_cold).
 - **Hard macro of the logic.** `make seq` runs the logic (configuration register and
   sequencer) through the OpenROAD flow on the kit's standard cells; its area and
