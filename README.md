@@ -277,7 +277,7 @@ mismatch at slow_cold, 100 fixed seeds), `make seq-bench` (the sequencer's RTL b
   --corner tt,slow_cold,slow_hot,fast_hot --samples 0 -j 2`), then the same fit from the
   same runs into the generated, committed `model/logab_channel_params.inc`, and the plots
   doc/model_pulse.png and doc/model_drift.png from the tt run. At each corner the bench
-  simulates the blocks itself: DC sweeps of the bias block and the extracted core (each
+  simulates the blocks itself: DC sweeps of the extracted bias block and core (each
   path's ratio, output conductance and knee with the electrode held by a source, the
   short switch's resistance), an operating point of each DAC at every code with its
   output held at its mirror input's voltage, and one short channel pulse for the edges
