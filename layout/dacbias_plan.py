@@ -17,6 +17,10 @@ row and down each column, the bias replica in the middle row, a row of dummies
 at each end. The units' sources go to a local vss bus (Metal3, 3.3 um wide) down
 the middle of the array; the bus runs up to the vss pin and is joined to the
 rest of the cell's vss there and nowhere else.
+
+Each region's ring is its substrate or well tie. A tap strip runs under the bus
+between the array's two columns of units, and across any other region between
+the rows where the ring alone leaves a part of an Activ beyond TAP_REACH.
 """
 
 from __future__ import annotations
@@ -53,6 +57,7 @@ TILE_GAP = 2                    # empty grid columns between devices in a row
 ROW_GAP = 2                     # empty grid rows between rows of devices
 RING_CLEAR = 1.5                # device shapes to the guard ring's Activ
 REGION_GAP = 5.0                # ring to ring between regions
+TAP_REACH = 19.5                # Activ to its region's ring or strips: LU.a and LU.b's 20 um, 0.5 to spare
 TGO_ENC = 1.0
 NW_ENC = 0.8
 EDGE = 3                        # grid nodes between the outermost ring and the outline
@@ -121,6 +126,7 @@ class Plan:
     boxes: list = field(default_factory=list)       # (layer, (x0, y0, x1, y1))
     vstacks: list = field(default_factory=list)     # (bottom, top, x, y, cols, rows)
     rings: list = field(default_factory=list)       # (tap, (x0, y0, x1, y1))
+    strips: list = field(default_factory=list)      # (tap, ring, horizontal, centre)
     labels: list = field(default_factory=list)      # (net, layer, box)
     devices: list = field(default_factory=list)     # Tile
     regions: list = field(default_factory=list)
@@ -268,11 +274,13 @@ class Region:
     ci1: int = 0
     cj1: int = 0
     psd_rows: list = field(default_factory=list)
+    strips: list = field(default_factory=list)      # tap strips across the ring: (horizontal, grid line)
 
     def shift(self, di: int, dj: int):
         for t in self.tiles:
             t.c0 += di
             t.j0 += dj
+        self.strips = [(h, k + (dj if h else di)) for h, k in self.strips]
         self.ci0 += di
         self.ci1 += di
         self.cj0 += dj
@@ -282,6 +290,16 @@ class Region:
     def outer(self) -> tuple:
         return (g2x(self.ci0) - RING_W / 2, g2x(self.cj0) - RING_W / 2,
                 g2x(self.ci1) + RING_W / 2, g2x(self.cj1) + RING_W / 2)
+
+    def taps(self) -> list[tuple]:
+        """Activ of the ring's sides and strips."""
+        x0, y0, x1, y1 = self.outer
+        w = RING_W
+        out = [(x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)]
+        for h, k in self.strips:
+            c = g2x(k)
+            out.append((x0, c - w / 2, x1, c + w / 2) if h else (c - w / 2, y0, c + w / 2, y1))
+        return out
 
 
 def rebuild(region: Region):
@@ -315,6 +333,65 @@ def ring_around(region: Region):
     region.ci1 = math.ceil((x1 + m) / PITCH)
     region.cj0 = math.floor((y0 - m) / PITCH)
     region.cj1 = math.ceil((y1 + m) / PITCH)
+
+
+def beyond_reach(region: Region, step: float = 0.25) -> list[str]:
+    """Devices with a part of their Activ farther than TAP_REACH from every tap of
+    their region."""
+    taps = region.taps()
+    out = []
+    for t in region.tiles:
+        x0, y0, x1, y1 = t.ax, t.ay, t.ax + t.width, t.ay + t.height
+        nx, ny = math.ceil((x1 - x0) / step), math.ceil((y1 - y0) / step)
+        for a in range(nx + 1):
+            px = x0 + (x1 - x0) * a / nx
+            for b in range(ny + 1):
+                py = y0 + (y1 - y0) * b / ny
+                if all(math.hypot(max(tx0 - px, 0, px - tx1), max(ty0 - py, 0, py - ty1)) > TAP_REACH
+                       for tx0, ty0, tx1, ty1 in taps):
+                    out.append(t.dev.name)
+                    break
+            else:
+                continue
+            break
+    return out
+
+
+def strip_clear(region: Region):
+    """Every strip RING_CLEAR from every device shape."""
+    for s in region.taps()[4:]:
+        for t in region.tiles:
+            if (s[0] < t.x_hi + RING_CLEAR and t.x_lo - RING_CLEAR < s[2]
+                    and s[1] < t.y_hi + RING_CLEAR and t.y_lo - RING_CLEAR < s[3]):
+                raise ValueError(f"{region.name}: tap strip {s} within {RING_CLEAR} um of {t.dev.name}")
+
+
+def tap_strips(region: Region):
+    """Strips across the region between rows of devices, each where it leaves the fewest
+    devices out of reach, until every Activ lies within TAP_REACH of a tap."""
+    while beyond_reach(region):
+        rows = sorted({t.j0 for t in region.tiles})
+        best = None
+        for below, above in zip(rows, rows[1:]):
+            y_hi = max(t.y_hi for t in region.tiles if t.j0 == below)
+            y_lo = min(t.y_lo for t in region.tiles if t.j0 == above)
+            js = math.ceil((y_hi + RING_CLEAR + RING_W / 2) / PITCH - 1e-9)
+            dj = max(0, math.ceil((g2x(js) + RING_W / 2 + RING_CLEAR - y_lo) / PITCH - 1e-9))
+            trial = Region(region.name, region.tap, region.net, region.hv, region.nwell,
+                           [build_tile(t.dev, t.c0, t.j0 + (dj if t.j0 >= above else 0), t.flip)
+                            for t in region.tiles],
+                           strips=[(h, k + (dj if h and k > js else 0)) for h, k in region.strips]
+                           + [(True, js)])
+            ring_around(trial)
+            key = (len(beyond_reach(trial)), dj)
+            if best is None or key < best[0]:
+                best = (key, trial)
+        if best is None or best[0][0] >= len(beyond_reach(region)):
+            raise ValueError(f"{region.name}: no tap strip brings {beyond_reach(region)} "
+                             f"within {TAP_REACH} um of a tap")
+        region.tiles, region.strips = best[1].tiles, best[1].strips
+        ring_around(region)
+    strip_clear(region)
 
 
 def psd_rows(region: Region):
@@ -409,6 +486,8 @@ def array_region(devs: dict[str, Dev]) -> tuple[Region, dict]:
                 # the source (unit side) nearest the unit
                 reg.tiles.append(build_tile(cd, col, j0, flip=(side == 0)))
     ring_around(reg)
+    reg.strips.append((False, cb))      # under the bus, between the two columns of units
+    strip_clear(reg)
     return reg, {"bus": (cb - 2, cb + 2), "units": (left_u, right_u + wu)}
 
 
@@ -670,6 +749,7 @@ def regions(devs: list[Dev]):
         r = Region(key, tap, net, hv, nw)
         r.tiles = pack_rows(ds, width)
         ring_around(r)
+        tap_strips(r)
         out[key] = r
     drawn = sorted(t.dev.name for r in out.values() for t in r.tiles if not t.dev.name.startswith("dummy"))
     if drawn != sorted(by_name):
@@ -864,6 +944,10 @@ def plan(ip: Path = ROOT / "ip", verbose: bool = False) -> Plan:
     for r in regs.values():
         o = tuple(snap(v) for v in r.outer)
         P.rings.append((r.tap, o))
+        P.strips += [(r.tap, o, h, g2x(k)) for h, k in r.strips]
+        far = beyond_reach(r)
+        if far:
+            raise ValueError(f"{r.name}: Activ of {far} beyond {TAP_REACH} um of a tap")
         if r.nwell:
             psd_rows(r)
             P.boxes.append(("NWell", (snap(o[0] - NW_ENC), snap(o[1] - NW_ENC),

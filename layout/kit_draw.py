@@ -123,6 +123,31 @@ class Drawing:
                 else:
                     self.box("nBuLay", (xa - 0.24, ya - 0.74, xa + width + 0.24, yb + 0.74))
 
+    def ring_strip(self, tap, ring, horizontal, at, width=1.0):
+        """A strip of the ring's tap across a guard ring (x0, y0, x1, y1), centred on x or
+        y = at, its ends bridged to the ring's sides as the corners are."""
+        x0, y0, x1, y1 = ring
+        gap, w = 0.5, width
+        if horizontal:
+            a, b = x0 + w + gap, x1 - w - gap
+            s = self.pcell(tap, {"w": f"{w:g}u", "l": f"{snap(b - a):g}u"})
+            self.place(s, b, at - w / 2, 1)
+            ends = [((x0, at - w / 2, a + 1.0, at + w / 2), (x0 + 0.5, at - w / 2 + 0.08, a + 0.5, at + w / 2 - 0.08)),
+                    ((b - 1.0, at - w / 2, x1, at + w / 2), (b - 0.5, at - w / 2 + 0.08, x1 - 0.5, at + w / 2 - 0.08))]
+        else:
+            a, b = y0 + w + gap, y1 - w - gap
+            s = self.pcell(tap, {"w": f"{w:g}u", "l": f"{snap(b - a):g}u"})
+            self.place(s, at - w / 2, a)
+            ends = [((at - w / 2, y0, at + w / 2, a + 1.0), (at - w / 2 + 0.08, y0 + 0.5, at + w / 2 - 0.08, a + 0.5)),
+                    ((at - w / 2, b - 1.0, at + w / 2, y1), (at - w / 2 + 0.08, b - 0.5, at + w / 2 - 0.08, y1 - 0.5))]
+        for act, m1 in ends:
+            self.box("Activ", act)
+            self.box("Metal1", m1)
+            if tap == "ptap1":
+                self.box("pSD", (act[0] - 0.03, act[1] - 0.03, act[2] + 0.03, act[3] + 0.03))
+            else:
+                self.box("nBuLay", (act[0] - 0.24, act[1] - 0.24, act[2] + 0.24, act[3] + 0.24))
+
     def write(self, root):
         out = os.path.join(root, "build", "layout")
         os.makedirs(out, exist_ok=True)

@@ -41,9 +41,11 @@ for bottom, top_layer, x, y, cols, rows in P.vstacks:
                             "vn_columns": cols, "vn_rows": rows})
     place(c, x, y)
 
-# guard rings: four sides, the corners bridged
+# guard rings: four sides, the corners bridged; tap strips across them, ends bridged
 for tap, (x0, y0, x1, y1) in P.rings:
     draw.guard_ring(tap, x0, y0, x1, y1)
+for tap, ring, horizontal, at in P.strips:
+    draw.ring_strip(tap, ring, horizontal, at)
 
 # port labels on metal, in the top cell
 for net, layer, b in P.labels:

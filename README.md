@@ -144,7 +144,7 @@ not name, the design budgets and the design review's targets), same run:
 | mismatch terms at code 15 of x10, x5, x2, x1, signoff's 3-sigma figure, operating points, 100 samples | <= 5 % | | 1.55, 1.50, 1.57, 1.69 % | | |
 | imbalance with the link sagging: rails stepping 1.65 <-> 1.35 V in the gap, drooping or recovering across the pulse, worst case | <= 3 % | 0.436 % | 0.438 % | 0.428 % | 0.433 % |
 | the model's own imbalance at code 15 (model fitted at the corner) | <= 3 % | 0.016 % | 0.004 % | 0.016 % | 0.032 % |
-| model drift growth over the last 100 frames | <= 1e-8 mV | 2.4e-10 mV | 1.9e-10 mV | 3.8e-11 mV | 5.1e-12 mV |
+| model drift growth over the last 100 frames | <= 1e-8 mV | 2.4e-10 mV | 1.9e-10 mV | 3.8e-11 mV | 5.2e-12 mV |
 | largest imbalance over codes 1..15, 100 us phases (R10) | <= 3 % | 0.062 % | 0.048 % | 0.079 % | 0.098 % |
 | imbalance, code 15, one-tick (10 us) phases (R10) | <= 3 % | 0.33 % | 0.30 % | 0.56 % | 0.48 % |
 | imbalance, code 1, one-tick phases | <= 3 % | 0.35 % | 0.25 % | 0.57 % | 0.54 % |
@@ -203,12 +203,15 @@ mostly in the tap shared with the input unit (`benches/common/core_rails.inc`, w
 
 ![core layout](doc/layout_core.png)
 
-The bias with the DAC pair (`logab_dacbias`, `layout/logab_dacbias.py`): 270.8 x 87.2 um
-= 23,600 um2. The 2 x 15 DAC units sit in two columns of 16 rows with a dummy row at each
+The bias with the DAC pair (`logab_dacbias`, `layout/logab_dacbias.py`): 270.8 x 90.2 um
+= 24,413 um2. The 2 x 15 DAC units sit in two columns of 16 rows with a dummy row at each
 end; every row holds one DAC_A and one DAC_C unit, the sides swapping from row to row,
 and the bias replica is in the middle row. The units' sources, the replica's and the
 array's ring form a local Metal3 bus that meets vss only at the vss pin, and the switched
-gate lines cross the array on Metal4 only. Its own sign-off (`signoff run
+gate lines cross the array on Metal4 only. A substrate-tie strip runs under the bus
+between the two columns of units, and another across the bias's HV NMOS region, so that
+every part of every Activ lies within 19.5 um of its region's ring or strip (the kit's
+LU.a and LU.b allow 20 um); the floor plan stops if one does not. Its own sign-off (`signoff run
 signoff/logab_dacbias.toml`: DRC, LVS, extraction) holds the DAC pair's full-scale ratio
 at 0.0005 % (tt, slow_cold) and 0.0014 % (fast_hot) against a 0.05 % row.
 
