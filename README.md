@@ -86,7 +86,7 @@ loop through the channel is not closed yet (`signoff/pending`, mode-active-balan
 ## Results
 
 Every row below comes from one sign-off run, `signoff run signoff/logab.toml` on a clean
-clone (`.ci/run`, 2026-12-24, commit 780dc24). Its verdict is SIGNOFF OPEN, so the channel
+clone (`.ci/run`, 2026-12-25, commit c93acf0). Its verdict is SIGNOFF OPEN, so the channel
 is not signed off: its spec check passed 64 of 66 items, and the comparator's two offset
 rows gave no value because 4 of their 100 mismatch samples stopped (`signoff/pending`).
 Its fault check caught 7 of 7 planted faults. The three drawn blocks pass their own
@@ -104,7 +104,7 @@ with the transistor channel. Corners: tt 1.5 V 27 C, slow_cold ss 1.35 V 0 C, sl
 1.35 V 70 C, fast_hot ff 1.65 V 70 C, with the residual row at 70 C at each. Rows still
 open are listed in `signoff/pending` (CI prints it), the design-review findings in
 [doc/design_review.rst](doc/design_review.rst), and the design failures met on the way in
-[doc/design-notes.md](doc/design-notes.md). That CI run took 47 min 38 s on 8 cores and 295
+[doc/design-notes.md](doc/design-notes.md). That CI run took 1 h 7 min 48 s on 8 cores and 432
 CPU-minutes (user and system time, `/usr/bin/time -v`), against the project's 200
 CPU-minute budget (`signoff/pending`, ci-budget).
 
