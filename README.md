@@ -210,8 +210,9 @@ and the bias replica is in the middle row. The units' sources, the replica's and
 array's ring form a local Metal3 bus that meets vss only at the vss pin, and the switched
 gate lines cross the array on Metal4 only. A substrate-tie strip runs under the bus
 between the two columns of units, and another across the bias's HV NMOS region, so that
-every part of every Activ lies within 19.5 um of its region's ring or strip (the kit's
-LU.a and LU.b allow 20 um); the floor plan stops if one does not. Its own sign-off (`signoff run
+every part of every Activ lies within 20 um of its region's ring or strip (the kit's LU.a
+and LU.b); the floor plan stops if any point of an Activ, taken at most 0.25 um apart,
+lies beyond 19.5 um. Its own sign-off (`signoff run
 signoff/logab_dacbias.toml`: DRC, LVS, extraction) holds the DAC pair's full-scale ratio
 at 0.0005 % (tt, slow_cold) and 0.0014 % (fast_hot) against a 0.05 % row.
 
