@@ -116,37 +116,34 @@ class Drawing:
         for xa in (x0, x1 - width):
             for ya, yb in ((y0 + 0.5, y0 + width + gap + 0.5),
                            (y1 - width - gap - 0.5, y1 - 0.5)):
-                self.box("Activ", (xa, ya - 0.5, xa + width, yb + 0.5))
-                self.box("Metal1", (xa + 0.08, ya, xa + width - 0.08, yb))
-                if tap == "ptap1":
-                    self.box("pSD", (xa - 0.03, ya - 0.53, xa + width + 0.03, yb + 0.53))
-                else:
-                    self.box("nBuLay", (xa - 0.24, ya - 0.74, xa + width + 0.24, yb + 0.74))
+                self._bridge(tap, (xa, ya - 0.5, xa + width, yb + 0.5),
+                             (xa + 0.08, ya, xa + width - 0.08, yb))
+
+    def _bridge(self, tap, act, m1):
+        """Activ and Metal1 joining two tap PCells, with the tap's implant or buried layer."""
+        self.box("Activ", act)
+        self.box("Metal1", m1)
+        if tap == "ptap1":
+            self.box("pSD", (act[0] - 0.03, act[1] - 0.03, act[2] + 0.03, act[3] + 0.03))
+        else:
+            self.box("nBuLay", (act[0] - 0.24, act[1] - 0.24, act[2] + 0.24, act[3] + 0.24))
 
     def ring_strip(self, tap, ring, horizontal, at, width=1.0):
         """A strip of the ring's tap across a guard ring (x0, y0, x1, y1), centred on x or
         y = at, its ends bridged to the ring's sides as the corners are."""
         x0, y0, x1, y1 = ring
         gap, w = 0.5, width
+        lo, hi = at - w / 2, at + w / 2
         if horizontal:
             a, b = x0 + w + gap, x1 - w - gap
-            s = self.pcell(tap, {"w": f"{w:g}u", "l": f"{snap(b - a):g}u"})
-            self.place(s, b, at - w / 2, 1)
-            ends = [((x0, at - w / 2, a + 1.0, at + w / 2), (x0 + 0.5, at - w / 2 + 0.08, a + 0.5, at + w / 2 - 0.08)),
-                    ((b - 1.0, at - w / 2, x1, at + w / 2), (b - 0.5, at - w / 2 + 0.08, x1 - 0.5, at + w / 2 - 0.08))]
+            self.place(self.pcell(tap, {"w": f"{w:g}u", "l": f"{snap(b - a):g}u"}), b, lo, 1)
+            self._bridge(tap, (x0, lo, a + 1.0, hi), (x0 + 0.5, lo + 0.08, a + 0.5, hi - 0.08))
+            self._bridge(tap, (b - 1.0, lo, x1, hi), (b - 0.5, lo + 0.08, x1 - 0.5, hi - 0.08))
         else:
             a, b = y0 + w + gap, y1 - w - gap
-            s = self.pcell(tap, {"w": f"{w:g}u", "l": f"{snap(b - a):g}u"})
-            self.place(s, at - w / 2, a)
-            ends = [((at - w / 2, y0, at + w / 2, a + 1.0), (at - w / 2 + 0.08, y0 + 0.5, at + w / 2 - 0.08, a + 0.5)),
-                    ((at - w / 2, b - 1.0, at + w / 2, y1), (at - w / 2 + 0.08, b - 0.5, at + w / 2 - 0.08, y1 - 0.5))]
-        for act, m1 in ends:
-            self.box("Activ", act)
-            self.box("Metal1", m1)
-            if tap == "ptap1":
-                self.box("pSD", (act[0] - 0.03, act[1] - 0.03, act[2] + 0.03, act[3] + 0.03))
-            else:
-                self.box("nBuLay", (act[0] - 0.24, act[1] - 0.24, act[2] + 0.24, act[3] + 0.24))
+            self.place(self.pcell(tap, {"w": f"{w:g}u", "l": f"{snap(b - a):g}u"}), lo, a)
+            self._bridge(tap, (lo, y0, hi, a + 1.0), (lo + 0.08, y0 + 0.5, hi - 0.08, a + 0.5))
+            self._bridge(tap, (lo, b - 1.0, hi, y1), (lo + 0.08, b - 0.5, hi - 0.08, y1 - 0.5))
 
     def write(self, root):
         out = os.path.join(root, "build", "layout")
